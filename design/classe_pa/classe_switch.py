@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# classe_switch.py   Layout of the lv switch under its hv cascode
+# ==============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from spokelay import geometry, kit, switch          # noqa: E402
+from spokelay.geometry import box, via_stack        # noqa: E402
+
+CELL = "classe_switch"
+
+# clearances (um)
+RING_CLEARANCE = 1.00      # iso Activ to NWell ring, nmosi.c with margin
+RING_WIDTH     = 2.00
+TIE_WIDTH      = 0.60
+ISOLATION      = 1.50      # NWell ring to substrate Activ
+OUTER_GAP      = 1.50
+BUS_HEIGHT     = 4.00
+TRUNK_GAP      = 1.70      # TopMetal1 space with margin
+
+
+class SizesError(ValueError):
+    pass
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: sizes file is missing")
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    needed = {
+        "switch": ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma"],
+        "cascode": ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma"],
+        "drain": ["dc_ma", "rms_ma"],
+        "trunks": ["slots"],
+    }
+    for table, keys in needed.items():
+        if table not in sizes:
+            raise SizesError(f"{path}: table [{table}] is missing")
+        for key in keys:
+            if key not in sizes[table]:
+                raise SizesError(f"{path}: [{table}] has no '{key}'")
+        for key, value in sizes[table].items():
+            if key != "device" and not isinstance(value, (int, float)):
+                raise SizesError(f"{path}: [{table}] {key} = {value!r} is not a number")
+    if sizes["switch"]["device"] != "sg13_lv_nmos" or sizes["cascode"]["device"] != "sg13_hv_nmos":
+        raise SizesError(f"{path}: the switch must be sg13_lv_nmos and the cascode sg13_hv_nmos")
+    if sizes["trunks"]["slots"] % 2 or sizes["trunks"]["slots"] < 2:
+        raise SizesError(f"{path}: trunk slots must be an even count of at least 2")
+    return sizes
+
+
+def specs(sizes):
+    slots = sizes["trunks"]["slots"]
+    drain = sizes["drain"]
+    made = {}
+    # even slots carry the mid node in both arrays
+    for part, even in (("switch", "drain"), ("cascode", "source")):
+        table = sizes[part]
+        odd = "source" if even == "drain" else "drain"
+        made[part] = switch.SwitchSpec(
+            table["device"], float(table["finger_width"]), float(table["length"]),
+            int(table["fingers"]), int(table["rows"]), float(drain["dc_ma"]),
+            float(drain["rms_ma"]), float(table["gate_rms_ma"]),
+            [even if slot % 2 == 0 else odd for slot in range(slots)])
+    return made
+
+
+def ring(cell, layout, x0, y0, x1, y1, width, layers):
+    """A closed rectangular band of width on each layer."""
+    for name in layers:
+        box(cell, layout, name, x0, y0, x1, y0 + width)
+        box(cell, layout, name, x0, y1 - width, x1, y1)
+        box(cell, layout, name, x0, y0, x0 + width, y1)
+        box(cell, layout, name, x1 - width, y0, x1, y1)
+
+
+def tie_ring(cell, layout, x0, y0, x1, y1, implant):
+    """Activ, Cont and Metal1 ring; pSD for a substrate tie."""
+    ring(cell, layout, x0, y0, x1, y1, TIE_WIDTH, ["Activ"])
+    if implant:
+        ring(cell, layout, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03, TIE_WIDTH + 0.06, ["pSD"])
+    inset = 0.05
+    ring(cell, layout, x0 + inset, y0 + inset, x1 - inset, y1 - inset, TIE_WIDTH - 2 * inset, ["Metal1"])
+    size, space, centre = 0.16, 0.20, TIE_WIDTH / 2
+    for y in (y0 + centre, y1 - centre):
+        for x in geometry.cut_positions(x0 + 0.4, x1 - 0.4, size, space, 0.0):
+            box(cell, layout, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    for x in (x0 + centre, x1 - centre):
+        for y in geometry.cut_positions(y0 + 0.4, y1 - 0.4, size, space, 0.0):
+            box(cell, layout, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def trunk(cell, layout, x0, x1, y0, y1):
+    box(cell, layout, "Metal5", x0, y0, x1, y1)
+    box(cell, layout, "TopMetal1", x0, y0, x1, y1)
+    geometry.cut_array(cell, layout, "TopVia1", x0, y0, x1, y1)
+
+
+def draw(sizes, workdir, generator="magic"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    made = specs(sizes)
+    top = layout.create_cell(CELL)
+
+    lv = switch.build(layout, made["switch"], "switch_lv", workdir, generator, trunks=False)
+    hv = switch.build(layout, made["cascode"], "cascode_hv", workdir, generator, trunks=False)
+    x_left = max(lv.span[0], hv.span[0])
+    x_right = min(lv.span[1], hv.span[1])
+    switch.draw_trunks(layout, lv, x_left, x_right)
+    switch.draw_trunks(layout, hv, x_left, x_right)
+
+    # vertical plan
+    lv_y = 0.0
+    lv_top = lv_y + lv.height
+    iso_activ_bottom = lv_top + ISOLATION + RING_WIDTH + RING_CLEARANCE
+    hv_y = kit.snap(iso_activ_bottom - (switch.TAP_ZONE + switch.TAP_ACTIV[0]))
+    hv_top = hv_y + hv.height
+    iso_activ_top = hv_y + hv.height + switch.TAP_ACTIV[1]
+    top.insert(db.DCellInstArray(lv.cell.cell_index(), db.DTrans(0, lv_y)))
+    top.insert(db.DCellInstArray(hv.cell.cell_index(), db.DTrans(0, hv_y)))
+
+    # isolated p-well: nBuLay, NWell ring and its tie, ThickGateOx
+    iso_left = hv.span[0] - 0.03
+    iso_right = hv.span[1] + 0.03
+    ring_x0 = kit.snap(iso_left - RING_CLEARANCE - RING_WIDTH)
+    ring_x1 = kit.snap(iso_right + RING_CLEARANCE + RING_WIDTH)
+    ring_y0 = kit.snap(iso_activ_bottom - RING_CLEARANCE - RING_WIDTH)
+    ring_y1 = kit.snap(iso_activ_top + RING_CLEARANCE + RING_WIDTH)
+    ring(top, layout, ring_x0, ring_y0, ring_x1, ring_y1, RING_WIDTH, ["NWell"])
+    box(top, layout, "nBuLay", ring_x0, ring_y0, ring_x1, ring_y1)
+    tie_inset = (RING_WIDTH - TIE_WIDTH) / 2
+    tie_ring(top, layout, ring_x0 + tie_inset, ring_y0 + tie_inset,
+             ring_x1 - tie_inset, ring_y1 - tie_inset, implant=False)
+    tgo = kit.WELL_RULES["tgo_extension_activ"] + 0.03
+    box(top, layout, "ThickGateOx", iso_left - tgo, iso_activ_bottom - tgo,
+        iso_right + tgo, iso_activ_top + tgo)
+
+    # outer substrate ring
+    left = min(lv.gate_bus[0], hv.gate_bus[0], ring_x0) - OUTER_GAP - TIE_WIDTH
+    right = max(lv.span[1], ring_x1) + OUTER_GAP + TIE_WIDTH
+    vss_bus = (lv_y - TRUNK_GAP - BUS_HEIGHT, lv_y - TRUNK_GAP)
+    d_bus = (hv_top + TRUNK_GAP, hv_top + TRUNK_GAP + BUS_HEIGHT)
+    outer_y0 = kit.snap(vss_bus[0] + (BUS_HEIGHT - TIE_WIDTH) / 2)
+    outer_y1 = kit.snap(d_bus[1] + OUTER_GAP + TIE_WIDTH)
+    tie_ring(top, layout, kit.snap(left), outer_y0, kit.snap(right), outer_y1, implant=True)
+
+    # buses and trunk extensions
+    bus_x0, bus_x1 = x_left, x_right
+    box(top, layout, "TopMetal1", bus_x0, vss_bus[0], bus_x1, vss_bus[1])
+    box(top, layout, "TopMetal1", bus_x0, d_bus[0], bus_x1, d_bus[1])
+    tie_y = (outer_y0 + 0.05, outer_y0 + TIE_WIDTH - 0.05)
+    ring_tie_y = (ring_y1 - tie_inset - TIE_WIDTH + 0.05, ring_y1 - tie_inset - 0.05)
+    for slot, (x0, x1, kind) in enumerate(lv.trunk_x):
+        if slot % 2 == 0:
+            trunk(top, layout, x0, x1, lv_y + lv.height, hv_y)
+        else:
+            trunk(top, layout, x0, x1, vss_bus[0], lv_y)
+            via_stack(top, layout, "Metal1", "Metal5", x0, tie_y[0], x1, tie_y[1])
+    for slot, (x0, x1, kind) in enumerate(hv.trunk_x):
+        if slot % 2 == 1:
+            trunk(top, layout, x0, x1, hv_top, d_bus[1])
+            via_stack(top, layout, "Metal1", "Metal5", x0, ring_tie_y[0], x1, ring_tie_y[1])
+
+    # pins
+    geometry.label(top, layout, "TopMetal1", "D", (bus_x0 + bus_x1) / 2, sum(d_bus) / 2)
+    geometry.label(top, layout, "TopMetal1", "VSS", (bus_x0 + bus_x1) / 2, sum(vss_bus) / 2)
+    for array, name, y in ((lv, "G", lv_y), (hv, "GC", hv_y)):
+        x0, y0, x1, y1 = array.gate_bus
+        box(top, layout, "Metal3", x0, y + y0, x1, y + y1)
+        geometry.label(top, layout, "Metal3", name, (x0 + x1) / 2, y + (y0 + y1) / 2)
+
+    return layout, top, {"switch": lv, "cascode": hv}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sizes")
+    parser.add_argument("gds")
+    parser.add_argument("--generator", default="magic", choices=["magic", "pcell"])
+    args = parser.parse_args(argv)
+    try:
+        sizes = read_sizes(args.sizes)
+        out = Path(args.gds)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        layout, top, arrays = draw(sizes, out.parent / "devices", args.generator)
+    except (SizesError, switch.SwitchError, kit.KitError, ValueError) as error:
+        print(f"classe_switch: {error}", file=sys.stderr)
+        return 1
+    layout.write(str(out))
+    box_ = top.dbbox()
+    print(f"classe_switch: {out} {box_.width():.2f} x {box_.height():.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

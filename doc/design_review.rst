@@ -1,0 +1,261 @@
+..  ============================================================================
+..  design_review.rst   Design review findings and their covering tests
+..  ============================================================================
+
+=============
+Design review
+=============
+
+
+1  Review of the plan
+=====================
+
+Before any design work, the architecture of the project was read by reviewers
+who were given only the requirements and the plan. Each finding was worked
+through a concrete failing case, and the plan was fixed without easing any
+limit.
+
+The findings of the Design review of the plan are listed below with the test or
+run that covers each. Section numbers in the Fix column refer to the
+architecture of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The plan raised the hv VDB and VSB ratings from the card's 1.6 V to
+       3.0 V. With the body on the source, the cascode VDB reaches 2.8 to
+       3.0 V, up to 1.9 times the card value, while the stress ratio still
+       prints 1.0 or less.
+     - serious
+     - Card values kept and read from the model files. The stack then holds
+       3.1 V, and the drain must peak below it (section 2.3).
+     - Unit test of the rating reader against the model cards. Stress rows at
+       every corner.
+     - Open, step 1 (stress code that reads the kit's ratings) and step 2
+       (stress margin at every corner).
+   * - DR2
+     - With its drain at VDD, an lv preamplifier may swing only 0.3 V
+       (0.24 V at 1.26 V). Delivering 2 mW at that swing takes 13 mA of RF
+       current and about 16 mW of DC against 6 mW budgeted, and at 5 mA the
+       0.8 V swing gives a stress ratio of 1.33.
+     - serious
+     - Drive power set by the resonated switch gate and kept near 1 mW by a
+       high-Q interstage. Preamplifier cascoded where its swing would exceed
+       the lv ratings (section 3.3).
+     - Stress figure over every preamplifier MOS. Drain swing and DC power of
+       the sizing study at every corner.
+     - Open, step 2 (sizing study) and step 4 (schematic benches).
+   * - DR3
+     - A cascode gate self-biased at VDD conducts near 0.85 V, where Ron x W
+       is 24300 ohm um at ss_hot and the loss floor 0.77 instead of the 0.25
+       planned at 1.0 V and tt, so PAE falls to about 23 %. The divider window at a
+       4.3 V peak (0.226 to 0.290) is narrower than the shift of alpha from
+       MIM tolerance and the fourfold hv Cgd change.
+     - serious
+     - Cascode gate lifted above VDD by the rectified drain swing, drain peak
+       shaped to 2.2 to 2.4 VDD, bypass sized by a nonlinear transient at
+       every corner and MIM extreme (sections 1.1, 3.2, 3.3).
+     - Output-stage study with the margin of every terminal pair at every
+       corner and MIM extreme.
+     - Open, step 2 (output-stage study).
+   * - DR4
+     - The spiral model followed neither corner nor temperature. TopMetal2
+       reaches 17.7 mohm/sq at ss_hot against the 11 mohm/sq assumed, about
+       1 dB of output power, and the DC-feed drop (0.6 dB at tt, 1.0 dB at
+       ss_hot) sat in no budget line.
+     - serious
+     - rsh_rppd mapped onto the TopMetal2 sheet resistance with 3800 ppm/K,
+       oxide capacitance scaled by cap_cpara, every spiral budgeted at every
+       corner (sections 3.2, 3.6).
+     - Model test at three corners and two temperatures against a hand
+       calculation. Second-method comparison at tt.
+     - Open, step 3 (inductor model).
+   * - DR5
+     - The enable bench took its settled value from the end of its own 450 ns
+       window, so it could never report more than about 357 ns. A design of
+       tau 200 ns that settles in 316 ns would read 248 ns and pass, and a
+       measure that never triggered voided the run instead of failing it.
+     - serious
+     - Reference taken from the tran steady state at the same corner, window
+       length printed when the band is never entered, window long enough for
+       the faulted design (section 3.7).
+     - Bench test on a synthetic envelope of known tau. The tenfold
+       enable-path fault.
+     - Open, step 4 (enable bench).
+   * - DR6
+     - A tenfold enable-path capacitor was not sure to fail. If the cascode
+       gate RC set start-up, tau moved from 3 ns to 30 ns and still passed,
+       and if the bypass were the enlarged part, alpha fell to 0.04 and the
+       stress row failed in place of enable_settle.
+     - serious
+     - The enable-path capacitor is a named bias filter with a tau of about
+       15 ns to 100 ns (sections 2.5, 3.4).
+     - Tenfold fault on the schematic and on the extracted block.
+     - Open, step 4 (schematic faults) and step 5 (block faults).
+   * - DR7
+     - Halving the shunt MIM moves PAE by only about half a point, because
+       output power rises as efficiency falls. A MIM large enough to trip the
+       stress row under the fault doubles the loss floor and costs about
+       9 points of PAE at ss_hot.
+     - serious
+     - Fault names spec stress alone, MIM share chosen for efficiency,
+       faulted drain peak recorded at each corner, fault listed as a miss if
+       no efficient design trips it (section 2.5).
+     - Fault run on the extracted block. Faulted drain peaks in the sizing
+       table.
+     - Open, step 5 (fault run) and step 2 (sizing table).
+   * - DR8
+     - A wildcard pending row such as ``classe_pa:spec:*`` stays while any row
+       under it fails, so a row that was met and later lost would not fail CI.
+     - serious
+     - One pending row per open item, and no wildcard item for a part that
+       exists (section 6).
+     - ``signoff/pending``, one row per open item.
+     - In place, checked when the pending list is edited.
+   * - DR9
+     - At 62.5 mA of DC the switch carries 96 mA RMS. A 1.1 mm cascode in
+       5 um fingers has 113 drain stripes, each carrying 0.55 mA on average
+       against 0.36 mA allowed on narrow Metal1, and the stacked straps add
+       about 63 aF per um of width to Cp outside the budget.
+     - serious
+     - Strap stack and finger width fixed in the sizing study, strap
+       capacitance counted in Cp, the larger of average and RMS current
+       compared with the DC rule (sections 3.5, 4.4).
+     - Tests of the strap check and its planted narrowed strap.
+     - Open, remainder of step 1 (strap check and its planted fault).
+   * - DR10
+     - A 450 ns enable run spans 1100 RF periods. Ten periods of 600 PSP
+       instances took 28 s at a 2 ps step, so one extracted enable run would
+       take about an hour and CI could not close in 60 minutes.
+     - serious
+     - Extraction merges parallel fingers, the cost per period of the
+       extracted cell is measured, start-up stress is read at a fine step only
+       around the peak (section 3.7).
+     - Cost-per-period measurement of the extracted classe_switch cell and
+       its report. CI time of every landing.
+     - In place.
+   * - DR11
+     - The tran bench ran 60 periods (24.5 ns), shorter than the time constant
+       of the rectified cascode bias, so every figure was read with the gate
+       about 0.2 V below its burst value.
+     - serious
+     - Tran bench starts from the enabled state or runs five of the slowest
+       time constants, and fails while the envelope or the gate average still
+       moves (section 3.7).
+     - Settling test inside the tran bench.
+     - Open, step 4 (tran bench settling test).
+   * - DR12
+     - The PAE of the budget table did not follow from its own rows.
+     - minor
+     - Table recomputed at ss_hot (section 3.2).
+     - No test needed.
+     - Fixed in the plan.
+   * - DR13
+     - The lv gate capacitance at a gate of 0.75 V is 1.5 fF/um, above the
+       0.9 to 1.2 fF/um first stated.
+     - minor
+     - Value corrected (section 3.1).
+     - No test needed.
+     - Fixed in the plan.
+   * - DR14
+     - The first stress window was stated at the textbook drain peak, which
+       the card ratings of DR1 no longer allow.
+     - minor
+     - Window rewritten for the card ratings (section 3.3).
+     - No test needed.
+     - Fixed in the plan.
+
+Each open finding has its own row in ``signoff/pending`` under the key
+``review:DRn`` (for example ``review:DR3``).
+
+
+2  Second review
+================
+
+A second reading of the plan gave five more cases. No simulation has been run
+for them yet, and none of the parts they concern is built yet (the enable-path
+bias network, the preamplifier, the enable and tran benches, and the extraction
+of the full stage). The Fix column therefore states the rule that each part
+must follow when it is built.
+
+The five cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - SR1
+     - At the end of a burst EN falls and the cascode gate is pulled to ground
+       while the RF drive is still present. As the gate passes about 1.2 V the
+       mid node peaks near 0.6 V, so the cascode holds about 2.1 V (2.7 V less
+       0.6 V) against its 1.6 V VDB rating at every burst end, and no stress
+       row looks at EN falling.
+     - serious
+     - On EN low the switch drive is stopped first, and the cascode gate is
+       pulled down only after the drain swing has decayed.
+     - Stress run from EN falling to off with the drive present, at every
+       corner.
+     - Not built yet. Rule recorded, row ``review:SR1`` in
+       ``signoff/pending``.
+   * - SR2
+     - The disabled current is measured without drive, but the row binds with
+       the -5 dBm drive present. With EN low, the input match steps 0.316 mW
+       up to about 0.56 V peak at a 500 ohm gate, which turns the lv
+       preamplifier NMOS on every cycle and can draw hundreds of uA against
+       10 uA.
+     - serious
+     - The preamplifier cascode is mandatory, with its gate grounded while EN
+       is low.
+     - Off bench run with the -5 dBm drive, its supply current held to 10 uA.
+     - Not built yet. Rule recorded, row ``review:SR2`` in
+       ``signoff/pending``.
+   * - SR3
+     - Drive that starts after EN (for example 1 us later) meets a cascode gate
+       that has not lifted, because only the rectified drain swing lifts it. A
+       2.6 V drain peak over a mid node near 0.7 V puts 1.9 V on the cascode
+       against 1.6 V.
+     - serious
+     - The cascode gate is lifted independently of the RF drive, or the drain
+       swing is limited until the gate has lifted.
+     - Stress run that steps the drive on with EN already high.
+     - Not built yet. Rule recorded, row ``review:SR3`` in
+       ``signoff/pending``.
+   * - SR4
+     - The tran and enable benches take their references from each other. A
+       slow bias error (output 3 dB low, recovering with 1 us) passes the
+       0.05 dB drift check between two groups of 8 periods, and the enable
+       bench then reads 215 ns against a true 1100 ns.
+     - serious
+     - Drift is judged on the extrapolated remaining error, with the groups at
+       least one slowest time constant apart. The tran bench runs until that
+       error is below 0.05 dB, whatever its starting state.
+     - Settling test of the tran bench on the extrapolated error.
+     - Not built yet. Rule recorded, row ``review:SR4`` in
+       ``signoff/pending``.
+   * - SR5
+     - The extraction is held only to wiring capacitance, so strap, via,
+       supply and ground resistance can drop out. At 96 mA RMS, 0.6 ohm loses
+       5.5 mW and takes PAE at ss_hot from 28 % to about 24.4 %, while a
+       capacitance-only netlist still reports 28 %.
+     - serious
+     - The extracted netlist holds strap, via, supply and ground resistance in
+       the high-current paths, lumped per merged group, and that loss is in
+       the budget.
+     - One high-current path against a hand calculation. PAE row on the
+       extracted netlist at ss_hot.
+     - Not built yet. Rule recorded, row ``review:SR5`` in
+       ``signoff/pending``.

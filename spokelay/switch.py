@@ -1,0 +1,281 @@
+# ==============================================================================
+# switch.py   Multi-finger switch array with current-rated straps
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from spokelay import devices, geometry, kit
+from spokelay.geometry import box, cut_array
+
+
+class SwitchError(ValueError):
+    pass
+
+
+@dataclass
+class SwitchSpec:
+    device: str
+    finger_width: float        # um
+    length: float              # um
+    fingers: int               # whole array
+    rows: int
+    drain_dc_ma: float         # array total
+    drain_rms_ma: float
+    gate_rms_ma: float
+    slots: list                # trunk type per slot, "drain" or "source"
+
+    @property
+    def fingers_per_row(self):
+        return self.fingers // self.rows
+
+    @property
+    def row_size(self):
+        return devices.MosSize(self.device, self.finger_width, self.length, self.fingers_per_row)
+
+    def check(self):
+        if self.rows < 1 or self.fingers % self.rows:
+            raise SwitchError(f"{self.fingers} fingers do not split into {self.rows} equal rows")
+        if self.fingers_per_row % 2:
+            raise SwitchError(f"{self.fingers_per_row} fingers per row: the count must be even "
+                              "so that both outer stripes are sources")
+        if not self.slots or any(s not in ("drain", "source") for s in self.slots):
+            raise SwitchError("trunk slots must name drain or source")
+        for kind in ("drain", "source"):
+            if kind not in self.slots:
+                raise SwitchError(f"no {kind} trunk slot")
+        for value, what in ((self.drain_dc_ma, "DC"), (self.drain_rms_ma, "RMS"),
+                            (self.gate_rms_ma, "gate RMS")):
+            if not value > 0:
+                raise SwitchError(f"{what} current must be positive, got {value}")
+        devices.check_size(self.row_size)
+        return self
+
+
+@dataclass
+class Strap:
+    """One current-carrying piece, for the strap table and the strap check."""
+    net: str
+    layers: list
+    width: float
+    current_ma: float
+    cuts: dict = field(default_factory=dict)
+
+    def capacity_ma(self):
+        return sum(kit.line_limit_ma(metal, self.width_of(metal)) for metal in self.layers)
+
+    def width_of(self, metal):
+        return self.width[metal] if isinstance(self.width, dict) else self.width
+
+
+@dataclass
+class SwitchArray:
+    cell: db.Cell
+    spec: SwitchSpec
+    width: float
+    height: float
+    trunk_x: list              # (x0, x1, kind) per slot
+    tap_y: list                # (y0, y1) Metal1 of each tap stripe
+    gate_bus: tuple            # x0, y0, x1, y1
+    straps: list
+    bands: list                # (kind, y0, y1) of the Metal4 bands
+    span: tuple                # x0, x1 of the stripes
+
+    def subcircuit(self, name):
+        lines = [f".subckt {name} D G S B"]
+        for row in range(self.spec.rows):
+            lines.append(devices.spice_line(f"row{row}", self.spec.row_size, "D", "G", "S", "B"))
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Fixed offsets around a row (um)
+# ------------------------------------------------------------------------------
+
+TAP_ZONE = 0.96          # below each row: tap stripe and clearances
+TAP_ACTIV = (-0.62, -0.22)
+TAP_METAL = (-0.55, -0.29)
+TAP_PAD = (-0.60, -0.24)
+BAND_GAP = 0.30
+GATE_BUS_SPACE = 0.50
+
+
+def _device_geometry(layout, cell):
+    """Stripe centres, Activ span and gate bar spans of one device cell."""
+    activ = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Activ"))).merged().bbox()
+    metal1 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal1"))).merged()
+    metal2 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal2"))).merged()
+    dbu = layout.dbu
+    stripes = sorted((p.bbox().center().x * dbu, p.bbox().width() * dbu)
+                     for p in metal1.each() if p.bbox().height() > activ.height() / 2)
+    bars = sorted((p.bbox().bottom * dbu, p.bbox().top * dbu, p.bbox().left * dbu, p.bbox().right * dbu)
+                  for p in metal2.each() if p.bbox().width() > activ.width() / 2)
+    if len(bars) != 2:
+        raise SwitchError(f"{cell.name}: expected two gate bars on Metal2, found {len(bars)}")
+    return {
+        "activ": (activ.left * dbu, activ.bottom * dbu, activ.right * dbu, activ.top * dbu),
+        "stripes": stripes,
+        "bars": bars,
+        "bbox": cell.dbbox(),
+    }
+
+
+def build(layout, spec, name, workdir, generator="magic", trunks=True):
+    """Draws the array in a new cell and returns a SwitchArray."""
+    spec.check()
+    top = layout.create_cell(name)
+    device = devices.device_cell(layout, spec.row_size, workdir, generator)
+    geo = _device_geometry(layout, device)
+    stripes = geo["stripes"]
+    expected = spec.fingers_per_row + 1
+    if len(stripes) != expected:
+        raise SwitchError(f"{device.name}: {len(stripes)} source/drain stripes, expected {expected}")
+
+    pitch = stripes[1][0] - stripes[0][0]
+    bottom_bar, top_bar = geo["bars"]
+    strap_y0 = kit.snap(bottom_bar[1] + kit.METAL_RULES["Metal2"]["space"] + 0.01)
+    strap_y1 = kit.snap(top_bar[0] - kit.METAL_RULES["Metal2"]["space"] - 0.01)
+    row_height = geo["bbox"].height()
+    row_pitch = kit.snap(row_height + TAP_ZONE)
+
+    # stripe currents
+    drain_stripes = spec.fingers_per_row // 2 * spec.rows
+    source_stripes = (spec.fingers_per_row // 2 + 1) * spec.rows
+    stripe_ma = {
+        "drain": max(spec.drain_dc_ma, spec.drain_rms_ma) / drain_stripes,
+        "source": max(spec.drain_dc_ma, spec.drain_rms_ma) / source_stripes,
+    }
+
+    # strap width per stripe: Metal1 of the device plus Metal2 and Metal3
+    m1_width = min(w for _, w in stripes)
+    room = kit.snap(pitch - kit.METAL_RULES["Metal2"]["wide_space"])
+    straps = []
+    strap_width = {}
+    for kind in ("drain", "source"):
+        need = stripe_ma[kind] - kit.line_limit_ma("Metal1", m1_width)
+        width = kit.METAL_RULES["Metal2"]["width"]
+        while 2 * kit.line_limit_ma("Metal2", width) < need:
+            width = kit.snap(width + kit.GRID)
+            if width > room:
+                raise SwitchError(
+                    f"{kind} stripe carries {stripe_ma[kind]:.3f} mA but Metal1 to Metal3 "
+                    f"straps fit only {room:.3f} um at a {pitch:.3f} um finger pitch")
+        width = max(width, kit.VIA_RULES["Via1"]["size"] + 2 * 0.005 + 0.01)
+        strap_width[kind] = kit.snap(min(max(width, 0.26), room))
+
+    # rows
+    for row in range(spec.rows):
+        y = row * row_pitch + TAP_ZONE
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0, y)))
+        band_split = (strap_y0 + strap_y1) / 2
+        bands = {
+            "source": (y + strap_y0, y + band_split - BAND_GAP / 2),
+            "drain": (y + band_split + BAND_GAP / 2, y + strap_y1),
+        }
+        for index, (x, _) in enumerate(stripes):
+            kind = "source" if index % 2 == 0 else "drain"
+            half = strap_width[kind] / 2
+            y0, y1 = y + strap_y0, y + strap_y1
+            box(top, layout, "Metal2", x - half, y0, x + half, y1)
+            box(top, layout, "Metal3", x - half, y0, x + half, y1)
+            via1 = cut_array(top, layout, "Via1", x - half, y0, x + half, y1, side=0.01)
+            via2 = cut_array(top, layout, "Via2", x - half, y0, x + half, y1, side=0.01)
+            band = bands[kind]
+            via3 = cut_array(top, layout, "Via3", x - half, band[0], x + half, band[1], side=0.01)
+            straps.append(Strap(f"{kind}", ["Metal1", "Metal2", "Metal3"],
+                                {"Metal1": m1_width, "Metal2": strap_width[kind],
+                                 "Metal3": strap_width[kind]},
+                                stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3}))
+        x_left = stripes[0][0] - strap_width["source"] / 2
+        x_right = stripes[-1][0] + strap_width["source"] / 2
+        for kind, (b0, b1) in bands.items():
+            box(top, layout, "Metal4", x_left, b0, x_right, b1)
+
+    array_left = min(geo["bbox"].left, stripes[0][0] - strap_width["source"] / 2)
+    array_right = max(geo["bbox"].right, stripes[-1][0] + strap_width["source"] / 2)
+    height = spec.rows * row_pitch + TAP_ZONE
+
+    # taps below every row and above the last
+    tap_y = []
+    for tap in range(spec.rows + 1):
+        y = tap * row_pitch + TAP_ZONE
+        box(top, layout, "Activ", array_left, y + TAP_ACTIV[0], array_right, y + TAP_ACTIV[1])
+        box(top, layout, "pSD", array_left - 0.03, y + TAP_ACTIV[0] - 0.03,
+            array_right + 0.03, y + TAP_ACTIV[1] + 0.03)
+        box(top, layout, "Metal1", array_left + 0.02, y + TAP_METAL[0],
+            array_right - 0.02, y + TAP_METAL[1])
+        rule = kit.VIA_RULES["Cont"]
+        for x in geometry.cut_positions(array_left, array_right, rule["size"], 0.20, 0.10):
+            box(top, layout, "Cont", x - 0.08, y - 0.50, x + 0.08, y - 0.34)
+        tap_y.append((y + TAP_METAL[0], y + TAP_METAL[1]))
+
+    bands = []
+    for row in range(spec.rows):
+        y = row * row_pitch + TAP_ZONE
+        band_split = (strap_y0 + strap_y1) / 2
+        bands.append(("source", y + strap_y0, y + band_split - BAND_GAP / 2))
+        bands.append(("drain", y + band_split + BAND_GAP / 2, y + strap_y1))
+
+    # gate bus on the left, Metal2 and Metal3
+    bus_width = kit.snap(max(kit.width_for_current("Metal2", spec.gate_rms_ma / 2), 0.5))
+    bus_x1 = kit.snap(array_left - GATE_BUS_SPACE)
+    bus_x0 = kit.snap(bus_x1 - bus_width)
+    for row in range(spec.rows):
+        y = row * row_pitch + TAP_ZONE
+        for bar in geo["bars"]:
+            box(top, layout, "Metal2", bus_x0, y + bar[0], bar[2] + 0.3, y + bar[1])
+    bus_y0 = TAP_ZONE + geo["bars"][0][0]
+    bus_y1 = (spec.rows - 1) * row_pitch + TAP_ZONE + geo["bars"][1][1]
+    box(top, layout, "Metal2", bus_x0, bus_y0, bus_x1, bus_y1)
+    box(top, layout, "Metal3", bus_x0, bus_y0, bus_x1, bus_y1)
+    cut_array(top, layout, "Via2", bus_x0, bus_y0, bus_x1, bus_y1)
+    straps.append(Strap("gate bus", ["Metal2", "Metal3"], bus_width, spec.gate_rms_ma))
+
+    array = SwitchArray(top, spec, array_right - bus_x0, height, [], tap_y,
+                        (bus_x0, bus_y0, bus_x1, bus_y1), straps, bands, (array_left, array_right))
+    if trunks:
+        draw_trunks(layout, array, array_left, array_right)
+    return array
+
+
+def draw_trunks(layout, array, x_left, x_right):
+    """Metal5 and TopMetal1 trunks over every row, one per slot."""
+    spec = array.spec
+    top = array.cell
+    height = array.height
+    slot_pitch = (x_right - x_left) / len(spec.slots)
+    trunk_width = kit.snap(slot_pitch - kit.METAL_RULES["TopMetal1"]["space"] - 0.1)
+    if trunk_width < kit.METAL_RULES["TopMetal1"]["width"]:
+        raise SwitchError(f"{len(spec.slots)} trunk slots leave {trunk_width:.2f} um per trunk, "
+                          "under the TopMetal1 minimum width")
+    count = {kind: spec.slots.count(kind) for kind in ("drain", "source")}
+    for slot, kind in enumerate(spec.slots):
+        x0 = kit.snap(x_left + slot * slot_pitch + (slot_pitch - trunk_width) / 2)
+        x1 = kit.snap(x0 + trunk_width)
+        array.trunk_x.append((x0, x1, kind))
+        current = max(spec.drain_dc_ma, spec.drain_rms_ma) / count[kind]
+        strap = Strap(f"{kind} trunk", ["Metal5", "TopMetal1"], trunk_width, current)
+        if strap.capacity_ma() < current:
+            raise SwitchError(f"{kind} trunk of {trunk_width:.2f} um carries {current:.1f} mA, "
+                              f"over its {strap.capacity_ma():.1f} mA limit")
+        box(top, layout, "Metal5", x0, 0, x1, height)
+        box(top, layout, "TopMetal1", x0, 0, x1, height)
+        strap.cuts["TopVia1"] = cut_array(top, layout, "TopVia1", x0, 0, x1, height)
+        strap.cuts["Via4"] = sum(cut_array(top, layout, "Via4", x0, b0, x1, b1)
+                                 for band, b0, b1 in array.bands if band == kind)
+        array.straps.append(strap)
+
+        # body taps join the source trunks
+        if kind == "source":
+            for y0, y1 in array.tap_y:
+                pad0, pad1 = y0 - 0.05, y1 + 0.05
+                via1 = cut_array(top, layout, "Via1", x0, y0, x1, y1, side=0.01, axis="y")
+                if via1 == 0:
+                    raise SwitchError("no Via1 fits on a tap stripe")
+                for metal in ("Metal2", "Metal3", "Metal4"):
+                    box(top, layout, metal, x0, pad0, x1, pad1)
+                for cut in ("Via2", "Via3", "Via4"):
+                    cut_array(top, layout, cut, x0, pad0, x1, pad1, side=0.05, axis="y")
+
