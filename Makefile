@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile   Build, test and sign off spokelay and classe_pa
+# ==============================================================================
+
+PYTHON_BASE ?= python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG      := signoff/classe_pa.toml
+DESIGN      := design/classe_pa
+
+GDS      := build/gds/classe_switch.gds
+NETLISTS := build/netlist/classe_switch.spice
+
+.PHONY: all build layout netlist signoff test cost clean
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: build signoff
+
+build: layout netlist
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+signoff: build
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+build/gds/classe_switch.gds: $(DESIGN)/switch.toml $(DESIGN)/classe_switch.py spokelay/*.py $(VENV)/installed
+	$(PYTHON) $(DESIGN)/classe_switch.py $< $@
+
+# ------------------------------------------------------------------------------
+# Schematic netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem, so it gets its own.
+build/netlist/%.spice: $(DESIGN)/%.sch $(VENV)/installed
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1
+	$(PYTHON) -m spokelay.netcheck $@ $*
+
+# ------------------------------------------------------------------------------
+# Cost per period of the extracted switch cell (outside CI)
+# ------------------------------------------------------------------------------
+
+cost: build
+	signoff extract $(CONFIG) classe_switch
+	$(PYTHON) benches/cost/cost_per_period.py build/extracted/classe_switch.spice --periods 4
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+# spokelay
+
+spokelay is a Python library of layout primitives for 2.4 GHz power stages on
+the IHP SG13G2 process. It draws what a generic analog placer draws badly: a
+switch of a few millimetres of gate width as an array of fingers whose drain
+and source straps are sized to the process's DC current limits, MIM arrays,
+isolated guard rings, and spiral inductors that carry their own model. The
+library is proved by `classe_pa`, a two-stage Class E amplifier for the 2402
+to 2480 MHz band that a duty-cycled radio keys on for each burst.
+
+The first cell of the stage is `classe_switch`: a 1.5 mm sg13_lv_nmos switch
+under a 1.5 mm sg13_hv_nmos cascode. The cascode sits in an isolated p-well
+(nBuLay with an NWell ring tied to the drain) with its body on the mid node,
+and a substrate ring on VSS surrounds the cell.
+
+## 1 Set-up
+
+Two commands serve a fresh machine. Both create a virtual environment in
+`.venv` and install the Python packages into it.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every layout and netlist from source, then runs `signoff run signoff/classe_pa.toml` |
+| `make test` | builds, runs pytest, then the same sign-off run |
+
+## 2 Tools
+
+The tools below must be on the machine. They are not installed by the
+project.
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off: kit DRC and LVS, extraction, benches over corners and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models, DRC and LVS decks |
+| Magic | device cells from the kit's generators |
+| KLayout and its Python module | drawing through klayout.db, SG13_dev PCells as the fallback |
+| xschem | schematics, netlisted in batch with the kit's xschemrc |
+| ngspice 45 | simulation with the kit's .spiceinit |
+
+The Python packages are numpy, scipy, spicelib, gdstk, klayout and pytest,
+all served by PyPI under those names.
+
+## 3 Layout
+
+The package and the design files are laid out as below.
+
+| Path | Contents |
+| --- | --- |
+| `spokelay/kit.py` | SG13G2 layers, drawing rules, metal and via DC current limits |
+| `spokelay/devices.py` | MOS cells from Magic's generators, KLayout PCells as the fallback |
+| `spokelay/switch.py` | multi-finger switch array with current-rated straps and trunks |
+| `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
+| `spokelay/netcheck.py` | check of a netlisted schematic |
+| `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
+| `benches/cost/` | cost per RF period of an extracted cell |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes |
+| `doc/` | design review table and reports |
+
+## 4 Open items
+
+`signoff/pending` lists one row for every item of the specification that is
+not yet built or met. CI prints it at the end of every run.
