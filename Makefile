@@ -67,9 +67,21 @@ build/netlist/%.spice: $(DESIGN)/%.sch $(VENV)/installed
 # Cost per period of the extracted switch cell (outside CI)
 # ------------------------------------------------------------------------------
 
+# The sign-off extraction carries wiring resistance; a copy of the
+# configuration with parasitics = "c" gives the capacitance-only netlist.
 cost: build
+	@mkdir -p build/cost
 	signoff extract $(CONFIG) classe_switch
-	$(PYTHON) benches/cost/cost_per_period.py build/extracted/classe_switch.spice --periods 4
+	cp build/extracted/classe_switch.spice build/cost/classe_switch_rc.spice
+	sed 's/^parasitics *= *"rc"/parasitics = "c"/' $(CONFIG) > build/cost/classe_pa_c.toml
+	grep -q '^parasitics = "c"' build/cost/classe_pa_c.toml
+	signoff extract build/cost/classe_pa_c.toml classe_switch
+	cp build/extracted/classe_switch.spice build/cost/classe_switch_c.spice
+	signoff extract $(CONFIG) classe_switch
+	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_rc.spice \
+	    --periods 4 --workdir build/cost/run_rc | tee build/cost/rc.txt
+	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_c.spice \
+	    --periods 10 --workdir build/cost/run_c | tee build/cost/c.txt
 
 clean:
 	rm -rf build

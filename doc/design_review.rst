@@ -139,9 +139,12 @@ architecture of the project.
      - Extraction merges parallel fingers, the cost per period of the
        extracted cell is measured, start-up stress is read at a fine step only
        around the peak (section 3.7).
-     - Cost-per-period measurement of the extracted classe_switch cell and
-       its report. CI time of every landing.
-     - In place.
+     - Cost per period of the extracted switch cell, measured with
+       ``make cost`` (report "Cost per period of the extracted switch
+       cell"). CI time of every landing.
+     - Measured. The sign-off extraction keeps all 600 fingers and costs
+       about 47 s per period with wiring resistance, so the merged extraction
+       stays open for step 5 (row ``review:DR10``).
    * - DR11
      - The tran bench ran 60 periods (24.5 ns), shorter than the time constant
        of the rectified cascode bias, so every figure was read with the gate

@@ -90,6 +90,29 @@ class SwitchArray:
         return "\n".join(lines) + "\n"
 
 
+def strap_width_for(current_ma, m1_width, pitch, kind="drain"):
+    """Metal2 and Metal3 width over a Metal1 stripe for its current."""
+    room = kit.snap(pitch - kit.METAL_RULES["Metal2"]["wide_space"])
+    need = current_ma - kit.line_limit_ma("Metal1", m1_width)
+    width = kit.METAL_RULES["Metal2"]["width"]
+    while 2 * kit.line_limit_ma("Metal2", width) < need - 1e-9:
+        width = kit.snap(width + kit.GRID)
+        if width > room:
+            raise SwitchError(
+                f"{kind} stripe carries {current_ma:.3f} mA but Metal1 to Metal3 "
+                f"straps fit only {room:.3f} um at a {pitch:.3f} um finger pitch")
+    # at least the Metal1 stripe, for the Via1 column
+    return kit.snap(min(max(width, m1_width), room))
+
+
+def check_cuts(strap, where):
+    for cut, count in strap.cuts.items():
+        limit = count * kit.CUT_CURRENT_MA[cut]
+        if limit < strap.current_ma:
+            raise SwitchError(f"{strap.net} {where}: {count} {cut} carry {limit:.2f} mA, "
+                              f"under its {strap.current_ma:.2f} mA")
+
+
 # ------------------------------------------------------------------------------
 # Fixed offsets around a row (um)
 # ------------------------------------------------------------------------------
@@ -150,20 +173,10 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
 
     # strap width per stripe: Metal1 of the device plus Metal2 and Metal3
     m1_width = min(w for _, w in stripes)
-    room = kit.snap(pitch - kit.METAL_RULES["Metal2"]["wide_space"])
     straps = []
     strap_width = {}
     for kind in ("drain", "source"):
-        need = stripe_ma[kind] - kit.line_limit_ma("Metal1", m1_width)
-        width = kit.METAL_RULES["Metal2"]["width"]
-        while 2 * kit.line_limit_ma("Metal2", width) < need:
-            width = kit.snap(width + kit.GRID)
-            if width > room:
-                raise SwitchError(
-                    f"{kind} stripe carries {stripe_ma[kind]:.3f} mA but Metal1 to Metal3 "
-                    f"straps fit only {room:.3f} um at a {pitch:.3f} um finger pitch")
-        width = max(width, kit.VIA_RULES["Via1"]["size"] + 2 * 0.005 + 0.01)
-        strap_width[kind] = kit.snap(min(max(width, 0.26), room))
+        strap_width[kind] = strap_width_for(stripe_ma[kind], m1_width, pitch, kind)
 
     # rows
     for row in range(spec.rows):
@@ -184,10 +197,12 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
             via2 = cut_array(top, layout, "Via2", x - half, y0, x + half, y1, side=0.01)
             band = bands[kind]
             via3 = cut_array(top, layout, "Via3", x - half, band[0], x + half, band[1], side=0.01)
-            straps.append(Strap(f"{kind}", ["Metal1", "Metal2", "Metal3"],
-                                {"Metal1": m1_width, "Metal2": strap_width[kind],
-                                 "Metal3": strap_width[kind]},
-                                stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3}))
+            strap = Strap(f"{kind}", ["Metal1", "Metal2", "Metal3"],
+                          {"Metal1": m1_width, "Metal2": strap_width[kind],
+                           "Metal3": strap_width[kind]},
+                          stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3})
+            check_cuts(strap, f"row {row} stripe {index}")
+            straps.append(strap)
         x_left = stripes[0][0] - strap_width["source"] / 2
         x_right = stripes[-1][0] + strap_width["source"] / 2
         for kind, (b0, b1) in bands.items():
@@ -265,6 +280,7 @@ def draw_trunks(layout, array, x_left, x_right):
         strap.cuts["TopVia1"] = cut_array(top, layout, "TopVia1", x0, 0, x1, height)
         strap.cuts["Via4"] = sum(cut_array(top, layout, "Via4", x0, b0, x1, b1)
                                  for band, b0, b1 in array.bands if band == kind)
+        check_cuts(strap, f"slot {slot}")
         array.straps.append(strap)
 
         # body taps join the source trunks

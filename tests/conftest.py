@@ -1,0 +1,18 @@
+# ==============================================================================
+# conftest.py   Shared fixtures of the spokelay tests
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design/classe_pa"))
+sys.path.insert(0, str(ROOT / "benches/cost"))
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT

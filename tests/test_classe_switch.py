@@ -1,0 +1,135 @@
+# ==============================================================================
+# test_classe_switch.py   Sizes input, schematic agreement and layout build
+# ==============================================================================
+
+import re
+
+import klayout.db as db
+import pytest
+
+import classe_switch
+from spokelay import kit
+
+SIZES = """
+[switch]
+device = "sg13_lv_nmos"
+finger_width = 5.0
+length = 0.13
+fingers = 300
+rows = 3
+gate_rms_ma = 18.0
+[cascode]
+device = "sg13_hv_nmos"
+finger_width = 5.0
+length = 0.45
+fingers = 300
+rows = 5
+gate_rms_ma = 10.0
+[drain]
+dc_ma = 62.5
+rms_ma = 96.0
+[trunks]
+slots = 8
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "switch.toml"
+    path.write_text(text)
+    return path
+
+
+# bad sizes input
+def test_missing_sizes_file(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match="missing"):
+        classe_switch.read_sizes(tmp_path / "none.toml")
+
+
+def test_garbled_sizes_file(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match="not valid TOML"):
+        classe_switch.read_sizes(write(tmp_path, "[switch\nfingers = ="))
+
+
+def test_missing_key(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match=r"\[cascode\] has no 'rows'"):
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace("rows = 5\n", "")))
+
+
+def test_text_for_a_number(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match="is not a number"):
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace("length = 0.45", 'length = "0.45"')))
+
+
+def test_swapped_devices(tmp_path):
+    text = SIZES.replace('"sg13_lv_nmos"', '"x"').replace('"sg13_hv_nmos"', '"sg13_lv_nmos"')
+    with pytest.raises(classe_switch.SizesError, match="must be sg13_lv_nmos"):
+        classe_switch.read_sizes(write(tmp_path, text.replace('"x"', '"sg13_hv_nmos"')))
+
+
+def test_odd_slot_count(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match="even"):
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace("slots = 8", "slots = 7")))
+
+
+def test_cli_names_the_file(tmp_path, capsys):
+    assert classe_switch.main([str(tmp_path / "none.toml"), str(tmp_path / "x.gds")]) == 1
+    assert "none.toml" in capsys.readouterr().err
+
+
+# schematic holds the committed sizes
+def test_schematic_matches_sizes(root):
+    sizes = classe_switch.read_sizes(root / "design/classe_pa/switch.toml")
+    text = (root / "design/classe_pa/classe_switch.sch").read_text()
+    found = {}
+    for block in re.findall(r"C \{sg13g2_pr/(sg13_\w+)\.sym\}[^{]*\{([^}]*)\}", text):
+        model, body = block
+        fields = dict(re.findall(r"(\w+)=(\S+)", body))
+        found[model] = fields
+    for part in ("switch", "cascode"):
+        table = sizes[part]
+        fields = found[table["device"]]
+        width = table["finger_width"] * table["fingers"]
+        assert float(fields["w"].rstrip("u")) == pytest.approx(width)
+        assert float(fields["l"].rstrip("u")) == pytest.approx(table["length"])
+        assert int(fields["ng"]) == table["fingers"]
+        assert fields["m"] == "1"
+
+
+# layout of the committed sizes
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, root):
+    sizes = classe_switch.read_sizes(root / "design/classe_pa/switch.toml")
+    return classe_switch.draw(sizes, tmp_path_factory.mktemp("cell"))
+
+
+def test_pins_are_labelled_on_metal(drawn):
+    layout, top, _ = drawn
+    labels = {}
+    for metal in ("Metal3", "TopMetal1"):
+        for shape in top.shapes(layout.layer(*kit.LAYERS[metal + ".text"])).each():
+            labels[shape.text.string] = metal
+    assert labels == {"D": "TopMetal1", "VSS": "TopMetal1", "G": "Metal3", "GC": "Metal3"}
+
+
+def test_cascode_sits_in_nbulay_inside_its_ring(drawn):
+    layout, top, arrays = drawn
+    nbulay = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["nBuLay"]))).merged()
+    nwell = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["NWell"]))).merged()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
+    assert nbulay.count() == 1 and nwell.count() == 1
+    ring_hole = db.Region(nwell.bbox()) - nwell
+    inside = activ & ring_hole
+    assert not inside.is_empty()
+    assert (inside - nbulay).is_empty()
+    outside = activ - nbulay
+    assert not outside.is_empty()
+
+
+def test_finger_count_of_each_array(drawn):
+    layout, top, arrays = drawn
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["GatPoly"]))).merged()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
+    tgo = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["ThickGateOx"]))).merged()
+    gates = poly & activ
+    assert (gates & tgo).count() == 300
+    assert (gates - tgo).count() == 300

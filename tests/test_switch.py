@@ -1,0 +1,143 @@
+# ==============================================================================
+# test_switch.py   Switch array straps, trunks and subcircuit
+# ==============================================================================
+
+import klayout.db as db
+import pytest
+
+from spokelay import kit, switch
+
+
+def spec(**change):
+    values = dict(device="sg13_lv_nmos", finger_width=3.0, length=0.13, fingers=28, rows=2,
+                  drain_dc_ma=4.0, drain_rms_ma=6.0, gate_rms_ma=2.0, slots=["drain", "source"])
+    values.update(change)
+    return switch.SwitchSpec(**values)
+
+
+def build(tmp_path, **change):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, switch.build(layout, spec(**change), "array", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("switch"))
+
+
+# spec checks
+def test_unequal_rows_fail():
+    with pytest.raises(switch.SwitchError, match="equal rows"):
+        spec(fingers=27, rows=2).check()
+
+
+def test_odd_fingers_per_row_fail():
+    with pytest.raises(switch.SwitchError, match="even"):
+        spec(fingers=26, rows=2).check()
+
+
+def test_missing_trunk_kind_fails():
+    with pytest.raises(switch.SwitchError, match="no source trunk"):
+        spec(slots=["drain", "drain"]).check()
+
+
+def test_zero_current_fails():
+    with pytest.raises(switch.SwitchError, match="RMS current must be positive"):
+        spec(drain_rms_ma=0.0).check()
+
+
+# straps meet the current rules they were sized by
+def test_every_strap_carries_its_current(small):
+    _, array = small
+    assert array.straps
+    for strap in array.straps:
+        assert strap.capacity_ma() >= strap.current_ma, strap
+
+
+def test_stripe_cuts_carry_the_stripe_current(small):
+    _, array = small
+    stripes = [s for s in array.straps if s.net in ("drain", "source")]
+    assert len(stripes) == 2 * 15
+    for strap in stripes:
+        for cut in ("Via1", "Via2", "Via3"):
+            assert strap.cuts[cut] * kit.CUT_CURRENT_MA[cut] >= strap.current_ma, (cut, strap)
+
+
+def test_rms_sets_the_stripe_current_when_larger(small):
+    _, array = small
+    drains = [s for s in array.straps if s.net == "drain"]
+    assert drains[0].current_ma == pytest.approx(6.0 / (7 * 2))
+
+
+def test_too_few_band_cuts_fail(tmp_path):
+    # 2 um fingers leave room for one Via3 per stripe in its band
+    with pytest.raises(switch.SwitchError, match="Via3 carry 0.40 mA"):
+        build(tmp_path, finger_width=2.0)
+
+
+def test_dc_sets_the_stripe_current_when_larger(tmp_path):
+    _, array = build(tmp_path, drain_dc_ma=6.3, drain_rms_ma=6.0)
+    drains = [s for s in array.straps if s.net == "drain"]
+    assert drains[0].current_ma == pytest.approx(6.3 / (7 * 2))
+
+
+def test_strap_width_follows_the_current(tmp_path):
+    # 20 drain stripes at 0.2 and 1.58 mA; Metal2 widens past 1.56 mA
+    hv = dict(device="sg13_hv_nmos", length=0.45, finger_width=5.0, fingers=40)
+    _, low = build(tmp_path / "low", drain_rms_ma=4.0, drain_dc_ma=3.0, **hv)
+    _, high = build(tmp_path / "high", drain_rms_ma=31.6, drain_dc_ma=20.0, **hv)
+    width_low = [s.width["Metal2"] for s in low.straps if s.net == "drain"][0]
+    width_high = [s.width["Metal2"] for s in high.straps if s.net == "drain"][0]
+    assert width_high > width_low
+
+
+def test_current_past_the_pitch_fails(tmp_path):
+    # lv straps fit 0.27 um, so a stripe holds at most 0.36 + 2 x 0.6 mA
+    with pytest.raises(switch.SwitchError, match="fit only"):
+        build(tmp_path, finger_width=5.0, drain_rms_ma=14 * 1.57)
+
+
+def test_strap_width_just_inside_and_past_the_pitch():
+    # lv pitch 0.51 um leaves 0.27 um, which holds 0.36 + 2 x 0.6 mA
+    assert switch.strap_width_for(1.56, 0.26, 0.51) == pytest.approx(0.26)
+    with pytest.raises(switch.SwitchError, match="fit only 0.270"):
+        switch.strap_width_for(1.565, 0.26, 0.51)
+
+
+def test_strap_width_steps_past_the_narrow_rule():
+    # past 1.56 mA the line leaves the narrow range and widens by the grid
+    assert switch.strap_width_for(1.60, 0.26, 0.83) == pytest.approx(0.31)
+    width = switch.strap_width_for(2.0, 0.26, 0.83)
+    assert 2 * kit.line_limit_ma("Metal2", width) + 0.36 >= 2.0
+    assert 2 * kit.line_limit_ma("Metal2", width - 0.005) + 0.36 < 2.0
+
+
+def test_overloaded_trunk_fails(tmp_path):
+    # a 1.66 um trunk of Metal5 and TopMetal1 holds 28.2 mA
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = switch.build(layout, spec(finger_width=5.0, fingers=56, drain_rms_ma=30.0),
+                         "array", tmp_path, trunks=False)
+    x0 = array.span[0]
+    with pytest.raises(switch.SwitchError, match="drain trunk of 1.66 um carries 30.0 mA"):
+        switch.draw_trunks(layout, array, x0, x0 + 6.8)
+
+
+# drawn layers and subcircuit
+def test_trunks_and_taps_are_drawn(small):
+    layout, array = small
+    assert [kind for _, _, kind in array.trunk_x] == ["drain", "source"]
+    assert len(array.tap_y) == 3
+    top_metal = db.Region(array.cell.begin_shapes_rec(layout.layer(*kit.LAYERS["TopMetal1"]))).merged()
+    assert top_metal.count() == 2
+
+
+def test_subcircuit_repeats_rows_without_multiplier(small):
+    _, array = small
+    text = array.subcircuit("sw")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt sw D G S B"
+    assert lines[1] == "Xrow0 D G S B sg13_lv_nmos w=42u l=0.13u ng=14"
+    assert len([line for line in lines if line.startswith("X")]) == 2
+    assert "m=" not in text
