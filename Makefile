@@ -9,8 +9,9 @@ XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG      := signoff/classe_pa.toml
 DESIGN      := design/classe_pa
 
-GDS      := build/gds/classe_switch.gds
-NETLISTS := build/netlist/classe_switch.spice
+PRIMITIVES := design/primitives
+GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds
+NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice
 
 .PHONY: all build layout netlist signoff test cost clean
 
@@ -48,6 +49,9 @@ layout: $(GDS)
 build/gds/classe_switch.gds: $(DESIGN)/switch.toml $(DESIGN)/classe_switch.py spokelay/*.py $(VENV)/installed
 	$(PYTHON) $(DESIGN)/classe_switch.py $< $@
 
+build/gds/switch_array.gds: $(PRIMITIVES)/switch_array.toml $(PRIMITIVES)/switch_array.py spokelay/*.py $(VENV)/installed
+	$(PYTHON) $(PRIMITIVES)/switch_array.py $< $@
+
 # ------------------------------------------------------------------------------
 # Schematic netlists
 # ------------------------------------------------------------------------------
@@ -55,13 +59,20 @@ build/gds/classe_switch.gds: $(DESIGN)/switch.toml $(DESIGN)/classe_switch.py sp
 netlist: $(NETLISTS)
 
 # xschem exits 1 without a netlist where HOME has no .xschem, so it gets its own.
-build/netlist/%.spice: $(DESIGN)/%.sch $(VENV)/installed
+define xschem_netlist
 	@mkdir -p build/netlist build/xschem-home/.xschem
 	@rm -f $@
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1
 	$(PYTHON) -m spokelay.netcheck $@ $*
+endef
+
+build/netlist/%.spice: $(DESIGN)/%.sch $(VENV)/installed
+	$(xschem_netlist)
+
+build/netlist/%.spice: $(PRIMITIVES)/%.sch $(VENV)/installed
+	$(xschem_netlist)
 
 # ------------------------------------------------------------------------------
 # Cost per period of the extracted switch cell (outside CI)

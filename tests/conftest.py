@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design/classe_pa"))
+sys.path.insert(0, str(ROOT / "design/primitives"))
 sys.path.insert(0, str(ROOT / "benches/cost"))
 
 

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# switch_array.py   Switch array primitive laid out alone
+# ==============================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from spokelay import geometry, kit, switch          # noqa: E402
+
+CELL = "switch_array"
+KEYS = ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma",
+        "drain_dc_ma", "drain_rms_ma", "slots"]
+
+
+def read_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: sizes file is missing")
+    try:
+        table = tomllib.loads(path.read_text()).get("array")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML ({error})") from None
+    if table is None:
+        raise ValueError(f"{path}: table [array] is missing")
+    for key in KEYS:
+        if key not in table:
+            raise ValueError(f"{path}: [array] has no '{key}'")
+    slots = ["drain" if slot % 2 == 0 else "source" for slot in range(int(table["slots"]))]
+    return switch.SwitchSpec(table["device"], float(table["finger_width"]), float(table["length"]),
+                             int(table["fingers"]), int(table["rows"]), float(table["drain_dc_ma"]),
+                             float(table["drain_rms_ma"]), float(table["gate_rms_ma"]), slots)
+
+
+def draw(spec, workdir):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    array = switch.build(layout, spec, CELL, workdir)
+    top = array.cell
+
+    # pins on one trunk of each kind and on the gate bus
+    for x0, x1, kind in array.trunk_x:
+        name = "D" if kind == "drain" else "S"
+        if not any(s.is_text() and s.text.string == name
+                   for s in top.shapes(geometry.layer(layout, "TopMetal1.text")).each()):
+            geometry.label(top, layout, "TopMetal1", name, (x0 + x1) / 2, array.height / 2)
+    x0, y0, x1, y1 = array.gate_bus
+    geometry.label(top, layout, "Metal3", "G", (x0 + x1) / 2, (y0 + y1) / 2)
+    return layout, array
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sizes")
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    try:
+        spec = read_spec(args.sizes)
+        out = Path(args.gds)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        layout, array = draw(spec, out.parent / "devices")
+    except (ValueError, kit.KitError) as error:
+        print(f"switch_array: {error}", file=sys.stderr)
+        return 1
+    layout.write(str(out))
+    print(f"switch_array: {out} {array.width:.2f} x {array.height:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

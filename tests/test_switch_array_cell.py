@@ -1,0 +1,39 @@
+# ==============================================================================
+# test_switch_array_cell.py   Sizes input of the switch array cell
+# ==============================================================================
+
+import pytest
+
+import switch_array
+
+
+def test_committed_sizes_read(root):
+    spec = switch_array.read_spec(root / "design/primitives/switch_array.toml")
+    assert spec.fingers == 120 and spec.slots == ["drain", "source", "drain", "source"]
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        switch_array.read_spec(tmp_path / "none.toml")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[array\n")
+    with pytest.raises(ValueError, match="not valid TOML"):
+        switch_array.read_spec(path)
+
+
+def test_missing_key(root, tmp_path):
+    text = (root / "design/primitives/switch_array.toml").read_text()
+    path = tmp_path / "short.toml"
+    path.write_text(text.replace("drain_rms_ma = 38.0\n", ""))
+    with pytest.raises(ValueError, match="no 'drain_rms_ma'"):
+        switch_array.read_spec(path)
+
+
+def test_schematic_holds_the_total_width(root):
+    text = (root / "design/primitives/switch_array.sch").read_text()
+    spec = switch_array.read_spec(root / "design/primitives/switch_array.toml")
+    assert f"w={spec.finger_width * spec.fingers:g}u" in text
+    assert f"ng={spec.fingers}" in text
