@@ -13,7 +13,7 @@ PRIMITIVES := design/primitives
 GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice
 
-.PHONY: all build layout netlist signoff test cost clean
+.PHONY: all build layout netlist signoff test check-straps cost clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -25,6 +25,7 @@ build: layout netlist
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-straps
 	signoff run $(CONFIG)
 
 signoff: build
@@ -51,6 +52,11 @@ build/gds/classe_switch.gds: $(DESIGN)/switch.toml $(DESIGN)/classe_switch.py sp
 
 build/gds/switch_array.gds: $(PRIMITIVES)/switch_array.toml $(PRIMITIVES)/switch_array.py spokelay/*.py $(VENV)/installed
 	$(PYTHON) $(PRIMITIVES)/switch_array.py $< $@
+
+# strap current check on every drawn cell with a strap table
+check-straps: layout
+	$(PYTHON) -m spokelay.checks build/gds/classe_switch.gds build/gds/classe_switch.straps.json
+	$(PYTHON) -m spokelay.checks build/gds/switch_array.gds build/gds/switch_array.straps.json
 
 # ------------------------------------------------------------------------------
 # Schematic netlists

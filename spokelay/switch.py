@@ -61,6 +61,15 @@ class Strap:
     width: float
     current_ma: float
     cuts: dict = field(default_factory=dict)
+    box: tuple = None          # x0, y0, x1, y1 in the array cell
+    axis: str = "y"            # direction of the current
+
+    def record(self, name, dx=0.0, dy=0.0):
+        """Row of the strap table, moved by an instance offset."""
+        x0, y0, x1, y1 = self.box
+        return {"name": name, "layers": list(self.layers), "axis": self.axis,
+                "box": [round(x0 + dx, 4), round(y0 + dy, 4), round(x1 + dx, 4), round(y1 + dy, 4)],
+                "current_ma": round(self.current_ma, 4), "cuts": sorted(self.cuts)}
 
     def capacity_ma(self):
         return sum(kit.line_limit_ma(metal, self.width_of(metal)) for metal in self.layers)
@@ -81,6 +90,9 @@ class SwitchArray:
     straps: list
     bands: list                # (kind, y0, y1) of the Metal4 bands
     span: tuple                # x0, x1 of the stripes
+    stripe_x: dict             # stripe centres per kind
+    stripe_ma: dict            # current of one stripe per kind
+    band_x: tuple              # x0, x1 of the Metal4 bands
 
     def subcircuit(self, name):
         lines = [f".subckt {name} D G S B"]
@@ -200,7 +212,8 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
             strap = Strap(f"{kind}", ["Metal1", "Metal2", "Metal3"],
                           {"Metal1": m1_width, "Metal2": strap_width[kind],
                            "Metal3": strap_width[kind]},
-                          stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3})
+                          stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3},
+                          (x - half, y0, x + half, y1), "y")
             check_cuts(strap, f"row {row} stripe {index}")
             straps.append(strap)
         x_left = stripes[0][0] - strap_width["source"] / 2
@@ -226,6 +239,9 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
             box(top, layout, "Cont", x - 0.08, y - 0.50, x + 0.08, y - 0.34)
         tap_y.append((y + TAP_METAL[0], y + TAP_METAL[1]))
 
+    stripe_x = {"drain": [], "source": []}
+    for index, (x, _) in enumerate(stripes):
+        stripe_x["source" if index % 2 == 0 else "drain"].append(x)
     bands = []
     for row in range(spec.rows):
         y = row * row_pitch + TAP_ZONE
@@ -246,10 +262,12 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
     box(top, layout, "Metal2", bus_x0, bus_y0, bus_x1, bus_y1)
     box(top, layout, "Metal3", bus_x0, bus_y0, bus_x1, bus_y1)
     cut_array(top, layout, "Via2", bus_x0, bus_y0, bus_x1, bus_y1)
-    straps.append(Strap("gate bus", ["Metal2", "Metal3"], bus_width, spec.gate_rms_ma))
 
+    straps.append(Strap("gate bus", ["Metal2", "Metal3"], bus_width, spec.gate_rms_ma, {},
+                        (bus_x0, bus_y0, bus_x1, bus_y1), "y"))
     array = SwitchArray(top, spec, array_right - bus_x0, height, [], tap_y,
-                        (bus_x0, bus_y0, bus_x1, bus_y1), straps, bands, (array_left, array_right))
+                        (bus_x0, bus_y0, bus_x1, bus_y1), straps, bands, (array_left, array_right),
+                        stripe_x, stripe_ma, (x_left, x_right))
     if trunks:
         draw_trunks(layout, array, array_left, array_right)
     return array
@@ -271,7 +289,8 @@ def draw_trunks(layout, array, x_left, x_right):
         x1 = kit.snap(x0 + trunk_width)
         array.trunk_x.append((x0, x1, kind))
         current = max(spec.drain_dc_ma, spec.drain_rms_ma) / count[kind]
-        strap = Strap(f"{kind} trunk", ["Metal5", "TopMetal1"], trunk_width, current)
+        strap = Strap(f"{kind} trunk", ["Metal5", "TopMetal1"], trunk_width, current, {},
+                      (x0, 0, x1, height), "y")
         if strap.capacity_ma() < current:
             raise SwitchError(f"{kind} trunk of {trunk_width:.2f} um carries {current:.1f} mA, "
                               f"over its {strap.capacity_ma():.1f} mA limit")
@@ -295,3 +314,33 @@ def draw_trunks(layout, array, x_left, x_right):
                 for cut in ("Via2", "Via3", "Via4"):
                     cut_array(top, layout, cut, x0, pad0, x1, pad1, side=0.05, axis="y")
 
+    # Metal4 bands carry stripe current sideways to the nearest trunk
+    for kind, b0, b1 in array.bands:
+        current = band_current(array.stripe_x[kind], array.stripe_ma[kind],
+                               [(x0, x1) for x0, x1, k in array.trunk_x if k == kind])
+        strap = Strap(f"{kind} band", ["Metal4"], kit.snap(b1 - b0), current, {},
+                      (array.band_x[0], b0, array.band_x[1], b1), "x")
+        if strap.capacity_ma() < current:
+            raise SwitchError(f"{kind} band of {b1 - b0:.2f} um carries {current:.2f} mA, "
+                              f"over its {strap.capacity_ma():.2f} mA limit")
+        array.straps.append(strap)
+
+
+def band_current(stripes, stripe_ma, trunks):
+    """Largest current in a band: stripes between trunks split at the midpoint."""
+    trunks = sorted(trunks)
+    if not trunks:
+        raise SwitchError("a band has no trunk of its kind")
+    worst = 0.0
+    edges = [(float("-inf"), trunks[0][0])]
+    edges += [(trunks[i][1], trunks[i + 1][0]) for i in range(len(trunks) - 1)]
+    edges += [(trunks[-1][1], float("inf"))]
+    for low, high in edges:
+        inside = [x for x in stripes if low < x < high]
+        if low == float("-inf") or high == float("inf"):
+            worst = max(worst, len(inside) * stripe_ma)
+            continue
+        middle = (low + high) / 2
+        left = sum(1 for x in inside if x <= middle)
+        worst = max(worst, left * stripe_ma, (len(inside) - left) * stripe_ma)
+    return worst

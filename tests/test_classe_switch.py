@@ -29,7 +29,7 @@ gate_rms_ma = 10.0
 dc_ma = 62.5
 rms_ma = 96.0
 [trunks]
-slots = 8
+slots = 12
 """
 
 
@@ -68,7 +68,7 @@ def test_swapped_devices(tmp_path):
 
 def test_odd_slot_count(tmp_path):
     with pytest.raises(classe_switch.SizesError, match="even"):
-        classe_switch.read_sizes(write(tmp_path, SIZES.replace("slots = 8", "slots = 7")))
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace("slots = 12", "slots = 11")))
 
 
 def test_cli_names_the_file(tmp_path, capsys):
@@ -103,7 +103,7 @@ def drawn(tmp_path_factory, root):
 
 
 def test_pins_are_labelled_on_metal(drawn):
-    layout, top, _ = drawn
+    layout, top, _, _ = drawn
     labels = {}
     for metal in ("Metal3", "TopMetal1"):
         for shape in top.shapes(layout.layer(*kit.LAYERS[metal + ".text"])).each():
@@ -112,7 +112,7 @@ def test_pins_are_labelled_on_metal(drawn):
 
 
 def test_cascode_sits_in_nbulay_inside_its_ring(drawn):
-    layout, top, arrays = drawn
+    layout, top, arrays, _ = drawn
     nbulay = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["nBuLay"]))).merged()
     nwell = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["NWell"]))).merged()
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
@@ -126,7 +126,7 @@ def test_cascode_sits_in_nbulay_inside_its_ring(drawn):
 
 
 def test_finger_count_of_each_array(drawn):
-    layout, top, arrays = drawn
+    layout, top, arrays, _ = drawn
     poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["GatPoly"]))).merged()
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
     tgo = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["ThickGateOx"]))).merged()

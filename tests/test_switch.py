@@ -84,7 +84,8 @@ def test_dc_sets_the_stripe_current_when_larger(tmp_path):
 
 def test_strap_width_follows_the_current(tmp_path):
     # 20 drain stripes at 0.2 and 1.58 mA; Metal2 widens past 1.56 mA
-    hv = dict(device="sg13_hv_nmos", length=0.45, finger_width=5.0, fingers=40)
+    hv = dict(device="sg13_hv_nmos", length=0.45, finger_width=10.0, fingers=40,
+              slots=["drain", "source"] * 2)
     _, low = build(tmp_path / "low", drain_rms_ma=4.0, drain_dc_ma=3.0, **hv)
     _, high = build(tmp_path / "high", drain_rms_ma=31.6, drain_dc_ma=20.0, **hv)
     width_low = [s.width["Metal2"] for s in low.straps if s.net == "drain"][0]

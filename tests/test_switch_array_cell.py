@@ -9,7 +9,7 @@ import switch_array
 
 def test_committed_sizes_read(root):
     spec = switch_array.read_spec(root / "design/primitives/switch_array.toml")
-    assert spec.fingers == 120 and spec.slots == ["drain", "source", "drain", "source"]
+    assert spec.fingers == 120 and spec.slots == ["drain", "source"] * 3
 
 
 def test_missing_file(tmp_path):

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +14,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from spokelay import geometry, kit, switch          # noqa: E402
+from spokelay.switch import Strap                    # noqa: E402
 from spokelay.geometry import box, via_stack        # noqa: E402
 
 CELL = "classe_switch"
@@ -156,22 +158,45 @@ def draw(sizes, workdir, generator="magic"):
     outer_y1 = kit.snap(d_bus[1] + OUTER_GAP + TIE_WIDTH)
     tie_ring(top, layout, kit.snap(left), outer_y0, kit.snap(right), outer_y1, implant=True)
 
+    # strap table: arrays at their offsets
+    records = []
+    for array, tag, dy in ((lv, "switch", lv_y), (hv, "cascode", hv_y)):
+        for index, strap in enumerate(array.straps):
+            records.append(strap.record(f"{tag} {strap.net} {index}", 0.0, dy))
+
     # buses and trunk extensions
     bus_x0, bus_x1 = x_left, x_right
+    total_ma = max(sizes["drain"]["dc_ma"], sizes["drain"]["rms_ma"])
+    trunk_ma = total_ma / (len(lv.trunk_x) // 2)
     box(top, layout, "TopMetal1", bus_x0, vss_bus[0], bus_x1, vss_bus[1])
     box(top, layout, "TopMetal1", bus_x0, d_bus[0], bus_x1, d_bus[1])
     tie_y = (outer_y0 + 0.05, outer_y0 + TIE_WIDTH - 0.05)
     ring_tie_y = (ring_y1 - tie_inset - TIE_WIDTH + 0.05, ring_y1 - tie_inset - 0.05)
+    extensions = []
     for slot, (x0, x1, kind) in enumerate(lv.trunk_x):
         if slot % 2 == 0:
-            trunk(top, layout, x0, x1, lv_y + lv.height, hv_y)
+            extensions.append(("mid", x0, x1, lv_y + lv.height, hv_y))
         else:
-            trunk(top, layout, x0, x1, vss_bus[0], lv_y)
+            extensions.append(("VSS", x0, x1, vss_bus[0], lv_y))
             via_stack(top, layout, "Metal1", "Metal5", x0, tie_y[0], x1, tie_y[1])
     for slot, (x0, x1, kind) in enumerate(hv.trunk_x):
         if slot % 2 == 1:
-            trunk(top, layout, x0, x1, hv_top, d_bus[1])
+            extensions.append(("D", x0, x1, hv_top, d_bus[1]))
             via_stack(top, layout, "Metal1", "Metal5", x0, ring_tie_y[0], x1, ring_tie_y[1])
+    for net, x0, x1, y0, y1 in extensions:
+        trunk(top, layout, x0, x1, y0, y1)
+        strap = Strap(f"{net} trunk extension", ["Metal5", "TopMetal1"], x1 - x0, trunk_ma,
+                      {}, (x0, y0, x1, y1), "y")
+        records.append(strap.record(f"{net} trunk extension at x {x0:.2f}"))
+
+    # buses are fed at their centre, so each half carries half the current
+    for net, (y0, y1) in (("VSS", vss_bus), ("D", d_bus)):
+        strap = Strap(f"{net} bus", ["TopMetal1"], y1 - y0, total_ma / 2, {},
+                      (bus_x0, y0, bus_x1, y1), "x")
+        if strap.capacity_ma() < strap.current_ma:
+            raise switch.SwitchError(f"{net} bus of {y1 - y0:.2f} um carries {total_ma / 2:.1f} mA, "
+                                     f"over its {strap.capacity_ma():.1f} mA limit")
+        records.append(strap.record(f"{net} bus"))
 
     # pins
     geometry.label(top, layout, "TopMetal1", "D", (bus_x0 + bus_x1) / 2, sum(d_bus) / 2)
@@ -181,7 +206,12 @@ def draw(sizes, workdir, generator="magic"):
         box(top, layout, "Metal3", x0, y + y0, x1, y + y1)
         geometry.label(top, layout, "Metal3", name, (x0 + x1) / 2, y + (y0 + y1) / 2)
 
-    return layout, top, {"switch": lv, "cascode": hv}
+    return layout, top, {"switch": lv, "cascode": hv}, records
+
+
+def write_table(gds, cell, records):
+    table = {"cell": cell, "generator": "design/classe_pa/classe_switch.py", "straps": records}
+    Path(gds).with_suffix(".straps.json").write_text(json.dumps(table, indent=1) + "\n")
 
 
 def main(argv=None):
@@ -194,11 +224,12 @@ def main(argv=None):
         sizes = read_sizes(args.sizes)
         out = Path(args.gds)
         out.parent.mkdir(parents=True, exist_ok=True)
-        layout, top, arrays = draw(sizes, out.parent / "devices", args.generator)
+        layout, top, arrays, records = draw(sizes, out.parent / "devices", args.generator)
     except (SizesError, switch.SwitchError, kit.KitError, ValueError) as error:
         print(f"classe_switch: {error}", file=sys.stderr)
         return 1
     layout.write(str(out))
+    write_table(out, CELL, records)
     box_ = top.dbbox()
     print(f"classe_switch: {out} {box_.width():.2f} x {box_.height():.2f} um")
     return 0

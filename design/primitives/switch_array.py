@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -69,6 +70,9 @@ def main(argv=None):
         print(f"switch_array: {error}", file=sys.stderr)
         return 1
     layout.write(str(out))
+    records = [strap.record(f"{strap.net} {index}") for index, strap in enumerate(array.straps)]
+    table = {"cell": CELL, "generator": "design/primitives/switch_array.py", "straps": records}
+    out.with_suffix(".straps.json").write_text(json.dumps(table, indent=1) + "\n")
     print(f"switch_array: {out} {array.width:.2f} x {array.height:.2f} um")
     return 0
 
