@@ -129,8 +129,12 @@ architecture of the project.
      - Strap stack and finger width fixed in the sizing study, strap
        capacitance counted in Cp, the larger of average and RMS current
        compared with the DC rule (sections 3.5, 4.4).
-     - Tests of the strap check and its planted narrowed strap.
-     - Open, remainder of step 1 (strap check and its planted fault).
+     - The strap check (``make check-straps``) on every drawn switch, its
+       tests, and the planted fault ``strap_narrowed`` in the sign-off run.
+       The switch array sizes every stripe for the larger of DC and RMS
+       current on Metal1 to Metal3.
+     - Strap check in place. The strap capacitance in Cp waits for the
+       output-stage study of step 2 (row ``review:DR9``).
    * - DR10
      - A 450 ns enable run spans 1100 RF periods. Ten periods of 600 PSP
        instances took 28 s at a 2 ps step, so one extracted enable run would

@@ -59,10 +59,11 @@ def read_table(path):
 # ------------------------------------------------------------------------------
 
 def narrowest(region, box, axis):
-    """Smallest width across the current path of the piece on the centre line.
+    """Smallest width across the current path inside a strap's box.
 
     The region is cut at every vertex along the path, so a notch anywhere
-    in the box sets the width. A path with a gap measures zero."""
+    in the box sets the width. Where a cut holds several pieces the widest
+    counts, and a path with a gap measures zero."""
     clipped = (region & db.Region(box)).merged()
     if clipped.is_empty():
         return 0
@@ -78,7 +79,6 @@ def narrowest(region, box, axis):
                 if along[0] < value < along[1]:
                     along.append(value)
     along = sorted(set(along))
-    centre = box.center()
     least = None
     for low, high in zip(along, along[1:]):
         if high - low < 2:
@@ -91,10 +91,7 @@ def narrowest(region, box, axis):
         width = 0
         for piece in (clipped & db.Region(probe)).merged().each():
             extent = piece.bbox()
-            if axis == "y" and extent.left <= centre.x <= extent.right:
-                width = extent.width()
-            if axis == "x" and extent.bottom <= centre.y <= extent.top:
-                width = extent.height()
+            width = max(width, extent.width() if axis == "y" else extent.height())
         least = width if least is None else min(least, width)
     return least or 0
 

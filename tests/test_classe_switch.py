@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 import classe_switch
-from spokelay import kit
+from spokelay import checks, kit
 
 SIZES = """
 [switch]
@@ -133,3 +133,14 @@ def test_finger_count_of_each_array(drawn):
     gates = poly & activ
     assert (gates & tgo).count() == 300
     assert (gates - tgo).count() == 300
+
+
+# every strap of the drawn cell meets the rule
+def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
+    layout, top, _, records = drawn
+    gds = tmp_path / "classe_switch.gds"
+    layout.write(str(gds))
+    classe_switch.write_table(gds, classe_switch.CELL, records)
+    results = checks.check_straps(gds, gds.with_suffix(".straps.json"))
+    assert len(results) == len(records) > 600
+    assert all(result["ok"] for result in results)

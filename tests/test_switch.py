@@ -142,3 +142,22 @@ def test_subcircuit_repeats_rows_without_multiplier(small):
     assert lines[1] == "Xrow0 D G S B sg13_lv_nmos w=42u l=0.13u ng=14"
     assert len([line for line in lines if line.startswith("X")]) == 2
     assert "m=" not in text
+
+
+# band current: stripes between two trunks split at the midpoint
+def test_band_current_end_segment():
+    assert switch.band_current([0.5, 1.5, 2.5], 1.0, [(3.0, 4.0)]) == pytest.approx(3.0)
+
+
+def test_band_current_unequal_gaps_in_both_orders():
+    trunks = [(0.0, 1.0), (10.0, 11.0), (14.0, 15.0)]
+    left_heavy = [2, 3, 4, 5, 6, 7, 8, 9, 12]
+    right_heavy = [2, 12, 13, 13.5]
+    assert switch.band_current(left_heavy, 1.0, trunks) == pytest.approx(4.0)
+    assert switch.band_current(right_heavy, 1.0, trunks) == pytest.approx(2.0)
+    assert switch.band_current(left_heavy, 1.0, list(reversed(trunks))) == pytest.approx(4.0)
+
+
+def test_band_without_trunk_fails():
+    with pytest.raises(switch.SwitchError, match="no trunk"):
+        switch.band_current([1.0], 1.0, [])

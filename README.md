@@ -21,7 +21,7 @@ Two commands serve a fresh machine. Both create a virtual environment in
 | Command | What it does |
 | --- | --- |
 | `make` | builds every layout and netlist from source, then runs `signoff run signoff/classe_pa.toml` |
-| `make test` | builds, runs pytest, then the same sign-off run |
+| `make test` | builds, runs pytest and the strap current check, then the same sign-off run |
 
 ## 2 Tools
 
@@ -50,12 +50,13 @@ The package and the design files are laid out as below.
 | `spokelay/devices.py` | MOS cells from Magic's generators, KLayout PCells as the fallback |
 | `spokelay/switch.py` | multi-finger switch array with current-rated straps and trunks |
 | `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
+| `spokelay/checks.py` | strap current check of a drawn layout against its strap table |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
 | `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table and reports |
 
 ## 4 Open items
