@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 import classe_switch
-from spokelay import checks, kit
+from spokelay import checks, kit, switch
 
 SIZES = """
 [switch]
@@ -144,3 +144,23 @@ def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
     results = checks.check_straps(gds, gds.with_suffix(".straps.json"))
     assert len(results) == len(records) > 600
     assert all(result["ok"] for result in results)
+
+
+# Listed miss: each device's gate bars feed a whole row of fingers from the
+# gate bus, and at the switch's gate current they exceed the DC rule of their
+# Metal1 and Metal2. The row stays in signoff/pending until the bars are
+# widened or fed from both ends.
+@pytest.mark.xfail(strict=True, reason="gate bars over their current rule, listed in signoff/pending")
+def test_gate_bars_carry_the_gate_current(drawn, root):
+    layout, _, arrays, _ = drawn
+    sizes = classe_switch.read_sizes(root / "design/classe_pa/switch.toml")
+    for part, array in arrays.items():
+        device = layout.cell(array.spec.row_size.name)
+        bars = switch._device_geometry(layout, device)["bars"]
+        metal1 = db.Region(device.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"]))).merged()
+        bar_m1 = max(p.bbox().height() for p in metal1.each()
+                     if p.bbox().width() > device.bbox().width() / 2) * layout.dbu
+        bar_m2 = bars[0][1] - bars[0][0]
+        limit = kit.line_limit_ma("Metal1", bar_m1) + kit.line_limit_ma("Metal2", bar_m2)
+        per_bar = sizes[part]["gate_rms_ma"] / array.spec.rows / 2
+        assert limit >= per_bar, f"{part}: {per_bar:.2f} mA in a bar rated {limit:.2f} mA"
