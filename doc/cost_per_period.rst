@@ -28,7 +28,7 @@ fingers of sg13_lv_nmos and 300 fingers of sg13_hv_nmos, each 5 um wide.
 ==========
 
 The table below was made by ``make cost`` on 2026-12-21 on this project's
-8-core machine, with other single-thread runs on other cores. The first row is
+8-core machine, with no other simulation running. The first row is
 the netlist that sign-off simulates (``parasitics = "rc"``). The second row is
 the same layout extracted with ``parasitics = "c"``.
 
@@ -44,18 +44,18 @@ the same layout extracted with ``parasitics = "c"``.
      - Seconds per period
    * - Wiring R and C
      - 600
-     - 11899
+     - 13218
      - 40
      - 4
-     - 179.0
-     - 44.8
+     - 258.1
+     - 64.5
    * - Wiring C only
      - 600
      - 0
      - 10
      - 10
-     - 23.6
-     - 2.36
+     - 28.1
+     - 2.81
 
 The extraction does not merge parallel fingers. Every finger of both arrays
 is its own instance in the netlist that ``signoff extract`` writes.
@@ -65,7 +65,7 @@ is its own instance in the netlist that ``signoff extract`` writes.
 ==============================
 
 An enable run of 450 ns is 1100 periods. At the rates above it would take
-about 13.7 hours with wiring resistance and about 43 minutes with wiring
+about 20 hours with wiring resistance and about 52 minutes with wiring
 capacitance only, for the switch cell alone. Neither fits a CI run of
 60 minutes, so the project's own extraction must merge the fingers of each
 device group before the enable bench runs on an extracted netlist. The budget

@@ -147,7 +147,7 @@ architecture of the project.
        ``make cost`` (report "Cost per period of the extracted switch
        cell"). CI time of every landing.
      - Measured. The sign-off extraction keeps all 600 fingers and costs
-       about 47 s per period with wiring resistance, so the merged extraction
+       about 65 s per period with wiring resistance, so the merged extraction
        stays open for step 5 (row ``review:DR10``).
    * - DR11
      - The tran bench ran 60 periods (24.5 ns), shorter than the time constant
@@ -187,11 +187,13 @@ Each open finding has its own row in ``signoff/pending`` under the key
 2  Second review
 ================
 
-A second reading of the plan gave five more cases. No simulation has been run
-for them yet, and none of the parts they concern is built yet (the enable-path
-bias network, the preamplifier, the enable and tran benches, and the extraction
-of the full stage). The Fix column therefore states the rule that each part
-must follow when it is built.
+A second reading of the plan gave five more cases. None of the parts they
+concern is built yet (the enable-path bias network, the preamplifier, the
+enable and tran benches, and the extraction of the full stage), so the Fix
+column states the rule that each part must follow when it is built. SR1, SR3
+and SR5 were run once on the extracted switch cell inside a stand-in network
+of ideal elements (report "Switch cell runs for the second review cases").
+SR2 and SR4 need parts that do not exist and were not run.
 
 The five cases are listed below.
 
@@ -216,8 +218,9 @@ The five cases are listed below.
        pulled down only after the drain swing has decayed.
      - Stress run from EN falling to off with the drive present, at every
        corner.
-     - Not built yet. Rule recorded, row ``review:SR1`` in
-       ``signoff/pending``.
+     - Not built yet. On the switch cell the pull-down raised the cascode
+       peak from 2.02 V to 2.10 V, but the stand-in already exceeds 1.6 V in
+       steady state, so the case is not judged. Row ``review:SR1``.
    * - SR2
      - The disabled current is measured without drive, but the row binds with
        the -5 dBm drive present. With EN low, the input match steps 0.316 mW
@@ -228,8 +231,7 @@ The five cases are listed below.
      - The preamplifier cascode is mandatory, with its gate grounded while EN
        is low.
      - Off bench run with the -5 dBm drive, its supply current held to 10 uA.
-     - Not built yet. Rule recorded, row ``review:SR2`` in
-       ``signoff/pending``.
+     - Not built yet. Rule recorded, row ``review:SR2``.
    * - SR3
      - Drive that starts after EN (for example 1 us later) meets a cascode gate
        that has not lifted, because only the rectified drain swing lifts it. A
@@ -239,8 +241,9 @@ The five cases are listed below.
      - The cascode gate is lifted independently of the RF drive, or the drain
        swing is limited until the gate has lifted.
      - Stress run that steps the drive on with EN already high.
-     - Not built yet. Rule recorded, row ``review:SR3`` in
-       ``signoff/pending``.
+     - Not built yet. On the switch cell a gate held at 1.2 V gave 1.70 V
+       against 2.14 V lifted, on a stand-in that exceeds the rating either
+       way, so the case is not judged. Row ``review:SR3``.
    * - SR4
      - The tran and enable benches take their references from each other. A
        slow bias error (output 3 dB low, recovering with 1 us) passes the
@@ -251,8 +254,7 @@ The five cases are listed below.
        least one slowest time constant apart. The tran bench runs until that
        error is below 0.05 dB, whatever its starting state.
      - Settling test of the tran bench on the extrapolated error.
-     - Not built yet. Rule recorded, row ``review:SR4`` in
-       ``signoff/pending``.
+     - Not built yet. Rule recorded, row ``review:SR4``.
    * - SR5
      - The extraction is held only to wiring capacitance, so strap, via,
        supply and ground resistance can drop out. At 96 mA RMS, 0.6 ohm loses
@@ -264,5 +266,7 @@ The five cases are listed below.
        the budget.
      - One high-current path against a hand calculation. PAE row on the
        extracted netlist at ss_hot.
-     - Not built yet. Rule recorded, row ``review:SR5`` in
-       ``signoff/pending``.
+     - Holds on the switch cell. Its wiring resistance costs 0.37 dB of
+       output power and 2.5 points of drain efficiency, so ``classe_switch``
+       is signed off with ``parasitics = "rc"``. The stage extraction and the
+       hand check are not built. Row ``review:SR5``.

@@ -55,6 +55,7 @@ The package and the design files are laid out as below.
 | `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
+| `benches/study/` | study decks run outside CI, with their runner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table and reports |
