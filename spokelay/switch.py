@@ -175,13 +175,10 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
     row_height = geo["bbox"].height()
     row_pitch = kit.snap(row_height + TAP_ZONE)
 
-    # stripe currents
-    drain_stripes = spec.fingers_per_row // 2 * spec.rows
-    source_stripes = (spec.fingers_per_row // 2 + 1) * spec.rows
-    stripe_ma = {
-        "drain": max(spec.drain_dc_ma, spec.drain_rms_ma) / drain_stripes,
-        "source": max(spec.drain_dc_ma, spec.drain_rms_ma) / source_stripes,
-    }
+    # an inner stripe serves two fingers, an outer source stripe one
+    shared = spec.fingers // 2
+    stripe_ma = {kind: max(spec.drain_dc_ma, spec.drain_rms_ma) / shared
+                 for kind in ("drain", "source")}
 
     # strap width per stripe: Metal1 of the device plus Metal2 and Metal3
     m1_width = min(w for _, w in stripes)
