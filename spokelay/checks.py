@@ -20,6 +20,14 @@ class CheckError(ValueError):
 # Strap table
 # ------------------------------------------------------------------------------
 
+def write_table(gds, cell, generator, records):
+    """Strap table beside a layout, for the check below."""
+    table = {"cell": cell, "generator": generator, "straps": records}
+    path = Path(gds).with_suffix(".straps.json")
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    return path
+
+
 def read_table(path):
     path = Path(path)
     if not path.is_file():

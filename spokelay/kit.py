@@ -22,12 +22,6 @@ def pdk_root():
     return path
 
 
-def check_kit(name):
-    if name != KIT:
-        raise KitError(f"unknown kit '{name}': spokelay draws only for {KIT}")
-    return name
-
-
 # ------------------------------------------------------------------------------
 # GDS layers (layer, datatype)
 # ------------------------------------------------------------------------------
@@ -94,20 +88,9 @@ VIA_RULES = {
     "TopVia1": {"size": 0.42, "space": 0.42, "below": 0.10, "above": 0.42},
 }
 
-# well and implant rules used by the ring and tap drawing
-WELL_RULES = {
-    "nbulay_enclosure_iso_activ": 0.24 + 1.00,   # nmosi.b
-    "nwell_space_iso_activ":      0.62,          # NW.d1, NW.f1 inside ThickGateOx
-    "nwell_ring_width":           0.62,          # nmosi.d
-    "nwell_enclosure_tie":        0.62,          # NW.e1
-    "pwell_nbulay_to_nwell":      2.20,          # NBL.d
-    "pwell_between_nwells":       1.80,          # NW.b1
-    "tgo_space_activ":            0.27,          # TGO.b
-    "tgo_extension_activ":        0.27,          # TGO.a
-    "psd_enclosure_activ":        0.03,          # pSD.c1
-    "psd_space_nfet_gate":        0.40,          # pSD.j1 (0.30 thin oxide)
-    "tap_max_distance":           20.0,          # LU.b
-}
+# ThickGateOx extension over Activ, TGO.a
+TGO_EXTENSION = 0.27
+
 
 # ------------------------------------------------------------------------------
 # DC current limits, SG13G2 Process Specification section 2.15

@@ -138,7 +138,7 @@ GATE_BUS_SPACE = 0.50
 
 
 def _device_geometry(layout, cell):
-    """Stripe centres, Activ span and gate bar spans of one device cell."""
+    """Stripe centres and gate bar spans of one device cell."""
     activ = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Activ"))).merged().bbox()
     metal1 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal1"))).merged()
     metal2 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal2"))).merged()
@@ -150,7 +150,6 @@ def _device_geometry(layout, cell):
     if len(bars) != 2:
         raise SwitchError(f"{cell.name}: expected two gate bars on Metal2, found {len(bars)}")
     return {
-        "activ": (activ.left * dbu, activ.bottom * dbu, activ.right * dbu, activ.top * dbu),
         "stripes": stripes,
         "bars": bars,
         "bbox": cell.dbbox(),

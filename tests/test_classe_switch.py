@@ -140,8 +140,8 @@ def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
     layout, top, _, records = drawn
     gds = tmp_path / "classe_switch.gds"
     layout.write(str(gds))
-    classe_switch.write_table(gds, classe_switch.CELL, records)
-    results = checks.check_straps(gds, gds.with_suffix(".straps.json"))
+    table = checks.write_table(gds, classe_switch.CELL, "test", records)
+    results = checks.check_straps(gds, table)
     assert len(results) == len(records) > 600
     assert all(result["ok"] for result in results)
 

@@ -52,12 +52,7 @@ def test_cut_counts_just_past_a_limit():
     assert kit.cuts_for_current("TopVia1", 2.8) == 2
 
 
-# kit name
-def test_wrong_kit_name_fails():
-    with pytest.raises(kit.KitError, match="nokit"):
-        kit.check_kit("nokit")
-
-
+# kit location
 def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT"):

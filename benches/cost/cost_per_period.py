@@ -4,13 +4,16 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from spokelay import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests/cases/cost_per_period.sp"
@@ -52,10 +55,7 @@ def run(netlist, periods, workdir):
     shutil.copy(netlist, workdir / "classe_switch.spice")
     shutil.copy(DECK, workdir / "deck.sp")
     (workdir / "periods.inc").write_text(f".param periods = {periods}\n")
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (workdir / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
-
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = spice.prepare(workdir)
     start = time.perf_counter()
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=workdir, env=env,
                             capture_output=True, text=True)

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import json
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from spokelay import geometry, kit, switch          # noqa: E402
+from spokelay import checks, geometry, kit, switch  # noqa: E402
 from spokelay.switch import Strap                    # noqa: E402
 from spokelay.geometry import box, via_stack        # noqa: E402
 
@@ -145,7 +144,7 @@ def draw(sizes, workdir, generator="magic"):
     tie_inset = (RING_WIDTH - TIE_WIDTH) / 2
     tie_ring(top, layout, ring_x0 + tie_inset, ring_y0 + tie_inset,
              ring_x1 - tie_inset, ring_y1 - tie_inset, implant=False)
-    tgo = kit.WELL_RULES["tgo_extension_activ"] + 0.03
+    tgo = kit.TGO_EXTENSION + 0.03
     box(top, layout, "ThickGateOx", iso_left - tgo, iso_activ_bottom - tgo,
         iso_right + tgo, iso_activ_top + tgo)
 
@@ -209,11 +208,6 @@ def draw(sizes, workdir, generator="magic"):
     return layout, top, {"switch": lv, "cascode": hv}, records
 
 
-def write_table(gds, cell, records):
-    table = {"cell": cell, "generator": "design/classe_pa/classe_switch.py", "straps": records}
-    Path(gds).with_suffix(".straps.json").write_text(json.dumps(table, indent=1) + "\n")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sizes")
@@ -229,7 +223,7 @@ def main(argv=None):
         print(f"classe_switch: {error}", file=sys.stderr)
         return 1
     layout.write(str(out))
-    write_table(out, CELL, records)
+    checks.write_table(out, CELL, "design/classe_pa/classe_switch.py", records)
     box_ = top.dbbox()
     print(f"classe_switch: {out} {box_.width():.2f} x {box_.height():.2f} um")
     return 0

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import json
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from spokelay import geometry, kit, switch          # noqa: E402
+from spokelay import checks, geometry, kit, switch  # noqa: E402
 
 CELL = "switch_array"
 KEYS = ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma",
@@ -71,8 +70,7 @@ def main(argv=None):
         return 1
     layout.write(str(out))
     records = [strap.record(f"{strap.net} {index}") for index, strap in enumerate(array.straps)]
-    table = {"cell": CELL, "generator": "design/primitives/switch_array.py", "straps": records}
-    out.with_suffix(".straps.json").write_text(json.dumps(table, indent=1) + "\n")
+    checks.write_table(out, CELL, "design/primitives/switch_array.py", records)
     print(f"switch_array: {out} {array.width:.2f} x {array.height:.2f} um")
     return 0
 

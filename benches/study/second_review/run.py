@@ -4,12 +4,15 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+
+from spokelay import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -39,9 +42,7 @@ def run(deck, netlist, workdir, overrides):
     params = dict(NETWORK, **overrides)
     (workdir / "params.inc").write_text(
         "".join(f".param {key} = {value}\n" for key, value in params.items()))
-    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (workdir / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = spice.prepare(workdir)
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr

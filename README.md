@@ -52,6 +52,7 @@ The package and the design files are laid out as below.
 | `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
 | `spokelay/checks.py` | strap current check of a drawn layout against its strap table |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
+| `spokelay/spice.py` | ngspice run folders with the kit's models, one thread |
 | `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
