@@ -141,6 +141,23 @@ def cuts_for_current(cut, current_ma):
 
 
 # ------------------------------------------------------------------------------
+# Sheet resistance (ohm/sq), SG13G2 Process Specification sections 2.7 and 2.13
+# ------------------------------------------------------------------------------
+# Typical values. GatPoly is the salicided n+ poly of the Rsil resistor.
+
+SHEET_OHM = {
+    "GatPoly":   7.0,
+    "Metal1":    0.110,
+    "Metal2":    0.088,
+    "Metal3":    0.088,
+    "Metal4":    0.088,
+    "Metal5":    0.088,
+    "TopMetal1": 0.018,
+    "TopMetal2": 0.011,
+}
+
+
+# ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
 

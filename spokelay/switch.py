@@ -2,6 +2,7 @@
 # switch.py   Multi-finger switch array with current-rated straps
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -14,6 +15,18 @@ class SwitchError(ValueError):
     pass
 
 
+FREQUENCY = 2.45e9         # Hz
+
+
+def gate_current_ma(cap_ff_per_um, width_um, swing_v, frequency=FREQUENCY):
+    """RMS current of a gate of width_um swinging swing_v (amplitude) at frequency."""
+    for value, what in ((cap_ff_per_um, "gate capacitance"), (width_um, "gate width"),
+                        (swing_v, "gate swing"), (frequency, "frequency")):
+        if not value > 0:
+            raise SwitchError(f"{what} must be positive, got {value}")
+    return 2 * math.pi * frequency * cap_ff_per_um * 1e-15 * width_um * swing_v / math.sqrt(2) * 1e3
+
+
 @dataclass
 class SwitchSpec:
     device: str
@@ -23,8 +36,14 @@ class SwitchSpec:
     rows: int
     drain_dc_ma: float         # array total
     drain_rms_ma: float
-    gate_rms_ma: float
+    gate_cap_ff_per_um: float  # large-signal, per um of gate width
+    gate_swing_v: float        # amplitude across the gate capacitance
     slots: list                # trunk type per slot, "drain" or "source"
+
+    @property
+    def gate_rms_ma(self):
+        return gate_current_ma(self.gate_cap_ff_per_um, self.finger_width * self.fingers,
+                               self.gate_swing_v)
 
     @property
     def fingers_per_row(self):
@@ -45,10 +64,11 @@ class SwitchSpec:
         for kind in ("drain", "source"):
             if kind not in self.slots:
                 raise SwitchError(f"no {kind} trunk slot")
-        for value, what in ((self.drain_dc_ma, "DC"), (self.drain_rms_ma, "RMS"),
-                            (self.gate_rms_ma, "gate RMS")):
+        for value, what in ((self.drain_dc_ma, "DC current"), (self.drain_rms_ma, "RMS current"),
+                            (self.gate_cap_ff_per_um, "gate capacitance"),
+                            (self.gate_swing_v, "gate swing")):
             if not value > 0:
-                raise SwitchError(f"{what} current must be positive, got {value}")
+                raise SwitchError(f"{what} must be positive, got {value}")
         devices.check_size(self.row_size)
         return self
 
@@ -134,26 +154,56 @@ TAP_ACTIV = (-0.62, -0.22)
 TAP_METAL = (-0.55, -0.29)
 TAP_PAD = (-0.60, -0.24)
 BAND_GAP = 0.30
-GATE_BUS_SPACE = 0.50
+GATE_BUS_SPACE = 0.50    # least gap from the bus to the array
+RISER_CLEARANCE = 0.25   # riser cuts to the bus and bar cut arrays
+MIN_BAND = 0.50
+GATE_LAYERS = ["Metal2", "Metal3", "Metal4"]
+GATE_VIAS = ["Via2", "Via3"]
 
 
 def _device_geometry(layout, cell):
-    """Stripe centres and gate bar spans of one device cell."""
+    """Stripe centres, gate bars and their Via1 counts of one device cell."""
     activ = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Activ"))).merged().bbox()
     metal1 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal1"))).merged()
     metal2 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Metal2"))).merged()
+    via1 = db.Region(cell.begin_shapes_rec(geometry.layer(layout, "Via1")))
     dbu = layout.dbu
     stripes = sorted((p.bbox().center().x * dbu, p.bbox().width() * dbu)
                      for p in metal1.each() if p.bbox().height() > activ.height() / 2)
-    bars = sorted((p.bbox().bottom * dbu, p.bbox().top * dbu, p.bbox().left * dbu, p.bbox().right * dbu)
-                  for p in metal2.each() if p.bbox().width() > activ.width() / 2)
+    wide = [p.bbox() for p in metal2.each() if p.bbox().width() > activ.width() / 2]
+    bars = sorted((b.bottom * dbu, b.top * dbu, b.left * dbu, b.right * dbu) for b in wide)
     if len(bars) != 2:
         raise SwitchError(f"{cell.name}: expected two gate bars on Metal2, found {len(bars)}")
     return {
         "stripes": stripes,
         "bars": bars,
+        "bar_via1": [(via1 & db.Region(b)).count() for b in sorted(wide, key=lambda b: b.bottom)],
         "bbox": cell.dbbox(),
     }
+
+
+def gate_strap_width(current_ma, minimum):
+    """Width of the Metal2 to Metal4 strap over a gate bar and its riser.
+
+    The riser has no Metal1, so the three strap metals carry the whole
+    current alone and the bar's own Metal1 is margin."""
+    width = minimum
+    while len(GATE_LAYERS) * kit.line_limit_ma("Metal2", width) < current_ma - 1e-9:
+        width = kit.snap(width + kit.GRID)
+    return width
+
+
+def riser_length(current_ma, width):
+    """Riser from the gate bus to a bar, long enough for its cuts."""
+    rule = kit.VIA_RULES["Via2"]
+    enclosure = max(rule["below"], rule["above"])
+    rows = len(geometry.cut_positions(0.0, width, rule["size"], rule["space"], enclosure))
+    if rows == 0:
+        raise SwitchError(f"no Via2 fits across a {width:.3f} um gate riser")
+    need = max(kit.cuts_for_current(cut, current_ma) for cut in GATE_VIAS)
+    columns = -(-need // rows)
+    span = (columns - 1) * (rule["size"] + rule["space"]) + rule["size"] + 2 * enclosure
+    return kit.snap_up(span + 2 * RISER_CLEARANCE + kit.GRID)
 
 
 def build(layout, spec, name, workdir, generator="magic", trunks=True):
@@ -168,9 +218,20 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
         raise SwitchError(f"{device.name}: {len(stripes)} source/drain stripes, expected {expected}")
 
     pitch = stripes[1][0] - stripes[0][0]
+
+    # gate bars: each carries half its row's gate current at the feed end
+    bar_ma = spec.gate_rms_ma / spec.rows / 2
+    bar_metal2 = min(top_bar - bottom_bar for bottom_bar, top_bar, _, _ in geo["bars"])
+    gate_width = gate_strap_width(bar_ma, bar_metal2)
     bottom_bar, top_bar = geo["bars"]
-    strap_y0 = kit.snap(bottom_bar[1] + kit.METAL_RULES["Metal2"]["space"] + 0.01)
-    strap_y1 = kit.snap(top_bar[0] - kit.METAL_RULES["Metal2"]["space"] - 0.01)
+    gate_y = [(bottom_bar[0], kit.snap(bottom_bar[0] + gate_width)),
+              (kit.snap(top_bar[1] - gate_width), top_bar[1])]
+    space = kit.METAL_RULES["Metal2"]["wide_space"] + 0.01
+    strap_y0 = kit.snap(gate_y[0][1] + space)
+    strap_y1 = kit.snap(gate_y[1][0] - space)
+    if (strap_y1 - strap_y0 - BAND_GAP) / 2 < MIN_BAND:
+        raise SwitchError(f"gate straps of {gate_width:.3f} um for {bar_ma:.2f} mA leave no room "
+                          f"for the drain and source bands of a {spec.finger_width} um finger")
     row_height = geo["bbox"].height()
     row_pitch = kit.snap(row_height + TAP_ZONE)
 
@@ -217,6 +278,22 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
         for kind, (b0, b1) in bands.items():
             box(top, layout, "Metal4", x_left, b0, x_right, b1)
 
+        # gate bar straps
+        for side, ((g0, g1), bar) in enumerate(zip(gate_y, geo["bars"])):
+            x0, x1 = bar[2], bar[3]
+            for metal in GATE_LAYERS:
+                box(top, layout, metal, x0, y + g0, x1, y + g1)
+            cuts = {"Via1": geo["bar_via1"][side]}
+            for cut in GATE_VIAS:
+                cuts[cut] = cut_array(top, layout, cut, x0, y + g0, x1, y + g1)
+            strap = Strap("gate bar", list(GATE_LAYERS), gate_width, bar_ma, cuts,
+                          (x0, y + g0, x1, y + g1), "x")
+            check_cuts(strap, f"row {row} bar {side}")
+            if strap.capacity_ma() < bar_ma - 1e-9:
+                raise SwitchError(f"gate bar of row {row} carries {bar_ma:.2f} mA, "
+                                  f"over its {strap.capacity_ma():.2f} mA limit")
+            straps.append(strap)
+
     array_left = min(geo["bbox"].left, stripes[0][0] - strap_width["source"] / 2)
     array_right = max(geo["bbox"].right, stripes[-1][0] + strap_width["source"] / 2)
     height = spec.rows * row_pitch + TAP_ZONE
@@ -245,22 +322,38 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
         bands.append(("source", y + strap_y0, y + band_split - BAND_GAP / 2))
         bands.append(("drain", y + band_split + BAND_GAP / 2, y + strap_y1))
 
-    # gate bus on the left, Metal2 and Metal3
-    bus_width = kit.snap(max(kit.width_for_current("Metal2", spec.gate_rms_ma / 2), 0.5))
-    bus_x1 = kit.snap(array_left - GATE_BUS_SPACE)
+    # gate bus on the left and a riser to every bar, Metal2 to Metal4
+    bar_x0 = min(bar[2] for bar in geo["bars"])
+    riser = riser_length(bar_ma, gate_width)
+    bus_width = kit.snap(max(kit.width_for_current("Metal2", spec.gate_rms_ma / len(GATE_LAYERS)), 0.5))
+    bus_x1 = kit.snap(min(array_left - GATE_BUS_SPACE, bar_x0 - riser))
     bus_x0 = kit.snap(bus_x1 - bus_width)
     for row in range(spec.rows):
         y = row * row_pitch + TAP_ZONE
-        for bar in geo["bars"]:
-            box(top, layout, "Metal2", bus_x0, y + bar[0], bar[2] + 0.3, y + bar[1])
-    bus_y0 = TAP_ZONE + geo["bars"][0][0]
-    bus_y1 = (spec.rows - 1) * row_pitch + TAP_ZONE + geo["bars"][1][1]
-    box(top, layout, "Metal2", bus_x0, bus_y0, bus_x1, bus_y1)
-    box(top, layout, "Metal3", bus_x0, bus_y0, bus_x1, bus_y1)
-    cut_array(top, layout, "Via2", bus_x0, bus_y0, bus_x1, bus_y1)
-
-    straps.append(Strap("gate bus", ["Metal2", "Metal3"], bus_width, spec.gate_rms_ma, {},
-                        (bus_x0, bus_y0, bus_x1, bus_y1), "y"))
+        for side, (g0, g1) in enumerate(gate_y):
+            for metal in GATE_LAYERS:
+                box(top, layout, metal, bus_x0, y + g0, bar_x0 + 0.3, y + g1)
+            cuts = {cut: cut_array(top, layout, cut, bus_x1 + RISER_CLEARANCE, y + g0,
+                                   bar_x0 - RISER_CLEARANCE, y + g1)
+                    for cut in GATE_VIAS}
+            strap = Strap("gate riser", list(GATE_LAYERS), gate_width, bar_ma, cuts,
+                          (bus_x1, y + g0, bar_x0, y + g1), "x")
+            check_cuts(strap, f"row {row} riser {side}")
+            if strap.capacity_ma() < bar_ma - 1e-9:
+                raise SwitchError(f"gate riser of row {row} carries {bar_ma:.2f} mA, "
+                                  f"over its {strap.capacity_ma():.2f} mA limit")
+            straps.append(strap)
+    bus_y0 = TAP_ZONE + gate_y[0][0]
+    bus_y1 = (spec.rows - 1) * row_pitch + TAP_ZONE + gate_y[1][1]
+    cuts = {}
+    for metal in GATE_LAYERS:
+        box(top, layout, metal, bus_x0, bus_y0, bus_x1, bus_y1)
+    for cut in GATE_VIAS:
+        cuts[cut] = cut_array(top, layout, cut, bus_x0, bus_y0, bus_x1, bus_y1)
+    strap = Strap("gate bus", list(GATE_LAYERS), bus_width, spec.gate_rms_ma, cuts,
+                  (bus_x0, bus_y0, bus_x1, bus_y1), "y")
+    check_cuts(strap, "bus")
+    straps.append(strap)
     array = SwitchArray(top, spec, array_right - bus_x0, height, [], tap_y,
                         (bus_x0, bus_y0, bus_x1, bus_y1), straps, bands, (array_left, array_right),
                         stripe_x, stripe_ma, (x_left, x_right))

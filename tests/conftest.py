@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design/classe_pa"))
 sys.path.insert(0, str(ROOT / "design/primitives"))
 sys.path.insert(0, str(ROOT / "benches/cost"))
+sys.path.insert(0, str(ROOT / "benches/gate"))
 
 
 @pytest.fixture(scope="session")

@@ -17,19 +17,21 @@ finger_width = 5.0
 length = 0.13
 fingers = 300
 rows = 3
-gate_rms_ma = 18.0
+gate_cap_ff_per_um = 2.0
+gate_swing_v = 0.75
 [cascode]
 device = "sg13_hv_nmos"
 finger_width = 5.0
 length = 0.45
 fingers = 300
 rows = 5
-gate_rms_ma = 10.0
+gate_cap_ff_per_um = 0.92
+gate_swing_v = 1.45
 [drain]
 dc_ma = 62.5
 rms_ma = 96.0
 [trunks]
-slots = 12
+slots = 14
 """
 
 
@@ -68,7 +70,7 @@ def test_swapped_devices(tmp_path):
 
 def test_odd_slot_count(tmp_path):
     with pytest.raises(classe_switch.SizesError, match="even"):
-        classe_switch.read_sizes(write(tmp_path, SIZES.replace("slots = 12", "slots = 11")))
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace("slots = 14", "slots = 13")))
 
 
 def test_cli_names_the_file(tmp_path, capsys):
@@ -146,21 +148,63 @@ def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
     assert all(result["ok"] for result in results)
 
 
-# Listed miss: each device's gate bars feed a whole row of fingers from the
-# gate bus, and at the switch's gate current they exceed the DC rule of their
-# Metal1 and Metal2. The row stays in signoff/pending until the bars are
-# widened or fed from both ends.
-@pytest.mark.xfail(strict=True, reason="gate bars over their current rule, listed in signoff/pending")
-def test_gate_bars_carry_the_gate_current(drawn, root):
-    layout, _, arrays, _ = drawn
-    sizes = classe_switch.read_sizes(root / "design/classe_pa/switch.toml")
+# gate path of both arrays in the strap table
+def test_gate_path_is_in_the_strap_table(drawn, root):
+    _, _, arrays, records = drawn
     for part, array in arrays.items():
-        device = layout.cell(array.spec.row_size.name)
-        bars = switch._device_geometry(layout, device)["bars"]
-        metal1 = db.Region(device.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal1"]))).merged()
-        bar_m1 = max(p.bbox().height() for p in metal1.each()
-                     if p.bbox().width() > device.bbox().width() / 2) * layout.dbu
-        bar_m2 = bars[0][1] - bars[0][0]
-        limit = kit.line_limit_ma("Metal1", bar_m1) + kit.line_limit_ma("Metal2", bar_m2)
-        per_bar = sizes[part]["gate_rms_ma"] / array.spec.rows / 2
-        assert limit >= per_bar, f"{part}: {per_bar:.2f} mA in a bar rated {limit:.2f} mA"
+        bars = [r for r in records if r["name"].startswith(f"{part} gate bar")]
+        risers = [r for r in records if r["name"].startswith(f"{part} gate riser")]
+        buses = [r for r in records if r["name"].startswith(f"{part} gate bus")]
+        assert len(bars) == len(risers) == 2 * array.spec.rows and len(buses) == 1
+        assert bars[0]["current_ma"] == pytest.approx(array.spec.gate_rms_ma / array.spec.rows / 2,
+                                                      abs=1e-3)
+        assert sorted(bars[0]["cuts"]) == ["Via1", "Via2", "Via3"]
+
+
+def flat_copy(drawn, tmp_path):
+    """Flat copy of the drawn cell, for damage by a test."""
+    layout, top, _, records = drawn
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    flat = copy.create_cell(top.name)
+    flat.copy_tree(top)
+    flat.flatten(-1, True)
+    return copy, flat, records
+
+
+def strap_check(copy, flat, records, tmp_path):
+    gds = tmp_path / "damaged.gds"
+    copy.write(str(gds))
+    table = checks.write_table(gds, flat.name, "test", records)
+    return {r["name"]: r for r in checks.check_straps(gds, table)}
+
+
+def test_gate_bar_one_grid_step_narrow_fails(drawn, tmp_path):
+    copy, flat, records = flat_copy(drawn, tmp_path)
+    row = next(r for r in records if r["name"].startswith("switch gate bar"))
+    x0, y0, x1, y1 = row["box"]
+    notch = db.Region(db.DBox(x0, y1 - kit.GRID, x1, y1).to_itype(copy.dbu))
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        index = copy.layer(*kit.LAYERS[metal])
+        region = db.Region(flat.shapes(index)) - notch
+        flat.shapes(index).clear()
+        flat.shapes(index).insert(region)
+    results = strap_check(copy, flat, records, tmp_path)
+    assert not results[row["name"]]["ok"]
+    assert results[row["name"]]["widths"]["Metal2"] == pytest.approx(y1 - y0 - kit.GRID)
+    assert sum(not r["ok"] for r in results.values()) == 1
+
+
+def test_gate_riser_one_cut_short_fails(drawn, tmp_path):
+    copy, flat, records = flat_copy(drawn, tmp_path)
+    row = next(r for r in records if r["name"].startswith("switch gate riser"))
+    need = kit.cuts_for_current("Via2", row["current_ma"])
+    index = copy.layer(*kit.LAYERS["Via2"])
+    probe = db.Box(*(round(v / copy.dbu) for v in row["box"]))
+    inside = [shape for shape in flat.shapes(index).each() if probe.contains(shape.bbox().center())]
+    assert len(inside) >= need
+    for shape in inside[need - 1:]:
+        flat.shapes(index).erase(shape)
+    results = strap_check(copy, flat, records, tmp_path)
+    assert results[row["name"]]["cuts"]["Via2"] == (need - 1, need)
+    assert not results[row["name"]]["ok"]

@@ -10,7 +10,8 @@ from spokelay import kit, switch
 
 def spec(**change):
     values = dict(device="sg13_lv_nmos", finger_width=3.0, length=0.13, fingers=28, rows=2,
-                  drain_dc_ma=4.0, drain_rms_ma=6.0, gate_rms_ma=2.0, slots=["drain", "source"])
+                  drain_dc_ma=4.0, drain_rms_ma=6.0, gate_cap_ff_per_um=2.0, gate_swing_v=0.75,
+                  slots=["drain", "source"])
     values.update(change)
     return switch.SwitchSpec(**values)
 
@@ -45,6 +46,51 @@ def test_missing_trunk_kind_fails():
 def test_zero_current_fails():
     with pytest.raises(switch.SwitchError, match="RMS current must be positive"):
         spec(drain_rms_ma=0.0).check()
+
+
+def test_zero_gate_swing_fails():
+    with pytest.raises(switch.SwitchError, match="gate swing must be positive"):
+        spec(gate_swing_v=0.0).check()
+
+
+# gate current, omega Cg Vg
+def test_gate_current_of_the_switch_by_hand():
+    # 2 pi x 2.45 GHz x 2.0 fF/um x 1500 um x 0.75 V / sqrt 2 = 24.49 mA
+    assert switch.gate_current_ma(2.0, 1500.0, 0.75) == pytest.approx(24.49, abs=0.01)
+
+
+def test_gate_current_scales_with_width_and_swing():
+    base = switch.gate_current_ma(1.0, 100.0, 0.5)
+    assert switch.gate_current_ma(1.0, 200.0, 0.5) == pytest.approx(2 * base)
+    assert switch.gate_current_ma(1.0, 100.0, 1.0) == pytest.approx(2 * base)
+
+
+def test_gate_current_refuses_a_negative_capacitance():
+    with pytest.raises(switch.SwitchError, match="gate capacitance must be positive"):
+        switch.gate_current_ma(-2.0, 1500.0, 0.75)
+
+
+# gate strap width and riser length
+def test_gate_strap_at_and_past_the_narrow_rule():
+    # three narrow lines of 0.6 mA carry 1.8 mA; past that the strap widens
+    assert switch.gate_strap_width(1.80, 0.29) == pytest.approx(0.29)
+    assert switch.gate_strap_width(1.81, 0.29) == pytest.approx(0.305)
+
+
+def test_gate_strap_width_for_the_switch_bar():
+    # 4.08 mA over three metals at 2 mA/um each needs 0.68 um, one step more
+    assert switch.gate_strap_width(4.0819, 0.29) == pytest.approx(0.685)
+
+
+def test_riser_length_holds_the_cuts():
+    # 4.08 mA needs 11 cuts, one row across 0.685 um, pitch 0.48 um
+    assert switch.riser_length(4.0819, 0.685) == pytest.approx(10 * 0.48 + 0.29 + 0.5 + 0.005)
+    assert switch.riser_length(0.4, 0.685) < switch.riser_length(0.41, 0.685)
+
+
+def test_gate_straps_too_wide_for_the_bands_fail(tmp_path):
+    with pytest.raises(switch.SwitchError, match="leave no room"):
+        build(tmp_path, finger_width=1.0, fingers=28, gate_cap_ff_per_um=400.0)
 
 
 # straps meet the current rules they were sized by
@@ -123,6 +169,20 @@ def test_overloaded_trunk_fails(tmp_path):
     x0 = array.span[0]
     with pytest.raises(switch.SwitchError, match="drain trunk of 1.66 um carries 30.0 mA"):
         switch.draw_trunks(layout, array, x0, x0 + 6.8)
+
+
+def test_gate_path_rows_carry_their_current(small):
+    _, array = small
+    bars = [s for s in array.straps if s.net == "gate bar"]
+    risers = [s for s in array.straps if s.net == "gate riser"]
+    buses = [s for s in array.straps if s.net == "gate bus"]
+    assert len(bars) == len(risers) == 2 * 2 and len(buses) == 1
+    assert bars[0].current_ma == pytest.approx(array.spec.gate_rms_ma / 4)
+    assert buses[0].current_ma == pytest.approx(array.spec.gate_rms_ma)
+    for strap in bars + risers + buses:
+        assert strap.capacity_ma() >= strap.current_ma, strap
+        for cut in ("Via2", "Via3"):
+            assert strap.cuts[cut] * kit.CUT_CURRENT_MA[cut] >= strap.current_ma, (cut, strap)
 
 
 # drawn layers and subcircuit

@@ -2,6 +2,8 @@
 # test_switch_array_cell.py   Sizes input of the switch array cell
 # ==============================================================================
 
+import re
+
 import pytest
 
 import switch_array
@@ -27,7 +29,7 @@ def test_garbled_file(tmp_path):
 def test_missing_key(root, tmp_path):
     text = (root / "design/primitives/switch_array.toml").read_text()
     path = tmp_path / "short.toml"
-    path.write_text(text.replace("drain_rms_ma = 38.0\n", ""))
+    path.write_text(re.sub(r"^drain_rms_ma .*\n", "", text, flags=re.MULTILINE))
     with pytest.raises(ValueError, match="no 'drain_rms_ma'"):
         switch_array.read_spec(path)
 

@@ -41,8 +41,10 @@ def read_sizes(path):
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
     needed = {
-        "switch": ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma"],
-        "cascode": ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma"],
+        "switch": ["device", "finger_width", "length", "fingers", "rows",
+                   "gate_cap_ff_per_um", "gate_swing_v"],
+        "cascode": ["device", "finger_width", "length", "fingers", "rows",
+                    "gate_cap_ff_per_um", "gate_swing_v"],
         "drain": ["dc_ma", "rms_ma"],
         "trunks": ["slots"],
     }
@@ -73,7 +75,8 @@ def specs(sizes):
         made[part] = switch.SwitchSpec(
             table["device"], float(table["finger_width"]), float(table["length"]),
             int(table["fingers"]), int(table["rows"]), float(drain["dc_ma"]),
-            float(drain["rms_ma"]), float(table["gate_rms_ma"]),
+            float(drain["rms_ma"]), float(table["gate_cap_ff_per_um"]),
+            float(table["gate_swing_v"]),
             [even if slot % 2 == 0 else odd for slot in range(slots)])
     return made
 

@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from spokelay import checks, geometry, kit, switch  # noqa: E402
 
 CELL = "switch_array"
-KEYS = ["device", "finger_width", "length", "fingers", "rows", "gate_rms_ma",
-        "drain_dc_ma", "drain_rms_ma", "slots"]
+KEYS = ["device", "finger_width", "length", "fingers", "rows", "gate_cap_ff_per_um",
+        "gate_swing_v", "drain_dc_ma", "drain_rms_ma", "slots"]
 
 
 def read_spec(path):
@@ -35,7 +35,8 @@ def read_spec(path):
     slots = ["drain" if slot % 2 == 0 else "source" for slot in range(int(table["slots"]))]
     return switch.SwitchSpec(table["device"], float(table["finger_width"]), float(table["length"]),
                              int(table["fingers"]), int(table["rows"]), float(table["drain_dc_ma"]),
-                             float(table["drain_rms_ma"]), float(table["gate_rms_ma"]), slots)
+                             float(table["drain_rms_ma"]), float(table["gate_cap_ff_per_um"]),
+                             float(table["gate_swing_v"]), slots)
 
 
 def draw(spec, workdir):

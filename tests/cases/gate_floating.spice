@@ -1,0 +1,13 @@
+* gate ladder with a gate on an island of the G net
+.subckt ladder D G GC VSS
+RG1 G G__n1 0.5
+XG1 D G__n1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+RG2 G__n1 G__n2 0.5
+XG2 D G__n2 VSS VSS sg13_lv_nmos w=5u l=0.13u
+RG3 G__n2 G__n3 0.5
+XG3 D G__n3 VSS VSS sg13_lv_nmos w=5u l=0.13u
+RG4 G__n3 G__n4 0.5
+XG4 D G__n4 VSS VSS sg13_lv_nmos w=5u l=0.13u
+RG9 G__n8 G__n9 1.0
+XG9 D G__n9 VSS VSS sg13_lv_nmos w=5u l=0.13u
+.ends ladder

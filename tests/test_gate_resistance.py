@@ -1,0 +1,160 @@
+# ==============================================================================
+# test_gate_resistance.py   Lumped gate resistance of an extracted cell
+# ==============================================================================
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import gate_resistance as gate
+from spokelay import kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+
+def ladder_ohm(segment, count):
+    return segment * sum((k / count) ** 2 for k in range(1, count + 1))
+
+
+def wiring(name, port):
+    return gate.wiring_ohm(gate.read_netlist(CASES / name), port)[0]
+
+
+def straps():
+    return json.loads((CASES / "gate_straps.json").read_text())["straps"]
+
+
+# extracted wiring
+@pytest.mark.parametrize("name, g_segment, gc_segment", [
+    ("gate_ladder.spice", 0.5, 2.0),
+    ("gate_ladder_swapped.spice", 2.0, 0.5),
+])
+def test_ladders_in_both_orders(name, g_segment, gc_segment):
+    assert wiring(name, "G") == pytest.approx(ladder_ohm(g_segment, 4))
+    assert wiring(name, "GC") == pytest.approx(ladder_ohm(gc_segment, 4))
+
+
+def test_gate_terminals_counted():
+    assert gate.wiring_ohm(gate.read_netlist(CASES / "gate_ladder.spice"), "G")[1] == 4
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(gate.GateError, match="missing"):
+        gate.read_netlist(tmp_path / "none.spice")
+
+
+def test_port_not_in_netlist_fails():
+    with pytest.raises(gate.GateError, match="not a port"):
+        wiring("gate_ladder.spice", "GB")
+
+
+def test_net_without_gate_fails():
+    with pytest.raises(gate.GateError, match="no MOS gate"):
+        wiring("gate_no_gate.spice", "G")
+
+
+def test_garbled_resistor_fails():
+    with pytest.raises(gate.GateError, match="cannot read resistance '0.5x'"):
+        gate.read_netlist(CASES / "gate_garbled.spice")
+
+
+def test_zero_ohm_resistor_fails(tmp_path):
+    path = tmp_path / "zero.spice"
+    path.write_text(".subckt cell G\nR1 G G__n1 0\n.ends\n")
+    with pytest.raises(gate.GateError, match="must be positive"):
+        gate.read_netlist(path)
+
+
+def test_floating_gate_fails():
+    with pytest.raises(gate.GateError, match="1 gate terminals of G are not connected"):
+        wiring("gate_floating.spice", "G")
+
+
+def test_failure_prints_no_figure(capsys):
+    assert gate.main([str(CASES / "gate_garbled.spice"), "G"]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "0.5x" in err
+
+
+# finger poly
+def test_model_cards():
+    assert gate.card_sheet_ohm("sg13_lv_nmos", 0) == 0.0
+    assert gate.card_sheet_ohm("sg13_lv_nmos", 1) == pytest.approx(3.0)
+    assert gate.card_sheet_ohm("sg13_hv_nmos", 0) == pytest.approx(20.0)
+
+
+def test_poly_of_four_fingers():
+    netlist = gate.read_netlist(CASES / "gate_ladder.spice")
+    assert gate.poly_ohm(netlist, "G") == pytest.approx(7.0 * 5 / 0.13 / 12 / 4)
+    assert gate.poly_ohm(netlist, "GC") == pytest.approx(20.0 * 5 / 0.45 / 12 / 4)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="does not exist"):
+        gate.card_sheet_ohm("sg13_lv_nmos", 0)
+
+
+def test_report_lines(capsys):
+    assert gate.main([str(CASES / "gate_ladder.spice"), "G",
+                      "--straps", str(CASES / "gate_straps.json")]) == 0
+    lines = dict(map(str.strip, line.split("=")) for line in capsys.readouterr().out.splitlines())
+    total = float(lines["gate_wiring_ohm"]) + float(lines["gate_poly_ohm"])
+    assert float(lines["gate_total_ohm"]) == pytest.approx(total, rel=1e-3)
+    assert "gate_hand_wiring_ohm" in lines
+
+
+# hand calculation
+def test_hand_rows_in_both_orders():
+    sheet = kit.SHEET_OHM
+    long_bar = sheet["Metal2"] * 20 / 0.5 / 3
+    short_bar = 1 / (1 / (sheet["Metal1"] * 10 / 0.5) + 1 / (sheet["Metal2"] * 10 / 0.5)) / 3
+    riser = sheet["Metal2"] * 1 / 0.5
+    bus = sheet["Metal2"] * 10 / 2 / 12
+    expected = 1 / (1 / (riser + long_bar) + 1 / (riser + short_bar)) + bus
+    assert gate.hand_wiring_ohm(straps(), "switch") == pytest.approx(expected)
+    assert gate.hand_wiring_ohm(straps()[::-1], "switch") == pytest.approx(expected)
+
+
+def test_hand_without_rows_fails():
+    with pytest.raises(gate.GateError, match="no 'cascode gate bar' rows"):
+        gate.hand_wiring_ohm(straps(), "cascode")
+
+
+def test_hand_bar_without_riser_fails():
+    rows = [row for row in straps() if row["name"] != "switch gate riser 3"]
+    with pytest.raises(gate.GateError, match="touches 0 risers"):
+        gate.hand_wiring_ohm(rows, "switch")
+
+
+def test_hand_unknown_layer_fails():
+    rows = straps()
+    rows[0]["layers"] = ["Metal9"]
+    with pytest.raises(gate.GateError, match="no sheet resistance for Metal9"):
+        gate.hand_wiring_ohm(rows, "switch")
+
+
+# built and extracted layout
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    gds = ROOT / "build/gds/classe_switch.gds"
+    assert gds.is_file(), "build/gds/classe_switch.gds is missing: run 'make build' first"
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    result = subprocess.run(["signoff", "extract", "signoff/classe_pa.toml", "classe_switch"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    netlist = tmp_path_factory.mktemp("extracted") / "classe_switch.spice"
+    shutil.copy(ROOT / "build/extracted/classe_switch.spice", netlist)
+    return netlist
+
+
+@pytest.mark.parametrize("port", ["G", "GC"])
+def test_extracted_wiring_against_the_hand_value(extracted, port):
+    figures = gate.figures(extracted, port, ROOT / "build/gds/classe_switch.straps.json")
+    ratio = figures["gate_wiring_ohm"] / figures["gate_hand_wiring_ohm"]
+    assert 0.67 < ratio < 1.5, figures

@@ -48,14 +48,15 @@ The package and the design files are laid out as below.
 | --- | --- |
 | `spokelay/kit.py` | SG13G2 layers, drawing rules, metal and via DC current limits |
 | `spokelay/devices.py` | MOS cells from Magic's generators, KLayout PCells as the fallback |
-| `spokelay/switch.py` | multi-finger switch array with current-rated straps and trunks |
+| `spokelay/switch.py` | multi-finger switch array with current-rated straps, trunks and gate path |
 | `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
-| `spokelay/checks.py` | strap current check of a drawn layout against its strap table |
+| `spokelay/checks.py` | strap current check of a drawn layout against its strap table, gate path included |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
 | `spokelay/spice.py` | ngspice run folders with the kit's models, one thread |
 | `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
+| `benches/gate/` | lumped gate resistance of an extracted cell |
 | `benches/study/` | study decks run outside CI, with their runner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
