@@ -21,16 +21,18 @@ maximum step over a fixed count of periods, and the script checks that the
 drain actually switched before it reports a time.
 
 The cell has the provisional sizes of ``design/classe_pa/switch.toml``: 300
-fingers of sg13_lv_nmos and 300 fingers of sg13_hv_nmos, each 5 um wide.
+fingers of sg13_lv_nmos and 300 fingers of sg13_hv_nmos, each 5 um wide, with
+every gate bar strapped on Metal2 to Metal4.
 
 
 2  Results
 ==========
 
 The table below was made by ``make cost`` on 2026-12-21 on this project's
-8-core machine, with no other simulation running. The first row is
-the netlist that sign-off simulates (``parasitics = "rc"``). The second row is
-the same layout extracted with ``parasitics = "c"``.
+8-core machine, after the gate bars were strapped. Short pytest runs shared
+the machine during the run. The first row is the netlist that sign-off
+simulates (``parasitics = "rc"``). The second row is the same layout extracted
+with ``parasitics = "c"``.
 
 .. list-table::
    :header-rows: 1
@@ -44,28 +46,30 @@ the same layout extracted with ``parasitics = "c"``.
      - Seconds per period
    * - Wiring R and C
      - 600
-     - 13218
+     - 21306
      - 40
      - 4
-     - 258.1
-     - 64.5
+     - 455.7
+     - 113.9
    * - Wiring C only
      - 600
      - 0
      - 10
      - 10
-     - 28.1
-     - 2.81
+     - 22.9
+     - 2.29
 
 The extraction does not merge parallel fingers. Every finger of both arrays
-is its own instance in the netlist that ``signoff extract`` writes.
+is its own instance in the netlist that ``signoff extract`` writes. The gate
+straps raised the resistor count from 13218 and the cost per period from
+64.5 s, as measured by the same command before the change.
 
 
 3  Consequence for the benches
 ==============================
 
 An enable run of 450 ns is 1100 periods. At the rates above it would take
-about 20 hours with wiring resistance and about 52 minutes with wiring
+about 35 hours with wiring resistance and about 42 minutes with wiring
 capacitance only, for the switch cell alone. Neither fits a CI run of
 60 minutes, so the project's own extraction must merge the fingers of each
 device group before the enable bench runs on an extracted netlist. The budget

@@ -145,6 +145,14 @@ def check_cuts(strap, where):
                               f"under its {strap.current_ma:.2f} mA")
 
 
+def check_strap(strap, where):
+    """Cuts and metal of one strap against its current."""
+    check_cuts(strap, where)
+    if strap.capacity_ma() < strap.current_ma - 1e-9:
+        raise SwitchError(f"{strap.net} {where} carries {strap.current_ma:.2f} mA, "
+                          f"over its {strap.capacity_ma():.2f} mA limit")
+
+
 # ------------------------------------------------------------------------------
 # Fixed offsets around a row (um)
 # ------------------------------------------------------------------------------
@@ -288,10 +296,7 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
                 cuts[cut] = cut_array(top, layout, cut, x0, y + g0, x1, y + g1)
             strap = Strap("gate bar", list(GATE_LAYERS), gate_width, bar_ma, cuts,
                           (x0, y + g0, x1, y + g1), "x")
-            check_cuts(strap, f"row {row} bar {side}")
-            if strap.capacity_ma() < bar_ma - 1e-9:
-                raise SwitchError(f"gate bar of row {row} carries {bar_ma:.2f} mA, "
-                                  f"over its {strap.capacity_ma():.2f} mA limit")
+            check_strap(strap, f"of row {row}, side {side},")
             straps.append(strap)
 
     array_left = min(geo["bbox"].left, stripes[0][0] - strap_width["source"] / 2)
@@ -338,10 +343,7 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
                     for cut in GATE_VIAS}
             strap = Strap("gate riser", list(GATE_LAYERS), gate_width, bar_ma, cuts,
                           (bus_x1, y + g0, bar_x0, y + g1), "x")
-            check_cuts(strap, f"row {row} riser {side}")
-            if strap.capacity_ma() < bar_ma - 1e-9:
-                raise SwitchError(f"gate riser of row {row} carries {bar_ma:.2f} mA, "
-                                  f"over its {strap.capacity_ma():.2f} mA limit")
+            check_strap(strap, f"of row {row}, side {side},")
             straps.append(strap)
     bus_y0 = TAP_ZONE + gate_y[0][0]
     bus_y1 = (spec.rows - 1) * row_pitch + TAP_ZONE + gate_y[1][1]
@@ -352,7 +354,7 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
         cuts[cut] = cut_array(top, layout, cut, bus_x0, bus_y0, bus_x1, bus_y1)
     strap = Strap("gate bus", list(GATE_LAYERS), bus_width, spec.gate_rms_ma, cuts,
                   (bus_x0, bus_y0, bus_x1, bus_y1), "y")
-    check_cuts(strap, "bus")
+    check_strap(strap, "of the array")
     straps.append(strap)
     array = SwitchArray(top, spec, array_right - bus_x0, height, [], tap_y,
                         (bus_x0, bus_y0, bus_x1, bus_y1), straps, bands, (array_left, array_right),
