@@ -13,7 +13,7 @@ PRIMITIVES := design/primitives
 GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice
 
-.PHONY: all build layout netlist signoff test check-straps cost clean
+.PHONY: all build layout netlist sizing signoff test check-straps cost clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -21,7 +21,7 @@ NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice
 
 all: build signoff
 
-build: layout netlist
+build: sizing layout netlist
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +40,16 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Sizing table
+# ------------------------------------------------------------------------------
+
+# sign-off holds the committed copy in design/classe_pa equal to this one
+sizing: build/sizing/sizing_table.toml
+
+build/sizing/sizing_table.toml: $(DESIGN)/sizing.toml $(DESIGN)/switch.toml spokelay/sizing.py $(VENV)/installed
+	$(PYTHON) -m spokelay.sizing $(DESIGN)/sizing.toml $@
 
 # ------------------------------------------------------------------------------
 # Layouts

@@ -39,8 +39,11 @@ architecture of the project.
        3.1 V, and the drain must peak below it (section 2.3).
      - Unit test of the rating reader against the model cards. Stress rows at
        every corner.
-     - Open, step 1 (stress code that reads the kit's ratings) and step 2
-       (stress margin at every corner).
+     - Rating reader in place. ``tests/test_stress.py`` holds the table read
+       from the model cards and library headers against section 2.3, and a
+       short ngspice run against a hand value. The stress rows at every
+       corner wait for the tran and enable benches (rows
+       ``classe_pa:spec:stress`` and ``classe_pa:spec:stress_startup``).
    * - DR2
      - With its drain at VDD, an lv preamplifier may swing only 0.3 V
        (0.24 V at 1.26 V). Delivering 2 mW at that swing takes 13 mA of RF
@@ -147,8 +150,8 @@ architecture of the project.
        ``make cost`` (report "Cost per period of the extracted switch
        cell"). CI time of every landing.
      - Measured. The sign-off extraction keeps all 600 fingers and costs
-       about 65 s per period with wiring resistance, so the merged extraction
-       stays open for step 5 (row ``review:DR10``).
+       about 114 s per period with wiring resistance, so the merged
+       extraction stays open for step 5 (row ``review:DR10``).
    * - DR11
      - The tran bench ran 60 periods (24.5 ns), shorter than the time constant
        of the rectified cascode bias, so every figure was read with the gate
@@ -181,7 +184,8 @@ architecture of the project.
      - Fixed in the plan.
 
 Each open finding has its own row in ``signoff/pending`` under the key
-``review:DRn`` (for example ``review:DR3``).
+``review:DRn`` (for example ``review:DR3``). DR1 has none, because its
+remaining part is the stress rows of the specification.
 
 
 2  Second review

@@ -1,0 +1,388 @@
+# ==============================================================================
+# sizing.py   Class E, matching and divider relations
+# ==============================================================================
+
+import argparse
+import math
+import numbers
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise SizingError(f"{name} must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{name} must be positive and finite, not {value!r}")
+    return float(value)
+
+
+def angular(frequency):
+    return 2 * math.pi * _positive("frequency", frequency)
+
+
+def dbm(power):
+    return 10 * math.log10(_positive("power", power) / 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Class E switch stage
+# ------------------------------------------------------------------------------
+# Studies on Low Voltage and Two Stage CMOS Class E RF Power Amplifier,
+# section 2.2.1, equations 4 to 7. The constants are the rounded forms
+# (pi^2/4 + 1) pi/2 and 2 / (1 + pi^2/4) of the ideal waveform.
+
+SHUNT_FACTOR = 5.447
+POWER_FACTOR = 0.577
+RESONATOR_POLE = 2.08
+
+
+def shunt_capacitance(load, frequency):
+    """Cp = 1 / (5.447 w0 R), farad."""
+    return 1 / (SHUNT_FACTOR * angular(frequency) * _positive("load", load))
+
+
+def output_power(supply, load):
+    """P = 0.577 VDD^2 / R, watt."""
+    return POWER_FACTOR * _positive("supply", supply) ** 2 / _positive("load", load)
+
+
+def load_resistance(supply, power):
+    """R = 0.577 VDD^2 / P, ohm."""
+    return POWER_FACTOR * _positive("supply", supply) ** 2 / _positive("power", power)
+
+
+def resonator_inductance(q, load, frequency):
+    """L0 = Q R / w0, henry."""
+    return _positive("q", q) * _positive("load", load) / angular(frequency)
+
+
+def resonator_capacitance(q, shunt):
+    """C0 = C1 (5.447 / Q) (1 + 1.42 / (Q - 2.08)), farad, C1 the shunt capacitance."""
+    q = _positive("q", q)
+    shunt = _positive("shunt", shunt)
+    if q <= RESONATOR_POLE:
+        raise SizingError(f"q = {q!r} is at or below the pole of C0 at Q = {RESONATOR_POLE}")
+    return shunt * (SHUNT_FACTOR / q) * (1 + 1.42 / (q - RESONATOR_POLE))
+
+
+# ------------------------------------------------------------------------------
+# Matching networks
+# ------------------------------------------------------------------------------
+# Exact forms of the L section of the same thesis, section 3.3. Its
+# equations 12 to 14 are the Q^2 >> 1 limit of these. Both networks are
+# low-pass: inductors in series, capacitors shunt to ground.
+
+@dataclass(frozen=True)
+class LMatch:
+    q: float
+    series_inductance: float    # on the low-resistance side
+    shunt_capacitance: float    # across the high-resistance side
+    shunt_side: str             # "source" or "load"
+
+
+@dataclass(frozen=True)
+class PiMatch:
+    q: float
+    virtual_resistance: float
+    source_capacitance: float   # shunt, across the source
+    series_inductance: float    # source to load
+    load_capacitance: float     # shunt, across the load
+
+
+def l_match(source, load, frequency):
+    """Low-pass L section that presents the source resistance at the input
+    when the load is connected to the output."""
+    source = _positive("source", source)
+    load = _positive("load", load)
+    w0 = angular(frequency)
+    if source == load:
+        raise SizingError(f"source and load are both {source!r} ohm, no L section is needed")
+    high, low = max(source, load), min(source, load)
+    q = math.sqrt(high / low - 1)
+    return LMatch(q=q,
+                  series_inductance=q * low / w0,
+                  shunt_capacitance=q / (w0 * high),
+                  shunt_side="source" if source > load else "load")
+
+
+def pi_match(source, load, q, frequency):
+    """Low-pass pi network, two L sections back to back through a virtual
+    resistance Rhigh / (Q^2 + 1). Q is the loaded Q of the high side."""
+    source = _positive("source", source)
+    load = _positive("load", load)
+    q = _positive("q", q)
+    w0 = angular(frequency)
+    high, low = max(source, load), min(source, load)
+    floor = math.sqrt(high / low - 1)
+    if q <= floor:
+        raise SizingError(f"q = {q!r} is too low for a pi network from {source!r} to {load!r} ohm "
+                          f"(it must exceed {floor:.6g})")
+    virtual = high / (q ** 2 + 1)
+    q_low = math.sqrt(low / virtual - 1)
+    high_capacitance = q / (w0 * high)
+    low_capacitance = q_low / (w0 * low)
+    inductance = (q + q_low) * virtual / w0
+    if source > load:
+        source_capacitance, load_capacitance = high_capacitance, low_capacitance
+    else:
+        source_capacitance, load_capacitance = low_capacitance, high_capacitance
+    return PiMatch(q=q, virtual_resistance=virtual, source_capacitance=source_capacitance,
+                   series_inductance=inductance, load_capacitance=load_capacitance)
+
+
+def resonating_inductance(capacitance, frequency):
+    """Shunt inductance that resonates a capacitance at w0, henry."""
+    return 1 / (angular(frequency) ** 2 * _positive("capacitance", capacitance))
+
+
+# ------------------------------------------------------------------------------
+# Self-biased cascode divider
+# ------------------------------------------------------------------------------
+# A 2.4 GHz CMOS PA Using Capacitive Cross-Coupling, self-biased cascode
+# slide: vg = Cgd / (Cbypass + Cgd) vd, with Cgs neglected.
+
+def divider_fraction(cgd, bypass):
+    """vg / vd for a given bypass capacitance."""
+    cgd = _positive("cgd", cgd)
+    return cgd / (_positive("bypass", bypass) + cgd)
+
+
+def bypass_capacitance(cgd, alpha):
+    """Cbypass = Cgd (1 - alpha) / alpha, farad, alpha the swing fraction vg / vd."""
+    alpha = _positive("alpha", alpha)
+    if alpha >= 1:
+        raise SizingError(f"alpha = {alpha!r} must lie below 1")
+    return _positive("cgd", cgd) * (1 - alpha) / alpha
+
+
+# ------------------------------------------------------------------------------
+# Transformer output
+# ------------------------------------------------------------------------------
+# The slide computes (2 VDD / sqrt 2)^2 / (2 x 1/4 x 50) = 0.8712 W for a
+# differential pair into 50 ohm through a 2:1 transformer. Its symbolic
+# form has Z / n^2 alone in the denominator, and an ideal differential
+# swing of 2 VDD into Z / n^2 gives twice the power. The slide's number
+# is kept, so this is the slide's own estimate and not a power limit.
+
+def transformer_power(supply, load, turns):
+    """P = (2 VDD / sqrt 2)^2 / (2 Z / n^2), watt, as the slide computes it.
+    The pair sees Z / n^2, so n = 2 turns 50 ohm into 12.5 ohm."""
+    supply = _positive("supply", supply)
+    load = _positive("load", load)
+    turns = _positive("turns", turns)
+    return (2 * supply / math.sqrt(2)) ** 2 / (2 * load / turns ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Sizing table
+# ------------------------------------------------------------------------------
+
+NEEDED = {
+    "class_e":             ["supply_v", "frequency_ghz", "drain_power_mw"],
+    "series_resonator":    ["loaded_q"],
+    "output_match":        ["loaded_q", "load_ohm"],
+    "interstage":          ["switch", "preamp_load_ohm", "gate_loss_ohm"],
+    "cascode_divider":     ["switch", "swing_fraction",
+                            "cgd_conducting_ff_per_um", "cgd_peak_ff_per_um"],
+    "transformer_example": ["supply_v", "load_ohm", "turns_ratio"],
+}
+
+SWITCH_NEEDED = {
+    "switch":  ["gate_cap_ff_per_um", "finger_width", "fingers"],
+    "cascode": ["finger_width", "fingers"],
+}
+
+
+def _read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: {what} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+
+
+def _check_keys(path, data, needed):
+    for table, keys in needed.items():
+        if not isinstance(data.get(table), dict):
+            raise SizingError(f"{path}: table [{table}] is missing")
+        for key in keys:
+            if key not in data[table]:
+                raise SizingError(f"{path}: [{table}] has no '{key}'")
+            value = data[table][key]
+            if key == "switch":
+                if not isinstance(value, str):
+                    raise SizingError(f"{path}: [{table}] switch = {value!r} is not a path")
+            elif isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizingError(f"{path}: [{table}] {key} = {value!r} is not a number")
+
+
+def read_input(path):
+    """Sizing input with the switch sizes it names, each path relative to the input."""
+    path = Path(path)
+    data = _read_toml(path, "sizing input")
+    _check_keys(path, data, NEEDED)
+    switches = {}
+    for table in ("interstage", "cascode_divider"):
+        switch_path = path.parent / data[table]["switch"]
+        if switch_path not in switches:
+            sizes = _read_toml(switch_path, "switch sizes file")
+            _check_keys(switch_path, sizes, SWITCH_NEEDED)
+            switches[switch_path] = sizes
+        data[table]["switch"] = switches[switch_path]
+    return data
+
+
+def size(data):
+    """Sizing table sections from a read input, in engineering units."""
+    class_e = data["class_e"]
+    supply = class_e["supply_v"]
+    frequency = class_e["frequency_ghz"] * 1e9
+    power = class_e["drain_power_mw"] * 1e-3
+
+    # switch stage
+    load = load_resistance(supply, power)
+    shunt = shunt_capacitance(load, frequency)
+    tables = {"class_e": {
+        "supply_v":             supply,
+        "frequency_ghz":        class_e["frequency_ghz"],
+        "drain_power_mw":       class_e["drain_power_mw"],
+        "load_ohm":             load,
+        "shunt_capacitance_pf": shunt * 1e12,
+        "power_check_mw":       output_power(supply, load) * 1e3,
+    }}
+
+    # series resonator
+    q = data["series_resonator"]["loaded_q"]
+    tables["series_resonator"] = {
+        "loaded_q":       q,
+        "inductance_nh":  resonator_inductance(q, load, frequency) * 1e9,
+        "capacitance_pf": resonator_capacitance(q, shunt) * 1e12,
+    }
+
+    # output pi match
+    output = data["output_match"]
+    pi = pi_match(load, output["load_ohm"], output["loaded_q"], frequency)
+    tables["output_match"] = {
+        "source_ohm":             load,
+        "load_ohm":               output["load_ohm"],
+        "loaded_q":               pi.q,
+        "virtual_ohm":            pi.virtual_resistance,
+        "input_capacitance_pf":   pi.source_capacitance * 1e12,
+        "series_inductance_nh":   pi.series_inductance * 1e9,
+        "output_capacitance_pf":  pi.load_capacitance * 1e12,
+    }
+
+    # interstage L match
+    stage = data["interstage"]
+    gate = stage["switch"]["switch"]
+    gate_capacitance = gate["gate_cap_ff_per_um"] * gate["finger_width"] * gate["fingers"] * 1e-15
+    match = l_match(stage["preamp_load_ohm"], stage["gate_loss_ohm"], frequency)
+    if match.shunt_side != "load":
+        raise SizingError("the preamplifier load must be below the gate loss resistance, "
+                          "so that the shunt capacitor of the match sits at the gate")
+
+    # The shunt capacitor of the match is taken from the gate capacitance,
+    # so the spiral at the gate resonates only the rest of it.
+    shunt_at_gate = gate_capacitance - match.shunt_capacitance
+    if shunt_at_gate <= 0:
+        raise SizingError(f"the match needs {match.shunt_capacitance * 1e12:.6g} pF at the gate, "
+                          f"more than the {gate_capacitance * 1e12:.6g} pF gate capacitance")
+    tables["interstage"] = {
+        "preamp_load_ohm":          stage["preamp_load_ohm"],
+        "gate_loss_ohm":            stage["gate_loss_ohm"],
+        "gate_capacitance_pf":      gate_capacitance * 1e12,
+        "resonating_inductance_nh": resonating_inductance(gate_capacitance, frequency) * 1e9,
+        "match_q":                  match.q,
+        "series_inductance_nh":     match.series_inductance * 1e9,
+        "shunt_capacitance_pf":     match.shunt_capacitance * 1e12,
+        "gate_inductance_nh":       resonating_inductance(shunt_at_gate, frequency) * 1e9,
+    }
+
+    # cascode divider
+    divider = data["cascode_divider"]
+    cascode = divider["switch"]["cascode"]
+    width = cascode["finger_width"] * cascode["fingers"]
+    alpha = divider["swing_fraction"]
+    conducting = divider["cgd_conducting_ff_per_um"] * width * 1e-15
+    peak = divider["cgd_peak_ff_per_um"] * width * 1e-15
+    tables["cascode_divider"] = {
+        "swing_fraction":       alpha,
+        "width_um":             width,
+        "cgd_conducting_pf":    conducting * 1e12,
+        "bypass_conducting_pf": bypass_capacitance(conducting, alpha) * 1e12,
+        "cgd_peak_pf":          peak * 1e12,
+        "bypass_peak_pf":       bypass_capacitance(peak, alpha) * 1e12,
+        "bypass_spread":        bypass_capacitance(conducting, alpha) / bypass_capacitance(peak, alpha),
+    }
+
+    # transformer example
+    example = data["transformer_example"]
+    watts = transformer_power(example["supply_v"], example["load_ohm"], example["turns_ratio"])
+    tables["transformer_example"] = {
+        "supply_v":    example["supply_v"],
+        "load_ohm":    example["load_ohm"],
+        "turns_ratio": example["turns_ratio"],
+        "power_w":     watts,
+        "power_dbm":   dbm(watts),
+    }
+    return tables
+
+
+def _number(value):
+    text = f"{value:.6g}"
+    if not any(mark in text for mark in ".en"):
+        text += ".0"
+    return text
+
+
+NOTES = {
+    "class_e":             "Class E load and shunt capacitance at the drain power target",
+    "series_resonator":    "Series resonator L0 and C0",
+    "output_match":        "Output pi match, series resonator to RFOUT",
+    "interstage":          "Interstage L match, preamplifier drain to switch gate",
+    "cascode_divider":     "Cascode gate bypass at both ends of the Cgd swing",
+    "transformer_example": "Transformer example of the capacitive cross-coupling slides",
+}
+
+
+def render(tables, source):
+    lines = [f"# generated by python -m spokelay.sizing {source}, do not edit"]
+    for name, values in tables.items():
+        width = max(len(key) for key in values)
+        lines += ["", f"# {NOTES[name]}", f"[{name}]"]
+        lines += [f"{key:<{width}} = {_number(value)}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spokelay.sizing")
+    parser.add_argument("input")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    try:
+        data = read_input(args.input)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    try:
+        tables = size(data)
+    except SizingError as error:
+        print(f"sizing: {args.input}: {error}", file=sys.stderr)
+        return 2
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(tables, Path(args.input).as_posix()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

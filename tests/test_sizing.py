@@ -1,0 +1,427 @@
+# ==============================================================================
+# test_sizing.py   Sizing relations against hand values, and the CLI
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from spokelay import sizing
+from spokelay.sizing import SizingError
+
+F0 = 2.45e9
+W0 = 2 * math.pi * F0       # 1.539380e10 rad/s
+
+
+def input_impedance(elements, load, w=W0):
+    """Impedance at the first element of a low-pass ladder, each element
+    ("series", henry) or ("shunt", farad), the load after the last."""
+    z = complex(load)
+    for kind, value in reversed(elements):
+        if kind == "series":
+            z = z + 1j * w * value
+        else:
+            z = 1 / (1 / z + 1j * w * value)
+    return z
+
+
+# ------------------------------------------------------------------------------
+# Class E switch stage
+# ------------------------------------------------------------------------------
+# Studies on Low Voltage and Two Stage CMOS Class E RF Power Amplifier,
+# section 2.2.1, equations 4 to 7.
+
+def test_constants_are_the_rounded_exact_forms():
+    # (pi^2/4 + 1) pi/2 = 3.46740 x 1.57080 = 5.44658
+    # 2 / (1 + pi^2/4) = 2 / 3.46740 = 0.576801
+    assert sizing.SHUNT_FACTOR == pytest.approx((math.pi ** 2 / 4 + 1) * math.pi / 2, abs=5e-4)
+    assert sizing.POWER_FACTOR == pytest.approx(2 / (1 + math.pi ** 2 / 4), abs=5e-4)
+
+
+def test_load_resistance_hand_value():
+    # R = 0.577 x 1.2^2 / 0.042 = 0.83088 / 0.042 = 19.7829 ohm
+    assert sizing.load_resistance(1.2, 0.042) == pytest.approx(19.7829, rel=1e-5)
+
+
+def test_output_power_hand_value_and_inverse():
+    # P = 0.577 x 1.44 / 19.7829 = 0.0420000 W
+    assert sizing.output_power(1.2, 19.7829) == pytest.approx(0.042, rel=1e-5)
+    for power in (0.001, 0.042, 1.0):
+        load = sizing.load_resistance(1.2, power)
+        assert sizing.output_power(1.2, load) == pytest.approx(power, rel=1e-12)
+
+
+def test_shunt_capacitance_hand_value():
+    # Cp = 1 / (5.447 x 1.539380e10 x 19.7829) = 1 / 1.658794e12 = 0.602848 pF
+    assert sizing.shunt_capacitance(19.7829, F0) == pytest.approx(0.602848e-12, rel=1e-5)
+
+
+def test_resonator_inductance_hand_value():
+    # L0 = 5 x 19.7829 / 1.539380e10 = 6.42559 nH
+    assert sizing.resonator_inductance(5, 19.7829, F0) == pytest.approx(6.42559e-9, rel=1e-5)
+
+
+def test_resonator_capacitance_hand_value():
+    # C0 = 0.602848 pF x (5.447 / 5) x (1 + 1.42 / 2.92)
+    #    = 0.602848 pF x 1.08940 x 1.48630 = 0.976117 pF
+    assert sizing.resonator_capacitance(5, 0.602848e-12) == pytest.approx(0.976117e-12, rel=1e-5)
+
+
+@pytest.mark.parametrize("q", [2.0799, 2.08])
+def test_resonator_capacitance_refuses_q_at_the_pole(q):
+    with pytest.raises(SizingError, match="pole"):
+        sizing.resonator_capacitance(q, 1e-12)
+
+
+def test_resonator_capacitance_just_above_the_pole():
+    # C0 = 1 pF x (5.447 / 2.0801) x (1 + 1.42 / 0.0001) = 37186 pF
+    assert sizing.resonator_capacitance(2.0801, 1e-12) == pytest.approx(37186e-12, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# L match
+# ------------------------------------------------------------------------------
+# Studies on Low Voltage and Two Stage CMOS Class E RF Power Amplifier,
+# section 3.3, equations 12 to 14 and their exact forms.
+
+def test_l_match_hand_value_in_both_orders():
+    # 50 ohm to 10 ohm: Q = sqrt(50/10 - 1) = 2
+    # L = 2 x 10 / 1.539380e10 = 1.29922 nH, C = 2 / (1.539380e10 x 50) = 2.59845 pF
+    down = sizing.l_match(50, 10, F0)
+    up = sizing.l_match(10, 50, F0)
+    for match in (down, up):
+        assert match.q == pytest.approx(2)
+        assert match.series_inductance == pytest.approx(1.29922e-9, rel=1e-5)
+        assert match.shunt_capacitance == pytest.approx(2.59845e-12, rel=1e-5)
+    assert down.shunt_side == "source"
+    assert up.shunt_side == "load"
+
+
+@pytest.mark.parametrize("source, load", [(50, 10), (10, 50), (45, 280), (280, 45), (19.78, 50)])
+def test_l_match_input_impedance_is_the_source(source, load):
+    match = sizing.l_match(source, load, F0)
+    shunt = ("shunt", match.shunt_capacitance)
+    series = ("series", match.series_inductance)
+    elements = [shunt, series] if match.shunt_side == "source" else [series, shunt]
+    z = input_impedance(elements, load)
+    assert z.real == pytest.approx(source, rel=1e-9)
+    assert z.imag == pytest.approx(0, abs=1e-9 * source)
+
+
+def test_l_match_swapped_elements_miss_the_source():
+    match = sizing.l_match(10, 50, F0)
+    wrong = [("shunt", match.shunt_capacitance), ("series", match.series_inductance)]
+    assert abs(input_impedance(wrong, 50) - 10) > 1
+
+
+def test_l_match_refuses_equal_resistances():
+    with pytest.raises(SizingError, match="no L section"):
+        sizing.l_match(50, 50, F0)
+    assert sizing.l_match(50, 50.001, F0).q == pytest.approx(math.sqrt(0.001 / 50), rel=1e-3)
+
+
+def test_thesis_approximations_hold_when_q_squared_is_large():
+    # Rs = 1 ohm, Rp = 10001 ohm: exact Q = 100, sqrt(Rp/Rs) = 100.005,
+    # Rs Q^2 = 10000 ohm against Rp = 10001 ohm
+    match = sizing.l_match(10001, 1, F0)
+    assert match.q == pytest.approx(100)
+    assert math.sqrt(10001 / 1) == pytest.approx(match.q, rel=1e-4)
+    assert 1 * match.q ** 2 == pytest.approx(10001, rel=1e-4)
+
+    # equation 13: Rp Rs = Ls / C within the same order
+    assert 10001 * 1 == pytest.approx(match.series_inductance / match.shunt_capacitance, rel=1e-4)
+
+
+def test_thesis_approximations_fail_at_low_q():
+    # Rp / Rs = 2: exact Q = 1, sqrt(Rp/Rs) = 1.414
+    match = sizing.l_match(2, 1, F0)
+    assert match.q == pytest.approx(1)
+    assert math.sqrt(2) / match.q > 1.4
+
+
+# ------------------------------------------------------------------------------
+# Pi match
+# ------------------------------------------------------------------------------
+
+def test_pi_match_hand_value_in_both_orders():
+    # 20 ohm to 50 ohm, Q 2: Rv = 50 / 5 = 10 ohm, Q low = sqrt(20/10 - 1) = 1
+    # C at 50 ohm = 2 / (1.539380e10 x 50) = 2.59845 pF
+    # C at 20 ohm = 1 / (1.539380e10 x 20) = 3.24806 pF
+    # L = (2 + 1) x 10 / 1.539380e10 = 1.94884 nH
+    up = sizing.pi_match(20, 50, 2, F0)
+    down = sizing.pi_match(50, 20, 2, F0)
+    for match in (up, down):
+        assert match.virtual_resistance == pytest.approx(10)
+        assert match.series_inductance == pytest.approx(1.94884e-9, rel=1e-5)
+    assert up.source_capacitance == pytest.approx(3.24806e-12, rel=1e-5)
+    assert up.load_capacitance == pytest.approx(2.59845e-12, rel=1e-5)
+    assert down.source_capacitance == pytest.approx(2.59845e-12, rel=1e-5)
+    assert down.load_capacitance == pytest.approx(3.24806e-12, rel=1e-5)
+
+
+@pytest.mark.parametrize("source, load, q", [(20, 50, 2), (50, 20, 2), (19.78, 50, 5), (50, 5, 3.01)])
+def test_pi_match_input_impedance_is_the_source(source, load, q):
+    match = sizing.pi_match(source, load, q, F0)
+    elements = [("shunt", match.source_capacitance), ("series", match.series_inductance),
+                ("shunt", match.load_capacitance)]
+    z = input_impedance(elements, load)
+    assert z.real == pytest.approx(source, rel=1e-9)
+    assert z.imag == pytest.approx(0, abs=1e-9 * source)
+
+
+@pytest.mark.parametrize("source, load", [(20, 50), (50, 20)])
+def test_pi_match_refuses_q_at_or_below_the_ratio(source, load):
+    # floor sqrt(50/20 - 1) = 1.224745
+    for q in (1.2247, math.sqrt(1.5)):
+        with pytest.raises(SizingError, match="too low"):
+            sizing.pi_match(source, load, q, F0)
+    assert sizing.pi_match(source, load, 1.2248, F0).virtual_resistance < 20
+
+
+def test_resonating_inductance_hand_value():
+    # L = 1 / (1.539380e10^2 x 3 pF) = 1 / (2.369692e20 x 3e-12) = 1.40665 nH
+    inductance = sizing.resonating_inductance(3e-12, F0)
+    assert inductance == pytest.approx(1.40665e-9, rel=1e-5)
+    assert W0 ** 2 * inductance * 3e-12 == pytest.approx(1)
+
+
+# ------------------------------------------------------------------------------
+# Cascode divider
+# ------------------------------------------------------------------------------
+# A 2.4 GHz CMOS PA Using Capacitive Cross-Coupling, self-biased cascode
+# slide: vg = Cgd / (Cbypass + Cgd) vd.
+
+def test_bypass_hand_values_at_both_cgd():
+    # 1500 um at 0.83 fF/um: Cgd = 1.245 pF, Cbypass = 1.245 x 0.9 / 0.1 = 11.205 pF
+    # 1500 um at 0.21 fF/um: Cgd = 0.315 pF, Cbypass = 0.315 x 9 = 2.835 pF
+    conducting = sizing.bypass_capacitance(1.245e-12, 0.1)
+    peak = sizing.bypass_capacitance(0.315e-12, 0.1)
+    assert conducting == pytest.approx(11.205e-12, rel=1e-9)
+    assert peak == pytest.approx(2.835e-12, rel=1e-9)
+    assert conducting / peak == pytest.approx(0.83 / 0.21)
+
+
+@pytest.mark.parametrize("alpha", [1e-6, 0.1, 0.5, 0.999999])
+def test_bypass_returns_the_swing_fraction(alpha):
+    bypass = sizing.bypass_capacitance(1e-12, alpha)
+    assert sizing.divider_fraction(1e-12, bypass) == pytest.approx(alpha, rel=1e-9)
+
+
+@pytest.mark.parametrize("alpha", [-1e-9, 0.0, 1.0, 1.000001])
+def test_bypass_refuses_alpha_outside_zero_to_one(alpha):
+    with pytest.raises(SizingError, match="alpha"):
+        sizing.bypass_capacitance(1e-12, alpha)
+
+
+# ------------------------------------------------------------------------------
+# Transformer example
+# ------------------------------------------------------------------------------
+# A 2.4 GHz CMOS PA Using Capacitive Cross-Coupling, transformer slide.
+
+def test_transformer_example_of_the_slide():
+    # (2 x 3.3 / sqrt 2)^2 / (2 x 50 / 2^2) = 21.78 / 25 = 0.8712 W
+    # 10 log10(871.2 mW / 1 mW) = 29.40 dBm
+    power = sizing.transformer_power(3.3, 50, 2)
+    assert power == pytest.approx(0.8712, rel=1e-9)
+    assert sizing.dbm(power) == pytest.approx(29.40, abs=0.005)
+
+    # the same form reduces to VDD^2 n^2 / Z
+    assert power == pytest.approx(3.3 ** 2 * 2 ** 2 / 50)
+
+
+# ------------------------------------------------------------------------------
+# Refused inputs
+# ------------------------------------------------------------------------------
+
+VALID = [
+    (sizing.angular,               {"frequency": F0}),
+    (sizing.dbm,                   {"power": 0.025}),
+    (sizing.shunt_capacitance,     {"load": 20.0, "frequency": F0}),
+    (sizing.output_power,          {"supply": 1.2, "load": 20.0}),
+    (sizing.load_resistance,       {"supply": 1.2, "power": 0.042}),
+    (sizing.resonator_inductance,  {"q": 5.0, "load": 20.0, "frequency": F0}),
+    (sizing.resonator_capacitance, {"q": 5.0, "shunt": 0.6e-12}),
+    (sizing.l_match,               {"source": 45.0, "load": 280.0, "frequency": F0}),
+    (sizing.pi_match,              {"source": 20.0, "load": 50.0, "q": 2.0, "frequency": F0}),
+    (sizing.resonating_inductance, {"capacitance": 3e-12, "frequency": F0}),
+    (sizing.divider_fraction,      {"cgd": 1e-12, "bypass": 9e-12}),
+    (sizing.bypass_capacitance,    {"cgd": 1e-12, "alpha": 0.1}),
+    (sizing.transformer_power,     {"supply": 3.3, "load": 50.0, "turns": 2.0}),
+]
+
+CASES = [(function, arguments, name)
+         for function, arguments in VALID for name in arguments]
+
+BAD = [0.0, -1e-300, -1.0, math.inf, -math.inf, math.nan, "1.0", True, None]
+
+
+@pytest.mark.parametrize("function, arguments", VALID, ids=[f.__name__ for f, _ in VALID])
+def test_valid_arguments_are_accepted(function, arguments):
+    function(**arguments)
+
+
+@pytest.mark.parametrize("function, arguments, name", CASES,
+                         ids=[f"{f.__name__}-{n}" for f, _, n in CASES])
+@pytest.mark.parametrize("value", BAD, ids=repr)
+def test_bad_argument_is_refused(function, arguments, name, value):
+    with pytest.raises(SizingError, match=rf"^{name} must"):
+        function(**{**arguments, name: value})
+
+
+# ------------------------------------------------------------------------------
+# Sizing table and CLI
+# ------------------------------------------------------------------------------
+
+def run_cli(root, source, output):
+    return subprocess.run([sys.executable, "-m", "spokelay.sizing", str(source), str(output)],
+                          cwd=root, capture_output=True, text=True, timeout=60)
+
+
+def design_copy(root, tmp_path, drop=None, replace=None):
+    """Copy of the sizing input and switch sizes, less one line or with one changed."""
+    lines = (root / "design/classe_pa/sizing.toml").read_text().splitlines()
+    if drop:
+        table, key = drop
+        current = None
+        kept = []
+        for line in lines:
+            if line.startswith("["):
+                current = line.strip("[]")
+            if not (current == table and line.split("=")[0].strip() == key):
+                kept.append(line)
+        assert len(kept) == len(lines) - 1
+        lines = kept
+    if replace:
+        old, new = replace
+        assert sum(old in line for line in lines) == 1
+        lines = [line.replace(old, new) for line in lines]
+    (tmp_path / "sizing.toml").write_text("\n".join(lines) + "\n")
+    shutil.copy(root / "design/classe_pa/switch.toml", tmp_path / "switch.toml")
+    return tmp_path / "sizing.toml"
+
+
+def test_committed_table_equals_a_fresh_run(root, tmp_path):
+    result = run_cli(root, "design/classe_pa/sizing.toml", tmp_path / "sizing/sizing_table.toml")
+    assert result.returncode == 0, result.stderr
+    fresh = (tmp_path / "sizing/sizing_table.toml").read_bytes()
+    assert fresh == (root / "design/classe_pa/sizing_table.toml").read_bytes()
+    assert fresh.startswith(b"# generated by python -m spokelay.sizing "
+                            b"design/classe_pa/sizing.toml, do not edit\n")
+
+
+def test_table_holds_the_hand_values(root):
+    table = tomllib.loads((root / "design/classe_pa/sizing_table.toml").read_text())
+    # load 19.7829 ohm, Cp 0.602848 pF, L0 6.42559 nH, C0 0.976117 pF
+    assert table["class_e"]["load_ohm"] == pytest.approx(19.7829, rel=1e-5)
+    assert table["class_e"]["shunt_capacitance_pf"] == pytest.approx(0.602848, rel=1e-5)
+    assert table["class_e"]["power_check_mw"] == pytest.approx(42, rel=1e-5)
+    assert table["series_resonator"]["inductance_nh"] == pytest.approx(6.42559, rel=1e-5)
+    assert table["series_resonator"]["capacitance_pf"] == pytest.approx(0.976117, rel=1e-5)
+
+    # 2 fF/um x 5 um x 300 = 3 pF of gate, 1.5 mm of cascode
+    assert table["interstage"]["gate_capacitance_pf"] == pytest.approx(3.0)
+    assert table["interstage"]["resonating_inductance_nh"] == pytest.approx(1.40665, rel=1e-5)
+    assert table["cascode_divider"]["width_um"] == pytest.approx(1500)
+    assert table["cascode_divider"]["bypass_conducting_pf"] == pytest.approx(11.205)
+    assert table["cascode_divider"]["bypass_peak_pf"] == pytest.approx(2.835)
+    assert table["transformer_example"]["power_w"] == pytest.approx(0.8712)
+
+
+def test_table_output_match_meets_the_load(root):
+    table = tomllib.loads((root / "design/classe_pa/sizing_table.toml").read_text())
+    match = table["output_match"]
+    elements = [("shunt", match["input_capacitance_pf"] * 1e-12),
+                ("series", match["series_inductance_nh"] * 1e-9),
+                ("shunt", match["output_capacitance_pf"] * 1e-12)]
+    z = input_impedance(elements, match["load_ohm"])
+    assert z.real == pytest.approx(table["class_e"]["load_ohm"], rel=1e-4)
+    assert abs(z.imag) < 1e-3
+
+
+def test_table_interstage_presents_the_preamp_load(root):
+    stage = tomllib.loads((root / "design/classe_pa/sizing_table.toml").read_text())["interstage"]
+
+    # gate Cg || Rp with its own shunt spiral, so the match C is the gate's rest
+    gate = 1 / (1 / stage["gate_loss_ohm"] + 1j * W0 * stage["gate_capacitance_pf"] * 1e-12
+                + 1 / (1j * W0 * stage["gate_inductance_nh"] * 1e-9))
+    z = gate + 1j * W0 * stage["series_inductance_nh"] * 1e-9
+    assert z.real == pytest.approx(stage["preamp_load_ohm"], rel=1e-4)
+    assert abs(z.imag) < 1e-2
+
+
+def test_missing_input_fails(root, tmp_path):
+    result = run_cli(root, tmp_path / "none.toml", tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "sizing input is missing" in result.stderr
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_garbled_input_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, replace=("supply_v       = 1.2", "supply_v       = 1.2.0"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "not valid TOML" in result.stderr
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("table, key", [("class_e", "drain_power_mw"),
+                                        ("output_match", "load_ohm"),
+                                        ("interstage", "gate_loss_ohm"),
+                                        ("cascode_divider", "cgd_peak_ff_per_um"),
+                                        ("transformer_example", "turns_ratio")])
+def test_missing_key_fails(root, tmp_path, table, key):
+    source = design_copy(root, tmp_path, drop=(table, key))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert f"[{table}] has no '{key}'" in result.stderr
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_missing_switch_sizes_fail(root, tmp_path):
+    source = design_copy(root, tmp_path)
+    (tmp_path / "switch.toml").unlink()
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "switch sizes file is missing" in result.stderr
+
+
+def test_text_for_a_number_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, replace=("loaded_q       = 5.0", 'loaded_q       = "5"'))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "is not a number" in result.stderr
+
+
+def test_resonator_q_at_the_pole_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, replace=("loaded_q       = 5.0", "loaded_q       = 2.08"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "pole" in result.stderr
+
+
+def test_preamp_load_above_the_gate_loss_fails(root):
+    data = sizing.read_input(root / "design/classe_pa/sizing.toml")
+    data["interstage"]["preamp_load_ohm"] = 281.0
+    with pytest.raises(SizingError, match="below the gate loss"):
+        sizing.size(data)
+    data["interstage"]["preamp_load_ohm"] = 279.0
+    assert sizing.size(data)["interstage"]["match_q"] < 0.1
+
+
+def test_match_larger_than_the_gate_fails(root):
+    # 45 to 280 ohm needs 0.530180 pF at the gate, against a 3 pF gate
+    data = sizing.read_input(root / "design/classe_pa/sizing.toml")
+    needed = sizing.l_match(45.0, 280.0, F0).shunt_capacitance
+    assert needed == pytest.approx(0.530180e-12, rel=1e-5)
+    gate = data["interstage"]["switch"]["switch"]
+    per_um = needed / (gate["finger_width"] * gate["fingers"] * 1e-15)
+
+    gate["gate_cap_ff_per_um"] = per_um * (1 - 1e-6)
+    with pytest.raises(SizingError, match="more than the"):
+        sizing.size(data)
+    gate["gate_cap_ff_per_um"] = per_um * (1 + 1e-6)
+    assert sizing.size(data)["interstage"]["gate_inductance_nh"] > 1e3

@@ -20,7 +20,7 @@ Two commands serve a fresh machine. Both create a virtual environment in
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds every layout and netlist from source, then runs `signoff run signoff/classe_pa.toml` |
+| `make` | builds the sizing table and every layout and netlist from source, then runs `signoff run signoff/classe_pa.toml` |
 | `make test` | builds, runs pytest and the strap current check, then the same sign-off run |
 
 ## 2 Tools
@@ -52,8 +52,11 @@ The package and the design files are laid out as below.
 | `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
 | `spokelay/checks.py` | strap current check of a drawn layout against its strap table, gate path included |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
+| `spokelay/sizing.py` | Class E, series resonator, L and pi match, cascode divider and transformer relations, and the sizing table |
+| `spokelay/stress.py` | MOS ratings read from the kit's model cards, peak terminal voltages of every MOS against them |
+| `spokelay/waveform.py` | numpy FFT figures from ngspice waveform files: output, input and supply power, PAE, gain, second harmonic |
 | `spokelay/spice.py` | ngspice run folders with the kit's models, one thread |
-| `design/classe_pa/` | sizes, layout script and xschem schematic of `classe_switch` |
+| `design/classe_pa/` | sizing input and its generated table, sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `benches/gate/` | lumped gate resistance of an extracted cell |
