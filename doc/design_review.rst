@@ -55,7 +55,10 @@ architecture of the project.
        the lv ratings (section 3.3).
      - Stress figure over every preamplifier MOS. Drain swing and DC power of
        the sizing study at every corner.
-     - Open, step 2 (sizing study) and step 4 (schematic benches).
+     - Open. The output-stage study reports 1.4 mW to 1.7 mW of drive at
+       its best point, which an lv preamplifier alone cannot deliver within
+       the 8 mW budget, so the preamplifier is cascoded (report "Output-stage
+       operating point study", section 5). Its stress waits for step 4.
    * - DR3
      - A cascode gate self-biased at VDD conducts near 0.85 V, where Ron x W
        is 24300 ohm um at ss_hot and the loss floor 0.77 instead of the 0.25
@@ -68,7 +71,10 @@ architecture of the project.
        every corner and MIM extreme (sections 1.1, 3.2, 3.3).
      - Output-stage study with the margin of every terminal pair at every
        corner and MIM extreme.
-     - Open, step 2 (output-stage study).
+     - Open. The output-stage study ran every corner and MIM extreme with
+       the cascode gate lifted by an ideal source and found no point that
+       meets stress and PAE together (report "Output-stage operating point
+       study"). The rectifier that supplies the lift is not sized.
    * - DR4
      - The spiral model followed neither corner nor temperature. TopMetal2
        reaches 17.7 mohm/sq at ss_hot against the 11 mohm/sq assumed, about
@@ -114,7 +120,10 @@ architecture of the project.
        no efficient design trips it (section 2.5).
      - Fault run on the extracted block. Faulted drain peaks in the sizing
        table.
-     - Open, step 5 (fault run) and step 2 (sizing table).
+     - Open. At the best point of the output-stage study the halved shunt
+       MIM moves the drain peak by at most 0.05 V and does not trip the
+       stress row at tt or ss_hot. The fault run on the stage waits for
+       step 5.
    * - DR8
      - A wildcard pending row such as ``classe_pa:spec:*`` stays while any row
        under it fails, so a row that was met and later lost would not fail CI.
@@ -136,8 +145,9 @@ architecture of the project.
        tests, and the planted fault ``strap_narrowed`` in the sign-off run.
        The switch array sizes every stripe for the larger of DC and RMS
        current on Metal1 to Metal3.
-     - Strap check in place. The strap capacitance in Cp waits for the
-       output-stage study of step 2 (row ``review:DR9``).
+     - Strap check in place. The strap capacitance is in the output-stage
+       study bench. The strap stack for the currents of a met operating
+       point is not fixed (row ``review:DR9``).
    * - DR10
      - A 450 ns enable run spans 1100 RF periods. Ten periods of 600 PSP
        instances took 28 s at a 2 ps step, so one extracted enable run would

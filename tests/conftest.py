@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "design/classe_pa"))
 sys.path.insert(0, str(ROOT / "design/primitives"))
 sys.path.insert(0, str(ROOT / "benches/cost"))
 sys.path.insert(0, str(ROOT / "benches/gate"))
+sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
 
 
 @pytest.fixture(scope="session")

@@ -1,0 +1,538 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# study.py   Output-stage operating point over corners and MIM extremes
+# ==============================================================================
+
+import argparse
+import json
+import math
+import multiprocessing
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+
+from spokelay import spice, stress, waveform  # noqa: E402
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+INPUT_MW = 10 ** (-5 / 10)          # -5 dBm available drive
+PREAMP_MW = 8.0                     # preamplifier and bias budget
+LOAD = 50.0
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# TopMetal2 sheet at 27 C (mohm/sq), SG13G2 Process Specification
+# section 2.13, and rppd from the kit's resistor corners
+
+CORNERS = {
+    "tt":      {"mos": "mos_tt", "dio": "dio_tt", "temp": 27,  "tm2": 11.0, "rppd": 260.0},
+    "ss_hot":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 85,  "tm2": 14.5, "rppd": 286.0},
+    "ff_cold": {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,  "rppd": 234.0},
+}
+MIM_EXTREMES = {"mim_low": 0.9, "mim_high": 1.1}
+TM2_TC = 3800e-6
+
+
+# ------------------------------------------------------------------------------
+# Provisional spiral model
+# ------------------------------------------------------------------------------
+# Square spiral on TopMetal2, 2 um space, modified Wheeler inductance solved
+# for the inner diameter. Substrate loss and oxide capacitance are left out
+# until the inductor model exists. The DC feed gets a wider track for its DC.
+
+SPIRAL_SPACE = 2e-6
+TRACK = {"feed": 20e-6, "output": 15e-6, "signal": 10e-6}
+TM2_THICKNESS = 3e-6
+MU0 = 4e-7 * math.pi
+
+
+def wheeler(turns, inner, width):
+    outer = inner + 2 * turns * width + 2 * (turns - 1) * SPIRAL_SPACE
+    average = (inner + outer) / 2
+    fill = (outer - inner) / (outer + inner)
+    return 2.34 * MU0 * turns ** 2 * average / (1 + 2.75 * fill), 4 * turns * average
+
+
+def spiral_resistance(inductance, corner, track="signal"):
+    """Series resistance at 2.45 GHz of a spiral of the given inductance."""
+    width = TRACK[track]
+    if not inductance > 0:
+        raise StudyError(f"spiral inductance {inductance} must be positive")
+    turns = 1.5 if inductance < 1e-9 else 2.5 if inductance < 4e-9 else 3.5
+    low, high = 1e-6, 1e-3
+    for _ in range(80):
+        middle = (low + high) / 2
+        if wheeler(turns, middle, width)[0] < inductance:
+            low = middle
+        else:
+            high = middle
+    length = wheeler(turns, low, width)[1]
+    sheet = CORNERS[corner]["tm2"] * 1e-3 * (1 + TM2_TC * (CORNERS[corner]["temp"] - 27))
+    depth = math.sqrt(sheet * TM2_THICKNESS / (math.pi * FREQUENCY * MU0))
+    ratio = TM2_THICKNESS / (2 * depth)
+    skin = ratio / (1 - math.exp(-ratio)) if ratio > 0.01 else 1.0
+    return sheet * length / width * skin
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+STRAP_AF_PER_UM = 63.0
+
+DECK = """\
+* classe_pa output stage study, {corner}, MIM x{mim}
+.lib cornerMOSlv.lib {mos}
+.lib cornerMOShv.lib {mos}
+.lib cornerDIO.lib {dio}
+.temp {temp}
+
+vdd   vdd 0 {vdd}
+vg    g   0 sin({vg_bias} {vg_amp} {frequency})
+
+{stack}
+
+* DC feed and shunt capacitor
+lfeed vdd f1 {l_feed}
+rfeed f1  d  {r_feed}
+csh   d   0  {c_shunt}
+
+* series resonator folded into an L match to the load
+l0    d   s1 {l0}
+r0    s1  s2 {r_l0}
+c0    s2  out {c0}
+cout  out 0  {c_out}
+rload out 0  {load}
+
+{cascode_bias}
+
+{initial}
+.options reltol=1e-3 method=gear
+.tran {step} {stop} {start} {step}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=7
+run
+wrdata waves.txt {vectors}
+.endc
+.end
+"""
+
+VECTORS = ["v(d)", "v(mid)", "v(g)", "v(gc)"]
+
+
+def network(point, corner, mim):
+    """Element values of a point at one corner and MIM extreme."""
+    values = dict(point)
+    scale = MIM_EXTREMES[mim]
+    rppd = CORNERS[corner]["rppd"] / 260.0
+    values.update(
+        ng_sw=int(round(point["w_sw"] / 5.0)), ng_cas=int(round(point["w_cas"] / 5.0)),
+        c_strap_d=STRAP_AF_PER_UM * 1e-18 * point["w_cas"],
+        c_strap_m=STRAP_AF_PER_UM * 1e-18 * point["w_sw"],
+        r_feed=spiral_resistance(point["l_feed"], corner, "feed"),
+        r_l0=spiral_resistance(point["l0"], corner, "output"),
+        c_shunt=point["c_shunt"] * scale, c0=point["c0"] * scale,
+        c_out=point["c_out"] * scale, c_mid=point.get("c_mid", 1e-15) * scale,
+        c_b=point["c_b"] * scale,
+    )
+    if point.get("bias", "lifted") == "rectifier":
+        values.update(r_rect=point["r_rect"] * rppd, r_up=point["r_up"] * rppd)
+    else:
+        values.update(r_gc=point.get("r_gc", 2000.0), gc_start=point["v_gc"])
+    return values
+
+
+RECTIFIER = """\
+* cascode gate: drain rectified by a Schottky through rppd, bypass, bleed to VDD
+xrect d   k1  0  schottky_nbl1 nx={rect_n} ny=1
+rrect k1  gc {r_rect}
+rup   vdd gc {r_up}
+cb    gc  0  {c_b}"""
+
+LIFTED = """\
+* cascode gate: ideal lifted bias through a resistor, bypass to ground
+vgc   bgc 0  {v_gc}
+rgc   bgc gc {r_gc}
+cb    gc  0  {c_b}"""
+
+
+TWO = """\
+* switch under its cascode, strap capacitance of the plan
+xsw   mid g  0   0   sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
+vid   d   dcas 0
+xcas  dcas gc mid mid sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
+cstd  d   0 {c_strap_d}
+cstm  mid 0 {c_strap_m}
+cmid  mid 0 {c_mid}"""
+
+THREE = """\
+* switch, middle cascode and hv cascode, each upper body on its source
+xsw   mid g  0   0   sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
+xmc   mid2 gm mid mid {middle} w={w_mid}u l={l_mid}u ng={ng_mid}
+vid   d   dcas 0
+xcas  dcas gc mid2 mid2 sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
+cstd  d   0 {c_strap_d}
+cstm  mid 0 {c_strap_m}
+cstm2 mid2 0 {c_strap_m2}
+vgm   bgm 0  {v_gm}
+rgm   bgm gm {r_gc}
+cbm   gm  0  {c_bm}"""
+
+
+def deck(point, corner, mim, periods, kept):
+    values = network(point, corner, mim)
+    if point.get("stack", "two") == "three":
+        middle = point.get("middle", "sg13_hv_nmos")
+        values.update(middle=middle, l_mid=0.45 if middle == "sg13_hv_nmos" else 0.13,
+                      ng_mid=int(round(point["w_mid"] / 5.0)),
+                      c_strap_m2=STRAP_AF_PER_UM * 1e-18 * point["w_mid"],
+                      c_bm=point["c_bm"] * MIM_EXTREMES[mim])
+        values.setdefault("r_gc", 2000.0)
+        values["stack"] = THREE.format(**values)
+    else:
+        values["stack"] = TWO.format(**values)
+    vectors = ["v(d)", "v(dcas)", "v(mid)", "v(g)", "v(gc)", "v(out)", "v(vdd)", "i(vdd)",
+               "i(vg)", "i(vid)"]
+    initial = [f"v(gc)={values['gc_start']}"]
+    if point.get("stack", "two") == "three":
+        vectors += ["v(mid2)", "v(gm)"]
+        initial.append(f"v(gm)={point['v_gm']}")
+    values["vectors"] = " ".join(vectors)
+    values["initial"] = ".ic " + " ".join(initial)
+    template = RECTIFIER if point.get("bias", "lifted") == "rectifier" else LIFTED
+    values["cascode_bias"] = template.format(**values)
+    step = PERIOD / 200
+    return DECK.format(corner=corner, mim=MIM_EXTREMES[mim], frequency=FREQUENCY, load=LOAD,
+                       step=step, stop=periods * PERIOD, start=(periods - kept) * PERIOD,
+                       **CORNERS[corner], **values)
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+MEASURED = 8       # periods read
+GROUP = 8          # periods of each drift group
+
+
+def run(point, corner, mim, workdir, periods):
+    """Figures of one point at one corner and MIM extreme."""
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    text = deck(point, corner, mim, periods, 2 * GROUP)
+    (workdir / "stage.sp").write_text(text)
+    env = spice.prepare(workdir)
+    result = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=workdir, env=env,
+                            capture_output=True, text=True, timeout=1800)
+    (workdir / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (workdir / "waves.txt").is_file():
+        raise StudyError(f"ngspice failed in {workdir}")
+    waves = waveform.read_wrdata(workdir / "waves.txt")
+
+    # power figures over the last periods
+    fft = waveform.figures(waves, FREQUENCY, MEASURED, LOAD, "v(out)", ("v(g)", "i(vg)"),
+                           [("v(vdd)", "i(vdd)")])
+    pout_mw = 10 ** (fft["pout_fft_dbm"] / 10)
+    pdc_mw = fft["pdc_fft_mw"]
+    pae = 100 * (pout_mw - INPUT_MW) / (pdc_mw + PREAMP_MW)
+
+    # drift of the cascode gate between the two last groups
+    time = waves["time"]
+    stop = time[-1]
+    late = (time > stop - GROUP * PERIOD)
+    early = (time > stop - 2 * GROUP * PERIOD) & ~late
+    gc_drift = float(np.mean(waves["v(gc)"][late]) - np.mean(waves["v(gc)"][early]))
+
+    # stress over the measured periods, every terminal pair
+    found = stress.devices(workdir / "stage.sp")
+    rows = stress.peaks(found, waves, start=stop - MEASURED * PERIOD)
+    worst = stress.worst(rows)
+    pairs = {f"{row.device.name}.{row.pair}": round(row.ratio, 4) for row in rows}
+    window = time > stop - MEASURED * PERIOD
+    uniform = waveform.resample(waves, "i(vid)", stop - MEASURED * PERIOD, MEASURED, FREQUENCY)
+    gate = waveform.resample(waves, "i(vg)", stop - MEASURED * PERIOD, MEASURED, FREQUENCY)
+    gate_rms = float(np.sqrt(np.mean((gate - np.mean(gate)) ** 2)))
+
+    # drive: gate loss plus the interstage spiral that resonates the gate
+    gate_cap = gate_rms * math.sqrt(2) / (2 * math.pi * FREQUENCY * point["vg_amp"])
+    resonator = 1 / ((2 * math.pi * FREQUENCY) ** 2 * gate_cap)
+    spiral_mw = gate_rms ** 2 * spiral_resistance(resonator, corner) * 1e3
+    return {
+        "gate_rms_ma": gate_rms * 1e3, "gate_cap_pf": gate_cap * 1e12,
+        "drive_mw": 10 ** (fft["pin_fft_dbm"] / 10) + spiral_mw,
+        "switch_dc_ma": float(np.mean(uniform)) * 1e3,
+        "switch_rms_ma": float(np.sqrt(np.mean(uniform ** 2))) * 1e3,
+        "corner": corner, "mim": mim,
+        "pout_dbm": fft["pout_fft_dbm"], "pdc_mw": pdc_mw,
+        "drain_eff_pct": 100 * pout_mw / pdc_mw, "pae_est_pct": pae,
+        "gain_db": fft["pout_fft_dbm"] + 5.0, "h2_dbc": fft["h2_fft_dbc"],
+        "gate_mw": 10 ** (fft["pin_fft_dbm"] / 10),
+        "vd_peak": float(np.max(waves["v(d)"][window])),
+        "vmid_peak": float(np.max(waves["v(mid)"][window])),
+        "gc_avg": float(np.mean(waves["v(gc)"][window])),
+        "gc_drift": gc_drift,
+        "stress_ratio": worst.ratio, "stress_worst": f"{worst.device.name}.{worst.pair}",
+        "pairs": pairs,
+    }
+
+
+def _job(arguments):
+    point, corner, mim, workdir, periods = arguments
+    try:
+        return run(point, corner, mim, workdir, periods)
+    except (StudyError, waveform.WaveformError, stress.StressError, subprocess.TimeoutExpired) as error:
+        return {"corner": corner, "mim": mim, "error": str(error)}
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+# Differential evolution over the free values, fixed seed and counts. The
+# objective is PAE at ss_hot, with penalties for stress over 0.97 and output
+# power under 13.5 dBm at the runs listed.
+
+SPACE = {
+    "vg_bias": (0.45, 0.9),          # switch gate DC, V; amplitude fills to 1.5 V
+    "w_sw":    (600.0, 3000.0),      # um
+    "w_cas":   (600.0, 3000.0),      # um
+    "l_feed":  (1.5e-9, 10e-9),
+    "c_shunt": (0.02e-12, 2e-12),
+    "l0":      (0.3e-9, 6e-9),
+    "c0":      (0.8e-12, 20e-12),
+    "c_out":   (0.1e-12, 4e-12),     # shunt at RFOUT
+    "c_mid":   (0.01e-12, 4e-12),    # MIM at the mid node
+    "v_gc":    (1.5, 2.5),           # lifted cascode gate, V
+    "c_b":     (1e-12, 30e-12),
+}
+# a third device between switch and hv cascode, the second attempt
+THREE_SPACE = dict(SPACE, **{
+    "v_gc":    (1.8, 3.2),
+    "w_mid":   (600.0, 3000.0),      # middle cascode, um
+    "v_gm":    (1.0, 2.6),           # its gate, V
+    "c_bm":    (0.5e-12, 30e-12),    # its bypass
+})
+SEARCH_RUNS = [("ss_hot", "mim_low"), ("tt", "mim_high"), ("ff_cold", "mim_high")]
+SEARCH_PERIODS = 80
+STRESS_TARGET = 0.97
+STRESS_WEIGHT = 300.0     # per unit of stress ratio over the target
+POUT_TARGET = 13.5
+FAILED_RUN = 1e6          # cost of a candidate whose run fails, above any penalty
+
+
+def space(fixed):
+    return THREE_SPACE if fixed.get("stack", "two") == "three" else SPACE
+
+
+def search_point(vector, fixed):
+    values = dict(zip(space(fixed), (float(v) for v in vector)))
+    values.update(fixed)
+    values["vg_amp"] = 1.5 - values["vg_bias"]
+    values["w_sw"] = 10 * round(values["w_sw"] / 10)
+    values["w_cas"] = 10 * round(values["w_cas"] / 10)
+    if "w_mid" in values:
+        values["w_mid"] = 10 * round(values["w_mid"] / 10)
+    return values
+
+
+def starting_vector(start, fixed):
+    """A point's free values, clipped into the search space."""
+    vector = []
+    for name, (low, high) in space(fixed).items():
+        if name not in start:
+            raise StudyError(f"the starting point has no {name}")
+        vector.append(min(max(float(start[name]), low), high))
+    return vector
+
+
+class Objective:
+    def __init__(self, fixed, workdir, stress_weight=STRESS_WEIGHT):
+        self.fixed = fixed
+        self.workdir = Path(workdir)
+        self.stress_weight = stress_weight
+
+    def __call__(self, vector):
+        point = search_point(vector, self.fixed)
+        tag = Path(f"worker_{os.getpid()}")
+        penalty = 0.0
+        pae = None
+        for corner, mim in SEARCH_RUNS:
+            figures = _job((point, corner, mim, self.workdir / tag / corner, SEARCH_PERIODS))
+            if "error" in figures:
+                return FAILED_RUN
+            penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - STRESS_TARGET)
+            penalty += 10 * max(0.0, POUT_TARGET - figures["pout_dbm"])
+            if corner == "ss_hot":
+                pae = figures["pae_est_pct"]
+        return -pae + penalty
+
+
+def search(fixed, workdir, generations, population, seed, start=None,
+           stress_weight=STRESS_WEIGHT):
+    from scipy.optimize import differential_evolution
+
+    objective = Objective(fixed, workdir, stress_weight)
+    history = []
+
+    def record(vector, convergence=0.0):
+        history.append(float(objective(vector)))
+        print(f"generation {len(history)}: cost {history[-1]:.3f}", flush=True)
+
+    with multiprocessing.get_context("fork").Pool(8) as pool:
+        result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
+                                        popsize=population, maxiter=generations,
+                                        workers=pool.map, updating="deferred", polish=False,
+                                        tol=0, init="sobol", callback=record,
+                                        x0=None if start is None else starting_vector(start, fixed))
+    return search_point(result.x, fixed), float(result.fun)
+
+
+# ------------------------------------------------------------------------------
+# Point report
+# ------------------------------------------------------------------------------
+
+def halved(point):
+    """The planted fault of the specification: shunt MIM at half its value."""
+    changed = dict(point)
+    changed["c_shunt"] = point["c_shunt"] / 2
+    return changed
+
+
+def evaluate(point, workdir, periods):
+    """Every corner at both MIM extremes, and the halved shunt MIM."""
+    jobs = []
+    for label, values in (("nominal", point), ("halved", halved(point))):
+        for corner in CORNERS:
+            for mim in MIM_EXTREMES:
+                jobs.append((values, corner, mim, Path(workdir) / f"{label}_{corner}_{mim}", periods))
+    with multiprocessing.get_context("fork").Pool(8) as pool:
+        results = pool.map(_job, jobs)
+    half = len(jobs) // 2
+    return {"nominal": results[:half], "halved": results[half:]}
+
+
+def read_point(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: point file is missing")
+    try:
+        return tomllib.loads(path.read_text())["point"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise StudyError(f"{path}: needs a [point] table ({error})") from None
+
+
+def write_point(path, point, cost, command):
+    lines = [f"# generated by {command}", f"# search cost {cost:.4f}", "", "[point]"]
+    for key, value in point.items():
+        text = f'"{value}"' if isinstance(value, str) else f"{value:.6g}"
+        lines.append(f"{key:10s} = {text}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    find = commands.add_parser("search")
+    find.add_argument("fixed", help="TOML with a [point] table of the values held fixed")
+    find.add_argument("out")
+    find.add_argument("--generations", type=int, default=20)
+    find.add_argument("--population", type=int, default=8)
+    find.add_argument("--seed", type=int, default=1)
+    find.add_argument("--start", help="point TOML that seeds the population")
+    find.add_argument("--stress-weight", type=float, default=STRESS_WEIGHT)
+    find.add_argument("--workdir", default="build/study/output_stage/search")
+    check = commands.add_parser("point")
+    check.add_argument("point")
+    check.add_argument("out", help="JSON of every run")
+    check.add_argument("--periods", type=int, default=200)
+    check.add_argument("--workdir", default="build/study/output_stage/point")
+    scan = commands.add_parser("sweep")
+    scan.add_argument("point")
+    scan.add_argument("name", help="value of the point to step")
+    scan.add_argument("values", help="comma-separated values")
+    scan.add_argument("out", help="JSON of every run")
+    scan.add_argument("--periods", type=int, default=200)
+    scan.add_argument("--workdir", default="build/study/output_stage/sweep")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "sweep":
+            point = read_point(args.point)
+            if args.name not in point:
+                raise StudyError(f"the point has no {args.name}")
+            try:
+                values = [float(value) for value in args.values.split(",")]
+            except ValueError:
+                raise StudyError(f"cannot read the values '{args.values}'") from None
+            jobs = []
+            for value in values:
+                changed = dict(point, **{args.name: value})
+                for corner in CORNERS:
+                    for mim in MIM_EXTREMES:
+                        jobs.append((changed, corner, mim,
+                                     Path(args.workdir) / f"{value:g}_{corner}_{mim}", args.periods))
+            with multiprocessing.get_context("fork").Pool(8) as pool:
+                results = pool.map(_job, jobs)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(json.dumps({"point": point, "name": args.name,
+                                                  "runs": results}, indent=1) + "\n")
+            for (changed, corner, mim, _, _), row in zip(jobs, results):
+                if "error" in row:
+                    print(f"{changed[args.name]:10.4g} {corner:8s} {mim:9s} error: {row['error']}")
+                    continue
+                print(f"{changed[args.name]:10.4g} {corner:8s} {mim:9s} pout {row['pout_dbm']:6.2f} dBm "
+                      f"pae {row['pae_est_pct']:5.1f} % vd {row['vd_peak']:.2f} V "
+                      f"mid {row['vmid_peak']:.2f} V stress {row['stress_ratio']:.3f} ({row['stress_worst']})")
+            return 0
+        if args.command == "search":
+            fixed = read_point(args.fixed)
+            start = read_point(args.start) if args.start else None
+            point, cost = search(fixed, args.workdir, args.generations, args.population,
+                                 args.seed, start, args.stress_weight)
+            command = "benches/study/output_stage/study.py " + " ".join(sys.argv[1:] if argv is None else argv)
+            write_point(args.out, point, cost, command)
+            print(f"search: cost {cost:.4f}, point in {args.out}")
+        else:
+            point = read_point(args.point)
+            results = evaluate(point, args.workdir, args.periods)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(json.dumps({"point": point, **results}, indent=1) + "\n")
+            for label, rows in results.items():
+                for row in rows:
+                    if "error" in row:
+                        print(f"{label:8s} {row['corner']:8s} {row['mim']:9s} error: {row['error']}")
+                        continue
+                    print(f"{label:8s} {row['corner']:8s} {row['mim']:9s} pout {row['pout_dbm']:6.2f} dBm "
+                          f"pae {row['pae_est_pct']:5.1f} % eff {row['drain_eff_pct']:5.1f} % "
+                          f"vd {row['vd_peak']:.2f} V stress {row['stress_ratio']:.3f} "
+                          f"({row['stress_worst']}) gc {row['gc_avg']:.2f} V drift {row['gc_drift'] * 1e3:+.1f} mV")
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

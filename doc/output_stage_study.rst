@@ -1,0 +1,939 @@
+..  ============================================================================
+..  output_stage_study.rst   Output-stage operating point study
+..  ============================================================================
+
+==================================
+Output-stage operating point study
+==================================
+
+
+1  Bench
+========
+
+The study bench holds the output stage of ``classe_pa`` at transistor level:
+an sg13_lv_nmos switch (L 0.13 um, 5 um fingers) under an sg13_hv_nmos
+cascode (L 0.45 um, 5 um fingers) whose body is tied to its source, the DC
+feed spiral from VDD to the drain, the shunt MIM at the drain, a MIM at the
+mid node, and one output spiral in series with a MIM that, together with a
+shunt MIM at RFOUT, forms the series resonator folded into an L match to the
+50 ohm load. The strap capacitance of the plan (63 aF per um of width) is
+placed at the drain and at the mid node. The deck is written by
+``benches/study/output_stage/study.py`` and run by ngspice with one thread in
+a folder of its own, over a fixed count of 200 periods at a 2.04 ps step. The
+figures are read from the last 8 periods with ``spokelay.waveform``, and the
+stress of every terminal pair of every MOS with ``spokelay.stress`` against
+the ratings that it reads from the kit.
+
+The elements below are stand-ins for parts that are not drawn yet. None of
+them may stay in a signed-off block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - Part it stands for
+   * - Ideal sine source at the switch gate, DC bias plus an amplitude that
+       peaks at 1.5 V
+     - preamplifier and interstage match
+   * - Ideal DC source through 2 kohm with a bypass MIM at the cascode gate
+     - cascode gate bias rectified from the drain swing through rppd
+   * - Ideal capacitors, scaled by 0.9 and 1.1 at the two MIM extremes
+     - cap_cmim arrays
+   * - Inductor with a series resistance from the provisional spiral model
+     - spirals drawn by spokelay
+
+The provisional spiral model is a square TopMetal2 spiral with a 2 um space
+and a 20 um track for the DC feed, 15 um for the output spiral and 10 um
+elsewhere. Its inner diameter is solved for the inductance by the modified
+Wheeler formula, its series resistance is the TopMetal2 sheet resistance of
+the corner over the track length, raised by 3800 ppm/K from 27 C and for skin
+effect at 2.45 GHz. It leaves out the oxide capacitance and the substrate
+loss, so every spiral is somewhat better here than drawn.
+
+The corners are those of the specification. The TopMetal2 sheet is 11, 14.5
+and 7.5 mohm/sq at 27 C for tt, ss_hot and ff_cold (SG13G2 Process
+Specification, section 2.13), and the Schottky, resistor and MOS corners of
+the kit follow the same sense. The PAE estimate is
+(Pout - 0.316 mW) / (Pdc + 8 mW), where Pdc is drawn from VDD by the stage
+and 8 mW is the budget of the preamplifier and bias (plan of the project,
+output-stage budget). The gain is Pout over the -5 dBm drive.
+
+
+2  Search
+=========
+
+The operating point is found by differential evolution (scipy) over the
+values below, with a fixed seed, a population of 8 per value and 20
+generations. Each candidate is run at ss_hot with the low MIM extreme and at
+tt and ff_cold with the high one, over 80 periods. The cost is the negative
+PAE estimate at ss_hot, plus a penalty of 300 per unit of stress ratio over
+0.97 at any of the three runs (30 in the first search) and 10 per dB of
+output power under 13.5 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Range
+   * - Switch gate DC bias (sets the duty cycle)
+     - 0.45 V to 0.9 V
+   * - Switch width, cascode width
+     - 600 um to 3000 um each
+   * - DC feed inductance
+     - 1.5 nH to 10 nH
+   * - Shunt MIM at the drain
+     - 0.02 pF to 2 pF
+   * - Output spiral, series MIM
+     - 0.3 nH to 6 nH, 0.8 pF to 20 pF
+   * - Shunt MIM at RFOUT
+     - 0.1 pF to 4 pF
+   * - MIM at the mid node
+     - 0.01 pF to 4 pF
+   * - Cascode gate DC level, its bypass MIM
+     - 1.5 V to 2.5 V, 1 pF to 30 pF
+
+The two searches of the first attempt were run with the commands below. The
+first weighted stress at 30 per unit, the second at 300 per unit, seeded with
+the first point. The first line of each point file names its command. Both
+searches gave a candidate whose run failed a cost of 100, which at the weight
+of 300 can rank a failed candidate above a heavily stressed one. The searches
+of the later attempts give it 1e6, so the two commands below, run today,
+would not repeat the first attempt exactly. The first search was also run
+before the weight became an option, with 30 in the code.
+
+.. code-block:: sh
+
+   .venv/bin/python benches/study/output_stage/study.py search \
+       benches/study/output_stage/two_stack.toml \
+       benches/study/output_stage/points/two_stack_1.toml \
+       --generations 20 --population 8 --seed 1 --stress-weight 30
+   .venv/bin/python benches/study/output_stage/study.py search \
+       benches/study/output_stage/two_stack.toml \
+       benches/study/output_stage/points/two_stack_2.toml \
+       --generations 20 --population 8 --seed 2 \
+       --start benches/study/output_stage/points/two_stack_1.toml
+
+Each point was then run at every corner and both MIM extremes, with the shunt
+MIM at its value and halved, over 200 periods, and the tables below were
+printed from the result.
+
+.. code-block:: sh
+
+   .venv/bin/python benches/study/output_stage/study.py point \
+       benches/study/output_stage/points/two_stack_2.toml build/study/output_stage/two_stack_runs_2.json
+   .venv/bin/python benches/study/output_stage/report_tables.py \
+       build/study/output_stage/two_stack_runs_2.json figures    # also margins, fault, drive
+
+
+3  Attempt 1: switch under one hv cascode
+=========================================
+
+3.1  Point A, stress weighted lightly
+-------------------------------------
+
+Point A (``points/two_stack_1.toml``) has a 910 um switch under a 2770 um
+cascode whose gate sits at 2.47 V. The cascode conducts through most of the
+period, the mid node follows the drain within 0.1 V, and the switch holds
+the whole drain swing. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 15.31
+     - 27.0
+     - 25.1
+     - 20.3
+     - 1.91
+     - 1.87
+     - 2.48
+     - 1.246
+     - xsw.ds
+   * - tt
+     - high
+     - 15.52
+     - 26.5
+     - 24.8
+     - 20.5
+     - 1.73
+     - 1.72
+     - 2.48
+     - 1.146
+     - xsw.ds
+   * - ss_hot
+     - low
+     - 13.50
+     - 21.8
+     - 19.9
+     - 18.5
+     - 1.71
+     - 1.67
+     - 2.48
+     - 1.112
+     - xsw.ds
+   * - ss_hot
+     - high
+     - 13.48
+     - 20.7
+     - 19.0
+     - 18.5
+     - 1.53
+     - 1.52
+     - 2.48
+     - 1.016
+     - xsw.ds
+   * - ff_cold
+     - low
+     - 17.10
+     - 33.4
+     - 31.6
+     - 22.1
+     - 2.16
+     - 2.12
+     - 2.48
+     - 1.411
+     - xsw.ds
+   * - ff_cold
+     - high
+     - 17.58
+     - 34.3
+     - 32.5
+     - 22.6
+     - 1.98
+     - 1.97
+     - 2.48
+     - 1.313
+     - xsw.ds
+
+Point A misses the PAE row at ss_hot and exceeds the switch VDS rating at
+every corner, so it is recorded only as the highest PAE that the search
+found.
+
+3.2  Point B, stress weighted firmly
+------------------------------------
+
+Point B (``points/two_stack_2.toml``) has a 1170 um switch under an 820 um
+cascode whose gate sits at 1.74 V, a 2.0 nH DC feed, a 0.44 pF shunt MIM,
+2.9 pF at the mid node, a 1.5 nH output spiral with 10.4 pF in series and
+1.41 pF at RFOUT. The switch gate is biased at 0.78 V with a 0.72 V
+amplitude. Its figures at every corner and MIM extreme are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 11.86
+     - 29.1
+     - 24.8
+     - 16.9
+     - 2.43
+     - 1.33
+     - 1.76
+     - 0.937
+     - xsw.gs
+   * - tt
+     - high
+     - 11.85
+     - 27.1
+     - 23.3
+     - 16.8
+     - 2.30
+     - 1.27
+     - 1.76
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - low
+     - 10.02
+     - 22.8
+     - 18.7
+     - 15.0
+     - 2.09
+     - 1.16
+     - 1.76
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - high
+     - 9.75
+     - 20.1
+     - 16.6
+     - 14.8
+     - 1.98
+     - 1.11
+     - 1.76
+     - 0.937
+     - xsw.gs
+   * - ff_cold
+     - low
+     - 13.52
+     - 35.7
+     - 31.2
+     - 18.5
+     - 2.84
+     - 1.55
+     - 1.76
+     - 1.032
+     - xsw.ds
+   * - ff_cold
+     - high
+     - 13.74
+     - 35.1
+     - 31.0
+     - 18.7
+     - 2.69
+     - 1.45
+     - 1.76
+     - 0.968
+     - xsw.ds
+
+The switch gate peaks at 1.5 V against its 1.6 V rating, which sets the
+0.94 stress ratio at tt and ss_hot. At ff_cold the mid node reaches 1.55 V
+and the switch VDS exceeds its 1.5 V rating by 3 %. The shunt MIM of point B
+is 0.44 pF against about 0.5 pF of cascode drain, strap and spiral
+capacitance, so halving it moves the drain peak by at most 0.05 V.
+
+
+3.3  Point B with the rectified cascode gate
+-------------------------------------------
+
+In point B the ideal source at the cascode gate was then replaced by the bias
+of the plan: a Schottky diode of the kit (schottky_nbl1, nx 4) from the drain
+through 5 kohm of rppd to the cascode gate, the same 22.8 pF bypass, and
+20 kohm of rppd from the gate to VDD. The two resistors were set from three
+trial runs at ss_hot and ff_cold. The point file is
+``points/two_stack_2_rectified.toml``, run over 300 periods. Its figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 11.29
+     - 28.2
+     - 23.6
+     - 16.3
+     - 2.31
+     - 1.19
+     - 1.65
+     - 0.937
+     - xsw.gs
+   * - tt
+     - high
+     - 11.20
+     - 25.8
+     - 21.7
+     - 16.2
+     - 2.18
+     - 1.14
+     - 1.65
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - low
+     - 9.18
+     - 21.2
+     - 16.9
+     - 14.2
+     - 1.98
+     - 1.02
+     - 1.64
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - high
+     - 8.91
+     - 18.5
+     - 14.9
+     - 13.9
+     - 1.88
+     - 0.99
+     - 1.65
+     - 0.937
+     - xsw.gs
+   * - ff_cold
+     - low
+     - 13.26
+     - 35.4
+     - 30.8
+     - 18.3
+     - 2.77
+     - 1.45
+     - 1.69
+     - 0.965
+     - xsw.ds
+   * - ff_cold
+     - high
+     - 13.44
+     - 34.5
+     - 30.3
+     - 18.4
+     - 2.61
+     - 1.36
+     - 1.68
+     - 0.937
+     - xsw.gs
+
+The rectified bias settles 0.05 V lower than the ideal source and tracks the
+drain swing, so the cascode gate is lowest where the drain swings least. Every
+terminal pair is then within its rating at every corner and both MIM
+extremes, with the margins below. Each margin is one minus peak over rating
+at the worse of the two MIM extremes. Device xsw is the switch and xcas the
+cascode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - GS
+     - GD
+     - GB
+     - DS
+     - DB
+     - SB
+   * - tt
+     - xcas
+     - +0.45
+     - +0.59
+     - +0.45
+     - +0.52
+     - +0.09
+     - +1.00
+   * - tt
+     - xsw
+     - +0.06
+     - +0.08
+     - +0.06
+     - +0.21
+     - +0.26
+     - +1.00
+   * - ss_hot
+     - xcas
+     - +0.45
+     - +0.63
+     - +0.45
+     - +0.54
+     - +0.14
+     - +1.00
+   * - ss_hot
+     - xsw
+     - +0.06
+     - +0.08
+     - +0.06
+     - +0.32
+     - +0.36
+     - +1.00
+   * - ff_cold
+     - xcas
+     - +0.44
+     - +0.55
+     - +0.44
+     - +0.50
+     - +0.07
+     - +1.00
+   * - ff_cold
+     - xsw
+     - +0.06
+     - +0.08
+     - +0.06
+     - +0.04
+     - +0.10
+     - +1.00
+
+With the shunt MIM halved the cascode drain-body voltage rises to 1.035 times
+its rating at ff_cold with the low MIM extreme, so at this point the planted
+fault does trip the stress row at one corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Drain peak (V)
+     - Halved (V)
+     - Stress
+     - Halved stress
+     - PAE est. (%)
+     - Halved PAE (%)
+   * - tt
+     - low
+     - 2.31
+     - 2.32
+     - 0.937
+     - 0.968
+     - 23.6
+     - 23.3
+   * - tt
+     - high
+     - 2.18
+     - 2.17
+     - 0.937
+     - 0.937
+     - 21.7
+     - 21.5
+   * - ss_hot
+     - low
+     - 1.98
+     - 1.96
+     - 0.937
+     - 0.937
+     - 16.9
+     - 16.8
+   * - ss_hot
+     - high
+     - 1.88
+     - 1.86
+     - 0.937
+     - 0.937
+     - 14.9
+     - 14.9
+   * - ff_cold
+     - low
+     - 2.77
+     - 2.80
+     - 0.965
+     - 1.035
+     - 30.8
+     - 29.9
+   * - ff_cold
+     - high
+     - 2.61
+     - 2.64
+     - 0.937
+     - 0.942
+     - 30.3
+     - 29.2
+
+The rectified bias has a time constant of about 460 ns (22.8 pF and
+20 kohm) to fall and about 110 ns to rise through the 5 kohm, which is too
+slow for the start-up row. The drift between the last two groups of 8
+periods is under 3 mV in every run.
+
+3.4  Analysis
+-------------
+
+No point of the first attempt holds every terminal pair within its rating at
+all three corners and both MIM extremes while it meets the PAE row at ss_hot.
+Point B with the rectified gate is within the ratings everywhere and reaches
+14.9 % to 16.9 % PAE and 8.9 to 9.2 dBm at ss_hot, against 25 % and 13 dBm.
+The gain row, which is the output power plus 5 dB, is missed with it. With
+the ideal lifted gate, point B reaches 16.6 % to 18.7 % PAE and 9.8 to
+10.0 dBm at ss_hot, within the ratings at tt and ss_hot only.
+
+Two runs of point B locate the loss. With the two MOS replaced by an ideal
+switch of 1 ohm (an ngspice ``sw`` element) and the rest of the bench
+unchanged, the same network gives 42.4 % drain efficiency and 14.8 dBm at
+ss_hot with the low MIM extreme, and 46.3 % and 15.4 dBm at tt. The
+transistor stack gives 22.8 % and 10.0 dBm at ss_hot. About half of the
+drain power is therefore lost in the stack (the on-resistance of the cascode
+at a gate of 1.74 V, the charge of the mid node and the slow edges of a sine
+drive) and the rest of the shortfall lies in the spirals and the DC feed.
+
+The cascode gate level trades stress against PAE directly. With every other
+value of point A held, the sweep below steps the cascode gate level. The
+figures are for ss_hot and ff_cold at both MIM extremes, 120 periods, made by
+``study.py sweep benches/study/output_stage/points/two_stack_1.toml v_gc
+1.6,1.8,2.0,2.2,2.47 build/study/output_stage/two_stack_sweep_gc.json
+--periods 120``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode gate (V)
+     - PAE ss_hot (%)
+     - Pout ss_hot (dBm)
+     - Stress ff_cold
+   * - 1.6
+     - 6.4 to 7.6
+     - 6.9 to 7.4
+     - 1.04 to 1.11
+   * - 1.8
+     - 11.1 to 12.6
+     - 10.1 to 10.5
+     - 1.16 to 1.23
+   * - 2.0
+     - 15.0 to 16.4
+     - 12.0 to 12.2
+     - 1.23 to 1.33
+   * - 2.2
+     - 17.3 to 18.5
+     - 12.9 to 13.0
+     - 1.28 to 1.38
+   * - 2.47
+     - 18.9 to 19.9
+     - 13.5
+     - 1.31 to 1.41
+
+The first attempt is recorded as missing the PAE, output power and gain rows
+with the devices, spiral model and drive of this bench. The stress rows are
+met by point B with the rectified gate at every corner and MIM extreme.
+
+
+4  Attempt 2: a second hv cascode
+=================================
+
+The second attempt puts a second sg13_hv_nmos between the switch and the hv
+cascode, each cascode in an isolated p-well with its body on its source, so
+that the stack may hold about 4.7 V. Its gate is an ideal source through
+2 kohm with a bypass MIM, like the upper cascode. The search adds the width
+of the middle device (600 um to 3000 um), its gate level (1.0 V to 2.6 V)
+and its bypass (0.5 pF to 30 pF), and lets the upper gate range from 1.8 V to
+3.2 V. It was run with the command below, with the penalties of section 2.
+
+.. code-block:: sh
+
+   .venv/bin/python benches/study/output_stage/study.py search \
+       benches/study/output_stage/three_stack.toml \
+       benches/study/output_stage/points/three_stack_hv.toml \
+       --generations 20 --population 8 --seed 3
+
+The point found (``points/three_stack_hv.toml``) has a 1500 um switch, a
+2990 um middle cascode with its gate at 2.44 V and an 850 um upper cascode
+with its gate at 2.04 V. Its figures are listed below. Device xmc is the
+middle cascode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 11.71
+     - 24.8
+     - 21.4
+     - 16.7
+     - 2.23
+     - 1.37
+     - 2.05
+     - 0.937
+     - xsw.gs
+   * - tt
+     - high
+     - 11.79
+     - 23.9
+     - 20.8
+     - 16.8
+     - 2.25
+     - 1.36
+     - 2.05
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - low
+     - 9.97
+     - 19.5
+     - 16.3
+     - 15.0
+     - 1.99
+     - 1.24
+     - 2.04
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - high
+     - 9.90
+     - 18.3
+     - 15.4
+     - 14.9
+     - 2.00
+     - 1.25
+     - 2.05
+     - 0.937
+     - xsw.gs
+   * - ff_cold
+     - low
+     - 13.30
+     - 31.0
+     - 27.3
+     - 18.3
+     - 2.54
+     - 1.53
+     - 2.05
+     - 1.040
+     - xsw.gd
+   * - ff_cold
+     - high
+     - 13.54
+     - 30.6
+     - 27.2
+     - 18.5
+     - 2.56
+     - 1.48
+     - 2.04
+     - 0.989
+     - xsw.ds
+
+The margins of every terminal pair are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - GS
+     - GD
+     - GB
+     - DS
+     - DB
+     - SB
+   * - tt
+     - xcas
+     - +0.34
+     - +0.46
+     - +0.34
+     - +0.56
+     - +0.17
+     - +1.00
+   * - tt
+     - xmc
+     - +0.18
+     - +0.20
+     - +0.18
+     - +0.97
+     - +0.95
+     - +1.00
+   * - tt
+     - xsw
+     - +0.06
+     - +0.07
+     - +0.06
+     - +0.09
+     - +0.15
+     - +1.00
+   * - ss_hot
+     - xcas
+     - +0.35
+     - +0.48
+     - +0.35
+     - +0.60
+     - +0.25
+     - +1.00
+   * - ss_hot
+     - xmc
+     - +0.19
+     - +0.21
+     - +0.19
+     - +0.97
+     - +0.94
+     - +1.00
+   * - ss_hot
+     - xsw
+     - +0.06
+     - +0.08
+     - +0.06
+     - +0.16
+     - +0.22
+     - +1.00
+   * - ff_cold
+     - xcas
+     - +0.33
+     - +0.44
+     - +0.33
+     - +0.51
+     - +0.08
+     - +1.00
+   * - ff_cold
+     - xmc
+     - +0.18
+     - +0.20
+     - +0.18
+     - +0.98
+     - +0.96
+     - +1.00
+   * - ff_cold
+     - xsw
+     - +0.06
+     - -0.04
+     - +0.06
+     - -0.02
+     - +0.04
+     - +1.00
+
+The search did not use the higher voltage that the stack allows. The drain
+peaks at 2.0 V to 2.6 V, as in the first attempt, and the PAE at ss_hot is
+15.4 % to 16.3 %, below point B. At ff_cold the switch gate-drain voltage
+exceeds its rating by 4 %. A third device removes the stress limit on the
+drain swing, but the losses of section 3.4 remain, and the added node and
+device add their own. The second attempt is recorded as missing the PAE,
+output power and gain rows, and it does not improve on the first.
+
+
+5  Drive power and the preamplifier
+===================================
+
+The drive that the switch gate needs is the real power into the gate, read
+from the ideal source, plus the loss of an interstage spiral that resonates
+the gate capacitance. The gate capacitance is taken from the gate RMS
+current at the drive amplitude, and the spiral from the provisional model at
+the corner. The table below is for point B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Gate RMS (mA)
+     - Gate C (pF)
+     - Drive (mW)
+     - Switch DC (mA)
+     - Switch RMS (mA)
+   * - tt
+     - low
+     - 16.8
+     - 2.14
+     - 1.54
+     - 43.9
+     - 51.6
+   * - tt
+     - high
+     - 16.5
+     - 2.10
+     - 1.52
+     - 47.0
+     - 54.9
+   * - ss_hot
+     - low
+     - 15.5
+     - 1.96
+     - 1.70
+     - 36.7
+     - 43.0
+   * - ss_hot
+     - high
+     - 15.2
+     - 1.93
+     - 1.69
+     - 39.1
+     - 45.2
+   * - ff_cold
+     - low
+     - 18.5
+     - 2.35
+     - 1.41
+     - 52.5
+     - 61.8
+   * - ff_cold
+     - high
+     - 18.1
+     - 2.30
+     - 1.39
+     - 56.1
+     - 66.1
+
+About 1.4 mW to 1.7 mW of drive is needed. A preamplifier that delivers it
+from an lv device alone may swing only 0.3 V at its drain (design review
+DR2), which asks for a load of about 27 ohm and a class A current of about
+11 mA, 13 mW from 1.2 V. That is over the 8 mW budget. A cascoded
+preamplifier that swings 0.9 V needs a load of about 240 ohm and 3.7 mA,
+4.5 mW. The preamplifier is therefore cascoded, and its stress and DC power
+are measured when it is drawn in step 4.
+
+
+6  Enable-path filter window
+============================
+
+The sweep of section 3.3 gives the sensitivity of the output to the bias. At
+ss_hot, a cascode gate 11 % below its level costs 0.5 dB and 19 % below costs
+1.3 dB, so the output is within 1 dB once the bias is within about 16 % of
+its settled value. A bias that rises from 0 V as a single pole of time
+constant tau reaches that band after about 1.8 tau. The row of 300 ns then
+holds for tau up to about 160 ns, or 135 ns once the worst-case rppd and MIM
+(each 10 % high) are counted, and the tenfold fault fails the row for a
+nominal tau above about 20 ns at the best-case resistor and MIM (each 10 %
+low). The window for the enable-path filter is therefore about 20 ns to
+135 ns, close to the 15 ns to 100 ns of the plan. It is derived from the
+sensitivity of point A at ss_hot and is measured again by the enable bench on
+the schematic.
+
+
+7  Straps and vias at the currents found
+========================================
+
+The switch of point A draws up to 139 mA DC and 181 mA RMS at ff_cold, and
+point B up to 56 mA DC and 66 mA RMS, against the 62.5 mA and 96 mA for which
+``classe_switch`` is drawn today. The switch array generator was run on the
+sizes of point A with its currents. At 5 um fingers each lv stripe carries
+2.01 mA, which the Metal1 to Metal3 straps at the 0.51 um finger pitch
+cannot carry. At 2.5 um fingers each stripe carries 1.01 mA and two Via3 cuts
+per stripe in its band carry only 0.80 mA. The strap stack of point A would
+therefore need a fourth stripe metal or taller bands. Point B fits the
+straps of the committed cell. The strap stack and via counts are fixed when
+a point that meets the rows is chosen, and the committed cell keeps its
+provisional sizes until then.
+
+
+8  Status
+=========
+
+The study has not found an operating point that meets the stress rows and
+the PAE row together. The sizing input and ``classe_switch`` therefore keep
+their first-cut sizes, and no layout of the full stage follows from this
+study. The items below stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State after this study
+   * - Operating point
+     - Attempts 1 and 2 recorded, none meets PAE and stress together.
+   * - Rectified cascode bias (DR3)
+     - The search used an ideal lifted source. A Schottky rectifier through
+       rppd holds point B within the ratings, with a time constant too slow
+       for start-up.
+   * - Halved shunt MIM (DR7)
+     - Recorded at point B. With the rectified gate it trips the stress row
+       at ff_cold only (1.035).
+   * - Strap stack (DR9)
+     - Strap capacitance is in the bench. The stack for the currents of a
+       met point is not fixed.
+
+The runs named in this note were made on 2026-12-21. The crossings of the
+specification were not run, and no run of this study is part of CI.

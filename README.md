@@ -60,7 +60,7 @@ The package and the design files are laid out as below.
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `benches/gate/` | lumped gate resistance of an extracted cell |
-| `benches/study/` | study decks run outside CI, with their runner |
+| `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point (`output_stage/`, report "Output-stage operating point study") |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table and reports |
