@@ -55,10 +55,10 @@ architecture of the project.
        the lv ratings (section 3.3).
      - Stress figure over every preamplifier MOS. Drain swing and DC power of
        the sizing study at every corner.
-     - Open. The output-stage study reports 1.4 mW to 1.7 mW of drive at
-       its best point, which an lv preamplifier alone cannot deliver within
-       the 8 mW budget, so the preamplifier is cascoded (report "Output-stage
-       operating point study", section 5). Its stress waits for step 4.
+     - Open. The output-stage study reports 2.6 mW to 4.4 mW of drive at
+       its point C, which an lv preamplifier alone cannot deliver within the
+       budget, so the preamplifier is cascoded (report "Output-stage operating
+       point study", section 6). Its stress waits for step 4.
    * - DR3
      - A cascode gate self-biased at VDD conducts near 0.85 V, where Ron x W
        is 24300 ohm um at ss_hot and the loss floor 0.77 instead of the 0.25
@@ -71,10 +71,11 @@ architecture of the project.
        every corner and MIM extreme (sections 1.1, 3.2, 3.3).
      - Output-stage study with the margin of every terminal pair at every
        corner and MIM extreme.
-     - Open. The output-stage study ran every corner and MIM extreme with
-       the cascode gate lifted by an ideal source and found no point that
-       meets stress and PAE together (report "Output-stage operating point
-       study"). The rectifier that supplies the lift is not sized.
+     - Open. The output-stage study ran every corner and MIM extreme. With
+       one hv cascode no point meets stress and PAE together. With an lv
+       cascode under the hv cascode, point C meets both with ideal gate
+       sources (report "Output-stage operating point study", section 5). Its
+       hv gate sits above the drain peak, so its bias is not designed yet.
    * - DR4
      - The spiral model followed neither corner nor temperature. TopMetal2
        reaches 17.7 mohm/sq at ss_hot against the 11 mohm/sq assumed, about
@@ -120,9 +121,9 @@ architecture of the project.
        no efficient design trips it (section 2.5).
      - Fault run on the extracted block. Faulted drain peaks in the sizing
        table.
-     - Open. At the best point of the output-stage study the halved shunt
-       MIM moves the drain peak by at most 0.05 V and does not trip the
-       stress row at tt or ss_hot. The fault run on the stage waits for
+     - Open. At point C of the output-stage study the halved shunt MIM
+       trips the stress row only at ff_cold with the high MIM extreme, not
+       at the MIM of any kit corner. The fault run on the stage waits for
        step 5.
    * - DR8
      - A wildcard pending row such as ``classe_pa:spec:*`` stays while any row
@@ -146,8 +147,8 @@ architecture of the project.
        The switch array sizes every stripe for the larger of DC and RMS
        current on Metal1 to Metal3.
      - Strap check in place. The strap capacitance is in the output-stage
-       study bench. The strap stack for the currents of a met operating
-       point is not fixed (row ``review:DR9``).
+       study bench. The strap stack for the 85 mA DC and 112 mA RMS of
+       point C is fixed with its layout (row ``review:DR9``).
    * - DR10
      - A 450 ns enable run spans 1100 RF periods. Ten periods of 600 PSP
        instances took 28 s at a 2 ps step, so one extracted enable run would
@@ -284,3 +285,31 @@ The five cases are listed below.
        output power and 2.5 points of drain efficiency, so ``classe_switch``
        is signed off with ``parasitics = "rc"``. The stage extraction and the
        hand check are not built. Row ``review:SR5``.
+
+
+3  Change of architecture
+=========================
+
+The output-stage study (report "Output-stage operating point study") found
+its operating point only with a third device: an sg13_lv_nmos cascode in its
+own isolated p-well between the switch and the hv cascode. The plan names
+this as the next attempt and requires a review of its own before any layout
+follows it. That review has not been held. The case it must work through
+first is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Id
+     - Case
+     - Why it matters
+     - Status
+   * - AR1
+     - Point C holds its hv cascode gate at 2.71 V, above the drain peak of
+       2.1 V to 2.6 V, and its lv cascode gate at 1.38 V, both from ideal
+       sources. A peak rectifier from the drain cannot reach the hv level.
+     - The bias network decides start-up, the enable time and the disabled
+       current, and the worst stress margin is 3.2 %.
+     - Open, row ``review:three_device_stack``.
+

@@ -604,6 +604,8 @@ figures are for ss_hot and ff_cold at both MIM extremes, 120 periods, made by
 The first attempt is recorded as missing the PAE, output power and gain rows
 with the devices, spiral model and drive of this bench. The stress rows are
 met by point B with the rectified gate at every corner and MIM extreme.
+The sweep also gives the sensitivity of the output to the bias used in
+section 7.
 
 
 4  Attempt 2: a second hv cascode
@@ -805,14 +807,426 @@ device add their own. The second attempt is recorded as missing the PAE,
 output power and gain rows, and it does not improve on the first.
 
 
-5  Drive power and the preamplifier
+
+
+5  Attempt 3: an lv cascode between switch and hv cascode
+=========================================================
+
+The third attempt is the other form of the plan's third device: an
+sg13_lv_nmos cascode in its own isolated p-well, body on its source, between
+the switch and the hv cascode, which stays on top. The search space is that
+of the second attempt with the middle device changed. A first search with
+the three runs of section 2 was followed by a second, seeded with its point,
+whose candidates are run at ss_hot with both MIM extremes as well as at tt
+and ff_cold, and whose cost takes the lower of the two ss_hot PAE figures.
+
+.. code-block:: sh
+
+   .venv/bin/python benches/study/output_stage/study.py search \
+       benches/study/output_stage/three_stack_lv.toml \
+       benches/study/output_stage/points/three_stack_lv.toml \
+       --generations 20 --population 8 --seed 4
+   .venv/bin/python benches/study/output_stage/study.py search \
+       benches/study/output_stage/three_stack_lv.toml \
+       benches/study/output_stage/points/three_stack_lv_2.toml \
+       --generations 20 --population 8 --seed 5 --runs four \
+       --start benches/study/output_stage/points/three_stack_lv.toml
+
+The point of the first search (``points/three_stack_lv.toml``) is within the
+ratings everywhere and meets the PAE row at ss_hot with the low MIM extreme,
+but reaches only 24.5 % with the high one, which is the worst-case MIM of the
+kit's ss_hot corner. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 15.66
+     - 35.1
+     - 32.4
+     - 20.7
+     - 2.24
+     - 1.31
+     - 2.63
+     - 0.974
+     - xcas.gs
+   * - tt
+     - high
+     - 15.89
+     - 33.4
+     - 31.0
+     - 20.9
+     - 2.14
+     - 1.25
+     - 2.63
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - low
+     - 14.22
+     - 29.0
+     - 26.3
+     - 19.2
+     - 2.06
+     - 1.28
+     - 2.63
+     - 0.953
+     - xcas.gs
+   * - ss_hot
+     - high
+     - 14.25
+     - 26.8
+     - 24.5
+     - 19.2
+     - 1.95
+     - 1.23
+     - 2.63
+     - 0.937
+     - xsw.gs
+   * - ff_cold
+     - low
+     - 17.02
+     - 42.1
+     - 39.2
+     - 22.0
+     - 2.42
+     - 1.33
+     - 2.63
+     - 0.993
+     - xcas.gs
+   * - ff_cold
+     - high
+     - 17.46
+     - 41.2
+     - 38.7
+     - 22.5
+     - 2.35
+     - 1.27
+     - 2.63
+     - 0.941
+     - xcas.gs
+
+5.1  Point C
+------------
+
+The second search found a 2050 um switch, a 1450 um lv cascode and a
+2120 um hv cascode (``points/three_stack_lv_2.toml``). Its stress ratio at
+ff_cold reached 0.997, set by the switch gate-drain voltage, so the lv
+cascode gate was stepped from 1.45 V down to 1.16 V with every other value
+held (``study.py sweep benches/study/output_stage/points/three_stack_lv_2.toml
+v_gm 1.16,1.30,1.38,1.4495 build/study/output_stage/three_stack_lv_sweep_gm.json
+--periods 120``). At 1.38 V the worst stress ratio falls to 0.968 while the
+PAE at ss_hot stays within 0.1 point, and below 1.30 V the lv cascode itself
+exceeds its VDS rating at ff_cold. Point C (``points/three_stack_lv_chosen.toml``)
+is therefore the point of the second search with the lv cascode gate at
+1.38 V. It has the values below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Point C
+   * - Switch, lv cascode, hv cascode
+     - 2050 um, 1450 um, 2120 um, all in 5 um fingers
+   * - Switch gate drive
+     - 0.55 V DC, 0.95 V amplitude (-0.40 V to 1.50 V)
+   * - lv cascode gate, its bypass
+     - 1.38 V, 12.8 pF
+   * - hv cascode gate, its bypass
+     - 2.71 V, 1.2 pF
+   * - DC feed, shunt MIM, mid-node MIM
+     - 1.83 nH, 0.75 pF, 1.16 pF
+   * - Output spiral, series MIM, shunt MIM at RFOUT
+     - 1.68 nH, 16.7 pF, 2.26 pF
+
+Its figures at every corner and MIM extreme are listed below. Device xmc is
+the lv cascode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Pout (dBm)
+     - Drain eff. (%)
+     - PAE est. (%)
+     - Gain (dB)
+     - Drain peak (V)
+     - Mid peak (V)
+     - Cascode gate (V)
+     - Stress
+     - Worst pair
+   * - tt
+     - low
+     - 15.38
+     - 43.6
+     - 39.2
+     - 20.4
+     - 2.25
+     - 1.34
+     - 2.71
+     - 0.954
+     - xcas.gs
+   * - tt
+     - high
+     - 15.57
+     - 40.4
+     - 36.8
+     - 20.6
+     - 2.34
+     - 1.29
+     - 2.71
+     - 0.937
+     - xsw.gs
+   * - ss_hot
+     - low
+     - 14.16
+     - 37.2
+     - 33.0
+     - 19.2
+     - 2.09
+     - 1.32
+     - 2.71
+     - 0.938
+     - xcas.gs
+   * - ss_hot
+     - high
+     - 14.19
+     - 33.8
+     - 30.3
+     - 19.2
+     - 2.14
+     - 1.27
+     - 2.71
+     - 0.937
+     - xsw.gs
+   * - ff_cold
+     - low
+     - 16.48
+     - 50.3
+     - 45.8
+     - 21.5
+     - 2.41
+     - 1.36
+     - 2.71
+     - 0.968
+     - xcas.gs
+   * - ff_cold
+     - high
+     - 16.84
+     - 47.7
+     - 43.9
+     - 21.8
+     - 2.55
+     - 1.31
+     - 2.71
+     - 0.968
+     - xmc.ds
+
+Every binding row that the study can estimate is met at every corner and
+MIM extreme: the output power is 14.2 dBm or more, the gain 19.2 dB or more,
+and the PAE estimate at ss_hot 30.3 % or more. The margins of every terminal
+pair are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - GS
+     - GD
+     - GB
+     - DS
+     - DB
+     - SB
+   * - tt
+     - xcas
+     - +0.05
+     - +0.09
+     - +0.05
+     - +0.93
+     - +0.87
+     - +1.00
+   * - tt
+     - xmc
+     - +0.21
+     - +0.24
+     - +0.21
+     - +0.16
+     - +0.21
+     - +1.00
+   * - tt
+     - xsw
+     - +0.06
+     - +0.06
+     - +0.06
+     - +0.10
+     - +0.16
+     - +1.00
+   * - ss_hot
+     - xcas
+     - +0.06
+     - +0.11
+     - +0.06
+     - +0.92
+     - +0.86
+     - +1.00
+   * - ss_hot
+     - xmc
+     - +0.20
+     - +0.23
+     - +0.20
+     - +0.27
+     - +0.32
+     - +1.00
+   * - ss_hot
+     - xsw
+     - +0.06
+     - +0.08
+     - +0.06
+     - +0.12
+     - +0.18
+     - +1.00
+   * - ff_cold
+     - xcas
+     - +0.03
+     - +0.06
+     - +0.03
+     - +0.94
+     - +0.90
+     - +1.00
+   * - ff_cold
+     - xmc
+     - +0.22
+     - +0.24
+     - +0.22
+     - +0.03
+     - +0.09
+     - +1.00
+   * - ff_cold
+     - xsw
+     - +0.06
+     - +0.05
+     - +0.06
+     - +0.09
+     - +0.15
+     - +1.00
+
+The worst pair holds 3.2 % of margin. The hv cascode holds only 0.1 V to
+0.25 V across its drain and source at this point, because its gate sits
+above the drain peak and the two lv devices share the drain swing. The drain
+peaks at 2.1 V to 2.6 V, inside the 3.0 V that the two lv devices may hold
+between them.
+
+The drain peak and stress with the shunt MIM halved are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Drain peak (V)
+     - Halved (V)
+     - Stress
+     - Halved stress
+     - PAE est. (%)
+     - Halved PAE (%)
+   * - tt
+     - low
+     - 2.25
+     - 2.34
+     - 0.954
+     - 0.957
+     - 39.2
+     - 39.2
+   * - tt
+     - high
+     - 2.34
+     - 2.48
+     - 0.937
+     - 0.938
+     - 36.8
+     - 35.7
+   * - ss_hot
+     - low
+     - 2.09
+     - 2.17
+     - 0.938
+     - 0.942
+     - 33.0
+     - 33.0
+   * - ss_hot
+     - high
+     - 2.14
+     - 2.26
+     - 0.937
+     - 0.937
+     - 30.3
+     - 29.5
+   * - ff_cold
+     - low
+     - 2.41
+     - 2.52
+     - 0.968
+     - 0.970
+     - 45.8
+     - 45.7
+   * - ff_cold
+     - high
+     - 2.55
+     - 2.72
+     - 0.968
+     - 1.078
+     - 43.9
+     - 42.5
+
+With the shunt MIM halved the lv cascode VDS reaches 1.078 times its rating
+at ff_cold with the high MIM extreme. At the MIM of each corner of the kit
+(typical at tt, worst case, 1.1, at ss_hot, best case, 0.9, at ff_cold) the
+fault does not trip the stress row, so at point C it stays a listed miss of
+the specification's fault list.
+
+5.2  Analysis
+-------------
+
+The lv cascode does what the hv cascode could not in the first attempt. Its
+on-resistance is about one seventh of the hv device's at the same width, so
+the mid nodes can be held within the lv ratings without the on-resistance
+that a lower hv gate costs, and the hv device above it, with its gate well
+above the drain peak, adds little loss. Point C draws 58 mA to 85 mA of DC
+and 75 mA to 112 mA RMS from the stack, and its drain efficiency at ss_hot
+is 33.8 % to 37.2 %.
+
+Point C rests on the stand-ins of section 1. Its two cascode gates come from
+ideal sources, and the hv gate at 2.71 V sits 0.2 V to 0.6 V above the drain
+peak, so a peak rectifier from the drain, as in section 3.3, cannot supply
+it. A voltage doubler from the drain swing, or a charge pump, is the next
+candidate, and its start-up sets the enable time. The third device is a
+change of architecture, so point C is reviewed before any layout follows it.
+The cell ``classe_switch`` and the sizing input keep their first-cut sizes
+until that review.
+
+
+6  Drive power and the preamplifier
 ===================================
 
 The drive that the switch gate needs is the real power into the gate, read
 from the ideal source, plus the loss of an interstage spiral that resonates
 the gate capacitance. The gate capacitance is taken from the gate RMS
 current at the drive amplitude, and the spiral from the provisional model at
-the corner. The table below is for point B.
+the corner. The table below is for point C.
 
 .. list-table::
    :header-rows: 1
@@ -826,114 +1240,124 @@ the corner. The table below is for point B.
      - Switch RMS (mA)
    * - tt
      - low
-     - 16.8
-     - 2.14
-     - 1.54
-     - 43.9
-     - 51.6
+     - 33.9
+     - 3.28
+     - 3.64
+     - 66.0
+     - 84.9
    * - tt
      - high
-     - 16.5
-     - 2.10
-     - 1.52
-     - 47.0
-     - 54.9
+     - 33.7
+     - 3.27
+     - 3.39
+     - 74.3
+     - 98.3
    * - ss_hot
      - low
-     - 15.5
-     - 1.96
-     - 1.70
-     - 36.7
-     - 43.0
+     - 31.9
+     - 3.09
+     - 4.44
+     - 58.4
+     - 75.2
    * - ss_hot
      - high
-     - 15.2
-     - 1.93
-     - 1.69
-     - 39.1
-     - 45.2
+     - 31.8
+     - 3.08
+     - 4.22
+     - 64.6
+     - 85.4
    * - ff_cold
      - low
-     - 18.5
-     - 2.35
-     - 1.41
-     - 52.5
-     - 61.8
+     - 36.2
+     - 3.50
+     - 2.88
+     - 73.7
+     - 94.9
    * - ff_cold
      - high
-     - 18.1
-     - 2.30
-     - 1.39
-     - 56.1
-     - 66.1
+     - 36.0
+     - 3.49
+     - 2.62
+     - 84.5
+     - 112.2
 
-About 1.4 mW to 1.7 mW of drive is needed. A preamplifier that delivers it
+Point C needs 2.6 mW to 4.4 mW of drive. A preamplifier that delivers it
 from an lv device alone may swing only 0.3 V at its drain (design review
-DR2), which asks for a load of about 27 ohm and a class A current of about
-11 mA, 13 mW from 1.2 V. That is over the 8 mW budget. A cascoded
-preamplifier that swings 0.9 V needs a load of about 240 ohm and 3.7 mA,
-4.5 mW. The preamplifier is therefore cascoded, and its stress and DC power
-are measured when it is drawn in step 4.
+DR2), which would take 30 mA and 35 mW from 1.2 V. A cascoded preamplifier
+that swings 0.9 V takes a class A current of 9.9 mA and 11.8 mW at ss_hot.
+With that preamplifier in place of the 8 mW budget, the PAE at ss_hot is
+31.5 % with the low MIM extreme and 29.2 % with the high one. The
+preamplifier is therefore cascoded, and its stress and DC power are measured
+when it is drawn in step 4.
 
 
-6  Enable-path filter window
+7  Enable-path filter window
 ============================
 
-The sweep of section 3.3 gives the sensitivity of the output to the bias. At
-ss_hot, a cascode gate 11 % below its level costs 0.5 dB and 19 % below costs
-1.3 dB, so the output is within 1 dB once the bias is within about 16 % of
-its settled value. A bias that rises from 0 V as a single pole of time
-constant tau reaches that band after about 1.8 tau. The row of 300 ns then
-holds for tau up to about 160 ns, or 135 ns once the worst-case rppd and MIM
-(each 10 % high) are counted, and the tenfold fault fails the row for a
-nominal tau above about 20 ns at the best-case resistor and MIM (each 10 %
-low). The window for the enable-path filter is therefore about 20 ns to
-135 ns, close to the 15 ns to 100 ns of the plan. It is derived from the
-sensitivity of point A at ss_hot and is measured again by the enable bench on
-the schematic.
+The sensitivity of the output to the bias sets the window. At point C and
+ss_hot with the high MIM extreme, an hv cascode gate 10 % below its level
+costs 0.4 dB and 20 % below costs 1.2 dB (``study.py sweep
+benches/study/output_stage/points/three_stack_lv_2.toml v_gc
+2.17,2.44,2.58,2.71 build/study/output_stage/three_stack_lv_sweep_gc.json
+--periods 120``), and point A of the first attempt gives 16 % for 1 dB. The
+output is therefore within 1 dB once the bias is within about 16 % of its
+settled value. A bias that rises from 0 V as a single pole of time constant
+tau reaches that band after about 1.8 tau. The row of 300 ns then holds for
+tau up to about 160 ns, or 135 ns once the worst-case rppd and MIM (each
+10 % high) are counted, and the tenfold fault fails the row for a nominal tau
+above about 20 ns at the best-case resistor and MIM (each 10 % low). The
+window for the enable-path filter is therefore about 20 ns to 135 ns, close
+to the 15 ns to 100 ns of the plan. The enable bench on the schematic
+measures it again.
 
 
-7  Straps and vias at the currents found
+8  Straps and vias at the currents found
 ========================================
 
-The switch of point A draws up to 139 mA DC and 181 mA RMS at ff_cold, and
-point B up to 56 mA DC and 66 mA RMS, against the 62.5 mA and 96 mA for which
-``classe_switch`` is drawn today. The switch array generator was run on the
-sizes of point A with its currents. At 5 um fingers each lv stripe carries
-2.01 mA, which the Metal1 to Metal3 straps at the 0.51 um finger pitch
-cannot carry. At 2.5 um fingers each stripe carries 1.01 mA and two Via3 cuts
-per stripe in its band carry only 0.80 mA. The strap stack of point A would
-therefore need a fourth stripe metal or taller bands. Point B fits the
-straps of the committed cell. The strap stack and via counts are fixed when
-a point that meets the rows is chosen, and the committed cell keeps its
-provisional sizes until then.
+Point C draws up to 85 mA DC and 112 mA RMS at ff_cold, against the 62.5 mA
+and 96 mA for which ``classe_switch`` is drawn today, and it holds three
+device arrays. Its strap stack and via counts are fixed with its layout
+after the review of section 5.2. Two runs of the switch array generator show
+what the larger currents ask. On the sizes of point A (910 um switch at up to
+139 mA DC and 181 mA RMS) each lv stripe of a 5 um finger carries 2.01 mA,
+which Metal1 to Metal3 at the 0.51 um finger pitch cannot carry, and at
+2.5 um fingers the two Via3 cuts of each stripe in its band carry 0.80 mA
+against 1.01 mA. On the sizes of point B, three placements of its widths
+(234 switch fingers in 3 rows, 164 or 168 cascode fingers in 2 or 4 rows, 8
+or 10 trunk slots) left the two arrays of unequal span, and a Metal4 band of
+1.93 um then carried 5.1 mA to 16.9 mA against its 3.9 mA rule. The array
+plan of the cell is therefore reworked with the three-device stack.
 
 
-8  Status
+9  Status
 =========
 
-The study has not found an operating point that meets the stress rows and
-the PAE row together. The sizing input and ``classe_switch`` therefore keep
-their first-cut sizes, and no layout of the full stage follows from this
-study. The items below stay open in ``signoff/pending``.
+Point C of the third attempt meets the stress rows and the PAE, output power
+and gain estimates at every corner and MIM extreme, with ideal sources at
+both cascode gates and the provisional spiral model. The first and second
+attempts found no such point. The items below stay open in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State after this study
-   * - Operating point
-     - Attempts 1 and 2 recorded, none meets PAE and stress together.
-   * - Rectified cascode bias (DR3)
-     - The search used an ideal lifted source. A Schottky rectifier through
-       rppd holds point B within the ratings, with a time constant too slow
-       for start-up.
+   * - Three-device stack
+     - Found by the study. It is a change of architecture and is reviewed
+       before any layout follows it.
+   * - Cascode gate bias (DR3)
+     - Ideal sources in the search. A Schottky rectifier through rppd holds
+       point B within the ratings, but the hv gate of point C sits above the
+       drain peak and needs a doubler or a charge pump.
    * - Halved shunt MIM (DR7)
-     - Recorded at point B. With the rectified gate it trips the stress row
-       at ff_cold only (1.035).
+     - Recorded at points B and C. At the MIM of each kit corner it does not
+       trip the stress row at point C.
    * - Strap stack (DR9)
-     - Strap capacitance is in the bench. The stack for the currents of a
-       met point is not fixed.
+     - Strap capacitance is in the bench. The stack for the currents of
+       point C is fixed with its layout.
+   * - Preamplifier (DR2)
+     - Cascoded, with 2.6 mW to 4.4 mW of drive to deliver at point C.
 
 The runs named in this note were made on 2026-12-21. The crossings of the
 specification were not run, and no run of this study is part of CI.

@@ -136,3 +136,28 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     bad.write_text('{"nominal": []}')
     with pytest.raises(tables.TableError, match="no 'nominal' runs"):
         tables.read_runs(bad)
+
+
+# search values
+def test_search_point_rounds_widths_and_fills_the_drive():
+    vector = [(low + high) / 2 for low, high in study.SPACE.values()]
+    point = study.search_point(vector, {"stack": "two"})
+    assert point["w_sw"] == 1800 and point["w_cas"] == 1800
+    assert point["vg_bias"] + point["vg_amp"] == pytest.approx(1.5)
+
+
+def test_starting_vector_clips_and_refuses_a_missing_value():
+    start = dict(POINT, v_gc=9.0)
+    vector = study.starting_vector(start, {"stack": "two"})
+    assert vector[list(study.SPACE).index("v_gc")] == pytest.approx(2.5)
+    del start["c_mid"]
+    with pytest.raises(study.StudyError, match="no c_mid"):
+        study.starting_vector(start, {"stack": "two"})
+
+
+@pytest.mark.parametrize("middle, length", [("sg13_lv_nmos", "0.13u"), ("sg13_hv_nmos", "0.45u")])
+def test_three_device_deck_holds_the_middle_cascode(middle, length):
+    point = dict(POINT, stack="three", middle=middle, w_mid=1000.0, v_gm=1.4, c_bm=10e-12)
+    text = study.deck(point, "tt", "mim_high", 40, 16)
+    assert f"xmc   mid2 gm mid mid {middle} w=1000.0u l={length} ng=200" in text
+    assert "xcas  dcas gc mid2 mid2" in text and "v(gm)=1.4" in text

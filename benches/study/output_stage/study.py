@@ -306,8 +306,8 @@ def _job(arguments):
 # Search
 # ------------------------------------------------------------------------------
 # Differential evolution over the free values, fixed seed and counts. The
-# objective is PAE at ss_hot, with penalties for stress over 0.97 and output
-# power under 13.5 dBm at the runs listed.
+# objective is the least PAE of the ss_hot runs, with penalties for stress
+# over 0.97 and output power under 13.5 dBm at every run of the set.
 
 SPACE = {
     "vg_bias": (0.45, 0.9),          # switch gate DC, V; amplitude fills to 1.5 V
@@ -329,7 +329,11 @@ THREE_SPACE = dict(SPACE, **{
     "v_gm":    (1.0, 2.6),           # its gate, V
     "c_bm":    (0.5e-12, 30e-12),    # its bypass
 })
-SEARCH_RUNS = [("ss_hot", "mim_low"), ("tt", "mim_high"), ("ff_cold", "mim_high")]
+SEARCH_RUNS = {
+    "three": [("ss_hot", "mim_low"), ("tt", "mim_high"), ("ff_cold", "mim_high")],
+    "four":  [("ss_hot", "mim_low"), ("ss_hot", "mim_high"), ("tt", "mim_high"),
+              ("ff_cold", "mim_high")],
+}
 SEARCH_PERIODS = 80
 STRESS_TARGET = 0.97
 STRESS_WEIGHT = 300.0     # per unit of stress ratio over the target
@@ -363,32 +367,34 @@ def starting_vector(start, fixed):
 
 
 class Objective:
-    def __init__(self, fixed, workdir, stress_weight=STRESS_WEIGHT):
+    def __init__(self, fixed, workdir, stress_weight=STRESS_WEIGHT, runs="three"):
         self.fixed = fixed
         self.workdir = Path(workdir)
         self.stress_weight = stress_weight
+        self.runs = SEARCH_RUNS[runs]
 
     def __call__(self, vector):
         point = search_point(vector, self.fixed)
         tag = Path(f"worker_{os.getpid()}")
         penalty = 0.0
-        pae = None
-        for corner, mim in SEARCH_RUNS:
-            figures = _job((point, corner, mim, self.workdir / tag / corner, SEARCH_PERIODS))
+        pae = []
+        for corner, mim in self.runs:
+            figures = _job((point, corner, mim, self.workdir / tag / f"{corner}_{mim}",
+                            SEARCH_PERIODS))
             if "error" in figures:
                 return FAILED_RUN
             penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - STRESS_TARGET)
             penalty += 10 * max(0.0, POUT_TARGET - figures["pout_dbm"])
             if corner == "ss_hot":
-                pae = figures["pae_est_pct"]
-        return -pae + penalty
+                pae.append(figures["pae_est_pct"])
+        return -min(pae) + penalty
 
 
 def search(fixed, workdir, generations, population, seed, start=None,
-           stress_weight=STRESS_WEIGHT):
+           stress_weight=STRESS_WEIGHT, runs="three"):
     from scipy.optimize import differential_evolution
 
-    objective = Objective(fixed, workdir, stress_weight)
+    objective = Objective(fixed, workdir, stress_weight, runs)
     history = []
 
     def record(vector, convergence=0.0):
@@ -462,6 +468,8 @@ def main(argv=None):
     find.add_argument("--seed", type=int, default=1)
     find.add_argument("--start", help="point TOML that seeds the population")
     find.add_argument("--stress-weight", type=float, default=STRESS_WEIGHT)
+    find.add_argument("--runs", choices=list(SEARCH_RUNS), default="three",
+                      help="corner and MIM runs of each candidate")
     find.add_argument("--workdir", default="build/study/output_stage/search")
     check = commands.add_parser("point")
     check.add_argument("point")
@@ -510,7 +518,7 @@ def main(argv=None):
             fixed = read_point(args.fixed)
             start = read_point(args.start) if args.start else None
             point, cost = search(fixed, args.workdir, args.generations, args.population,
-                                 args.seed, start, args.stress_weight)
+                                 args.seed, start, args.stress_weight, args.runs)
             command = "benches/study/output_stage/study.py " + " ".join(sys.argv[1:] if argv is None else argv)
             write_point(args.out, point, cost, command)
             print(f"search: cost {cost:.4f}, point in {args.out}")
