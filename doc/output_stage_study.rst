@@ -1214,7 +1214,7 @@ ideal sources, and the hv gate at 2.71 V sits 0.2 V to 0.6 V above the drain
 peak, so a peak rectifier from the drain, as in section 3.3, cannot supply
 it. A voltage doubler from the drain swing, or a charge pump, is the next
 candidate, and its start-up sets the enable time. The third device is a
-change of architecture, so point C is reviewed before any layout follows it.
+change of architecture, so point C must be reviewed before any layout follows it.
 The cell ``classe_switch`` and the sizing input keep their first-cut sizes
 until that review.
 
@@ -1344,7 +1344,7 @@ attempts found no such point. The items below stay open in
    * - Item
      - State after this study
    * - Three-device stack
-     - Found by the study. It is a change of architecture and is reviewed
+     - Found by the study. It is a change of architecture and must be reviewed
        before any layout follows it.
    * - Cascode gate bias (DR3)
      - Ideal sources in the search. A Schottky rectifier through rppd holds
