@@ -557,14 +557,16 @@ The gain row, which is the output power plus 5 dB, is missed with it. With
 the ideal lifted gate, point B reaches 16.6 % to 18.7 % PAE and 9.8 to
 10.0 dBm at ss_hot, within the ratings at tt and ss_hot only.
 
-Two runs of point B locate the loss. With the two MOS replaced by an ideal
-switch of 1 ohm (an ngspice ``sw`` element) and the rest of the bench
-unchanged, the same network gives 42.4 % drain efficiency and 14.8 dBm at
-ss_hot with the low MIM extreme, and 46.3 % and 15.4 dBm at tt. The
-transistor stack gives 22.8 % and 10.0 dBm at ss_hot. About half of the
-drain power is therefore lost in the stack (the on-resistance of the cascode
-at a gate of 1.74 V, the charge of the mid node and the slow edges of a sine
-drive) and the rest of the shortfall lies in the spirals and the DC feed.
+Two runs of point B locate the loss. With the two MOS replaced by an ngspice
+switch of 1 ohm that closes while the gate is above its DC bias, and the rest
+of the bench unchanged, the network gives 43.3 % drain efficiency and
+14.8 dBm at ss_hot with the low MIM extreme, and 47.0 % and 15.3 dBm at tt
+(``study.py ideal benches/study/output_stage/points/two_stack_2.toml``, which
+prints every corner and MIM extreme). The transistor stack gives 22.8 % and
+10.0 dBm at ss_hot. About half of the drain power is therefore lost in the
+stack (the on-resistance of the cascode at a gate of 1.74 V, the charge of
+the mid node and the slow edges of a sine drive) and the rest of the
+shortfall lies in the spirals and the DC feed.
 
 The cascode gate level trades stress against PAE directly. With every other
 value of point A held, the sweep below steps the cascode gate level. The

@@ -161,3 +161,18 @@ def test_three_device_deck_holds_the_middle_cascode(middle, length):
     text = study.deck(point, "tt", "mim_high", 40, 16)
     assert f"xmc   mid2 gm mid mid {middle} w=1000.0u l={length} ng=200" in text
     assert "xcas  dcas gc mid2 mid2" in text and "v(gm)=1.4" in text
+
+
+# network ceiling
+def test_ideal_switch_replaces_both_devices(tmp_path):
+    figures = study.ideal_run(POINT, "tt", "mim_low", tmp_path / "ideal", 40)
+    text = (tmp_path / "ideal/stage.sp").read_text()
+    assert "sg13_lv_nmos" not in text and "sg13_hv_nmos" not in text
+    assert "sw1   mid 0 g 0 ideal" in text
+    assert 0 < figures["drain_eff_pct"] < 100 and figures["pdc_mw"] > 0
+
+
+def test_ideal_switch_refuses_a_three_device_stack(tmp_path):
+    point = dict(POINT, stack="three", w_mid=1000.0, v_gm=1.4, c_bm=10e-12)
+    with pytest.raises(study.StudyError, match="two-device stack only"):
+        study.ideal_run(point, "tt", "mim_low", tmp_path / "ideal", 40)

@@ -411,6 +411,51 @@ def search(fixed, workdir, generations, population, seed, start=None,
 
 
 # ------------------------------------------------------------------------------
+# Network ceiling
+# ------------------------------------------------------------------------------
+# The stack of a point replaced by an ngspice switch of 1 ohm, so that the
+# passive network is judged alone. No MOS is left, so no stress is read.
+
+IDEAL_SWITCH = """\
+sw1   mid 0 g 0 ideal
+.model ideal sw vt={threshold} vh=0.01 ron=1 roff=1e6
+rcas  dcas mid 0.01"""
+
+
+def ideal_run(point, corner, mim, workdir, periods):
+    """Output power and drain efficiency with the stack replaced."""
+    if point.get("stack", "two") != "two":
+        raise StudyError("the ideal switch replaces a two-device stack only")
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    text = deck(point, corner, mim, periods, 2 * GROUP)
+    lines = [line for line in text.splitlines() if not line.startswith(("xsw ", "xcas "))]
+    if len(lines) != len(text.splitlines()) - 2:
+        raise StudyError("the deck does not hold exactly one switch and one cascode")
+    marker = lines.index("vid   d   dcas 0")
+    lines[marker + 1:marker + 1] = IDEAL_SWITCH.format(threshold=point["vg_bias"]).splitlines()
+    (workdir / "stage.sp").write_text("\n".join(lines) + "\n")
+    env = spice.prepare(workdir)
+    result = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=workdir, env=env,
+                            capture_output=True, text=True, timeout=1800)
+    (workdir / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (workdir / "waves.txt").is_file():
+        raise StudyError(f"ngspice failed in {workdir}")
+    waves = waveform.read_wrdata(workdir / "waves.txt")
+    start, _ = waveform.last_periods(waves, FREQUENCY, MEASURED)
+    output = waveform.resample(waves, "v(out)", start, MEASURED, FREQUENCY)
+    first, _ = waveform.amplitudes(output, MEASURED)
+    pout = first ** 2 / (2 * LOAD)
+    pdc = waveform.average_power(waves, "v(vdd)", "i(vdd)", waveform.SOURCE, start,
+                                 MEASURED, FREQUENCY)
+    if not pdc > 0:
+        raise StudyError("the supply delivers no DC power")
+    return {"pout_dbm": waveform.dbm(pout), "pdc_mw": pdc * 1e3, "drain_eff_pct": 100 * pout / pdc}
+
+
+# ------------------------------------------------------------------------------
 # Point report
 # ------------------------------------------------------------------------------
 
@@ -483,9 +528,22 @@ def main(argv=None):
     scan.add_argument("out", help="JSON of every run")
     scan.add_argument("--periods", type=int, default=200)
     scan.add_argument("--workdir", default="build/study/output_stage/sweep")
+    ceiling = commands.add_parser("ideal")
+    ceiling.add_argument("point")
+    ceiling.add_argument("--periods", type=int, default=200)
+    ceiling.add_argument("--workdir", default="build/study/output_stage/ideal")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "ideal":
+            point = read_point(args.point)
+            for corner in CORNERS:
+                for mim in MIM_EXTREMES:
+                    row = ideal_run(point, corner, mim, Path(args.workdir) / f"{corner}_{mim}",
+                                    args.periods)
+                    print(f"{corner:8s} {mim:9s} pout {row['pout_dbm']:6.2f} dBm "
+                          f"pdc {row['pdc_mw']:6.1f} mW eff {row['drain_eff_pct']:5.1f} %")
+            return 0
         if args.command == "sweep":
             point = read_point(args.point)
             if args.name not in point:
@@ -536,7 +594,7 @@ def main(argv=None):
                           f"pae {row['pae_est_pct']:5.1f} % eff {row['drain_eff_pct']:5.1f} % "
                           f"vd {row['vd_peak']:.2f} V stress {row['stress_ratio']:.3f} "
                           f"({row['stress_worst']}) gc {row['gc_avg']:.2f} V drift {row['gc_drift'] * 1e3:+.1f} mV")
-    except StudyError as error:
+    except (StudyError, waveform.WaveformError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     return 0
