@@ -15,9 +15,11 @@ GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds build/gds/s
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice \
               build/netlist/spiral_feed.spice build/netlist/iso_ring.spice \
               build/netlist/mim_array.spice
-EXTRACTED  := build/extracted_own/spiral_feed.spice
+EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring.spice \
+              build/extracted_own/classe_switch.spice
 
-.PHONY: all build layout netlist sizing model extract signoff test check-straps check-rings cost clean
+.PHONY: all build layout netlist sizing model extract signoff test check-straps check-rings \
+        check-wells cost clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -31,6 +33,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-straps
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-wells
 	signoff run $(CONFIG)
 
 signoff: build
@@ -93,6 +96,14 @@ check-rings: layout
 	$(PYTHON) -m spokelay.checks --rings build/gds/iso_ring.gds build/gds/iso_ring.rings.json
 	$(PYTHON) -m spokelay.checks --rings build/gds/mim_array.gds build/gds/mim_array.rings.json
 
+# isolated wells against the kit deck's isolbox and the schematic; stands in
+# for sign-off LVS of these cells, which does not read the kit's isolbox
+check-wells: layout netlist
+	$(PYTHON) -m spokelay.wells build/gds/iso_ring.gds iso_ring build/gds/iso_ring.rings.json \
+	    build/netlist/iso_ring.spice
+	$(PYTHON) -m spokelay.wells build/gds/classe_switch.gds classe_switch \
+	    build/gds/classe_switch.rings.json build/netlist/classe_switch.spice
+
 # strap current check on every drawn cell with a strap table
 check-straps: layout
 	$(PYTHON) -m spokelay.checks build/gds/classe_switch.gds build/gds/classe_switch.straps.json
@@ -121,7 +132,7 @@ build/netlist/%.spice: $(PRIMITIVES)/%.sch $(VENV)/installed
 	$(xschem_netlist)
 
 # ------------------------------------------------------------------------------
-# Extraction of cells that hold spirals
+# Extraction of cells that hold spirals or isolated wells
 # ------------------------------------------------------------------------------
 
 extract: $(EXTRACTED)
@@ -129,21 +140,26 @@ extract: $(EXTRACTED)
 build/extracted_own/spiral_feed.spice: build/gds/spiral_feed.gds spokelay/extract.py spokelay/inductor.py
 	$(PYTHON) -m spokelay.extract $< spiral_feed $@ --ports "LA LB"
 
+build/extracted_own/iso_ring.spice: build/gds/iso_ring.gds spokelay/extract.py
+	$(PYTHON) -m spokelay.extract $< iso_ring $@ --ports "D G S T VSS" --substrate VSS \
+	    --rings build/gds/iso_ring.rings.json
+
+build/extracted_own/classe_switch.spice: build/gds/classe_switch.gds spokelay/extract.py
+	$(PYTHON) -m spokelay.extract $< classe_switch $@ --ports "D G GC VSS" --substrate VSS \
+	    --rings build/gds/classe_switch.rings.json --resistance
+
 # ------------------------------------------------------------------------------
 # Cost per period of the extracted switch cell (outside CI)
 # ------------------------------------------------------------------------------
 
-# The sign-off extraction carries wiring resistance; a copy of the
-# configuration with parasitics = "c" gives the capacitance-only netlist.
+# The project's extraction of the cell, with and without wire resistance;
+# each carries the isolbox of the cascode well.
 cost: build
 	@mkdir -p build/cost
-	signoff extract $(CONFIG) classe_switch
-	cp build/extracted/classe_switch.spice build/cost/classe_switch_rc.spice
-	sed 's/^parasitics *= *"rc"/parasitics = "c"/' $(CONFIG) > build/cost/classe_pa_c.toml
-	grep -q '^parasitics = "c"' build/cost/classe_pa_c.toml
-	signoff extract build/cost/classe_pa_c.toml classe_switch
-	cp build/extracted/classe_switch.spice build/cost/classe_switch_c.spice
-	signoff extract $(CONFIG) classe_switch
+	cp build/extracted_own/classe_switch.spice build/cost/classe_switch_rc.spice
+	$(PYTHON) -m spokelay.extract build/gds/classe_switch.gds classe_switch \
+	    build/cost/classe_switch_c.spice --ports "D G GC VSS" --substrate VSS \
+	    --rings build/gds/classe_switch.rings.json --workdir build/cost/extract_c
 	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_rc.spice \
 	    --periods 4 --workdir build/cost/run_rc | tee build/cost/rc.txt
 	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_c.spice \

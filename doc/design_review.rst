@@ -319,3 +319,115 @@ first is listed below.
        current, and the worst stress margin is 3.2 %.
      - Open, row ``review:three_device_stack``.
 
+
+
+4  Review of the three-device stack
+===================================
+
+The three-device stack of the output-stage study was reviewed with the
+project's own runner, adding the parts that the study bench leaves out one
+at a time. The findings that the project has taken up so far are listed
+below with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - AR2
+     - The lv cascode's isolated well adds 1.1 to 1.5 pF of isolbox
+       junction. With its NWell on the drain, the switch gate-drain voltage
+       reaches 1.07 times its rating at tt and 1.10 at ff_cold. No bench,
+       extraction or LVS sees the junction, because the layouts draw no
+       isolbox recognition.
+     - serious
+     - The lv well's NWell and nBuLay are tied to VDD. Every isolated well
+       is drawn as the kit's isolbox, carried in the schematic and in the
+       extraction, and every bench carries the junctions.
+     - ``make check-wells`` on ``iso_ring`` and ``classe_switch``, the
+       project's extraction with the isolbox, ``tests/test_wells.py`` and
+       ``benches/wells/junction_ac.py`` (guard ring note, section 4).
+     - Wells drawn as isolbox, with the NWell tie a parameter of ``ring.py``
+       and of ``classe_switch``. The kit's deck extracts each well as an
+       isolbox that matches the schematic and the drawn nBuLay. The
+       extraction carries the junction within 0.6 % of the hand value on
+       ``iso_ring``. The sign-off LVS refuses the isolbox (rows
+       ``classe_pa:lvs:iso_ring`` and ``classe_pa:lvs:classe_switch``, tool).
+       The benches and the lv well on VDD wait for the operating point
+       search.
+
+
+5  Random draw of the own checks
+================================
+
+The strap check and the ring check were scored on a random draw with a
+fixed seed at the review of the three-device stack. The strap check caught
+29 of 30 straps narrowed just past their rule or left one via short, and
+the ring check 20 of 20 gaps. The survivors are listed below with the
+repair and the tests that now hold each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RD1
+     - A source trunk of ``classe_switch`` left with 34 of the 35 Via4 that
+       its current needs passed, reading 50, because the body-tap Via4
+       under the trunk were counted.
+     - serious
+     - Cuts are counted joint by joint, only inside the overlap where the
+       current crosses to the next metal and only where both metals are
+       drawn, against the current of that joint.
+     - ``tests/test_checks.py``: ``test_source_trunk_joint_one_via4_short``,
+       ``test_source_trunk_left_under_its_current_by_one_via4``,
+       ``test_cuts_outside_the_joint_box_do_not_count``.
+     - Repaired. The drawn joint at x 11.66 reads 11 of 12 and fails, and
+       12 of 12 passes.
+   * - RD2
+     - A band-to-trunk junction left with one Via4 passed, because Via4
+       were counted over the whole trunk box.
+     - serious
+     - Each band carries one Via4 joint for each trunk it feeds, at that
+       trunk's share of the band current.
+     - ``tests/test_checks.py``: ``test_band_to_trunk_joint_left_with_few_via4``
+       (1, one short and just enough),
+       ``test_least_spare_joint_is_reported_in_both_orders``.
+     - Repaired.
+   * - RD3
+     - A 45 degree notch to 0.97 of the needed width passed on a trunk, a
+       band and the VSS bus, because the width was probed only between
+       vertex positions and read the drawn width less half the notch depth.
+     - minor, every generator draws rectangles today
+     - The strap is cut into slabs at every vertex position along the path,
+       and each piece is read at both ends of its slab and where two pieces
+       cross, which gives the narrowest width exactly.
+     - ``tests/test_checks.py``: ``test_sloped_notch_on_a_drawn_strap``
+       (0.97 fails and 1.02 passes on all three straps),
+       ``test_sloped_notch_reads_its_tip``,
+       ``test_sloped_notch_on_a_horizontal_band``,
+       ``test_crossing_pieces_read_where_they_cross``.
+     - Repaired. A band split into two parallel lines is still read as its
+       widest line, a known limit held by
+       ``test_split_band_reads_its_widest_line``.
+   * - RD4
+     - A 1 by 1 um hole in the nBuLay between the NWell ring and the guarded
+       area passed, because only the ring band and the guarded box were
+       tested.
+     - serious, the hole joins the isolated p-well to the substrate
+     - The nBuLay must cover the whole area inside the outer edge of its
+       NWell ring.
+     - ``tests/test_rings.py``: ``test_nbulay_hole_between_ring_and_guarded_box``
+       (the hole beside the tap and one grid step inside the outer edge
+       fail, a hole just outside passes).
+     - Repaired.

@@ -56,9 +56,9 @@ message, and prints no figure, in each of the cases below.
 2  Results
 ==========
 
-The table below was made on 2026-12-21 from the build of the layout whose
-strap table holds the gate bar, riser and bus rows (21306 resistors and 600
-instances in the extracted netlist). All values are in ohm.
+The table below was made from the project's extraction of the current
+layout, with wire resistance (56056 resistors, 600 MOS instances and the
+isolbox of the cascode well in the netlist). All values are in ohm.
 
 .. list-table::
    :header-rows: 1
@@ -82,19 +82,20 @@ instances in the extracted netlist). All values are in ohm.
      - 300
      - 0.2387
      - 0.0617
-     - 0.3005
+     - 0.3004
      - 0.181
 
-Each row is made by the commands below, run from the repository root after
-the layout is built.
+Each row is made by the commands below, run from the repository root. The
+rows were first made from ``signoff extract``, which refuses the cell since
+its cascode well became an isolbox. The project's extraction gives the same
+wiring figures to the digits shown.
 
 .. code-block:: sh
 
    make build
-   signoff extract signoff/classe_pa.toml classe_switch
-   .venv/bin/python benches/gate/gate_resistance.py build/extracted/classe_switch.spice G \
+   .venv/bin/python benches/gate/gate_resistance.py build/extracted_own/classe_switch.spice G \
        --straps build/gds/classe_switch.straps.json
-   .venv/bin/python benches/gate/gate_resistance.py build/extracted/classe_switch.spice GC \
+   .venv/bin/python benches/gate/gate_resistance.py build/extracted_own/classe_switch.spice GC \
        --straps build/gds/classe_switch.straps.json
 
 The script prints ``gate_wiring_ohm``, ``gate_poly_ohm``, ``gate_total_ohm``
@@ -102,7 +103,7 @@ and, with ``--straps``, ``gate_hand_wiring_ohm``. The total is the extracted
 wiring plus the finger poly. The strap table part is ``switch`` for G and
 ``cascode`` for GC.
 
-The extracted wiring was also solved by ngspice as a check of the matrix
+The first extraction's wiring was also solved by ngspice as a check of the matrix
 solution. A deck holding every resistor of the net, 1 fF from each gate
 terminal to ground and a 1 A AC current into the port gave a real part of the
 port voltage at 1 GHz of 0.2376 ohm for G and 0.2387 ohm for GC.
@@ -229,12 +230,12 @@ enough to catch a factor of 2 in either figure.
 5  Runs and limits
 ==================
 
-The figures of section 2 come from one extraction at the sign-off
-configuration (``parasitics = "rc"``). No corner, temperature or sheet
+The figures of section 2 come from one extraction with Magic's wire
+resistance. No corner, temperature or sheet
 resistance spread was run. The equal capacitance per gate terminal holds for
 this cell, where Magic writes every finger as its own instance, and it would
 weight a multi-finger instance too lightly. The tests in
 ``tests/test_gate_resistance.py`` run the script on the small netlists and the
 strap table in ``tests/cases``. On the built cell, extracted again by
-``signoff extract`` within the test, they hold the extracted wiring of both
-ports within a factor of 1.5 of the hand value.
+``spokelay/extract.py`` with ``resistance=True`` within the test, they hold
+the extracted wiring of both ports within a factor of 1.5 of the hand value.

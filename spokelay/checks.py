@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -51,15 +52,20 @@ def _check_box(box, where):
         raise CheckError(f"{where} {box!r} is not x0, y0, x1, y1")
 
 
+# cut layer of a joint and the metals below and above it
+CUT_METALS = {cut: (kit.METALS[kit.METALS.index(metal) - 1], metal)
+              for metal, cut in kit.VIA_BELOW.items()}
+
+
 def read_table(path):
     table = _load(path, "strap table", "straps")
     for index, strap in enumerate(table["straps"]):
         where = f"{path}: strap {index}"
-        _require(strap, ("name", "layers", "axis", "box", "current_ma", "cuts"), where)
+        _require(strap, ("name", "layers", "axis", "box", "current_ma", "cuts", "joints"), where)
         if strap["axis"] not in ("x", "y"):
             raise CheckError(f"{where}: axis must be x or y, not {strap['axis']!r}")
         _check_box(strap["box"], f"{where}: box")
-        if not isinstance(strap["current_ma"], (int, float)) or strap["current_ma"] <= 0:
+        if not _positive(strap["current_ma"]):
             raise CheckError(f"{where}: current {strap['current_ma']!r} must be a positive number")
         for layer in strap["layers"]:
             if layer not in kit.CURRENT_RULES or layer not in kit.LAYERS:
@@ -67,7 +73,37 @@ def read_table(path):
         for cut in strap["cuts"]:
             if cut not in kit.CUT_CURRENT_MA or cut not in kit.LAYERS:
                 raise CheckError(f"{where}: no current rule for cut {cut!r}")
+        _check_joints(strap, where)
     return table
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+
+
+def _check_joints(strap, where):
+    if not isinstance(strap["joints"], list):
+        raise CheckError(f"{where}: joints must be a list")
+    x0, y0, x1, y1 = strap["box"]
+    for index, joint in enumerate(strap["joints"]):
+        spot = f"{where} joint {index}"
+        if not isinstance(joint, dict):
+            raise CheckError(f"{spot} is not a record")
+        _require(joint, ("name", "cut", "box", "current_ma"), spot)
+        if joint["cut"] not in CUT_METALS:
+            raise CheckError(f"{spot}: unknown cut layer {joint['cut']!r}, not among "
+                             f"{sorted(CUT_METALS)}")
+        _check_box(joint["box"], f"{spot}: box")
+        if not _positive(joint["current_ma"]):
+            raise CheckError(f"{spot}: current {joint['current_ma']!r} must be a positive number")
+        left, bottom, right, top = joint["box"]
+        if left < x0 - 1e-6 or bottom < y0 - 1e-6 or right > x1 + 1e-6 or top > y1 + 1e-6:
+            raise CheckError(f"{spot}: box {joint['box']} is not inside the strap box")
+    named = set(strap["cuts"])
+    joined = {joint["cut"] for joint in strap["joints"]}
+    if named != joined:
+        raise CheckError(f"{where}: cuts {sorted(named)} do not match the joints on "
+                         f"{sorted(joined)}")
 
 
 # ------------------------------------------------------------------------------
@@ -77,39 +113,77 @@ def read_table(path):
 def narrowest(region, box, axis):
     """Smallest width across the current path inside a strap's box.
 
-    The region is cut at every vertex along the path, so a notch anywhere
-    in the box sets the width. Where a cut holds several pieces the widest
-    counts, and a path with a gap measures zero."""
+    The clipped region is cut into slabs at every vertex position along the
+    path. Inside a slab every piece is a trapezoid, so its width is read
+    exactly at both slab ends, and a sloped notch reads its true width at
+    its tip. Where a slab holds several pieces the widest counts, and a slab
+    without metal measures zero.
+
+    Known limits of the widest piece: a strap split into parallel lines that
+    carry the current together is read as its widest line alone, which
+    understates it, and a wide shape off the path that crosses the box is
+    read as if the current used it."""
     clipped = (region & db.Region(box)).merged()
     if clipped.is_empty():
         return 0
     along = [box.bottom, box.top] if axis == "y" else [box.left, box.right]
     for polygon in clipped.each():
-        for point in polygon.each_point_hull():
+        points = list(polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            points += list(polygon.each_point_hole(hole))
+        for point in points:
             value = point.y if axis == "y" else point.x
             if along[0] < value < along[1]:
                 along.append(value)
-        for hole in range(polygon.holes()):
-            for point in polygon.each_point_hole(hole):
-                value = point.y if axis == "y" else point.x
-                if along[0] < value < along[1]:
-                    along.append(value)
     along = sorted(set(along))
+
     least = None
     for low, high in zip(along, along[1:]):
-        if high - low < 2:
-            continue
-        middle = (low + high) // 2
         if axis == "y":
-            probe = db.Box(box.left, middle - 1, box.right, middle + 1)
+            slab = db.Box(box.left, low, box.right, high)
         else:
-            probe = db.Box(middle - 1, box.bottom, middle + 1, box.top)
-        width = 0
-        for piece in (clipped & db.Region(probe)).merged().each():
-            extent = piece.bbox()
-            width = max(width, extent.width() if axis == "y" else extent.height())
+            slab = db.Box(low, box.bottom, high, box.top)
+        ends = [_slab_ends(piece, axis, low, high)
+                for piece in (clipped & db.Region(slab)).merged().each()]
+        width = _least_of_widest(ends) if ends else 0
         least = width if least is None else min(least, width)
     return least or 0
+
+
+def _slab_ends(piece, axis, low, high):
+    """Width of one slab piece at its low and high ends."""
+    ends = {low: 0, high: 0}
+    for edge in piece.each_edge():
+        if axis == "y" and edge.p1.y == edge.p2.y and edge.p1.y in ends:
+            ends[edge.p1.y] += abs(edge.dx())
+        elif axis == "x" and edge.p1.x == edge.p2.x and edge.p1.x in ends:
+            ends[edge.p1.x] += abs(edge.dy())
+    return ends[low], ends[high]
+
+
+def _least_of_widest(ends):
+    """Least, over a slab, of the widest piece; each piece changes linearly.
+
+    The widest piece can change where two pieces cross, so those places are
+    read as well as the slab ends."""
+    steps = {0.0, 1.0}
+    for (a0, a1), (b0, b1) in itertools.combinations(ends, 2):
+        slope = (a1 - a0) - (b1 - b0)
+        if slope and 0 < (b0 - a0) / slope < 1:
+            steps.add((b0 - a0) / slope)
+    return min(max(start + (end - start) * step for start, end in ends) for step in steps)
+
+
+def landed_cuts(layout, cell, cut, box):
+    """Cuts of one layer whose footprint lies inside box and on both metals."""
+    shapes = {}
+    for name in (cut, *CUT_METALS[cut]):
+        index = layout.find_layer(*kit.LAYERS[name])
+        shapes[name] = db.Region() if index is None else \
+            db.Region(cell.begin_shapes_rec_overlapping(index, box))
+    below, above = CUT_METALS[cut]
+    floor = db.Region(box) & shapes[below] & shapes[above]
+    return shapes[cut].merged().inside(floor).count()
 
 
 def capacity(layer, width_um):
@@ -118,8 +192,17 @@ def capacity(layer, width_um):
     return kit.line_limit_ma(layer, width_um)
 
 
+def _dbu_box(values, dbu):
+    return db.Box(*(round(v / dbu) for v in values))
+
+
 def check_straps(gds, table_path):
-    """Returns one result per strap; raises CheckError on bad input."""
+    """Returns one result per strap; raises CheckError on bad input.
+
+    Metal widths are read over the whole strap box. Cuts are counted joint
+    by joint, only inside the overlap where the strap's current crosses to
+    the next metal, against the current of that joint. A cut layer's entry
+    in cuts is the (have, need) of its joint with the least spare."""
     table = read_table(table_path)
     layout, cell = files.read_layout(gds, table["cell"], CheckError)
     dbu = layout.dbu
@@ -136,30 +219,35 @@ def check_straps(gds, table_path):
 
     results = []
     for strap in table["straps"]:
-        x0, y0, x1, y1 = (round(v / dbu) for v in strap["box"])
-        box = db.Box(x0, y0, x1, y1)
+        box = _dbu_box(strap["box"], dbu)
         widths = {layer: narrowest(region(layer), box, strap["axis"]) * dbu for layer in strap["layers"]}
         limit = sum(capacity(layer, width) for layer, width in widths.items())
+
+        joints = []
+        for joint in strap["joints"]:
+            have = landed_cuts(layout, cell, joint["cut"], _dbu_box(joint["box"], dbu))
+            need = kit.cuts_for_current(joint["cut"], joint["current_ma"])
+            joints.append({"name": joint["name"], "cut": joint["cut"], "have": have,
+                           "need": need, "ok": have >= need})
         cuts = {}
-        for cut in strap["cuts"]:
-            count = (region(cut) & db.Region(box)).count()
-            cuts[cut] = (count, kit.cuts_for_current(cut, strap["current_ma"]))
-        ok = limit >= strap["current_ma"] - 1e-9 and all(have >= need for have, need in cuts.values())
+        for joint in joints:
+            worst = cuts.get(joint["cut"])
+            if worst is None or joint["have"] - joint["need"] < worst[0] - worst[1]:
+                cuts[joint["cut"]] = (joint["have"], joint["need"])
+
+        ok = limit >= strap["current_ma"] - 1e-9 and all(joint["ok"] for joint in joints)
         results.append({"name": strap["name"], "current_ma": strap["current_ma"], "limit_ma": limit,
-                        "widths": widths, "cuts": cuts, "ok": ok})
+                        "widths": widths, "cuts": cuts, "joints": joints, "ok": ok})
     return results
 
-
-# ------------------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
 # Ring continuity
 # ------------------------------------------------------------------------------
 # A ring passes where, on each of its layers, the shapes inside its band
 # form one closed loop around what it guards. Contacts count as closed where
-# no two neighbours along the band are further apart than CUT_GAP.
+# no two neighbours along the band are further apart than CUT_GAP. A plate
+# layer must cover the whole area inside the outer edge of its band.
 
 RING_LAYERS = ("Activ", "pSD", "Cont", "Metal1", "NWell", "nBuLay")
 CUT_GAP = 1.00          # um
@@ -185,10 +273,6 @@ def read_ring_table(path):
     return table
 
 
-def _dbu_box(values, dbu):
-    return db.Box(*(round(v / dbu) for v in values))
-
-
 def ring_failures(layout, cell, ring):
     """Failures of one ring record, each (layer, message)."""
     dbu = layout.dbu
@@ -196,7 +280,6 @@ def ring_failures(layout, cell, ring):
     width = round(ring["width"] / dbu)
     inner = outer.enlarged(-width, -width)
     guards = _dbu_box(ring["guards"], dbu)
-    band = db.Region(outer) - db.Region(inner)
     edge = round(CORE_INSET / dbu)
     core = db.Region(outer.enlarged(-edge, -edge)) - db.Region(inner.enlarged(edge, edge))
     failures = []
@@ -214,7 +297,7 @@ def ring_failures(layout, cell, ring):
             continue
 
         if layer in PLATES:
-            missing = (band + db.Region(guards)) - shapes
+            missing = (db.Region(outer) - shapes).merged()
             for piece in _largest(missing):
                 failures.append((layer, f"does not cover {_place(piece.bbox(), dbu)}"))
             continue
@@ -260,6 +343,10 @@ def check_rings(gds, table_path):
             for ring in table["rings"]]
 
 
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spokelay.checks")
     parser.add_argument("--rings", action="store_true", help="ring continuity check")
@@ -296,6 +383,9 @@ def straps_main(args):
         cuts = ", ".join(f"{cut} {have} of {need}" for cut, (have, need) in result["cuts"].items())
         print(f"FAIL {result['name']}: {result['limit_ma']:.2f} mA limit for "
               f"{result['current_ma']:.2f} mA ({widths}{'; ' + cuts if cuts else ''})")
+        for joint in result["joints"]:
+            if not joint["ok"]:
+                print(f"  joint {joint['name']}: {joint['cut']} {joint['have']} of {joint['need']}")
     print(f"strap check {args.gds}: {len(results) - len(failed)} of {len(results)} straps "
           f"meet the DC current rules{'' if not failed else '; FAIL'}")
     return 1 if failed else 0

@@ -1,5 +1,5 @@
 # ==============================================================================
-# extract.py   Extraction of a cell that holds spirals
+# extract.py   Extraction of cells with spirals or isolated wells
 # ==============================================================================
 
 import argparse
@@ -12,11 +12,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from spokelay import inductor, kit
+from spokelay import files, inductor, kit
 
 SHUNT_OUT = 0.9     # lowest cap_cpara of the kit's corners
 
-MAGIC_SCRIPT = """\
+MAGIC_HEAD = """\
 crashbackups stop
 drc off
 gds read {gds}
@@ -24,12 +24,31 @@ load {cell}
 select top cell
 expand
 extract do local
+"""
+
+MAGIC_C = """\
 extract no resistance
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 extract all
+ext2spice -o {netlist}
+quit -noprompt
+"""
+
+# resistance network of every net longer than the tolerance allows
+MAGIC_RC = """\
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice extresist on
 ext2spice -o {netlist}
 quit -noprompt
 """
@@ -63,7 +82,7 @@ def find_spirals(layout, top):
     """Each IND marker of a flat cell, measured, with the nets at its pins."""
     markers = list(db.Region(top.shapes(_layer(layout, "IND"))).merged().each())
     if not markers:
-        raise ExtractError(f"cell '{top.name}' has no IND marker")
+        return [], []
     pins = db.Region(top.shapes(_layer(layout, "IND.pin")))
     pin_names = _texts(top, _layer(layout, "IND.text"))
     metal = db.Region(top.shapes(_layer(layout, "TopMetal2"))).merged()
@@ -103,7 +122,7 @@ def find_spirals(layout, top):
 # Magic on the wiring
 # ------------------------------------------------------------------------------
 
-def wiring(gds, cell, workdir):
+def wiring(gds, cell, workdir, resistance=False):
     """Magic's flat netlist of a layout; returns its element lines."""
     magic = shutil.which("magic")
     if magic is None:
@@ -113,7 +132,9 @@ def wiring(gds, cell, workdir):
         raise ExtractError(f"{rcfile} is missing")
     script = workdir / "extract.tcl"
     netlist = workdir / "wiring.spice"
-    script.write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell, netlist=netlist.name))
+    body = MAGIC_RC if resistance else MAGIC_C
+    script.write_text(MAGIC_HEAD.format(gds=Path(gds).resolve(), cell=cell)
+                      + body.format(netlist=netlist.name))
     if netlist.exists():
         netlist.unlink()
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
@@ -133,6 +154,71 @@ def wiring(gds, cell, workdir):
         if inside and line.strip() and not line.startswith("*"):
             lines.append(line.split(" $")[0].rstrip())
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Isolated wells
+# ------------------------------------------------------------------------------
+
+WELL_KEYS = ("name", "body", "tie", "substrate", "box", "l", "w")
+
+
+def read_wells(path):
+    """Isolated wells of a ring table; an empty list where it names none."""
+    table = files.load_json(path, ExtractError, "ring table")
+    if not isinstance(table, dict) or not isinstance(table.get("wells", []), list):
+        raise ExtractError(f"{path}: 'wells' must be a list")
+    wells = table.get("wells", [])
+    for index, well in enumerate(wells):
+        missing = [key for key in WELL_KEYS if key not in well]
+        if missing:
+            raise ExtractError(f"{path}: well {index} has no {', '.join(missing)}")
+        box = well["box"]
+        if not isinstance(box, list) or len(box) != 4 \
+                or not all(isinstance(v, (int, float)) for v in box) \
+                or box[2] <= box[0] or box[3] <= box[1]:
+            raise ExtractError(f"{path}: well {index} box {box!r} is not x0, y0, x1, y1")
+        for key, side in (("l", box[2] - box[0]), ("w", box[3] - box[1])):
+            if not isinstance(well[key], (int, float)) or abs(well[key] - side) > 1e-3:
+                raise ExtractError(f"{path}: well {index} {key} = {well[key]!r} is not its "
+                                   f"box side {side:g}")
+    return wells
+
+
+def find_wells(layout, top, wells):
+    """Each well of the table drawn as the kit's isolbox: its nBuLay, the
+    recognition patch and the isolbox text."""
+    nbulay = db.Region(top.shapes(_layer(layout, "nBuLay"))).merged()
+    recog = db.Region(top.shapes(_layer(layout, "Recog.diode"))).merged()
+    texts = [(string, x, y) for string, x, y in _texts(top, _layer(layout, "TEXT"))
+             if string.lower() == "isolbox"]
+    dbu = layout.dbu
+    for well in wells:
+        drawn = db.Box(*(round(value / dbu) for value in well["box"]))
+        plates = [plate for plate in nbulay.each() if plate.bbox() == drawn]
+        if len(plates) != 1:
+            raise ExtractError(f"well {well['name']}: no nBuLay drawn as {well['box']}")
+        plate = db.Region(plates[0])
+        if (recog & plate).is_empty():
+            raise ExtractError(f"well {well['name']}: no Recog.diode over its nBuLay")
+        if not any(plate.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()
+                   for _, x, y in texts):
+            raise ExtractError(f"well {well['name']}: no isolbox text over its nBuLay")
+    return wells
+
+
+def well_line(index, well, magic_lines, substrate_alias):
+    """The kit's isolbox between the well's nets, each of which Magic names."""
+    nodes = set()
+    for line in magic_lines:
+        nodes.update(line.split()[1:])
+    nets = []
+    for key in ("body", "tie", "substrate"):
+        net = well[key]
+        if net not in nodes and not (key == "substrate" and net == substrate_alias):
+            raise ExtractError(f"well {well['name']}: Magic names no net {net} for its {key}")
+        nets.append(net)
+    return (f"XD{index + 1} {' '.join(nets)} isolbox l={well['l']:g}u w={well['w']:g}u")
 
 
 # ------------------------------------------------------------------------------
@@ -158,18 +244,23 @@ def spiral_lines(spiral, substrate):
     return lines
 
 
-def extract(gds, cell, ports, out, workdir, substrate="GND"):
+def extract(gds, cell, ports, out, workdir, substrate="GND", rings=None, resistance=False):
     layout, top = inductor.read(gds, cell)
     work = layout.dup()
     flat = work.cell(cell)
     flat.flatten(True)
     spirals, markers = find_spirals(work, flat)
+    wells = find_wells(work, flat, read_wells(rings)) if rings else []
+    if not spirals and not wells:
+        raise ExtractError(f"cell '{cell}' has neither a spiral nor an isolated well")
 
     # spiral metal out, so Magic sees the wiring alone
     inside = db.Region()
     for marker in markers:
         inside.insert(marker)
     for name in ("TopMetal2", "TopMetal1", "TopVia2"):
+        if not markers:
+            break
         index = _layer(work, name)
         kept = db.Region(flat.shapes(index)) - inside
         flat.shapes(index).clear()
@@ -179,7 +270,7 @@ def extract(gds, cell, ports, out, workdir, substrate="GND"):
     workdir.mkdir(parents=True, exist_ok=True)
     copy = workdir / f"{cell}.wiring.gds"
     work.write(str(copy), db.SaveLayoutOptions())
-    magic_lines = wiring(copy, cell, workdir)
+    magic_lines = wiring(copy, cell, workdir, resistance)
 
     body = []
     for line in magic_lines:
@@ -188,27 +279,36 @@ def extract(gds, cell, ports, out, workdir, substrate="GND"):
         body.append(" ".join(fields))
     for spiral in spirals:
         body += spiral_lines(spiral, substrate)
+    for index, well in enumerate(wells):
+        body.append(well_line(index, well, body, substrate))
 
+    made = [what for what, found in (("the model of each spiral", spirals),
+                                     ("the kit's isolbox of each isolated well", wells)) if found]
+    removed = " with the spiral metal removed" if spirals else ""
     text = [f"* {cell}, extracted by spokelay/extract.py",
-            "* Magic on the layout with the spiral metal removed, and the model of each spiral",
+            f"* Magic on the layout{removed}{', with wire resistance' if resistance else ''}, "
+            f"and {' and '.join(made)}",
             f".subckt {cell} {' '.join(ports)}"] + body + [f".ends {cell}", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(text))
-    return spirals
+    return spirals, wells
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="extraction of a cell that holds spirals")
+    parser = argparse.ArgumentParser(description="extraction of cells with spirals or wells")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("out")
     parser.add_argument("--ports", required=True, help="port order, space separated")
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--substrate", default="GND")
+    parser.add_argument("--rings", default=None, help="ring table that lists the isolated wells")
+    parser.add_argument("--resistance", action="store_true", help="Magic's wire resistance too")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or Path(args.out).parent / f"{args.cell}.extract")
     try:
-        spirals = extract(args.gds, args.cell, args.ports.split(), args.out, workdir, args.substrate)
+        spirals, wells = extract(args.gds, args.cell, args.ports.split(), args.out, workdir,
+                                 args.substrate, args.rings, args.resistance)
     except (ExtractError, inductor.InductorError, kit.KitError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
@@ -216,6 +316,9 @@ def main(argv=None):
         m = spiral.measured
         print(f"extract: {spiral.name} w {m.width:g} s {m.space:g} d {m.inner:g} nr_r {m.turns} "
               f"between {spiral.nets['LA']} and {spiral.nets['LB']}")
+    for well in wells:
+        print(f"extract: isolbox {well['name']} l {well['l']:g} w {well['w']:g} on "
+              f"{well['body']}, {well['tie']} and {well['substrate']}")
     return 0
 
 

@@ -21,8 +21,12 @@ def box(cell, layout, name, x0, y0, x1, y1):
         db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1)))
 
 
-def label(cell, layout, metal, text, x, y):
-    cell.shapes(layer(layout, metal + ".text")).insert(db.DText(text, kit.snap(x), kit.snap(y)))
+def text(cell, layout, name, string, x, y):
+    cell.shapes(layer(layout, name)).insert(db.DText(string, kit.snap(x), kit.snap(y)))
+
+
+def label(cell, layout, metal, string, x, y):
+    text(cell, layout, metal + ".text", string, x, y)
     size = 0.1
     cell.shapes(layer(layout, metal + ".pin")).insert(
         db.DBox(kit.snap(x - size), kit.snap(y - size), kit.snap(x + size), kit.snap(y + size)))

@@ -4,17 +4,14 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from spokelay import files, kit, spiral
+from spokelay import files, kit, kitdeck, spiral
 
 
 class InductorError(ValueError):
@@ -231,31 +228,14 @@ DECK_LINE = re.compile(r"^\S+\s+(\S+)\s+(\S+)\s+\S+\s+inductor\s+w=(\S+)u\s+s=(\
 
 def deck_parameters(gds, cell, workdir):
     """Every inductor the kit's KLayout LVS deck extracts from cell, as dicts."""
-    script = kit.pdk_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
-    if not script.is_file():
-        raise InductorError(f"{script} is missing")
-    if shutil.which("klayout") is None:
-        raise InductorError("klayout is not on PATH, which the kit's LVS runner needs")
-    workdir = Path(workdir)
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    env = dict(os.environ)
-    env.setdefault("HOME", str(workdir))
-    result = subprocess.run([sys.executable, str(script), f"--layout={Path(gds).resolve()}",
-                             f"--topcell={cell}", f"--run_dir={workdir.resolve()}", "--net_only"],
-                            cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
-    (workdir / "runner.log").write_text(result.stdout + result.stderr)
-    netlists = sorted(workdir.glob("*_extracted.cir"))
-    if result.returncode != 0 or len(netlists) != 1:
-        raise InductorError(f"the kit's LVS deck failed on {gds}; see {workdir / 'runner.log'}")
+    netlist = kitdeck.extract_netlist(gds, cell, workdir, InductorError)
     found = []
-    for line in netlists[0].read_text().splitlines():
+    for line in netlist.splitlines():
         if " inductor " not in line:
             continue
         match = DECK_LINE.match(line.strip())
         if not match:
-            raise InductorError(f"unparsed inductor line in {netlists[0]}: {line.strip()}")
+            raise InductorError(f"unparsed inductor line from the kit's deck: {line.strip()}")
         la, lb, width, space, inner, turns = match.groups()
         found.append({"LA": la, "LB": lb, "w": float(width), "s": float(space),
                       "d": float(inner), "nr_r": int(turns)})

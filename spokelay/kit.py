@@ -63,6 +63,7 @@ LAYERS = {
     "IND.pin":        (27, 2),
     "IND.text":       (27, 25),
     "TEXT":           (63, 0),
+    "Recog.diode":    (99, 31),
     "NoRCX":          (148, 0),
     "MIM":            (36, 0),
     "Vmim":           (129, 0),

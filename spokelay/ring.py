@@ -23,6 +23,8 @@ OUTER_GAP   = 1.50      # NWell ring to substrate tap (NW.f1 0.62, NBL.f 0.50)
 PSD_OVER    = 0.03      # pSD.c1
 METAL_INSET = 0.05
 CUT_EDGE    = 0.40      # first contact from a ring corner
+RECOG_SIZE  = 0.50      # isolbox recognition patch
+RECOG_EDGE  = 0.10      # patch inside the outer NWell edge
 
 
 @dataclass
@@ -41,10 +43,38 @@ class RingRecord:
 
 
 @dataclass
+class Well:
+    """The isolbox device of an isolated p-well, as the kit's LVS deck sees it."""
+    name: str
+    body: str               # isolated p-well, isolbox terminal isosub
+    tie: str                # NWell and nBuLay, terminal NWell
+    substrate: str          # terminal bn
+    box: tuple              # nBuLay (x0, y0, x1, y1) um
+
+    @property
+    def length(self):
+        return round(self.box[2] - self.box[0], 4)
+
+    @property
+    def width(self):
+        return round(self.box[3] - self.box[1], 4)
+
+    def as_dict(self):
+        return {"name": self.name, "body": self.body, "tie": self.tie,
+                "substrate": self.substrate, "box": [round(v, 4) for v in self.box],
+                "l": self.length, "w": self.width}
+
+    def spice(self, instance="XD1"):
+        return (f"{instance} {self.body} {self.tie} {self.substrate} isolbox "
+                f"l={self.length:g}u w={self.width:g}u")
+
+
+@dataclass
 class IsolatedRing:
     body: tuple             # outer edge of the body tap ring
     nwell: tuple            # outer edge of the NWell ring, also the nBuLay
     tie: tuple              # outer edge of the NWell tie
+    well: Well = None
     records: list = field(default_factory=list)
 
 
@@ -95,11 +125,32 @@ def _check_box(guards):
 # Rings
 # ------------------------------------------------------------------------------
 
-def isolated(layout, cell, guards, body, tie, name="iso"):
-    """Body tap ring, NWell ring with its tie and nBuLay around guards.
+def isolbox_marker(cell, layout, nwell_outer):
+    """Recognition patch and text of the kit's isolbox device.
 
-    guards is the extent of the Activ of the isolated devices."""
+    The patch sits in the NWell band outside the n+ tie, because the kit's
+    LVS deck no longer counts an n+ tie under Recog.diode as a well tap."""
+    x0, y0, x1, _ = nwell_outer
+    middle = kit.snap((x0 + x1) / 2)
+    px0, px1 = kit.snap(middle - RECOG_SIZE / 2), kit.snap(middle + RECOG_SIZE / 2)
+    py0 = kit.snap(y0 + RECOG_EDGE)
+    box(cell, layout, "Recog.diode", px0, py0, px1, py0 + RECOG_SIZE)
+    geometry.text(cell, layout, "TEXT", "isolbox", middle, py0 + RECOG_SIZE / 2)
+
+
+def isolated(layout, cell, guards, body, tie, name="iso", substrate="VSS"):
+    """Body tap ring, NWell ring with its tie, nBuLay and the isolbox marker
+    around guards.
+
+    guards is the extent of the Activ of the isolated devices. body is the
+    net of the isolated p-well and tie the net of the NWell ring and
+    nBuLay."""
     _check_box(guards)
+    for net, what in ((body, "body"), (tie, "tie"), (substrate, "substrate")):
+        if not isinstance(net, str) or not net.strip() or " " in net:
+            raise RingError(f"{what} net {net!r} is not a net name")
+    if tie == body:
+        raise RingError(f"the tie and the body of well {name} are both on {tie}")
     body_outer = _grow(guards, TAP_GAP + TAP_WIDTH)
     tap_ring(cell, layout, body_outer, implant=True)
 
@@ -109,6 +160,7 @@ def isolated(layout, cell, guards, body, tie, name="iso"):
     box(cell, layout, "nBuLay", x0, y0, x1, y1)
     tie_outer = _grow(nwell_outer, -(NWELL_WIDTH - TAP_WIDTH) / 2)
     tap_ring(cell, layout, tie_outer, implant=False)
+    isolbox_marker(cell, layout, nwell_outer)
 
     records = [
         RingRecord(f"{name} body tap", body, ["Activ", "pSD", "Cont", "Metal1"], body_outer,
@@ -118,7 +170,8 @@ def isolated(layout, cell, guards, body, tie, name="iso"):
         RingRecord(f"{name} NWell tie", tie, ["Activ", "Cont", "Metal1"], tie_outer, TAP_WIDTH,
                    tuple(guards)),
     ]
-    return IsolatedRing(body_outer, nwell_outer, tie_outer, records)
+    well = Well(name, body, tie, substrate, nwell_outer)
+    return IsolatedRing(body_outer, nwell_outer, tie_outer, well, records)
 
 
 def substrate(layout, cell, around, guards, net="VSS", name="substrate"):
@@ -136,10 +189,11 @@ def substrate_at(layout, cell, outer, guards, net="VSS", name="substrate"):
                       TAP_WIDTH, tuple(guards))
 
 
-def write_table(gds, cell_name, generator, records):
-    """Ring table next to the GDS, read by the ring check."""
+def write_table(gds, cell_name, generator, records, wells=()):
+    """Ring table next to the GDS, read by the ring check and the extraction."""
     path = Path(gds).with_suffix(".rings.json")
     path.write_text(json.dumps({"cell": cell_name, "generator": generator,
-                                "rings": [record.as_dict() for record in records]}, indent=1)
+                                "rings": [record.as_dict() for record in records],
+                                "wells": [well.as_dict() for well in wells]}, indent=1)
                     + "\n")
     return path

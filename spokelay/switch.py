@@ -73,6 +73,25 @@ class SwitchSpec:
         return self
 
 
+def _moved(box, dx, dy):
+    x0, y0, x1, y1 = box
+    return [round(x0 + dx, 4), round(y0 + dy, 4), round(x1 + dx, 4), round(y1 + dy, 4)]
+
+
+@dataclass
+class Joint:
+    """Cuts where a strap's current crosses from one metal to the next."""
+    name: str
+    cut: str
+    box: tuple                 # overlap of the two metals that holds the cuts
+    count: int                 # cuts drawn
+    current_ma: float
+
+    def record(self, dx=0.0, dy=0.0):
+        return {"name": self.name, "cut": self.cut, "box": _moved(self.box, dx, dy),
+                "current_ma": round(self.current_ma, 4)}
+
+
 @dataclass
 class Strap:
     """One current-carrying piece, for the strap table and the strap check."""
@@ -83,13 +102,19 @@ class Strap:
     cuts: dict = field(default_factory=dict)
     box: tuple = None          # x0, y0, x1, y1 in the array cell
     axis: str = "y"            # direction of the current
+    joints: list = field(default_factory=list)
+
+    def join(self, name, cut, box, count, current_ma=None):
+        """Adds a joint; it carries the whole strap current unless told."""
+        current = self.current_ma if current_ma is None else current_ma
+        self.joints.append(Joint(name, cut, tuple(box), count, current))
+        self.cuts[cut] = self.cuts.get(cut, 0) + count
 
     def record(self, name, dx=0.0, dy=0.0):
         """Row of the strap table, moved by an instance offset."""
-        x0, y0, x1, y1 = self.box
         return {"name": name, "layers": list(self.layers), "axis": self.axis,
-                "box": [round(x0 + dx, 4), round(y0 + dy, 4), round(x1 + dx, 4), round(y1 + dy, 4)],
-                "current_ma": round(self.current_ma, 4), "cuts": sorted(self.cuts)}
+                "box": _moved(self.box, dx, dy), "current_ma": round(self.current_ma, 4),
+                "cuts": sorted(self.cuts), "joints": [joint.record(dx, dy) for joint in self.joints]}
 
     def capacity_ma(self):
         return sum(kit.line_limit_ma(metal, self.width_of(metal)) for metal in self.layers)
@@ -138,11 +163,11 @@ def strap_width_for(current_ma, m1_width, pitch, kind="drain"):
 
 
 def check_cuts(strap, where):
-    for cut, count in strap.cuts.items():
-        limit = count * kit.CUT_CURRENT_MA[cut]
-        if limit < strap.current_ma:
-            raise SwitchError(f"{strap.net} {where}: {count} {cut} carry {limit:.2f} mA, "
-                              f"under its {strap.current_ma:.2f} mA")
+    for joint in strap.joints:
+        limit = joint.count * kit.CUT_CURRENT_MA[joint.cut]
+        if limit < joint.current_ma:
+            raise SwitchError(f"{strap.net} {where}, {joint.name}: {joint.count} {joint.cut} carry "
+                              f"{limit:.2f} mA, under its {joint.current_ma:.2f} mA")
 
 
 def check_strap(strap, where):
@@ -167,6 +192,7 @@ RISER_CLEARANCE = 0.25   # riser cuts to the bus and bar cut arrays
 MIN_BAND = 0.50
 GATE_LAYERS = ["Metal2", "Metal3", "Metal4"]
 GATE_VIAS = ["Via2", "Via3"]
+STACK_JOINTS = {"Via2": "Metal2 to Metal3", "Via3": "Metal3 to Metal4"}
 
 
 def _device_geometry(layout, cell):
@@ -277,8 +303,10 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
             strap = Strap(f"{kind}", ["Metal1", "Metal2", "Metal3"],
                           {"Metal1": m1_width, "Metal2": strap_width[kind],
                            "Metal3": strap_width[kind]},
-                          stripe_ma[kind], {"Via1": via1, "Via2": via2, "Via3": via3},
-                          (x - half, y0, x + half, y1), "y")
+                          stripe_ma[kind], {}, (x - half, y0, x + half, y1), "y")
+            strap.join("Metal1 to Metal2", "Via1", strap.box, via1)
+            strap.join("Metal2 to Metal3", "Via2", strap.box, via2)
+            strap.join(f"to the {kind} band", "Via3", (x - half, band[0], x + half, band[1]), via3)
             check_cuts(strap, f"row {row} stripe {index}")
             straps.append(strap)
         x_left = stripes[0][0] - strap_width["source"] / 2
@@ -291,11 +319,12 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
             x0, x1 = bar[2], bar[3]
             for metal in GATE_LAYERS:
                 box(top, layout, metal, x0, y + g0, x1, y + g1)
-            cuts = {"Via1": geo["bar_via1"][side]}
-            for cut in GATE_VIAS:
-                cuts[cut] = cut_array(top, layout, cut, x0, y + g0, x1, y + g1)
-            strap = Strap("gate bar", list(GATE_LAYERS), gate_width, bar_ma, cuts,
+            strap = Strap("gate bar", list(GATE_LAYERS), gate_width, bar_ma, {},
                           (x0, y + g0, x1, y + g1), "x")
+            strap.join("to the device bar", "Via1", strap.box, geo["bar_via1"][side])
+            for cut in GATE_VIAS:
+                strap.join(STACK_JOINTS[cut], cut, strap.box,
+                           cut_array(top, layout, cut, x0, y + g0, x1, y + g1))
             check_strap(strap, f"of row {row}, side {side},")
             straps.append(strap)
 
@@ -338,22 +367,23 @@ def build(layout, spec, name, workdir, generator="magic", trunks=True):
         for side, (g0, g1) in enumerate(gate_y):
             for metal in GATE_LAYERS:
                 box(top, layout, metal, bus_x0, y + g0, bar_x0 + 0.3, y + g1)
-            cuts = {cut: cut_array(top, layout, cut, bus_x1 + RISER_CLEARANCE, y + g0,
-                                   bar_x0 - RISER_CLEARANCE, y + g1)
-                    for cut in GATE_VIAS}
-            strap = Strap("gate riser", list(GATE_LAYERS), gate_width, bar_ma, cuts,
+            strap = Strap("gate riser", list(GATE_LAYERS), gate_width, bar_ma, {},
                           (bus_x1, y + g0, bar_x0, y + g1), "x")
+            for cut in GATE_VIAS:
+                strap.join(STACK_JOINTS[cut], cut, strap.box,
+                           cut_array(top, layout, cut, bus_x1 + RISER_CLEARANCE, y + g0,
+                                     bar_x0 - RISER_CLEARANCE, y + g1))
             check_strap(strap, f"of row {row}, side {side},")
             straps.append(strap)
     bus_y0 = TAP_ZONE + gate_y[0][0]
     bus_y1 = (spec.rows - 1) * row_pitch + TAP_ZONE + gate_y[1][1]
-    cuts = {}
     for metal in GATE_LAYERS:
         box(top, layout, metal, bus_x0, bus_y0, bus_x1, bus_y1)
-    for cut in GATE_VIAS:
-        cuts[cut] = cut_array(top, layout, cut, bus_x0, bus_y0, bus_x1, bus_y1)
-    strap = Strap("gate bus", list(GATE_LAYERS), bus_width, spec.gate_rms_ma, cuts,
+    strap = Strap("gate bus", list(GATE_LAYERS), bus_width, spec.gate_rms_ma, {},
                   (bus_x0, bus_y0, bus_x1, bus_y1), "y")
+    for cut in GATE_VIAS:
+        strap.join(STACK_JOINTS[cut], cut, strap.box,
+                   cut_array(top, layout, cut, bus_x0, bus_y0, bus_x1, bus_y1))
     check_strap(strap, "of the array")
     straps.append(strap)
     array = SwitchArray(top, spec, array_right - bus_x0, height, [], tap_y,
@@ -374,12 +404,29 @@ def draw_trunks(layout, array, x_left, x_right):
     if trunk_width < kit.METAL_RULES["TopMetal1"]["width"]:
         raise SwitchError(f"{len(spec.slots)} trunk slots leave {trunk_width:.2f} um per trunk, "
                           "under the TopMetal1 minimum width")
-    count = {kind: spec.slots.count(kind) for kind in ("drain", "source")}
     for slot, kind in enumerate(spec.slots):
         x0 = kit.snap(x_left + slot * slot_pitch + (slot_pitch - trunk_width) / 2)
-        x1 = kit.snap(x0 + trunk_width)
-        array.trunk_x.append((x0, x1, kind))
-        current = max(spec.drain_dc_ma, spec.drain_rms_ma) / count[kind]
+        array.trunk_x.append((x0, kit.snap(x0 + trunk_width), kind))
+
+    # current each band feeds each trunk of its kind; the two outer source
+    # stripes serve one finger each, so they carry half a stripe current
+    ends = (min(array.stripe_x["source"]), max(array.stripe_x["source"]))
+    feeds = {}
+    for band, (kind, _, _) in enumerate(array.bands):
+        stripes = [(x, array.stripe_ma[kind] / (2 if x in ends else 1))
+                   for x in array.stripe_x[kind]]
+        slots = [slot for slot, (_, _, k) in enumerate(array.trunk_x) if k == kind]
+        shares = trunk_shares(stripes, [array.trunk_x[slot][:2] for slot in slots])
+        feeds.update({(band, slot): share for slot, share in zip(slots, shares)})
+
+    # End trunks also take the stripes beyond them and stripes do not fall
+    # evenly between trunks, so a trunk is rated for the larger of its even
+    # share and what its bands feed it.
+    count = {kind: spec.slots.count(kind) for kind in ("drain", "source")}
+    band_via4 = {}
+    for slot, (x0, x1, kind) in enumerate(array.trunk_x):
+        fed = sum(share for (_, fed_slot), share in feeds.items() if fed_slot == slot)
+        current = max(max(spec.drain_dc_ma, spec.drain_rms_ma) / count[kind], fed)
         strap = Strap(f"{kind} trunk", ["Metal5", "TopMetal1"], trunk_width, current, {},
                       (x0, 0, x1, height), "y")
         if strap.capacity_ma() < current:
@@ -387,9 +434,11 @@ def draw_trunks(layout, array, x_left, x_right):
                               f"over its {strap.capacity_ma():.1f} mA limit")
         box(top, layout, "Metal5", x0, 0, x1, height)
         box(top, layout, "TopMetal1", x0, 0, x1, height)
-        strap.cuts["TopVia1"] = cut_array(top, layout, "TopVia1", x0, 0, x1, height)
-        strap.cuts["Via4"] = sum(cut_array(top, layout, "Via4", x0, b0, x1, b1)
-                                 for band, b0, b1 in array.bands if band == kind)
+        strap.join("Metal5 to TopMetal1", "TopVia1", strap.box,
+                   cut_array(top, layout, "TopVia1", x0, 0, x1, height))
+        for band, (band_kind, b0, b1) in enumerate(array.bands):
+            if band_kind == kind:
+                band_via4[band, slot] = cut_array(top, layout, "Via4", x0, b0, x1, b1)
         check_cuts(strap, f"slot {slot}")
         array.straps.append(strap)
 
@@ -406,14 +455,19 @@ def draw_trunks(layout, array, x_left, x_right):
                     cut_array(top, layout, cut, x0, pad0, x1, pad1, side=0.05, axis="y")
 
     # Metal4 bands carry stripe current sideways to the nearest trunk
-    for kind, b0, b1 in array.bands:
-        current = band_current(array.stripe_x[kind], array.stripe_ma[kind],
-                               [(x0, x1) for x0, x1, k in array.trunk_x if k == kind])
+    for band, (kind, b0, b1) in enumerate(array.bands):
+        trunks = [(x0, x1) for x0, x1, k in array.trunk_x if k == kind]
+        current = band_current(array.stripe_x[kind], array.stripe_ma[kind], trunks)
         strap = Strap(f"{kind} band", ["Metal4"], kit.snap(b1 - b0), current, {},
                       (array.band_x[0], b0, array.band_x[1], b1), "x")
         if strap.capacity_ma() < current:
             raise SwitchError(f"{kind} band of {b1 - b0:.2f} um carries {current:.2f} mA, "
                               f"over its {strap.capacity_ma():.2f} mA limit")
+        for slot, (x0, x1, trunk_kind) in enumerate(array.trunk_x):
+            if trunk_kind == kind and feeds[band, slot] > 0:
+                strap.join(f"to the {kind} trunk at x {x0:.2f}", "Via4", (x0, b0, x1, b1),
+                           band_via4[band, slot], feeds[band, slot])
+        check_cuts(strap, f"at y {b0:.2f}")
         array.straps.append(strap)
 
 
@@ -435,3 +489,22 @@ def band_current(stripes, stripe_ma, trunks):
         left = sum(1 for x in inside if x <= middle)
         worst = max(worst, left * stripe_ma, (len(inside) - left) * stripe_ma)
     return worst
+
+
+def trunk_shares(stripes, trunks):
+    """Current that each trunk takes from one band, in the order given.
+
+    stripes holds (x, current) per stripe. A trunk takes the stripes under
+    it, the stripes between it and its neighbours up to the midpoint, and
+    every stripe beyond it at the band ends, as band_current splits them."""
+    if not trunks:
+        raise SwitchError("a band has no trunk of its kind")
+    order = sorted(range(len(trunks)), key=lambda index: trunks[index])
+    shares = [0.0] * len(trunks)
+    for x, current in stripes:
+        nearest = order[0]
+        for left, right in zip(order, order[1:]):
+            if x > (trunks[left][1] + trunks[right][0]) / 2:
+                nearest = right
+        shares[nearest] += current
+    return shares

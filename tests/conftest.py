@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "design/primitives"))
 sys.path.insert(0, str(ROOT / "benches/cost"))
 sys.path.insert(0, str(ROOT / "benches/gate"))
 sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
+sys.path.insert(0, str(ROOT / "benches/wells"))
 
 
 @pytest.fixture(scope="session")

@@ -32,6 +32,8 @@ dc_ma = 62.5
 rms_ma = 96.0
 [trunks]
 slots = 14
+[well]
+tie = "D"
 """
 
 
@@ -66,6 +68,21 @@ def test_swapped_devices(tmp_path):
     text = SIZES.replace('"sg13_lv_nmos"', '"x"').replace('"sg13_hv_nmos"', '"sg13_lv_nmos"')
     with pytest.raises(classe_switch.SizesError, match="must be sg13_lv_nmos"):
         classe_switch.read_sizes(write(tmp_path, text.replace('"x"', '"sg13_hv_nmos"')))
+
+
+def test_sizes_read(tmp_path):
+    assert classe_switch.read_sizes(write(tmp_path, SIZES))["well"]["tie"] == "D"
+
+
+@pytest.mark.parametrize("tie", ['"mid"', '"VSS"', '"GC"', "3", '"V DD"'])
+def test_tie_that_the_cell_cannot_take(tmp_path, tie):
+    with pytest.raises(classe_switch.SizesError, match=r"\[well\] tie"):
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace('tie = "D"', f"tie = {tie}")))
+
+
+def test_missing_well_table(tmp_path):
+    with pytest.raises(classe_switch.SizesError, match=r"table \[well\] is missing"):
+        classe_switch.read_sizes(write(tmp_path, SIZES.replace('[well]\ntie = "D"\n', "")))
 
 
 def test_odd_slot_count(tmp_path):
@@ -105,7 +122,7 @@ def drawn(tmp_path_factory, root):
 
 
 def test_pins_are_labelled_on_metal(drawn):
-    layout, top, _, _, _ = drawn
+    layout, top, *_ = drawn
     labels = {}
     for metal in ("Metal3", "TopMetal1"):
         for shape in top.shapes(layout.layer(*kit.LAYERS[metal + ".text"])).each():
@@ -114,7 +131,7 @@ def test_pins_are_labelled_on_metal(drawn):
 
 
 def test_cascode_sits_in_nbulay_inside_its_ring(drawn):
-    layout, top, arrays, _, _ = drawn
+    layout, top, arrays, *_ = drawn
     nbulay = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["nBuLay"]))).merged()
     nwell = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["NWell"]))).merged()
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
@@ -128,7 +145,7 @@ def test_cascode_sits_in_nbulay_inside_its_ring(drawn):
 
 
 def test_finger_count_of_each_array(drawn):
-    layout, top, arrays, _, _ = drawn
+    layout, top, arrays, *_ = drawn
     poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["GatPoly"]))).merged()
     activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Activ"]))).merged()
     tgo = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["ThickGateOx"]))).merged()
@@ -139,7 +156,7 @@ def test_finger_count_of_each_array(drawn):
 
 # every strap of the drawn cell meets the rule
 def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
-    layout, top, _, records, _ = drawn
+    layout, top, _, records, *_ = drawn
     gds = tmp_path / "classe_switch.gds"
     layout.write(str(gds))
     table = checks.write_table(gds, classe_switch.CELL, "test", records)
@@ -150,7 +167,7 @@ def test_drawn_cell_passes_the_strap_check(drawn, tmp_path):
 
 # gate path of both arrays in the strap table
 def test_gate_path_is_in_the_strap_table(drawn, root):
-    _, _, arrays, records, _ = drawn
+    _, _, arrays, records, *_ = drawn
     for part, array in arrays.items():
         bars = [r for r in records if r["name"].startswith(f"{part} gate bar")]
         risers = [r for r in records if r["name"].startswith(f"{part} gate riser")]
@@ -163,7 +180,7 @@ def test_gate_path_is_in_the_strap_table(drawn, root):
 
 def flat_copy(drawn, tmp_path):
     """Flat copy of the drawn cell, for damage by a test."""
-    layout, top, _, records, _ = drawn
+    layout, top, _, records, *_ = drawn
     copy = db.Layout()
     copy.dbu = layout.dbu
     flat = copy.create_cell(top.name)
@@ -212,10 +229,43 @@ def test_gate_riser_one_cut_short_fails(drawn, tmp_path):
 
 # every ring of the drawn cell closes
 def test_rings_close(drawn, tmp_path):
-    layout, top, _, _, rings = drawn
+    layout, top, _, _, rings, _ = drawn
     gds = tmp_path / "classe_switch.gds"
     layout.write(str(gds))
     table = ring.write_table(gds, top.name, "tests", rings)
     results = checks.check_rings(gds, table)
     assert len(results) == 4
     assert all(not result["failures"] for result in results)
+
+
+# NWell tie of the cascode well
+def test_well_record_follows_the_tie(drawn):
+    *_, wells = drawn
+    (well,) = wells
+    assert (well.body, well.tie, well.substrate) == ("mid", "D", "VSS")
+
+
+def test_tie_of_its_own_is_a_pin_of_the_tie_ring(root, tmp_path):
+    sizes = classe_switch.read_sizes(root / "design/classe_pa/switch.toml")
+    sizes["well"]["tie"] = "VDD"
+    layout, top, *_, wells = classe_switch.draw(sizes, tmp_path / "devices")
+    assert wells[0].tie == "VDD"
+    texts = {shape.text.string for shape in
+             top.shapes(layout.layer(*kit.LAYERS["Metal1.text"])).each()}
+    assert {"VDD", "mid"} <= texts
+    drawn_d = classe_switch.draw(classe_switch.read_sizes(root / "design/classe_pa/switch.toml"),
+                                 tmp_path / "devices_d")
+    via4 = layout.layer(*kit.LAYERS["Via4"])
+    d_layout, d_top = drawn_d[0], drawn_d[1]
+    d_via4 = d_layout.layer(*kit.LAYERS["Via4"])
+    assert db.Region(top.begin_shapes_rec(via4)).count() < \
+        db.Region(d_top.begin_shapes_rec(d_via4)).count()
+
+
+def test_schematic_isolbox_is_the_drawn_well(drawn, root):
+    *_, wells = drawn
+    text = (root / "design/classe_pa/classe_switch.sch").read_text()
+    (body,) = re.findall(r"C \{sg13g2_pr/isolbox\.sym\}[^{]*\{([^}]*)\}", text)
+    fields = dict(re.findall(r"(\w+)=(\S+)", body))
+    assert float(fields["l"].rstrip("u")) == pytest.approx(wells[0].length)
+    assert float(fields["w"].rstrip("u")) == pytest.approx(wells[0].width)

@@ -91,8 +91,9 @@ def test_split_branch_simulates_as_the_whole_model(tmp_path, res, cap, temp):
 
 def test_unlabelled_lead_gets_a_net_name(tmp_path):
     path = drawn(tmp_path, 8.0, 2.0, 100.0, 2, labels=False)
-    spirals = extract.extract(path, "top", ["L1_LA", "L1_LB"], tmp_path / "out.spice",
-                              tmp_path / "work")
+    spirals, wells = extract.extract(path, "top", ["L1_LA", "L1_LB"], tmp_path / "out.spice",
+                                     tmp_path / "work")
+    assert not wells
     assert spirals[0].nets == {"LA": "L1_LA", "LB": "L1_LB"}
 
 
@@ -102,7 +103,7 @@ def test_cell_without_spiral_fails(tmp_path):
     cell = layout.create_cell("top")
     cell.shapes(layout.layer(*kit.LAYERS["TopMetal2"])).insert(db.Box(0, 0, 5000, 5000))
     layout.write(str(tmp_path / "plain.gds"))
-    with pytest.raises(extract.ExtractError, match="no IND marker"):
+    with pytest.raises(extract.ExtractError, match="neither a spiral nor an isolated well"):
         extract.extract(tmp_path / "plain.gds", "top", ["A"], tmp_path / "out.spice",
                         tmp_path / "work")
 

@@ -3,14 +3,12 @@
 # ==============================================================================
 
 import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 import gate_resistance as gate
-from spokelay import kit
+from spokelay import extract, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -144,12 +142,10 @@ def test_hand_unknown_layer_fails():
 def extracted(tmp_path_factory):
     gds = ROOT / "build/gds/classe_switch.gds"
     assert gds.is_file(), "build/gds/classe_switch.gds is missing: run 'make build' first"
-    assert shutil.which("signoff"), "signoff is not on PATH"
-    result = subprocess.run(["signoff", "extract", "signoff/classe_pa.toml", "classe_switch"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    netlist = tmp_path_factory.mktemp("extracted") / "classe_switch.spice"
-    shutil.copy(ROOT / "build/extracted/classe_switch.spice", netlist)
+    workdir = tmp_path_factory.mktemp("extracted")
+    netlist = workdir / "classe_switch.spice"
+    extract.extract(gds, "classe_switch", ["D", "G", "GC", "VSS"], netlist, workdir, "VSS",
+                    ROOT / "build/gds/classe_switch.rings.json", resistance=True)
     return netlist
 
 
@@ -158,3 +154,11 @@ def test_extracted_wiring_against_the_hand_value(extracted, port):
     figures = gate.figures(extracted, port, ROOT / "build/gds/classe_switch.straps.json")
     ratio = figures["gate_wiring_ohm"] / figures["gate_hand_wiring_ohm"]
     assert 0.67 < ratio < 1.5, figures
+
+
+# net pieces in both namings
+@pytest.mark.parametrize("node, port, expected", [
+    ("G", "G", True), ("G__3", "G", True), ("G.n12", "G", True), ("G.t4", "G", True),
+    ("GC.n1", "G", False), ("GC__2", "G", False), ("G.n1", "GC", False), ("mid.t3", "G", False)])
+def test_net_pieces(node, port, expected):
+    assert gate.on_net(node, port) is expected

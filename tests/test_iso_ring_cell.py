@@ -15,10 +15,10 @@ from spokelay import checks, ring
 def drawn(tmp_path_factory, root):
     spec = switch_array.read_spec(root / "design/primitives/iso_ring.toml")
     workdir = tmp_path_factory.mktemp("iso")
-    layout, records = iso_ring.draw(spec, workdir / "devices")
+    layout, records, wells = iso_ring.draw(spec, workdir / "devices")
     gds = workdir / "iso_ring.gds"
     layout.write(str(gds))
-    return gds, ring.write_table(gds, "iso_ring", "tests", records), records
+    return gds, ring.write_table(gds, "iso_ring", "tests", records, wells), records
 
 
 def test_rings_close(drawn):

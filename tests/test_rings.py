@@ -113,6 +113,27 @@ def test_nbulay_hole_of_one_grid_step_fails(tmp_path):
     assert found[0][0] == "nBuLay" and "does not cover" in found[0][1]
 
 
+# The NWell ring's outer box is (-4, -4, 14, 10) and its inner edge at x 12.
+# The holes are 1 x 1 um, inside the ring beside the body tap, or outside the
+# outer edge in a plate grown 2 um past it.
+@pytest.mark.parametrize("hole, fails", [
+    ((10.5, 2.0, 11.5, 3.0), True),
+    ((14.0 - kit.GRID, 2.0, 15.0 - kit.GRID, 3.0), True),
+    ((14.0, 2.0, 15.0, 3.0), False),
+])
+def test_nbulay_hole_between_ring_and_guarded_box(tmp_path, hole, fails):
+    layout, top, iso, records = build(tmp_path)
+    assert iso.nwell == (-4.0, -4.0, 14.0, 10.0)
+    x0, y0, x1, y1 = iso.nwell
+    top.shapes(layer(layout, "nBuLay")).insert(db.DBox(x0 - 2, y0 - 2, x1 + 2, y1 + 2))
+    cut(layout, top, "nBuLay", hole)
+    found = failures(tmp_path, layout, records)[records[1].name]
+    assert [name for name, _ in found] == (["nBuLay"] if fails else [])
+    if fails:
+        place = (hole[0], hole[1], min(hole[2], x1), hole[3])
+        assert found[0][1] == "does not cover ({:.3f}, {:.3f}, {:.3f}, {:.3f}) um".format(*place)
+
+
 def side_cuts(layout, top, record):
     """Contacts of the right side of a tap ring, bottom to top, in um."""
     x0, y0, x1, y1 = record.outer

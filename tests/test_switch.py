@@ -221,3 +221,52 @@ def test_band_current_unequal_gaps_in_both_orders():
 def test_band_without_trunk_fails():
     with pytest.raises(switch.SwitchError, match="no trunk"):
         switch.band_current([1.0], 1.0, [])
+
+
+# trunk shares of a band: stripes under a trunk, to the midpoint, and the ends
+def test_trunk_shares_split_at_the_midpoint():
+    stripes = [(x, 1.0) for x in (0.5, 1.5, 3.5, 5.5, 7.0, 8.5, 12.0)]
+    assert switch.trunk_shares(stripes, [(3.0, 4.0), (10.0, 11.0)]) == pytest.approx([5.0, 2.0])
+
+
+def test_trunk_shares_unequal_in_both_orders():
+    stripes = [(2.0, 0.5), (12.0, 1.5), (13.0, 1.5)]
+    trunks = [(0.0, 1.0), (14.0, 15.0)]
+    assert switch.trunk_shares(stripes, trunks) == pytest.approx([0.5, 3.0])
+    assert switch.trunk_shares(stripes, trunks[::-1]) == pytest.approx([3.0, 0.5])
+
+
+def test_trunk_shares_without_trunk_fail():
+    with pytest.raises(switch.SwitchError, match="no trunk"):
+        switch.trunk_shares([(1.0, 1.0)], [])
+
+
+# joints of the drawn array
+def test_band_joints_carry_the_row_current(small):
+    _, array = small
+    row_ma = max(array.spec.drain_dc_ma, array.spec.drain_rms_ma) / array.spec.rows
+    bands = [s for s in array.straps if s.net in ("drain band", "source band")]
+    assert len(bands) == 2 * array.spec.rows
+    for strap in bands:
+        assert [joint.cut for joint in strap.joints] == ["Via4"]
+        assert sum(joint.current_ma for joint in strap.joints) == pytest.approx(row_ma)
+
+
+def test_trunks_carry_what_their_bands_feed(small):
+    _, array = small
+    for x0, _, kind in array.trunk_x:
+        trunk = next(s for s in array.straps if s.net == f"{kind} trunk" and s.box[0] == x0)
+        fed = sum(joint.current_ma for s in array.straps if s.net == f"{kind} band"
+                  for joint in s.joints if joint.box[0] == x0)
+        assert trunk.current_ma >= fed - 1e-9
+
+
+def test_record_moves_the_joints(small):
+    _, array = small
+    strap = next(s for s in array.straps if s.net == "drain")
+    row = strap.record("drain 0", 1.0, 2.0)
+    assert row["cuts"] == sorted({joint.cut for joint in strap.joints}) == ["Via1", "Via2", "Via3"]
+    for joint, written in zip(strap.joints, row["joints"]):
+        x0, y0, x1, y1 = joint.box
+        assert written["box"] == pytest.approx([x0 + 1.0, y0 + 2.0, x1 + 1.0, y1 + 2.0])
+        assert written["current_ma"] == pytest.approx(joint.current_ma, abs=1e-4)

@@ -153,7 +153,8 @@ def read_netlist(path):
 # ------------------------------------------------------------------------------
 
 def on_net(node, port):
-    return node == port or node.startswith(port + "__")
+    """Pieces of a net as sign-off (G__3) or Magic's extresist (G.n12, G.t4) names them."""
+    return node == port or node.startswith((port + "__", port + "."))
 
 
 def wiring_ohm(netlist, port):

@@ -36,7 +36,9 @@ def read_sizes(path):
                     "gate_cap_ff_per_um", "gate_swing_v"],
         "drain": ["dc_ma", "rms_ma"],
         "trunks": ["slots"],
+        "well": ["tie"],
     }
+    names = {"device", "tie"}
     for table, keys in needed.items():
         if table not in sizes:
             raise SizesError(f"{path}: table [{table}] is missing")
@@ -44,8 +46,11 @@ def read_sizes(path):
             if key not in sizes[table]:
                 raise SizesError(f"{path}: [{table}] has no '{key}'")
         for key, value in sizes[table].items():
-            if key != "device" and not isinstance(value, (int, float)):
+            if key not in names and not isinstance(value, (int, float)):
                 raise SizesError(f"{path}: [{table}] {key} = {value!r} is not a number")
+    tie = sizes["well"]["tie"]
+    if not isinstance(tie, str) or not tie.isidentifier() or tie in ("mid", "VSS", "G", "GC"):
+        raise SizesError(f"{path}: [well] tie = {tie!r} must be D or a supply net of its own")
     if sizes["switch"]["device"] != "sg13_lv_nmos" or sizes["cascode"]["device"] != "sg13_hv_nmos":
         raise SizesError(f"{path}: the switch must be sg13_lv_nmos and the cascode sg13_hv_nmos")
     if sizes["trunks"]["slots"] % 2 or sizes["trunks"]["slots"] < 2:
@@ -100,9 +105,10 @@ def draw(sizes, workdir, generator="magic"):
     top.insert(db.DCellInstArray(lv.cell.cell_index(), db.DTrans(0, lv_y)))
     top.insert(db.DCellInstArray(hv.cell.cell_index(), db.DTrans(0, hv_y)))
 
-    # isolated p-well: body tap on the mid node, NWell ring tied to D, nBuLay
+    # isolated p-well: body tap on the mid node, NWell ring and nBuLay on the tie
+    tie = sizes["well"]["tie"]
     guards = (hv.span[0] - 0.03, iso_activ_bottom, hv.span[1] + 0.03, iso_activ_top)
-    iso = ring.isolated(layout, top, guards, body="mid", tie="D", name="cascode")
+    iso = ring.isolated(layout, top, guards, body="mid", tie=tie, name="cascode")
     tgo = kit.TGO_EXTENSION + 0.03
     box(top, layout, "ThickGateOx", iso.body[0] - tgo, iso.body[1] - tgo,
         iso.body[2] + tgo, iso.body[3] + tgo)
@@ -129,7 +135,6 @@ def draw(sizes, workdir, generator="magic"):
     # buses and trunk extensions
     bus_x0, bus_x1 = x_left, x_right
     total_ma = max(sizes["drain"]["dc_ma"], sizes["drain"]["rms_ma"])
-    trunk_ma = total_ma / (len(lv.trunk_x) // 2)
     box(top, layout, "TopMetal1", bus_x0, vss_bus[0], bus_x1, vss_bus[1])
     box(top, layout, "TopMetal1", bus_x0, d_bus[0], bus_x1, d_bus[1])
     tie_y = (outer_y0 + ring.METAL_INSET, outer_y0 + ring.TAP_WIDTH - ring.METAL_INSET)
@@ -146,10 +151,17 @@ def draw(sizes, workdir, generator="magic"):
     for slot, (x0, x1, kind) in enumerate(hv.trunk_x):
         if slot % 2 == 1:
             extensions.append(("D", x0, x1, hv_top, d_bus[1]))
-            via_stack(top, layout, "Metal1", "Metal5", x0, ring_tie_y[0], x1, ring_tie_y[1])
+            if tie == "D":
+                via_stack(top, layout, "Metal1", "Metal5", x0, ring_tie_y[0], x1, ring_tie_y[1])
+
+    # an extension is rated for the larger current of the two trunks at its place
+    trunk_ma = {}
+    for strap in lv.straps + hv.straps:
+        if strap.net.endswith(" trunk"):
+            trunk_ma[strap.box[0]] = max(trunk_ma.get(strap.box[0], 0.0), strap.current_ma)
     for net, x0, x1, y0, y1 in extensions:
         trunk(top, layout, x0, x1, y0, y1)
-        strap = Strap(f"{net} trunk extension", ["Metal5", "TopMetal1"], x1 - x0, trunk_ma,
+        strap = Strap(f"{net} trunk extension", ["Metal5", "TopMetal1"], x1 - x0, trunk_ma[x0],
                       {}, (x0, y0, x1, y1), "y")
         records.append(strap.record(f"{net} trunk extension at x {x0:.2f}"))
 
@@ -169,8 +181,13 @@ def draw(sizes, workdir, generator="magic"):
         x0, y0, x1, y1 = array.gate_bus
         box(top, layout, "Metal3", x0, y + y0, x1, y + y1)
         geometry.label(top, layout, "Metal3", name, (x0 + x1) / 2, y + (y0 + y1) / 2)
+    if tie != "D":
+        geometry.label(top, layout, "Metal1", tie, (iso.tie[0] + iso.tie[2]) / 2, sum(ring_tie_y) / 2)
 
-    return layout, top, {"switch": lv, "cascode": hv}, records, rings
+    # mid named on the body tap, for the isolbox of the extraction
+    geometry.text(top, layout, "Metal1.text", "mid", (iso.body[0] + iso.body[2]) / 2, sum(body_y) / 2)
+
+    return layout, top, {"switch": lv, "cascode": hv}, records, rings, [iso.well]
 
 
 def main(argv=None):
@@ -183,13 +200,14 @@ def main(argv=None):
         sizes = read_sizes(args.sizes)
         out = Path(args.gds)
         out.parent.mkdir(parents=True, exist_ok=True)
-        layout, top, arrays, records, rings = draw(sizes, out.parent / "devices", args.generator)
+        layout, top, arrays, records, rings, wells = draw(sizes, out.parent / "devices",
+                                                          args.generator)
     except (SizesError, switch.SwitchError, kit.KitError, ValueError) as error:
         print(f"classe_switch: {error}", file=sys.stderr)
         return 1
     layout.write(str(out))
     checks.write_table(out, CELL, "design/classe_pa/classe_switch.py", records)
-    ring.write_table(out, CELL, "design/classe_pa/classe_switch.py", rings)
+    ring.write_table(out, CELL, "design/classe_pa/classe_switch.py", rings, wells)
     box_ = top.dbbox()
     print(f"classe_switch: {out} {box_.width():.2f} x {box_.height():.2f} um")
     return 0

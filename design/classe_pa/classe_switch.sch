@@ -29,3 +29,12 @@ C {lab_pin.sym} 20 -70 0 1 {name=p5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 -100 0 1 {name=p6 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 10 0 1 {name=p7 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 40 0 1 {name=p8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 160 -100 0 0 {name=D1
+model=isolbox
+l=58.7u
+w=41.9u
+spiceprefix=X
+}
+C {lab_pin.sym} 160 -160 0 0 {name=p9 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 160 -100 0 0 {name=p10 sig_type=std_logic lab=D}
+C {lab_pin.sym} 160 -40 0 0 {name=p11 sig_type=std_logic lab=VSS}

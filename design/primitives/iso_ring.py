@@ -57,7 +57,7 @@ def draw(spec, workdir):
     geometry.label(top, layout, "Metal1", "T", (iso.tie[0] + iso.tie[2]) / 2, tie_y)
     vss_y = outer.outer[1] + ring.TAP_WIDTH / 2
     geometry.label(top, layout, "Metal1", "VSS", (outer.outer[0] + outer.outer[2]) / 2, vss_y)
-    return layout, iso.records + [outer]
+    return layout, iso.records + [outer], [iso.well]
 
 
 def main(argv=None):
@@ -69,13 +69,13 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
         spec = switch_array.read_spec(args.sizes)
-        layout, records = draw(spec, out.parent / "devices")
+        layout, records, wells = draw(spec, out.parent / "devices")
     except (ValueError, kit.KitError) as error:
         print(f"iso_ring: {error}", file=sys.stderr)
         return 1
     layout.write(str(out))
-    ring.write_table(out, CELL, "design/primitives/iso_ring.py", records)
-    print(f"iso_ring: {out}, {len(records)} rings")
+    ring.write_table(out, CELL, "design/primitives/iso_ring.py", records, wells)
+    print(f"iso_ring: {out}, {len(records)} rings, {wells[0].spice()}")
     return 0
 
 

@@ -3,6 +3,7 @@
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
+.lib cornerDIO.lib dio_tt
 .include classe_switch.spice
 .include periods.inc
 

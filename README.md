@@ -10,8 +10,9 @@ to 2480 MHz band that a duty-cycled radio keys on for each burst.
 
 The first cell of the stage is `classe_switch`: a 1.5 mm sg13_lv_nmos switch
 under a 1.5 mm sg13_hv_nmos cascode. The cascode sits in an isolated p-well
-(nBuLay with an NWell ring tied to the drain) whose body tap ring is on the
-mid node, and a substrate ring on VSS surrounds the cell.
+(nBuLay with an NWell ring tied to the drain, drawn as the kit's isolbox)
+whose body tap ring is on the mid node, and a substrate ring on VSS
+surrounds the cell.
 
 ## 1 Set-up
 
@@ -21,7 +22,7 @@ Two commands serve a fresh machine. Both create a virtual environment in
 | Command | What it does |
 | --- | --- |
 | `make` | builds the sizing table and every layout and netlist from source, then runs `signoff run signoff/classe_pa.toml` |
-| `make test` | builds, runs pytest, the strap current check and the ring check, then the same sign-off run |
+| `make test` | builds, runs pytest, the strap current check, the ring check and the well check, then the same sign-off run |
 
 ## 2 Tools
 
@@ -51,7 +52,9 @@ The package and the design files are laid out as below.
 | `spokelay/switch.py` | multi-finger switch array with current-rated straps, trunks and gate path |
 | `spokelay/geometry.py` | boxes, cut arrays and via stacks in um |
 | `spokelay/checks.py` | strap current check of a drawn layout against its strap table, gate path included, and the ring continuity check against a ring table |
-| `spokelay/ring.py` | isolated NMOS guard ring (body tap, NWell ring and tie, nBuLay) and substrate ring |
+| `spokelay/ring.py` | isolated NMOS guard ring (body tap, NWell ring and tie, nBuLay, isolbox recognition) and substrate ring |
+| `spokelay/wells.py` | isolated wells against the kit deck's isolbox and the schematic, and the well junction from the kit's cards |
+| `spokelay/kitdeck.py` | netlist extraction by the kit's KLayout LVS deck |
 | `spokelay/mim.py` | MIM capacitor arrays of cap_cmim units sized from the kit model's area and perimeter terms, plates and cuts rated for the RF current, optional substrate ring |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
 | `spokelay/sizing.py` | Class E, series resonator, L and pi match, cascode divider and transformer relations, and the sizing table |
@@ -62,12 +65,13 @@ The package and the design files are laid out as below.
 | `spokelay/spiral.py` | symmetric octagonal or square spirals on TopMetal2 with the kit's inductor recognition layers |
 | `spokelay/inductor.py` | spiral geometry read back from the GDS, modified Wheeler model with corner and temperature, the `inductor2` subcircuit |
 | `spokelay/greenhouse.py` | second method: partial self and mutual inductances of the drawn segments |
-| `spokelay/extract.py` | extraction of a cell that holds spirals: Magic on the wiring, the model between the spiral's nets |
+| `spokelay/extract.py` | extraction of a cell that holds spirals or isolated wells: Magic on the wiring, the spiral model between the spiral's nets, the kit's isolbox between the well's nets |
 | `design/models/` | generated `inductor2` subcircuit, included by sign-off |
 | `design/classe_pa/` | sizing input and its generated table, sizes, layout script and xschem schematic of `classe_switch` |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`, `spiral_feed`, `iso_ring`, `mim_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `benches/gate/` | lumped gate resistance of an extracted cell |
+| `benches/wells/` | AC bench of the isolated-well junction of an extracted cell |
 | `benches/spiral/` | AC bench of the DC-feed spiral and the figures of the report "Spiral inductors and their model" |
 | `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point (`output_stage/`, report "Output-stage operating point study") |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
