@@ -90,10 +90,14 @@ architecture of the project.
      - Covered. ``tests/test_inductor.py`` holds the TopMetal2 sheet at the
        three corners and at -40 C, 27 C and 85 C against hand values, and the
        inductor2 subcircuit against the Python model at the same points. The
-       Greenhouse sum and the kit's estimate are compared at tt in the report
-       "Spiral inductors and their model", section 4. The output-stage study
-       still budgets its spirals with its provisional model, which is its own
-       pending row (study:spiral_model).
+       model takes the drawn path's Greenhouse sum and crowding sections
+       fitted to the project's filament computation, with the comparisons of
+       the report "Spiral inductors and their model", section 4
+       (``tests/test_inductor_field.py``). Against the field computation of
+       the review it meets DC and misses 2.45 GHz by +3.8 % in L and -10.3 %
+       in R, two listed misses. The output-stage study still budgets its
+       spirals with its provisional model, which is its own pending row
+       (study:spiral_model).
    * - DR5
      - The enable bench took its settled value from the end of its own 450 ns
        window, so it could never report more than about 357 ns. A design of

@@ -7,12 +7,13 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from spokelay import files, inductor, kit
+from spokelay import files, greenhouse, inductor, kit
 
 SHUNT_OUT = 0.9     # lowest cap_cpara of the kit's corners
 
@@ -63,6 +64,7 @@ class Spiral:
     name: str
     measured: object
     nets: dict          # LA/LB -> net name outside the marker
+    l_dc: float = 0.0   # H, Greenhouse sum of the drawn path
 
 
 # ------------------------------------------------------------------------------
@@ -114,8 +116,36 @@ def find_spirals(layout, top):
                     db.Text(nets[names[0]], db.Trans(point)))
         if sorted(nets) != ["LA", "LB"]:
             raise ExtractError(f"spiral {name}: pins {sorted(nets)}, needs LA and LB")
-        spirals.append(Spiral(name, measured, nets))
+        spirals.append(Spiral(name, measured, nets, drawn_inductance(layout, top, marker, name)))
     return spirals, markers
+
+
+SPIRAL_LAYERS = ("IND", "IND.pin", "IND.text", "TopMetal2", "TopMetal1", "TopVia2")
+
+
+def drawn_inductance(layout, top, marker, name):
+    """Greenhouse sum of the path inside one IND marker, in H."""
+    alone = db.Layout()
+    alone.dbu = layout.dbu
+    cell = alone.create_cell("spiral")
+    pins = db.Region(top.shapes(_layer(layout, "IND.pin"))).interacting(db.Region(marker))
+    scope = (db.Region(marker.bbox()) + pins).merged().sized(1)
+    for layer in SPIRAL_LAYERS:
+        source = _layer(layout, layer)
+        target = _layer(alone, layer)
+        for shape in top.shapes(source).each():
+            if shape.is_text():
+                if scope.interacting(db.Region(db.Box(shape.text.x - 1, shape.text.y - 1,
+                                                      shape.text.x + 1, shape.text.y + 1))).count():
+                    cell.shapes(target).insert(shape.text)
+        cell.shapes(target).insert(db.Region(top.shapes(source)) & scope)
+    with tempfile.TemporaryDirectory() as workdir:
+        path = Path(workdir) / "spiral.gds"
+        alone.write(str(path))
+        try:
+            return greenhouse.inductance(greenhouse.segments(path, "spiral"))
+        except greenhouse.GreenhouseError as error:
+            raise ExtractError(f"spiral {name}: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -234,7 +264,7 @@ def spiral_lines(spiral, substrate):
     m = spiral.measured
     net_a, net_b = spiral.nets["LA"], spiral.nets["LB"]
     lines = [f"X{spiral.name} {net_a} {net_b} {substrate} inductor2 w={m.width:g}u s={m.space:g}u "
-             f"d={m.inner:g}u nr_r={m.turns} shunt_out={SHUNT_OUT:g}"]
+             f"d={m.inner:g}u nr_r={m.turns} shunt_out={SHUNT_OUT:g} ldc={spiral.l_dc:.6g}"]
     branch = inductor.network(m.width, m.space, m.inner, m.turns, m.shape, cap_cpara=1.0)
     for port, net in (("a", net_a), ("b", net_b)):
         node = f"{spiral.name}_x{port}"
@@ -315,7 +345,7 @@ def main(argv=None):
     for spiral in spirals:
         m = spiral.measured
         print(f"extract: {spiral.name} w {m.width:g} s {m.space:g} d {m.inner:g} nr_r {m.turns} "
-              f"between {spiral.nets['LA']} and {spiral.nets['LB']}")
+              f"ldc {spiral.l_dc * 1e9:.4f} nH between {spiral.nets['LA']} and {spiral.nets['LB']}")
     for well in wells:
         print(f"extract: isolbox {well['name']} l {well['l']:g} w {well['w']:g} on "
               f"{well['body']}, {well['tie']} and {well['substrate']}")

@@ -26,6 +26,13 @@ TNOM = 27.0
 # modified Wheeler coefficients (K1, K2)
 WHEELER = {"square": (2.34, 2.75), "octagon": (2.25, 3.55)}
 
+# Current-sheet form of S. S. Mohan et al., "Simple Accurate Expressions
+# for Planar Spiral Inductances", IEEE JSSC 1999, with its coefficients
+# refitted to the Greenhouse sum of the drawn spirals by
+# benches/spiral/fit_inductance.py (its start is the paper's octagon set).
+CURRENT_SHEET = (0.8101, 6.1164, -2.3949, 3.4117)
+CURRENT_SHEET_PAPER = (1.07, 2.29, 0.0, 0.19)
+
 # SG13G2 Process Specification, sections 2.13, 2.14 and 2.16
 THICKNESS = {"TopMetal2": 3.0e-6, "TopMetal1": 2.0e-6}
 SHEET_RANGE = {"TopMetal2": (7.5e-3, 11e-3, 14.5e-3), "TopMetal1": (15e-3, 18e-3, 21e-3)}
@@ -45,8 +52,14 @@ FRINGE_CAP = 31.175e-12     # F/m, TopMetal2 edge
 SUBSTRATE_DEPTH = 50e-6
 EPS_SI = 11.7 * EPS0
 
-# skin ladder: reactance of its inductor over the resistance it adds
-LADDER_RATIO = 5.0
+# Current crowding across the track and skin depth through it, as two
+# resistor-inductor sections fitted to the project's filament computation of
+# the drawn spirals by benches/spiral/fit_crowding.py. Each section adds
+# R_dc A a in parallel with an inductor whose pole sits at p times the
+# track's crowding frequency f_c = sheet / (2 pi mu0 w), where
+# A = (1 + turns (n - 1)) (1 + fill rho) (w / (w + s))^spacing.
+CROWDING = {"turns": 0.3343, "fill": -1.1037, "spacing": 0.7081,
+            "sections": ((0.3232, 17.9854), (0.4878, 55.1471))}
 
 
 # ------------------------------------------------------------------------------
@@ -63,14 +76,6 @@ def sheet(metal, rsh_rppd, temp):
     bottom, _, top = SHEET_RANGE[metal]
     nominal = bottom + (rsh_rppd - low) * (top - bottom) / (high - low)
     return nominal * (1 + TC1[metal] * (temp - TNOM))
-
-
-def skin_factor(sheet_ohm, thickness, frequency=FREQUENCY):
-    """R_ac / R_dc of a strip, with the effective depth delta (1 - exp(-t/delta))."""
-    resistivity = sheet_ohm * thickness
-    depth = math.sqrt(resistivity / (math.pi * frequency * MU0))
-    ratio = thickness / depth
-    return ratio / (1 - math.exp(-ratio))
 
 
 # ------------------------------------------------------------------------------
@@ -98,6 +103,20 @@ def wheeler(shape, turns, inner_um, outer_um):
     average = (inner_um + outer_um) / 2 * 1e-6
     fill = (outer_um - inner_um) / (outer_um + inner_um)
     return k1 * MU0 * turns ** 2 * average / (1 + k2 * fill)
+
+
+def current_sheet(turns, inner, width, space, coefficients=None):
+    """DC inductance (H) of the drawn octagon, leads included, in the
+    current-sheet form with coefficients fitted to the Greenhouse sum."""
+    c1, c2, c3, c4 = CURRENT_SHEET if coefficients is None else coefficients
+    if not (isinstance(turns, int) and turns >= 1):
+        raise InductorError(f"turns must be a whole number of at least 1, got {turns!r}")
+    if not (width > 0 and space > 0 and inner > 0):
+        raise InductorError(f"w {width}, s {space} and d {inner} um must be positive")
+    outer = outer_diameter(width, space, inner, turns)
+    average = (inner + outer) / 2 * 1e-6
+    fill = (outer - inner) / (outer + inner)
+    return MU0 * turns ** 2 * average * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill ** 2)
 
 
 def outer_diameter(width, space, inner, turns):
@@ -250,22 +269,24 @@ def deck_parameters(gds, cell, workdir):
 
 @dataclass
 class Network:
-    inductance: float       # H, series branch at FREQUENCY
+    inductance: float       # H, series branch at DC
     r_dc: float             # ohm
     r_ac: float             # ohm at FREQUENCY
     c_oxide: float          # F, whole spiral, after cap_cpara
     r_substrate: float      # ohm, each port
     c_substrate: float      # F, each port
     c_series: float         # F, across the ports
-    main_l: float           # H, inductor ahead of the skin ladder
-    ladder_l: float         # H
-    ladder_r: float         # ohm, at the corner temperature
+    main_l: float           # H, inductor ahead of the crowding sections
+    sections: tuple         # (ohm, H) of each crowding section
 
-    def series(self, frequency=FREQUENCY):
+    def series(self, frequency=FREQUENCY, crossing=True):
+        """Impedance of the series branch; crossing=False leaves out the
+        TopMetal1 crossing capacitance across it."""
         omega = 2 * math.pi * frequency
-        ladder = _parallel(self.ladder_r, omega * self.ladder_l)
-        branch = self.r_dc + 1j * omega * self.main_l + ladder
-        if self.c_series > 0:
+        branch = self.r_dc + 1j * omega * self.main_l
+        for resistance, inductance in self.sections:
+            branch += _parallel(resistance, omega * inductance)
+        if crossing and self.c_series > 0:
             branch = 1 / (1 / branch + 1j * omega * self.c_series)
         return branch
 
@@ -291,65 +312,85 @@ class Network:
 
 
 def _parallel(resistance, reactance):
+    if reactance == 0:
+        return 0j
     return 1 / (1 / resistance + 1 / (1j * reactance))
 
 
-def _ladder(delta, reactance):
-    """Resistor across a reactance whose parallel pair has real part delta."""
-    root = reactance ** 4 - 4 * delta ** 2 * reactance ** 2
-    if delta <= 0 or root < 0:
-        raise InductorError(f"skin ladder cannot add {delta} ohm at {reactance} ohm")
-    return (reactance ** 2 - math.sqrt(root)) / (2 * delta)
+def crowding_amplitude(width, space, inner, turns, coefficients=None):
+    """A of the crowding sections, over R_dc."""
+    fit = coefficients or CROWDING
+    outer = outer_diameter(width, space, inner, turns)
+    fill = (outer - inner) / (outer + inner)
+    amplitude = (1 + fit["turns"] * (turns - 1)) * (1 + fit["fill"] * fill) \
+        * (width / (width + space)) ** fit["spacing"]
+    if amplitude <= 0:
+        raise InductorError(f"fill {fill:.3f} is outside the crowding fit")
+    return amplitude
+
+
+def crowding_sections(width, space, inner, turns, r_dc, r_dc_nominal, coefficients=None):
+    """(R, L) of each section; R follows the corner, L is set by geometry."""
+    fit = coefficients or CROWDING
+    amplitude = crowding_amplitude(width, space, inner, turns, fit)
+    corner = sheet("TopMetal2", RPPD_RANGE[1], TNOM) / (2 * math.pi * MU0 * width * 1e-6)
+    sections = []
+    for share, pole in fit["sections"]:
+        resistance = r_dc_nominal * amplitude * share
+        sections.append((r_dc * amplitude * share,
+                         resistance / (2 * math.pi * corner * pole)))
+    return tuple(sections)
 
 
 def network(width, space, inner, turns, shape="octagon", rsh_rppd=260.0, cap_cpara=1.0,
-            temp=TNOM):
-    """Lumped spiral at a corner; width, space and inner in um."""
+            temp=TNOM, l_dc=None):
+    """Lumped spiral at a corner; width, space and inner in um. l_dc, where
+    given, is the DC inductance of the drawn path, else the fitted form."""
     if not (isinstance(turns, int) and turns >= 1):
         raise InductorError(f"turns must be a whole number of at least 1, got {turns!r}")
     if not (isinstance(cap_cpara, (int, float)) and cap_cpara > 0):
         raise InductorError(f"cap_cpara must be positive, got {cap_cpara!r}")
-    outer = outer_diameter(width, space, inner, turns)
-    inductance = wheeler(shape, turns, inner, outer)
+    if shape != "octagon":
+        raise InductorError(f"the model fits octagons, not '{shape}'")
+    if l_dc is not None and not (isinstance(l_dc, (int, float)) and l_dc > 0):
+        raise InductorError(f"DC inductance must be positive, got {l_dc!r}")
+    inductance = l_dc if l_dc is not None else current_sheet(turns, inner, width, space)
     tm2_length, tm1_length = lengths(width, space, inner, turns, shape)
     _, per_landing = landing_length(width)
     landings = 2 * (turns - 1)
 
-    def resistance(temperature, skin):
+    def resistance(rppd, temperature):
         total = landings * TOPVIA2_OHM / per_landing
         for metal, length in (("TopMetal2", tm2_length), ("TopMetal1", tm1_length)):
-            rsheet = sheet(metal, rsh_rppd, temperature)
-            factor = skin_factor(rsheet, THICKNESS[metal]) if skin else 1.0
-            total += rsheet * length / width * factor
+            total += sheet(metal, rppd, temperature) * length / width
         return total
 
-    r_dc = resistance(temp, False)
-    r_ac = resistance(temp, True)
-
-    # skin ladder sized at 27 C, its resistor follows temperature
-    omega = 2 * math.pi * FREQUENCY
-    delta_nominal = resistance(TNOM, True) - resistance(TNOM, False)
-    reactance = LADDER_RATIO * delta_nominal
-    ladder_nominal = _parallel(_ladder(delta_nominal, reactance), reactance)
-    main_l = inductance - ladder_nominal.imag / omega
+    r_dc = resistance(rsh_rppd, temp)
+    sections = crowding_sections(width, space, inner, turns, r_dc,
+                                 resistance(RPPD_RANGE[1], TNOM))
+    main_l = inductance - sum(inductance_k for _, inductance_k in sections)
+    if main_l <= 0:
+        raise InductorError(f"crowding sections exceed the DC inductance of {inductance:.4g} H")
 
     area = width * (tm2_length + tm1_length) * 1e-12
     c_oxide = cap_cpara * (AREA_CAP["TopMetal2"] * width * tm2_length * 1e-12
                            + AREA_CAP["TopMetal1"] * width * tm1_length * 1e-12
                            + FRINGE_CAP * free_edge(width, space, inner, turns, shape) * 1e-6)
     conductance = 1 / (SUBSTRATE_OHM_M * SUBSTRATE_DEPTH)
-    return Network(
-        inductance=inductance, r_dc=r_dc, r_ac=r_ac, c_oxide=c_oxide,
+    result = Network(
+        inductance=inductance, r_dc=r_dc, r_ac=0.0, c_oxide=c_oxide,
         r_substrate=2 / (area * conductance) / cap_cpara,
         c_substrate=area * EPS_SI / SUBSTRATE_DEPTH / 2 * cap_cpara,
         c_series=(turns - 1) * (width * 1e-6) ** 2 * TM2_OVER_TM1_F_M2,
-        main_l=main_l, ladder_l=reactance / omega,
-        ladder_r=_ladder(r_ac - r_dc, reactance))
+        main_l=main_l, sections=sections)
+    omega = 2 * math.pi * FREQUENCY
+    result.r_ac = r_dc + sum(_parallel(r, omega * l).real for r, l in sections)
+    return result
 
 
-def from_measured(measured, rsh_rppd=260.0, cap_cpara=1.0, temp=TNOM):
+def from_measured(measured, rsh_rppd=260.0, cap_cpara=1.0, temp=TNOM, l_dc=None):
     return network(measured.width, measured.space, measured.inner, measured.turns,
-                   measured.shape, rsh_rppd, cap_cpara, temp)
+                   measured.shape, rsh_rppd, cap_cpara, temp, l_dc)
 
 
 # ------------------------------------------------------------------------------
@@ -363,39 +404,40 @@ SUBCIRCUIT = """\
 *
 * Octagonal symmetric spiral on TopMetal2, with the parameters w, s, d and
 * nr_r that the kit's LVS deck extracts. rsh_rppd and cap_cpara come from
-* the kit's cornerRES.lib and cornerCAP.lib. shunt_out is the share of the
-* oxide and substrate branch that an extracted netlist carries outside.
+* the kit's cornerRES.lib and cornerCAP.lib. ldc, where an extraction gives
+* it, is the DC inductance of the drawn path; otherwise the fitted
+* current-sheet form stands in. shunt_out is the share of the oxide and
+* substrate branch that an extracted netlist carries outside.
 
 .func ind2_sheet2(rppd, t) {{({s2_low}+(rppd-{rppd_low})*{s2_slope})*(1+{tc2}*(t-{tnom}))}}
 .func ind2_sheet1(rppd, t) {{({s1_low}+(rppd-{rppd_low})*{s1_slope})*(1+{tc1}*(t-{tnom}))}}
-.func ind2_skin(rs, th) {{th/sqrt(rs*th/{skin_k})/(1-exp(-th/sqrt(rs*th/{skin_k})))}}
-.func ind2_ladder(dr, x) {{(x*x-sqrt(max(x*x*x*x-4*dr*dr*x*x, 0)))/(2*dr)}}
 
-.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 shunt_out=0
+.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 shunt_out=0 ldc=0
 .param wu={{w*1e6}} su={{s*1e6}} du={{d*1e6}} nt={{nr_r}} pu={{wu+su}}
-.param dout={{du+2*nt*wu+2*(nt-1)*su}}
-.param lw={{{k1}*{mu0}*nt*nt*(du+dout)/2*1e-6/(1+{k2}*(dout-du)/(dout+du))}}
+.param dout={{du+2*nt*wu+2*(nt-1)*su}} fill={{(dout-du)/(dout+du)}}
+.param lsheet={{{mu0}*nt*nt*(du+dout)/2*1e-6*{c1}/2*(ln({c2}/fill)+{c3}*fill+{c4}*fill*fill)}}
+.param lind={{ldc > 0 ? ldc : lsheet}}
 .param reach={{pu/2}} clear={{su*sqrt(2)+wu+wu*{tan}/2-reach}}
 .param rows={{max(1, floor((wu-{via_enc2}+{via_space})/{via_pitch}+1e-9))}}
 .param land={{rows*{via_pitch}-{via_space}+{via_enc2}}}
 .param len2={{16*{tan}*(nt*(du/2+wu/2)+pu*nt*(nt-1)/2)+(nt-1)*(pu*sqrt(2)-2*(reach+clear))+{margin2}-su}}
 .param len1={{(nt-1)*(2*(clear-reach)+pu*sqrt(2)+land)}}
 .param rvia={{2*(nt-1)*{via_ohm}/(rows*rows)}}
-.param rdc0={{ind2_sheet2(rsh_rppd, {tnom})*len2/wu+ind2_sheet1(rsh_rppd, {tnom})*len1/wu+rvia}}
-.param rac0={{ind2_sheet2(rsh_rppd, {tnom})*len2/wu*ind2_skin(ind2_sheet2(rsh_rppd, {tnom}), {t2})
-+            +ind2_sheet1(rsh_rppd, {tnom})*len1/wu*ind2_skin(ind2_sheet1(rsh_rppd, {tnom}), {t1})+rvia}}
-.param xl={{{ratio}*(rac0-rdc0)}} rl0={{ind2_ladder(rac0-rdc0, xl)}}
-.param lmain={{lw-rl0*rl0*xl/(rl0*rl0+xl*xl)/{omega}}}
+.param rdcn={{ind2_sheet2({rppd_typ}, {tnom})*len2/wu+ind2_sheet1({rppd_typ}, {tnom})*len1/wu+rvia}}
+.param amp={{(1+{turns}*(nt-1))*(1+{fill_k}*fill)*pwr(wu/(wu+su), {spacing})}}
+.param wcrowd={{ind2_sheet2({rppd_typ}, {tnom})/({mu0}*wu*1e-6)}}
+.param lx1={{rdcn*amp*{share1}/(wcrowd*{pole1})}} lx2={{rdcn*amp*{share2}/(wcrowd*{pole2})}}
 .param area={{wu*(len2+len1)*1e-12}}
 .param cox={{{cap2}*wu*len2*1e-12+{cap1}*wu*len1*1e-12
 +          +{fringe}*({edge_k}*(dout+du)/2+{margin4})*1e-6}}
 .param share={{max(cap_cpara-shunt_out, 1e-6)}}
-* series branch
+* series branch, crowding sections follow the corner in R only
 Rdc LA n1 r={{ind2_sheet2(rsh_rppd, temper)*len2/wu+ind2_sheet1(rsh_rppd, temper)*len1/wu+rvia}}
-Lmain n1 n2 {{lmain}}
-Lskin n2 LB {{xl/{omega}}}
-Rskin n2 LB r={{ind2_ladder(ind2_sheet2(rsh_rppd, temper)*len2/wu*(ind2_skin(ind2_sheet2(rsh_rppd, temper), {t2})-1)
-+              +ind2_sheet1(rsh_rppd, temper)*len1/wu*(ind2_skin(ind2_sheet1(rsh_rppd, temper), {t1})-1), xl)}}
+Lmain n1 n2 {{lind-lx1-lx2}}
+Lx1 n2 n3 {{lx1}}
+Rx1 n2 n3 r={{(ind2_sheet2(rsh_rppd, temper)*len2/wu+ind2_sheet1(rsh_rppd, temper)*len1/wu+rvia)*amp*{share1}}}
+Lx2 n3 LB {{lx2}}
+Rx2 n3 LB r={{(ind2_sheet2(rsh_rppd, temper)*len2/wu+ind2_sheet1(rsh_rppd, temper)*len1/wu+rvia)*amp*{share2}}}
 Cser LA LB {{max((nt-1)*(wu*1e-6)*(wu*1e-6)*{cap21}, 1e-21)}}
 * oxide and substrate, each port
 Coxa LA xa {{share*cox/2}}
@@ -413,17 +455,20 @@ def subcircuit():
     low2, _, high2 = SHEET_RANGE["TopMetal2"]
     low1, _, high1 = SHEET_RANGE["TopMetal1"]
     span = RPPD_RANGE[2] - RPPD_RANGE[0]
+    (share1, pole1), (share2, pole2) = CROWDING["sections"]
+    c1, c2, c3, c4 = CURRENT_SHEET
     values = {
         "s2_low": low2, "s2_slope": (high2 - low2) / span,
         "s1_low": low1, "s1_slope": (high1 - low1) / span,
-        "rppd_low": RPPD_RANGE[0], "tc2": TC1["TopMetal2"], "tc1": TC1["TopMetal1"],
-        "tnom": TNOM, "skin_k": math.pi * FREQUENCY * MU0,
-        "k1": WHEELER["octagon"][0], "k2": WHEELER["octagon"][1], "mu0": MU0,
+        "rppd_low": RPPD_RANGE[0], "rppd_typ": RPPD_RANGE[1],
+        "tc2": TC1["TopMetal2"], "tc1": TC1["TopMetal1"], "tnom": TNOM, "mu0": MU0,
+        "c1": c1, "c2": c2, "c3": c3, "c4": c4,
+        "turns": CROWDING["turns"],
+        "fill_k": CROWDING["fill"], "spacing": CROWDING["spacing"],
+        "share1": share1, "pole1": pole1, "share2": share2, "pole2": pole2,
         "tan": spiral.TAN, "via_enc2": 2 * rule["above"], "via_space": rule["space"],
         "via_pitch": rule["size"] + rule["space"], "via_ohm": TOPVIA2_OHM,
         "margin2": 2 * spiral.MARGIN, "margin4": 4 * spiral.MARGIN,
-        "t2": THICKNESS["TopMetal2"], "t1": THICKNESS["TopMetal1"],
-        "ratio": LADDER_RATIO, "omega": 2 * math.pi * FREQUENCY,
         "cap2": AREA_CAP["TopMetal2"], "cap1": AREA_CAP["TopMetal1"], "fringe": FRINGE_CAP,
         "edge_k": 16 * spiral.TAN, "cap21": TM2_OVER_TM1_F_M2,
         "conductance": 1 / (SUBSTRATE_OHM_M * SUBSTRATE_DEPTH),

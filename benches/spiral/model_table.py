@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import shutil
 import subprocess
@@ -14,7 +15,9 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from spokelay import files, greenhouse, inductor, kit, spiral  # noqa: E402
+from spokelay import filament, files, greenhouse, inductor, kit, spiral  # noqa: E402
+
+FREQUENCY = inductor.FREQUENCY
 
 KIT_L_NH = 0.033303     # kit PCell estimate for w 2, s 2.1, one turn
 KIT_R_OHM = 0.5777
@@ -91,26 +94,41 @@ def main(argv=None):
     for row in sizes:
         path = draw(row, workdir)
         measured = inductor.measure(path, row["name"])
-        figures = {corner: inductor.from_measured(measured, **values).figures()
+        partial = greenhouse.inductance(greenhouse.segments(path, row["name"]))
+        figures = {corner: inductor.from_measured(measured, l_dc=partial, **values).figures()
                    for corner, values in inductor.CORNERS.items()}
-        wheeler = inductor.network(measured.width, measured.space, measured.inner,
-                                   measured.turns).inductance * 1e9
-        partial = greenhouse.inductance(greenhouse.segments(path, row["name"])) * 1e9
-        rows.append((row, measured, figures, wheeler, partial))
+        outer = inductor.outer_diameter(measured.width, measured.space, measured.inner,
+                                        measured.turns)
+        wheeler = inductor.wheeler("octagon", measured.turns, measured.inner, outer)
+        sheet = inductor.current_sheet(measured.turns, measured.inner, measured.width,
+                                       measured.space)
+        field = filament.impedance(filament.from_layout(path, row["name"]), (0.0, FREQUENCY))
+        model = inductor.from_measured(measured, l_dc=partial).series(FREQUENCY, crossing=False)
+        rows.append((row, figures, wheeler, sheet, partial, field, model))
 
-    print("Corner figures at 2.45 GHz, LA driven, LB and substrate grounded")
+    print("Corner figures at 2.45 GHz, LA driven, LB and substrate grounded, with the drawn")
+    print("path's DC inductance as the extraction gives it")
     print(f"{'spiral':<13} {'corner':<8} {'L nH':>7} {'R ohm':>7} {'Rdc ohm':>8} {'Q':>6} "
           f"{'Cox fF':>7}")
-    for row, measured, figures, _, _ in rows:
+    for row, figures, *_ in rows:
         for corner, result in figures.items():
             print(f"{row['name']:<13} {corner:<8} {result['l_nh']:7.3f} {result['r_ohm']:7.3f} "
                   f"{result['r_dc_ohm']:8.3f} {result['q']:6.2f} {result['c_oxide_ff']:7.1f}")
 
     print()
-    print("Second method at tt, series inductance in nH")
-    print(f"{'spiral':<13} {'Wheeler':>8} {'Greenhouse':>11} {'W/G - 1':>8}")
-    for row, _, _, wheeler, partial in rows:
-        print(f"{row['name']:<13} {wheeler:8.4f} {partial:11.4f} {wheeler / partial - 1:8.1%}")
+    print("DC inductance in nH at tt: Wheeler, fitted current sheet, Greenhouse sum, filaments")
+    print(f"{'spiral':<13} {'Wheeler':>8} {'sheet':>8} {'Greenhouse':>11} {'filament':>9}")
+    for row, _, wheeler, sheet, partial, field, _ in rows:
+        print(f"{row['name']:<13} {wheeler * 1e9:8.4f} {sheet * 1e9:8.4f} {partial * 1e9:11.4f} "
+              f"{field[0].inductance * 1e9:9.4f}")
+
+    print()
+    print("Series branch at 2.45 GHz and tt, no crossing capacitance: model against filaments")
+    print(f"{'spiral':<13} {'L model':>8} {'L field':>8} {'R model':>8} {'R field':>8}")
+    for row, _, _, _, _, field, model in rows:
+        omega = 2 * math.pi * FREQUENCY
+        print(f"{row['name']:<13} {model.imag / omega * 1e9:8.4f} "
+              f"{field[1].inductance * 1e9:8.4f} {model.real:8.4f} {field[1].resistance:8.4f}")
     print()
     print(f"kit PCell estimate for w 2, s 2.1, one turn: {KIT_L_NH:.4f} nH, {KIT_R_OHM:.4f} ohm")
     gds = kit_pcell(workdir)
