@@ -19,7 +19,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
               build/extracted_own/classe_switch.spice
 
 .PHONY: all build layout netlist sizing model extract signoff test check-straps check-rings \
-        check-wells cost clean
+        check-wells cost wiring clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -164,6 +164,38 @@ cost: build
 	    --periods 4 --workdir build/cost/run_rc | tee build/cost/rc.txt
 	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_c.spice \
 	    --periods 10 --workdir build/cost/run_c | tee build/cost/c.txt
+
+# ------------------------------------------------------------------------------
+# Wiring resistance of the switch cell and of the cell grown by rows (outside CI)
+# ------------------------------------------------------------------------------
+
+WIRING      := benches/wiring/wiring_resistance.py
+SWITCH_RC   := build/extracted_own/classe_switch.spice
+STRAPS      := build/gds/classe_switch.straps.json
+ROW_CASES   := rows_6_10 rows_9_15 rows_6_5 rows_3_10
+ROW_WIDTHS  := "3000 3000" "4500 4500" "3000 1500" "1500 3000"
+
+# The drawn cell is solved again by ngspice, and its figures are carried to
+# the widths of the grown cells by the scaling rule.
+wiring: $(SWITCH_RC) $(ROW_CASES:%=build/wiring/%.txt)
+	$(PYTHON) $(WIRING) $(SWITCH_RC) --straps $(STRAPS) --spice build/wiring/spice \
+	    > build/wiring/drawn.txt
+	cat build/wiring/drawn.txt
+	for widths in $(ROW_WIDTHS); do \
+	    $(PYTHON) $(WIRING) $(SWITCH_RC) --straps $(STRAPS) --widths $$widths \
+	        > build/wiring/scaled_$${widths% *}_$${widths#* }.txt || exit 1; \
+	done
+	grep -H _wiring_ohm build/wiring/rows_*.txt
+	grep -H _scaled build/wiring/scaled_*.txt
+
+build/wiring/%.txt: benches/wiring/%.toml $(DESIGN)/classe_switch.py $(WIRING) $(VENV)/installed
+	@mkdir -p build/wiring/$*
+	$(PYTHON) $(DESIGN)/classe_switch.py $< build/wiring/$*/classe_switch.gds
+	$(PYTHON) -m spokelay.extract build/wiring/$*/classe_switch.gds classe_switch \
+	    build/wiring/$*/classe_switch.spice --ports "D G GC VSS" --substrate VSS \
+	    --rings build/wiring/$*/classe_switch.rings.json --resistance
+	$(PYTHON) $(WIRING) build/wiring/$*/classe_switch.spice \
+	    --straps build/wiring/$*/classe_switch.straps.json > $@
 
 clean:
 	rm -rf build

@@ -304,8 +304,9 @@ The output-stage study (report "Output-stage operating point study") found
 its operating point only with a third device: an sg13_lv_nmos cascode in its
 own isolated p-well between the switch and the hv cascode. The plan names
 this as the next attempt and requires a review of its own before any layout
-follows it. That review has not been held. The case it must work through
-first is listed below.
+follows it. That review was held (Design review of the plan, section 3), and
+its findings are in section 4 below. The case that opened it is listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +322,8 @@ first is listed below.
        sources. A peak rectifier from the drain cannot reach the hv level.
      - The bias network decides start-up, the enable time and the disabled
        current, and the worst stress margin is 3.2 %.
-     - Open, row ``review:three_device_stack``.
+     - Closed by the review of the three-device stack, whose findings AR2 to
+       AR9 stand in section 4. The generators themselves are AR5.
 
 
 
@@ -330,8 +332,8 @@ first is listed below.
 
 The three-device stack of the output-stage study was reviewed with the
 project's own runner, adding the parts that the study bench leaves out one
-at a time. The findings that the project has taken up so far are listed
-below with the test or run that covers each.
+at a time. Its findings are listed below with the test or run that covers
+each.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +364,78 @@ below with the test or run that covers each.
        extraction carries the junction within 0.6 % of the hand value on
        ``iso_ring``. The sign-off LVS refuses the isolbox (rows
        ``classe_pa:lvs:iso_ring`` and ``classe_pa:lvs:classe_switch``, tool).
-       The benches and the lv well on VDD wait for the operating point
-       search.
+       The fourth search carries both junctions in every run, the lv well
+       on VDD and the hv well on the drain, and prints the largest forward
+       bias (report "Output-stage operating point study", section 10). On
+       VDD the hv well's junction conducts (0.62 V to 1.13 V forward at
+       point C), so the hv well stays on the drain.
+   * - AR3
+     - With every known loss counted, the PAE of point C at ss_hot falls
+       from 30.3 % to 24.0 % against 25 %.
+     - serious
+     - The search is repeated with every loss in its bench and accepts a
+       point only with 2 points of PAE margin at ss_hot and the stress
+       margins of section 3.2 of the plan.
+     - ``study.py search`` and ``study.py accept`` on the full bench
+       (``tests/test_study_full_bench.py`` runs it at one corner and holds
+       the acceptance limits either side).
+     - Point C on the full bench reads 24.8 % at ss_hot with the high MIM
+       extreme. The fourth search and its result are in section 10 of the
+       study report.
+   * - AR4
+     - A drive that ramps while the lv cascode gate still rises puts the lv
+       cascode at up to 1.2 times its VDS rating at ff_cold.
+     - serious
+     - Both cascode gates come up first, the drive starts only once the lv
+       gate is in its window, and the lv gate is released after the swing
+       has decayed.
+     - The enable bench and the burst-end run of the gate generators.
+     - Open until the generators are drawn (row ``review:AR4``).
+   * - AR5
+     - The hv gate window at point C is about 0.1 V wide, and a gate that
+       follows the drain amplitude or the supply leaves it at ff_cold or at
+       the fast-cold 1.26 V crossing.
+     - serious
+     - Regulated generators whose spread lies inside the window that the
+       search states for each gate.
+     - The generators swept over supply, corners and crossings.
+     - Open until the generators are drawn (row ``review:AR5``). The
+       windows come with an accepted point.
+   * - AR6
+     - The switch gate peaks at exactly 1.5 V, and a fixed-bias preamplifier
+       gives 1.3 to 1.7 times the amplitude at ff_cold.
+     - serious
+     - The amplitude is set at ff_cold with margin by compression or a
+       limit, and the search takes each corner's amplitude from the
+       preamplifier's model; 15 % more drive at ff_cold stays within the
+       ratings.
+     - The full bench's drive spread and the ``overdrive`` runs of
+       ``study.py accept``.
+     - In the bench as a stated spread (section 10 of the study report). The
+       drawn preamplifier replaces it (row ``review:AR6``).
+   * - AR7
+     - The fast-hot 1.14 V and fast-cold 1.26 V crossings read 0.977 and
+       1.012 with inductor2 and the VDD-tied well.
+     - minor
+     - The crossings are run on every accepted point, at most 1.0.
+     - The ``crossing`` runs of ``study.py accept``.
+     - In the acceptance. Row ``study:crossings`` stays until the stage
+       itself runs them.
+   * - AR8
+     - A switch halved in width still gives 13.26 dBm at ss_hot.
+     - minor
+     - The switch-width fault states its cut, from the output power against
+       the cut at every corner.
+     - The cut sweep at the accepted point.
+     - Open until a point is accepted (row ``fault:switch_width_cut``).
+   * - AR9
+     - A generator device on the hv gate node sees up to 3.6 V, and the
+       stress reader refuses PMOS.
+     - minor
+     - The generators are held to the stack's ratings and the stress reader
+       reads the PMOS cards.
+     - The stress reader's PMOS tests and the generator benches.
+     - Open until the generators are drawn (row ``review:AR9``).
 
 
 5  Random draw of the own checks

@@ -1216,9 +1216,12 @@ ideal sources, and the hv gate at 2.71 V sits 0.2 V to 0.6 V above the drain
 peak, so a peak rectifier from the drain, as in section 3.3, cannot supply
 it. A voltage doubler from the drain swing, or a charge pump, is the next
 candidate, and its start-up sets the enable time. The third device is a
-change of architecture, so point C must be reviewed before any layout follows it.
-The cell ``classe_switch`` and the sizing input keep their first-cut sizes
-until that review.
+change of architecture, so point C was reviewed before any layout follows it
+(Design review of the plan, section 3). The review counted the losses that
+this bench leaves out and found point C short of the PAE row, so the fourth
+attempt (section 10) searches again with all of them in the bench. The cell
+``classe_switch`` and the sizing input keep their first-cut sizes until a
+point is accepted.
 
 
 6  Drive power and the preamplifier
@@ -1346,8 +1349,8 @@ attempts found no such point. The items below stay open in
    * - Item
      - State after this study
    * - Three-device stack
-     - Found by the study. It is a change of architecture and must be reviewed
-       before any layout follows it.
+     - Found by the study and reviewed (Design review of the plan, section
+       3). Its operating point is searched again in section 10.
    * - Cascode gate bias (DR3)
      - Ideal sources in the search. A Schottky rectifier through rppd holds
        point B within the ratings, but the hv gate of point C sits above the

@@ -119,6 +119,32 @@ def current_sheet(turns, inner, width, space, coefficients=None):
     return MU0 * turns ** 2 * average * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill ** 2)
 
 
+def inner_for(inductance, width, space, turns, current_ma=0.0):
+    """Inner diameter (um, on the 10 nm grid) whose fitted current-sheet
+    inductance is the one asked for; the spiral checks hold the result."""
+    if not (isinstance(inductance, (int, float)) and inductance > 0):
+        raise InductorError(f"inductance must be positive, got {inductance!r}")
+    low, high = 2 * width, 2000.0
+    if current_sheet(turns, high, width, space) < inductance:
+        raise InductorError(f"{inductance * 1e9:.3g} nH needs more than {turns} turns of "
+                            f"{width:g} um")
+    if current_sheet(turns, low, width, space) > inductance:
+        raise InductorError(f"{inductance * 1e9:.3g} nH is below {turns} turns of {width:g} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if current_sheet(turns, middle, width, space) < inductance:
+            low = middle
+        else:
+            high = middle
+    inner = round(round((low + high) / 2 / 0.01) * 0.01, 2)
+    try:
+        spiral.check(spiral.SpiralSpec(width, space, inner, turns, current_ma=current_ma))
+    except spiral.SpiralError as error:
+        raise InductorError(f"{inductance * 1e9:.3g} nH as w {width:g} s {space:g} d {inner:g} "
+                            f"n {turns}: {error}") from None
+    return inner
+
+
 def outer_diameter(width, space, inner, turns):
     return inner + 2 * turns * width + 2 * (turns - 1) * space
 

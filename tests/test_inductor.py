@@ -8,7 +8,7 @@ import re
 import klayout.db as db
 import pytest
 
-from spokelay import inductor, kit, spice, spiral
+from spokelay import greenhouse, inductor, kit, spice, spiral
 
 MODELS = "libs.tech/ngspice/models"
 
@@ -275,3 +275,38 @@ def test_committed_model_is_the_generated_one(root):
 def test_subcircuit_carries_no_multiplier():
     heads = re.findall(r"^\.subckt .*$", inductor.subcircuit(), re.MULTILINE)
     assert heads == [".subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 shunt_out=0 ldc=0"]
+
+
+# ------------------------------------------------------------------------------
+# Geometry for an inductance
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target, width, turns", [(1.83e-9, 20.0, 2), (4e-9, 16.0, 3),
+                                                  (0.5e-9, 10.0, 1)])
+def test_inner_for_gives_the_inductance_as_drawn(tmp_path, target, width, turns):
+    inner = inductor.inner_for(target, width, 2.0, turns)
+    assert inductor.current_sheet(turns, inner, width, 2.0) == pytest.approx(target, rel=1e-3)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    spiral.draw(layout, spiral.SpiralSpec(width, 2.0, inner, turns), "top")
+    layout.write(str(tmp_path / "top.gds"))
+    drawn = greenhouse.inductance(greenhouse.segments(tmp_path / "top.gds", "top"))
+    assert drawn == pytest.approx(target, rel=0.04)
+
+
+def test_inner_for_on_the_grid():
+    inner = inductor.inner_for(1.83e-9, 20.0, 2.0, 2)
+    assert inner == round(inner, 2)
+
+
+@pytest.mark.parametrize("target, turns, message", [(60e-9, 1, "needs more than"),
+                                                    (0.01e-9, 3, "is below"),
+                                                    (-1e-9, 2, "must be positive")])
+def test_inner_for_out_of_reach(target, turns, message):
+    with pytest.raises(inductor.InductorError, match=message):
+        inductor.inner_for(target, 10.0, 2.0, turns)
+
+
+def test_inner_for_refuses_a_track_over_its_current():
+    with pytest.raises(inductor.InductorError, match="1.83 nH as w 2"):
+        inductor.inner_for(1.83e-9, 2.0, 2.0, 2, current_ma=500.0)

@@ -43,9 +43,12 @@ class Resistor:
 
 
 @dataclass
-class Gate:
-    device: str
-    node: str
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
     model: str
     width: float               # m, whole instance
     length: float              # m
@@ -59,7 +62,16 @@ class Netlist:
     path: Path
     ports: list
     resistors: list
-    gates: list
+    devices: list
+
+
+@dataclass
+class Load:
+    """Resistors of one net and the current each node takes in, summing to zero."""
+    net: str
+    resistors: list
+    current: dict              # node -> A, into the net
+    reference: str             # node held at 0 V
 
 
 # ------------------------------------------------------------------------------
@@ -99,8 +111,8 @@ def read_resistor(fields, where):
     return Resistor(fields[0], fields[1], fields[2], ohm)
 
 
-def read_gate(fields, where):
-    """Gate of a MOS instance line, None for any other subcircuit."""
+def read_device(fields, where):
+    """MOS instance line, None for any other subcircuit."""
     words = [f for f in fields[1:] if "=" not in f]
     if not words or not MOS.fullmatch(words[-1]):
         return None
@@ -111,13 +123,14 @@ def read_gate(fields, where):
     for key in ("w", "l"):
         if key not in params:
             raise GateError(f"{where}: {model} instance has no {key}=")
-    gate = Gate(fields[0], nodes[1], model, spice_number(params["w"], where),
-                spice_number(params["l"], where), round(spice_number(params.get("ng", "1"), where)),
-                round(spice_number(params.get("m", "1"), where)),
-                round(spice_number(params.get("rfmode", "0"), where)))
-    if gate.width <= 0 or gate.length <= 0 or gate.fingers < 1 or gate.multiplier < 1:
+    device = Device(fields[0], *nodes, model, spice_number(params["w"], where),
+                    spice_number(params["l"], where),
+                    round(spice_number(params.get("ng", "1"), where)),
+                    round(spice_number(params.get("m", "1"), where)),
+                    round(spice_number(params.get("rfmode", "0"), where)))
+    if device.width <= 0 or device.length <= 0 or device.fingers < 1 or device.multiplier < 1:
         raise GateError(f"{where}: {model} instance has a size that is not positive")
-    return gate
+    return device
 
 
 def read_netlist(path):
@@ -126,7 +139,7 @@ def read_netlist(path):
         raise GateError(f"{path}: extracted netlist is missing (run 'signoff extract' first)")
     ports = None
     resistors = []
-    gates = []
+    devices = []
     for number, line in logical_lines(path):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -140,12 +153,12 @@ def read_netlist(path):
         elif head.startswith("r"):
             resistors.append(read_resistor(fields, where))
         elif head.startswith("x"):
-            gate = read_gate(fields, where)
-            if gate is not None:
-                gates.append(gate)
+            device = read_device(fields, where)
+            if device is not None:
+                devices.append(device)
     if ports is None:
         raise GateError(f"{path}: no .subckt line")
-    return Netlist(path, ports, resistors, gates)
+    return Netlist(path, ports, resistors, devices)
 
 
 # ------------------------------------------------------------------------------
@@ -157,68 +170,101 @@ def on_net(node, port):
     return node == port or node.startswith((port + "__", port + "."))
 
 
-def wiring_ohm(netlist, port):
-    """R_eff = b^T G^-1 b at the port node, with an equal charge at every gate terminal.
-
-    Returns the resistance and the gate terminal count.
+def net_load(netlist, net, sources, sinks=None, port=None, kind="gate", sink_kind=None):
+    """1 A spread equally over the source terminal nodes and taken out equally at
+    the sink terminal nodes, or all at the port node. A node listed twice takes
+    two shares.
     """
-    if port not in netlist.ports:
+    if (sinks is None) == (port is None):
+        raise GateError("a load needs either sink terminals or a port")
+    if port is not None and port not in netlist.ports:
         raise GateError(f"{netlist.path}: {port} is not a port of the cell "
                         f"({' '.join(netlist.ports)})")
+    if not sources:
+        raise GateError(f"{netlist.path}: net {net} has no MOS {kind} terminal")
+    if sinks is not None and not sinks:
+        raise GateError(f"{netlist.path}: net {net} has no MOS {sink_kind} terminal")
 
     resistors = []
     for resistor in netlist.resistors:
-        first, second = on_net(resistor.first, port), on_net(resistor.second, port)
+        first, second = on_net(resistor.first, net), on_net(resistor.second, net)
         if first != second:
             raise GateError(f"{netlist.path}: {resistor.name} joins {resistor.first} to "
                             f"{resistor.second}, which is another net")
         if first:
             resistors.append(resistor)
-    gates = [gate for gate in netlist.gates if on_net(gate.node, port)]
-    if not gates:
-        raise GateError(f"{netlist.path}: net {port} has no MOS gate terminal")
     if not resistors:
-        raise GateError(f"{netlist.path}: net {port} has no resistor; "
+        raise GateError(f"{netlist.path}: net {net} has no resistor; "
                         "the netlist was extracted without wiring resistance")
 
     # The port node is the node named exactly as the port, where Magic puts the label.
-    nodes = sorted({r.first for r in resistors} | {r.second for r in resistors}
-                   | {gate.node for gate in gates} | {port})
-    index = {node: position for position, node in enumerate(nodes)}
-    if not any(port in (r.first, r.second) for r in resistors):
+    ends = {r.first for r in resistors} | {r.second for r in resistors}
+    if port is not None and port not in ends:
         raise GateError(f"{netlist.path}: no resistor reaches the port node {port}")
+    outlets = [port] if port is not None else sinks
+    current = {}
+    for nodes, sign in ((sources, 1.0), (outlets, -1.0)):
+        for node in nodes:
+            current[node] = current.get(node, 0.0) + sign / len(nodes)
 
-    # conductance matrix
-    first = np.array([index[r.first] for r in resistors])
-    second = np.array([index[r.second] for r in resistors])
-    conductance = np.array([1.0 / r.ohm for r in resistors])
+    # terminals on an island of the net
+    reference = port if port is not None else sources[0]
+    target = port if port is not None else f"the {kind} terminal {reference}"
+    nodes = sorted(ends | set(current))
+    index = {node: position for position, node in enumerate(nodes)}
+    graph = sparse.coo_matrix((np.ones(len(resistors)),
+                               ([index[r.first] for r in resistors],
+                                [index[r.second] for r in resistors])),
+                              shape=(len(nodes), len(nodes)))
+    _, component = connected_components(graph, directed=False)
+    home = component[index[reference]]
+    for terminals, name in ((sources, kind), (sinks or [], sink_kind)):
+        away = [node for node in terminals if component[index[node]] != home]
+        if away:
+            raise GateError(f"{netlist.path}: {len(away)} {name} terminals of {net} are not "
+                            f"connected to {target}, for example {away[0]}")
+    if not any(value for node, value in current.items() if node != reference):
+        where = f"on the port node {port}" if port is not None else \
+            f"on the same nodes as the {sink_kind} terminals"
+        raise GateError(f"{netlist.path}: every {kind} terminal of {net} sits {where}")
+
+    # Islands without a terminal are dropped, so the matrix is not singular.
+    resistors = [r for r in resistors if component[index[r.first]] == home]
+    return Load(net, resistors, current, reference)
+
+
+def matrix_ohm(load):
+    """P / I^2 for 1 A, from the conductance matrix with the reference node removed."""
+    nodes = sorted({r.first for r in load.resistors} | {r.second for r in load.resistors}
+                   | set(load.current))
+    index = {node: position for position, node in enumerate(nodes)}
+    first = np.array([index[r.first] for r in load.resistors])
+    second = np.array([index[r.second] for r in load.resistors])
+    conductance = np.array([1.0 / r.ohm for r in load.resistors])
     rows = np.concatenate([first, second, first, second])
     cols = np.concatenate([first, second, second, first])
     values = np.concatenate([conductance, conductance, -conductance, -conductance])
     matrix = sparse.csr_matrix((values, (rows, cols)), shape=(len(nodes), len(nodes)))
 
-    # floating gate terminals
-    _, component = connected_components(abs(matrix), directed=False)
-    home = component[index[port]]
-    floating = [gate for gate in gates if component[index[gate.node]] != home]
-    if floating:
-        raise GateError(f"{netlist.path}: {len(floating)} gate terminals of {port} are not "
-                        f"connected to the port, for example {floating[0].node} of "
-                        f"{floating[0].device}")
-
-    # solve with the port node as reference
-    keep = np.flatnonzero((component == home) & (np.arange(len(nodes)) != index[port]))
-    load = np.zeros(len(nodes))
-    for gate in gates:
-        load[index[gate.node]] += 1.0 / len(gates)
-    load = load[keep]
-    if not load.any():
-        raise GateError(f"{netlist.path}: every gate terminal of {port} sits on the port node")
-    potential = np.atleast_1d(spsolve(matrix[keep][:, keep].tocsc(), load))
-    ohm = float(load @ potential)
+    keep = np.flatnonzero(np.arange(len(nodes)) != index[load.reference])
+    current = np.zeros(len(nodes))
+    for node, value in load.current.items():
+        current[index[node]] = value
+    current = current[keep]
+    potential = np.atleast_1d(spsolve(matrix[keep][:, keep].tocsc(), current))
+    ohm = float(current @ potential)
     if not math.isfinite(ohm) or ohm <= 0:
-        raise GateError(f"{netlist.path}: the network of {port} gives {ohm} ohm")
-    return ohm, len(gates)
+        raise GateError(f"the network of {load.net} gives {ohm} ohm")
+    return ohm
+
+
+def wiring_ohm(netlist, port):
+    """R_eff = b^T G^-1 b at the port node, with an equal charge at every gate terminal.
+
+    Returns the resistance and the gate terminal count.
+    """
+    gates = [device.gate for device in netlist.devices if on_net(device.gate, port)]
+    return matrix_ohm(net_load(netlist, port, gates, port=port)), len(gates)
 
 
 # ------------------------------------------------------------------------------
@@ -265,7 +311,7 @@ def poly_ohm(netlist, port):
     A card with rshg already puts the finger poly in series with its gate, so its
     own sheet is used; otherwise the kit's salicided GatPoly sheet is.
     """
-    gates = [gate for gate in netlist.gates if on_net(gate.node, port)]
+    gates = [device for device in netlist.devices if on_net(device.gate, port)]
     if not gates:
         raise GateError(f"{netlist.path}: net {port} has no MOS gate terminal")
     sheets = {}
@@ -352,18 +398,22 @@ def hand_wiring_ohm(rows, part):
 # Report
 # ------------------------------------------------------------------------------
 
-def figures(netlist_path, port, straps=None, part=None):
-    netlist = read_netlist(netlist_path)
+def net_figures(netlist, port, rows=None, part=None):
     wiring, count = wiring_ohm(netlist, port)
     poly = poly_ohm(netlist, port)
     result = {"gate_terminals": count, "gate_wiring_ohm": wiring, "gate_poly_ohm": poly,
               "gate_total_ohm": wiring + poly}
-    if straps is not None:
+    if rows is not None:
         part = part or PARTS.get(port)
         if part is None:
             raise GateError(f"no strap table part is known for port {port}; give --part")
-        result["gate_hand_wiring_ohm"] = hand_wiring_ohm(read_straps(straps), part)
+        result["gate_hand_wiring_ohm"] = hand_wiring_ohm(rows, part)
     return result
+
+
+def figures(netlist_path, port, straps=None, part=None):
+    netlist = read_netlist(netlist_path)
+    return net_figures(netlist, port, None if straps is None else read_straps(straps), part)
 
 
 def main(argv=None):

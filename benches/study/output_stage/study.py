@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from spokelay import spice, stress, waveform  # noqa: E402
+from spokelay import inductor, spice, stress, waveform  # noqa: E402
 
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
@@ -38,11 +38,36 @@ class StudyError(RuntimeError):
 # section 2.13, and rppd from the kit's resistor corners
 
 CORNERS = {
-    "tt":      {"mos": "mos_tt", "dio": "dio_tt", "temp": 27,  "tm2": 11.0, "rppd": 260.0},
-    "ss_hot":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 85,  "tm2": 14.5, "rppd": 286.0},
-    "ff_cold": {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,  "rppd": 234.0},
+    "tt":      {"mos": "mos_tt", "dio": "dio_tt", "temp": 27,  "tm2": 11.0, "rppd": 260.0,
+                "res": "res_typ", "vdd": 1.2},
+    "ss_hot":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 85,  "tm2": 14.5, "rppd": 286.0,
+                "res": "res_wcs", "vdd": 1.2},
+    "ff_cold": {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,  "rppd": 234.0,
+                "res": "res_bcs", "vdd": 1.2},
+}
+# crossings of the specification's ranges, run on an accepted point
+CROSSINGS = {
+    "slow_cold":       {"mos": "mos_ss", "dio": "dio_ss", "temp": -40, "tm2": 14.5,
+                        "rppd": 286.0, "res": "res_wcs", "vdd": 1.2},
+    "fast_hot_low":    {"mos": "mos_ff", "dio": "dio_ff", "temp": 85,  "tm2": 7.5,
+                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.14},
+    "fast_cold_high":  {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,
+                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.26},
+    "slow_best_pass":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 27,  "tm2": 7.5,
+                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.2},
+    "fast_worst_pass": {"mos": "mos_ff", "dio": "dio_ff", "temp": 27,  "tm2": 14.5,
+                        "rppd": 286.0, "res": "res_wcs", "vdd": 1.2},
 }
 MIM_EXTREMES = {"mim_low": 0.9, "mim_high": 1.1}
+CAP_LIBRARY = {"mim_low": "cap_bcs", "mim_high": "cap_wcs"}
+
+
+def corner_values(corner):
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in CROSSINGS:
+        return CROSSINGS[corner]
+    raise StudyError(f"no corner or crossing named {corner}")
 TM2_TC = 3800e-6
 
 
@@ -80,7 +105,7 @@ def spiral_resistance(inductance, corner, track="signal"):
         else:
             high = middle
     length = wheeler(turns, low, width)[1]
-    sheet = CORNERS[corner]["tm2"] * 1e-3 * (1 + TM2_TC * (CORNERS[corner]["temp"] - 27))
+    sheet = corner_values(corner)["tm2"] * 1e-3 * (1 + TM2_TC * (corner_values(corner)["temp"] - 27))
     depth = math.sqrt(sheet * TM2_THICKNESS / (math.pi * FREQUENCY * MU0))
     ratio = TM2_THICKNESS / (2 * depth)
     skin = ratio / (1 - math.exp(-ratio)) if ratio > 0.01 else 1.0
@@ -150,7 +175,7 @@ def network(point, corner, mim):
     """Element values of a point at one corner and MIM extreme."""
     values = dict(point)
     scale = MIM_EXTREMES[mim]
-    rppd = CORNERS[corner]["rppd"] / 260.0
+    rppd = corner_values(corner)["rppd"] / 260.0
     values.update(
         ng_sw=int(round(point["w_sw"] / 5.0)), ng_cas=int(round(point["w_cas"] / 5.0)),
         c_strap_d=STRAP_AF_PER_UM * 1e-18 * point["w_cas"],
@@ -230,7 +255,8 @@ def deck(point, corner, mim, periods, kept):
     step = PERIOD / 200
     return DECK.format(corner=corner, mim=MIM_EXTREMES[mim], frequency=FREQUENCY, load=LOAD,
                        step=step, stop=periods * PERIOD, start=(periods - kept) * PERIOD,
-                       **CORNERS[corner], **values)
+                       mos=CORNERS[corner]["mos"], dio=CORNERS[corner]["dio"],
+                       temp=CORNERS[corner]["temp"], **values)
 
 
 # ------------------------------------------------------------------------------
@@ -247,7 +273,8 @@ def run(point, corner, mim, workdir, periods):
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    text = deck(point, corner, mim, periods, 2 * GROUP)
+    full = point.get("bench") == "full"
+    text = (full_deck if full else deck)(point, corner, mim, periods, 2 * GROUP)
     (workdir / "stage.sp").write_text(text)
     simulate(workdir)
     waves = waveform.read_wrdata(workdir / "waves.txt")
@@ -277,12 +304,31 @@ def run(point, corner, mim, workdir, periods):
     gate_rms = float(np.sqrt(np.mean((gate - np.mean(gate)) ** 2)))
 
     # drive: gate loss plus the interstage spiral that resonates the gate
-    gate_cap = gate_rms * math.sqrt(2) / (2 * math.pi * FREQUENCY * point["vg_amp"])
-    resonator = 1 / ((2 * math.pi * FREQUENCY) ** 2 * gate_cap)
-    spiral_mw = gate_rms ** 2 * spiral_resistance(resonator, corner) * 1e3
-    return {
+    if full:
+        values = full_network(point, corner, mim)
+        gate_cap = gate_rms * math.sqrt(2) / (2 * math.pi * FREQUENCY * values["vg_amp"])
+        spiral_mw = resonator_loss_mw(gate_rms, gate_cap, corner, mim)
+        drive_mw = 10 ** (fft["pin_fft_dbm"] / 10) + spiral_mw
+        supplies_mw = preamp_mw(drive_mw, values["vdd"]) + GENERATORS_MW
+        pae = 100 * (pout_mw - INPUT_MW) / (pdc_mw + supplies_mw)
+        tie = "vdd" if values["hv_tie"] == "vdd" else "d"
+        junctions = {"lv_well": forward_bias(waves, window, "v(mid)", "v(vdd)"),
+                     "hv_well": forward_bias(waves, window, "v(mid2)", f"v({tie})"),
+                     "hv_substrate": forward_bias(waves, window, "0", f"v({tie})")}
+        extra = {"preamp_mw": supplies_mw - GENERATORS_MW, "spiral_mw": spiral_mw,
+                 "vg_amp": values["vg_amp"], "forward_v": max(junctions.values()),
+                 "forward_worst": max(junctions, key=junctions.get),
+                 "vmid2_peak": float(np.max(waves["v(mid2)"][window])),
+                 "gm_avg": float(np.mean(waves["v(gm)"][window]))}
+    else:
+        gate_cap = gate_rms * math.sqrt(2) / (2 * math.pi * FREQUENCY * point["vg_amp"])
+        resonator = 1 / ((2 * math.pi * FREQUENCY) ** 2 * gate_cap)
+        spiral_mw = gate_rms ** 2 * spiral_resistance(resonator, corner) * 1e3
+        drive_mw = 10 ** (fft["pin_fft_dbm"] / 10) + spiral_mw
+        extra = {}
+    return extra | {
         "gate_rms_ma": gate_rms * 1e3, "gate_cap_pf": gate_cap * 1e12,
-        "drive_mw": 10 ** (fft["pin_fft_dbm"] / 10) + spiral_mw,
+        "drive_mw": drive_mw,
         "switch_dc_ma": float(np.mean(uniform)) * 1e3,
         "switch_rms_ma": float(np.sqrt(np.mean(uniform ** 2))) * 1e3,
         "corner": corner, "mim": mim,
@@ -305,6 +351,206 @@ def _job(arguments):
         return run(point, corner, mim, workdir, periods)
     except (StudyError, waveform.WaveformError, stress.StressError, subprocess.TimeoutExpired) as error:
         return {"corner": corner, "mim": mim, "error": str(error)}
+
+
+# ------------------------------------------------------------------------------
+# Full bench
+# ------------------------------------------------------------------------------
+# Every loss that the review of the three-device stack added: inductor2
+# spirals drawn for their inductance, the kit's resistor and capacitor
+# corners, the isolbox junction of each isolated well, lumped wiring of each
+# array, the preamplifier's DC power for the drive it delivers and 1 mW of
+# gate generators. The MIM capacitors and the two cascode gate sources stay
+# ideal stand-ins until their cells exist.
+
+MODELS = Path(__file__).resolve().parents[3] / "design/models/inductor2.spice"
+SPACE_UM = 2.0                       # spiral track space
+SIGNAL_TRACK_UM = 10.0               # interstage resonator track
+GENERATORS_MW = 1.0                  # both cascode gate generators
+
+# Drawn array area per um of width at 5 um fingers, from classe_switch, and
+# the ring margin of an isolated well around it (ring.py, 4.0 um a side).
+ARRAY_UM2_PER_UM = {"sg13_lv_nmos": 0.7203, "sg13_hv_nmos": 1.1634}
+WELL_MARGIN_UM = 4.0
+
+# Lumped wiring of classe_switch (1500 um arrays) from
+# benches/wiring/wiring_resistance.py on the project's RC extraction. A wider
+# array keeps the drawn figure, because cells grown by rows extract about as
+# high, and a narrower one scales as 1 / W.
+WIRING_OHM = {"drain": 0.1069, "mid": 0.1696, "source": 0.1129}
+WIRING_WIDTH_UM = 1500.0
+
+# Preamplifier: a cascoded class A stage into the resonated switch gate. Its
+# bias current is DRIVE_MARGIN times the RF current that the gate network
+# takes at the drain amplitude PREAMP_SWING_V, set at the corner that needs
+# most, and its supply power is VDD times that current.
+PREAMP_SWING_V = 0.9
+DRIVE_MARGIN = 1.25
+
+# gate swing of the compressed preamplifier at each corner against nominal
+DRIVE_SPREAD = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.05, "slow_cold": 0.97,
+                "fast_hot_low": 1.0, "fast_cold_high": 1.08, "slow_best_pass": 0.97,
+                "fast_worst_pass": 1.03}
+
+
+def turns_for(inductance):
+    return 1 if inductance < 0.8e-9 else 2 if inductance < 3e-9 else 3
+
+
+def spiral_geometry(inductance, width, current_ma=0.0):
+    """w, s, d and turns of the drawn spiral that holds the inductance."""
+    turns = turns_for(inductance)
+    try:
+        inner = inductor.inner_for(inductance, width, SPACE_UM, turns, current_ma)
+    except inductor.InductorError as error:
+        raise StudyError(str(error)) from None
+    return {"w": width, "s": SPACE_UM, "d": inner, "n": turns}
+
+
+def well_size(model, width_um):
+    """l and w in um of the nBuLay around an array of the given width."""
+    side = math.sqrt(ARRAY_UM2_PER_UM[model] * width_um) + 2 * WELL_MARGIN_UM
+    return round(side, 2)
+
+
+def wiring(kind, width_um):
+    if not width_um > 0:
+        raise StudyError(f"array width {width_um} um must be positive")
+    return WIRING_OHM[kind] * max(1.0, WIRING_WIDTH_UM / width_um)
+
+
+def preamp_mw(drive_mw, vdd):
+    """Supply power of the preamplifier for a drive power into the gate network."""
+    if not drive_mw > 0:
+        raise StudyError(f"drive power {drive_mw} mW must be positive")
+    current_ma = DRIVE_MARGIN * 2 * drive_mw / PREAMP_SWING_V
+    return vdd * current_ma
+
+
+FULL_DECK = """\
+* classe_pa output stage, full bench, {corner}, MIM x{mim}
+.lib cornerMOSlv.lib {mos}
+.lib cornerMOShv.lib {mos}
+.lib cornerDIO.lib {dio}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.include {models}
+.temp {temp}
+
+vdd   vdd 0 {vdd}
+vg    g   0 sin({vg_bias} {vg_amp} {frequency})
+
+* switch, lv cascode and hv cascode with lumped wiring
+rvss  ssw 0   {r_source}
+xsw   dsw g  ssw ssw sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
+rm1   dsw mid {r_mid_sw}
+xmc   dmc gm mid mid sg13_lv_nmos w={w_mid}u l=0.13u ng={ng_mid}
+rm2   dmc mid2 {r_mid_mc}
+xcas  dcas gc mid2 mid2 sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
+rd    dcas dx {r_drain}
+vid   d   dx 0
+cstd  d   0 {c_strap_d}
+cstm  mid 0 {c_strap_m}
+cstm2 mid2 0 {c_strap_m2}
+cmid  mid 0 {c_mid}
+
+* isolated wells: lv cascode on VDD, hv cascode on {hv_tie}
+xwmc  mid  vdd 0 isolbox l={l_well_mc}u w={l_well_mc}u
+xwcas mid2 {hv_tie} 0 isolbox l={l_well_cas}u w={l_well_cas}u
+
+* cascode gates, ideal stand-ins
+vgc   bgc 0  {v_gc}
+rgc   bgc gc {r_gc}
+cb    gc  0  {c_b}
+vgm   bgm 0  {v_gm}
+rgm   bgm gm {r_gc}
+cbm   gm  0  {c_bm}
+
+* DC feed, shunt capacitor, series resonator, output
+xlf   vdd d 0 inductor2 w={feed_w}u s={feed_s}u d={feed_d}u nr_r={feed_n}
+csh   d   0  {c_shunt}
+xl0   d   s2 0 inductor2 w={l0_w}u s={l0_s}u d={l0_d}u nr_r={l0_n}
+c0    s2  out {c0}
+cout  out 0  {c_out}
+rload out 0  {load}
+
+.ic v(gc)={v_gc} v(gm)={v_gm}
+.options reltol=1e-3 method=gear
+.tran {step} {stop} {start} {step}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=12
+run
+wrdata waves.txt {vectors}
+.endc
+.end
+"""
+
+FULL_VECTORS = ["v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)", "v(ssw)",
+                "v(g)", "v(gc)", "v(gm)", "v(out)", "v(vdd)", "i(vdd)", "i(vg)", "i(vid)"]
+
+
+def full_network(point, corner, mim):
+    values = dict(point)
+    scale = MIM_EXTREMES[mim]
+    corner_set = corner_values(corner)
+    spread = DRIVE_SPREAD[corner] * point.get("drive_scale", 1.0)
+    values.update(
+        vdd=corner_set["vdd"], vg_amp=point["vg_amp"] * spread,
+        ng_sw=int(round(point["w_sw"] / 5.0)), ng_cas=int(round(point["w_cas"] / 5.0)),
+        ng_mid=int(round(point["w_mid"] / 5.0)),
+        c_strap_d=STRAP_AF_PER_UM * 1e-18 * point["w_cas"],
+        c_strap_m=STRAP_AF_PER_UM * 1e-18 * point["w_sw"],
+        c_strap_m2=STRAP_AF_PER_UM * 1e-18 * point["w_mid"],
+        c_shunt=point["c_shunt"] * scale, c0=point["c0"] * scale,
+        c_out=point["c_out"] * scale, c_mid=point.get("c_mid", 1e-15) * scale,
+        c_b=point["c_b"] * scale, c_bm=point["c_bm"] * scale,
+        r_gc=point.get("r_gc", 2000.0), hv_tie=point.get("hv_tie", "d"),
+        r_source=wiring("source", point["w_sw"]),
+        r_mid_sw=wiring("mid", (point["w_sw"] + point["w_mid"]) / 2),
+        r_mid_mc=wiring("mid", (point["w_mid"] + point["w_cas"]) / 2),
+        r_drain=wiring("drain", point["w_cas"]),
+        l_well_mc=well_size("sg13_lv_nmos", point["w_mid"]),
+        l_well_cas=well_size("sg13_hv_nmos", point["w_cas"]))
+    if values["hv_tie"] not in ("d", "vdd"):
+        raise StudyError(f"hv_tie {values['hv_tie']!r} must be d or vdd")
+    feed = spiral_geometry(point["l_feed"], point["w_feed"], point.get("feed_ma", 112.0))
+    series = spiral_geometry(point["l0"], point["w_l0"])
+    values.update({f"feed_{key}": value for key, value in feed.items()})
+    values.update({f"l0_{key}": value for key, value in series.items()})
+    return values
+
+
+def full_deck(point, corner, mim, periods, kept):
+    values = full_network(point, corner, mim)
+    corner_set = corner_values(corner)
+    step = PERIOD / 200
+    return FULL_DECK.format(corner=corner, mim=MIM_EXTREMES[mim], frequency=FREQUENCY,
+                            load=LOAD, step=step, stop=periods * PERIOD,
+                            start=(periods - kept) * PERIOD, models=MODELS,
+                            mos=corner_set["mos"], dio=corner_set["dio"],
+                            res=corner_set["res"], cap=CAP_LIBRARY[mim],
+                            temp=corner_set["temp"], vectors=" ".join(FULL_VECTORS), **values)
+
+
+def resonator_loss_mw(gate_rms, gate_cap, corner, mim):
+    """Loss of the interstage spiral that resonates the gate, in mW."""
+    inductance = 1 / ((2 * math.pi * FREQUENCY) ** 2 * gate_cap)
+    shape = spiral_geometry(inductance, SIGNAL_TRACK_UM)
+    corner_set = corner_values(corner)
+    network = inductor.network(shape["w"], shape["s"], shape["d"], shape["n"],
+                               rsh_rppd=corner_set["rppd"], cap_cpara=MIM_EXTREMES[mim],
+                               temp=corner_set["temp"])
+    return gate_rms ** 2 * network.series(FREQUENCY).real * 1e3
+
+
+def forward_bias(waves, window, anode, cathode):
+    """Largest forward bias of a junction over the window, in V."""
+    high = waves[anode][window] if anode != "0" else 0.0
+    low = waves[cathode][window] if cathode != "0" else 0.0
+    return float(np.max(high - low))
 
 
 # ------------------------------------------------------------------------------
@@ -334,10 +580,19 @@ THREE_SPACE = dict(SPACE, **{
     "v_gm":    (1.0, 2.6),           # its gate, V
     "c_bm":    (0.5e-12, 30e-12),    # its bypass
 })
+# the full bench, the fourth attempt: free drive amplitude and spiral tracks
+FULL_SPACE = dict(THREE_SPACE, **{
+    "v_gc":    (1.8, 3.4),
+    "vg_amp":  (0.6, 1.1),           # switch gate amplitude at tt, V
+    "w_feed":  (8.0, 30.0),          # DC-feed track, um
+    "w_l0":    (8.0, 30.0),          # series spiral track, um
+})
 SEARCH_RUNS = {
     "three": [("ss_hot", "mim_low"), ("tt", "mim_high"), ("ff_cold", "mim_high")],
     "four":  [("ss_hot", "mim_low"), ("ss_hot", "mim_high"), ("tt", "mim_high"),
               ("ff_cold", "mim_high")],
+    "six":   [(corner, mim) for corner in ("tt", "ss_hot", "ff_cold")
+              for mim in ("mim_low", "mim_high")],
 }
 SEARCH_PERIODS = 80
 STRESS_TARGET = 0.97
@@ -347,13 +602,19 @@ FAILED_RUN = 1e6          # cost of a candidate whose run fails, above any penal
 
 
 def space(fixed):
+    if fixed.get("bench") == "full":
+        return FULL_SPACE
     return THREE_SPACE if fixed.get("stack", "two") == "three" else SPACE
 
 
 def search_point(vector, fixed):
     values = dict(zip(space(fixed), (float(v) for v in vector)))
     values.update(fixed)
-    values["vg_amp"] = 1.5 - values["vg_bias"]
+    if fixed.get("bench") != "full":
+        values["vg_amp"] = 1.5 - values["vg_bias"]
+    else:
+        values["w_feed"] = round(values["w_feed"], 1)
+        values["w_l0"] = round(values["w_l0"], 1)
     values["w_sw"] = 10 * round(values["w_sw"] / 10)
     values["w_cas"] = 10 * round(values["w_cas"] / 10)
     if "w_mid" in values:
@@ -372,11 +633,13 @@ def starting_vector(start, fixed):
 
 
 class Objective:
-    def __init__(self, fixed, workdir, stress_weight=STRESS_WEIGHT, runs="three"):
+    def __init__(self, fixed, workdir, stress_weight=STRESS_WEIGHT, runs="three",
+                 stress_target=STRESS_TARGET):
         self.fixed = fixed
         self.workdir = Path(workdir)
         self.stress_weight = stress_weight
         self.runs = SEARCH_RUNS[runs]
+        self.stress_target = stress_target
 
     def __call__(self, vector):
         point = search_point(vector, self.fixed)
@@ -388,7 +651,7 @@ class Objective:
                             SEARCH_PERIODS))
             if "error" in figures:
                 return FAILED_RUN
-            penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - STRESS_TARGET)
+            penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - self.stress_target)
             penalty += 10 * max(0.0, POUT_TARGET - figures["pout_dbm"])
             if corner == "ss_hot":
                 pae.append(figures["pae_est_pct"])
@@ -396,10 +659,10 @@ class Objective:
 
 
 def search(fixed, workdir, generations, population, seed, start=None,
-           stress_weight=STRESS_WEIGHT, runs="three"):
+           stress_weight=STRESS_WEIGHT, runs="three", stress_target=STRESS_TARGET):
     from scipy.optimize import differential_evolution
 
-    objective = Objective(fixed, workdir, stress_weight, runs)
+    objective = Objective(fixed, workdir, stress_weight, runs, stress_target)
     history = []
 
     def record(vector, convergence=0.0):
@@ -413,6 +676,51 @@ def search(fixed, workdir, generations, population, seed, start=None,
                                         tol=0, init="sobol", callback=record,
                                         x0=None if start is None else starting_vector(start, fixed))
     return search_point(result.x, fixed), float(result.fun)
+
+
+# ------------------------------------------------------------------------------
+# Acceptance of a full-bench point
+# ------------------------------------------------------------------------------
+
+ACCEPT_PAE = 27.0          # %, ss_hot at either MIM extreme
+ACCEPT_POUT = 13.5         # dBm, every corner and MIM extreme
+ACCEPT_GAIN = 18.5         # dB
+ACCEPT_STRESS = 0.95       # corners and MIM extremes
+ACCEPT_STRESS_WIDE = 1.0   # crossings and the +15 % drive at ff_cold
+OVERDRIVE = 1.15
+
+
+def acceptance_jobs(point, workdir, periods):
+    jobs = []
+    for corner in list(CORNERS) + list(CROSSINGS):
+        for mim in MIM_EXTREMES:
+            jobs.append(("corner" if corner in CORNERS else "crossing", point, corner, mim))
+    for mim in MIM_EXTREMES:
+        jobs.append(("overdrive", dict(point, drive_scale=OVERDRIVE), "ff_cold", mim))
+    return [(kind, (values, corner, mim, Path(workdir) / f"{kind}_{corner}_{mim}", periods))
+            for kind, values, corner, mim in jobs]
+
+
+def judge(rows):
+    """Unmet conditions of the acceptance, each a line."""
+    misses = []
+    for kind, row in rows:
+        where = f"{kind} {row['corner']} {row['mim']}"
+        if "error" in row:
+            misses.append(f"{where}: run failed ({row['error']})")
+            continue
+        if kind == "corner":
+            if row["pout_dbm"] < ACCEPT_POUT:
+                misses.append(f"{where}: pout {row['pout_dbm']:.2f} dBm < {ACCEPT_POUT}")
+            if row["gain_db"] < ACCEPT_GAIN:
+                misses.append(f"{where}: gain {row['gain_db']:.2f} dB < {ACCEPT_GAIN}")
+            if row["stress_ratio"] > ACCEPT_STRESS:
+                misses.append(f"{where}: stress {row['stress_ratio']:.3f} > {ACCEPT_STRESS}")
+            if row["corner"] == "ss_hot" and row["pae_est_pct"] < ACCEPT_PAE:
+                misses.append(f"{where}: pae {row['pae_est_pct']:.2f} % < {ACCEPT_PAE}")
+        elif row["stress_ratio"] > ACCEPT_STRESS_WIDE:
+            misses.append(f"{where}: stress {row['stress_ratio']:.3f} > {ACCEPT_STRESS_WIDE}")
+    return misses
 
 
 # ------------------------------------------------------------------------------
@@ -515,6 +823,7 @@ def main(argv=None):
     find.add_argument("--stress-weight", type=float, default=STRESS_WEIGHT)
     find.add_argument("--runs", choices=list(SEARCH_RUNS), default="three",
                       help="corner and MIM runs of each candidate")
+    find.add_argument("--stress-target", type=float, default=STRESS_TARGET)
     find.add_argument("--workdir", default="build/study/output_stage/search")
     check = commands.add_parser("point")
     check.add_argument("point")
@@ -528,6 +837,11 @@ def main(argv=None):
     scan.add_argument("out", help="JSON of every run")
     scan.add_argument("--periods", type=int, default=200)
     scan.add_argument("--workdir", default="build/study/output_stage/sweep")
+    accept = commands.add_parser("accept", help="full-bench point against the acceptance")
+    accept.add_argument("point")
+    accept.add_argument("out", help="JSON of every run")
+    accept.add_argument("--periods", type=int, default=200)
+    accept.add_argument("--workdir", default="build/study/output_stage/accept")
     ceiling = commands.add_parser("ideal")
     ceiling.add_argument("point")
     ceiling.add_argument("--periods", type=int, default=200)
@@ -535,6 +849,28 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "accept":
+            point = read_point(args.point)
+            if point.get("bench") != "full":
+                raise StudyError("acceptance runs a point of the full bench")
+            jobs = acceptance_jobs(point, args.workdir, args.periods)
+            with multiprocessing.get_context("fork").Pool(8) as pool:
+                results = pool.map(_job, [job for _, job in jobs])
+            rows = [(kind, row) for (kind, _), row in zip(jobs, results)]
+            misses = judge(rows)
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(json.dumps({"point": point, "runs": [
+                dict(row, kind=kind) for kind, row in rows], "misses": misses}, indent=1) + "\n")
+            for kind, row in rows:
+                if "error" in row:
+                    print(f"{kind:9s} {row['corner']:15s} {row['mim']:9s} error: {row['error']}")
+                    continue
+                print(f"{kind:9s} {row['corner']:15s} {row['mim']:9s} pout {row['pout_dbm']:6.2f} dBm "
+                      f"pae {row['pae_est_pct']:5.1f} % vd {row['vd_peak']:.2f} V "
+                      f"stress {row['stress_ratio']:.3f} ({row['stress_worst']}) "
+                      f"fwd {row['forward_v']:.3f} V")
+            print("accepted" if not misses else "not accepted:\n  " + "\n  ".join(misses))
+            return 0
         if args.command == "ideal":
             point = read_point(args.point)
             for corner in CORNERS:
@@ -576,7 +912,8 @@ def main(argv=None):
             fixed = read_point(args.fixed)
             start = read_point(args.start) if args.start else None
             point, cost = search(fixed, args.workdir, args.generations, args.population,
-                                 args.seed, start, args.stress_weight, args.runs)
+                                 args.seed, start, args.stress_weight, args.runs,
+                                 args.stress_target)
             command = "benches/study/output_stage/study.py " + " ".join(sys.argv[1:] if argv is None else argv)
             write_point(args.out, point, cost, command)
             print(f"search: cost {cost:.4f}, point in {args.out}")
