@@ -366,8 +366,8 @@ each.
        ``classe_pa:lvs:iso_ring`` and ``classe_pa:lvs:classe_switch``, tool).
        The fourth search carries both junctions in every run, the lv well
        on VDD and the hv well on the drain, and prints the largest forward
-       bias (report "Output-stage operating point study", section 10). On
-       VDD the hv well's junction conducts (0.62 V to 1.13 V forward at
+       bias (report "Output-stage operating point study", section 9). On
+       VDD the hv well's junction conducts (0.58 V to 1.04 V forward at
        point C), so the hv well stays on the drain.
    * - AR3
      - With every known loss counted, the PAE of point C at ss_hot falls
@@ -380,7 +380,7 @@ each.
        (``tests/test_study_full_bench.py`` runs it at one corner and holds
        the acceptance limits either side).
      - Point C on the full bench reads 24.8 % at ss_hot with the high MIM
-       extreme. The fourth search and its result are in section 10 of the
+       extreme. The fourth search and its result are in section 9 of the
        study report.
    * - AR4
      - A drive that ramps while the lv cascode gate still rises puts the lv
@@ -411,7 +411,7 @@ each.
        ratings.
      - The full bench's drive spread and the ``overdrive`` runs of
        ``study.py accept``.
-     - In the bench as a stated spread (section 10 of the study report). The
+     - In the bench as a stated spread (section 9 of the study report). The
        drawn preamplifier replaces it (row ``review:AR6``).
    * - AR7
      - The fast-hot 1.14 V and fast-cold 1.26 V crossings read 0.977 and

@@ -1219,7 +1219,7 @@ candidate, and its start-up sets the enable time. The third device is a
 change of architecture, so point C was reviewed before any layout follows it
 (Design review of the plan, section 3). The review counted the losses that
 this bench leaves out and found point C short of the PAE row, so the fourth
-attempt (section 10) searches again with all of them in the bench. The cell
+attempt (section 9) searches again with all of them in the bench. The cell
 ``classe_switch`` and the sizing input keep their first-cut sizes until a
 point is accepted.
 
@@ -1334,8 +1334,127 @@ or 10 trunk slots) left the two arrays of unequal span, and a Metal4 band of
 plan of the cell is therefore reworked with the three-device stack.
 
 
-9  Status
-=========
+9  Attempt 4: every known loss in the bench
+=========================================
+
+9.1  Full bench
+---------------
+
+The review of the three-device stack added to point C, one at a time, the
+losses that the bench of sections 1 to 5 leaves out, and found 24.0 % PAE at
+ss_hot against the 25 % of the specification. The full bench of
+``study.py`` (points with ``bench = "full"``) carries all of them in every
+run. Its parts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - In the full bench
+   * - DC feed and series spiral
+     - inductor2 (report "Spiral inductors and their model"), each solved for
+       its inductance by ``inductor.inner_for`` at a track width that the
+       search sets (2 um space, 1 turn under 0.8 nH, 2 under 3 nH, else 3), the
+       feed rated for 112 mA
+   * - Resistor and capacitor corners
+     - the kit's ``cornerRES.lib`` (res_typ, res_wcs, res_bcs with the
+       corner) and ``cornerCAP.lib`` (cap_bcs with the low MIM extreme,
+       cap_wcs with the high one), which move the spirals' sheet and shunt
+       branch
+   * - Isolated wells
+     - the kit's isolbox on each well: the lv cascode's p-well on its source
+       with NWell on VDD, the hv cascode's on its source with NWell on the
+       drain; the nBuLay is square, of the array area per um of width drawn
+       in ``classe_switch`` (0.720 um2/um lv, 1.163 um2/um hv) plus the 4 um
+       ring margin; the largest forward bias of every junction is printed
+   * - Wiring
+     - lumped resistors at the lv source (0.1129 ohm), between the switch and
+       the lv cascode and between the two cascodes (0.1696 ohm each), and at
+       the hv drain (0.1069 ohm), the figures of the drawn cell (report "Drain,
+       source and mid wiring of the switch cell"); a wider array keeps them,
+       a narrower one scales them as 1 / W
+   * - Preamplifier
+     - a cascoded class A stage whose drain swings 0.9 V and whose bias is
+       1.25 times the RF current that the drive needs, so its supply power is
+       VDD x 1.25 x 2 P\ :sub:`drive` / 0.9 V at each corner; P\ :sub:`drive`
+       is the gate power plus the loss of an inductor2 spiral of 10 um track
+       that resonates the gate capacitance
+   * - Gate generators
+     - 1 mW, with both cascode gates still ideal sources through 2 kohm
+   * - Drive amplitude
+     - a search value at tt, scaled by a stated spread of a compressed
+       preamplifier: 0.95 at ss_hot, 1.05 at ff_cold, 0.97 to 1.08 at the
+       crossings
+
+The PAE is (P\ :sub:`out` - P\ :sub:`in`) over the stack's supply power plus
+the preamplifier and the generators, with P\ :sub:`in` the -5 dBm
+available at RFIN. The hand values of these parts and one short run that
+reads every figure are in ``tests/test_study_full_bench.py``.
+
+The MIM capacitors, the two cascode gate sources and the drive spread remain
+stand-ins. The wiring rule is a first estimate. Cells redrawn with more rows
+extract 10 % to 23 % above the rule of that report and about as high as the
+drawn cell, which is why a wider array keeps the drawn figure here.
+
+Point C on the full bench reads as below (``study.py accept
+benches/study/output_stage/points/point_c_full.toml
+build/study/output_stage/point_c_full_accept.json``, 200 periods). Its PAE
+at ss_hot, 24.3 % with the high MIM extreme, is within 0.3 points of the
+review's 24.0 %, so the bench and the review count the same losses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - MIM
+     - Pout (dBm)
+     - PAE (%)
+     - Drain peak (V)
+     - Stress (worst pair)
+   * - tt
+     - low / high
+     - 14.90 / 15.02
+     - 31.3 / 30.0
+     - 2.12 / 2.12
+     - 0.933 / 0.927 (hv gate-source, switch gate-source)
+   * - ss_hot
+     - low / high
+     - 13.69 / 13.67
+     - 25.9 / 24.3
+     - 1.97 / 1.95
+     - 0.912 / 0.899
+   * - ff_cold
+     - low / high
+     - 15.99 / 16.26
+     - 37.3 / 36.3
+     - 2.26 / 2.28
+     - 0.957 / 0.956 (switch gate-source)
+   * - ff_cold, 15 % more drive
+     - low / high
+     - 16.09 / 16.37
+     - 36.6 / 35.9
+     - 2.29 / 2.30
+     - 1.050 / 1.049 (switch gate-source)
+   * - crossings (five)
+     - both
+     - 14.63 to 16.64
+     - 27.7 to 37.6
+     - 2.02 to 2.41
+     - 0.910 to 0.974
+
+Point C misses four conditions of the acceptance: PAE at ss_hot (25.9 % and
+24.3 % against 27 %), stress at ff_cold (0.957 against 0.95) and the switch
+gate-source voltage with 15 % more drive (1.05 against 1.0). The largest
+forward bias of any well junction is 0.148 V, at the fast-hot 1.14 V
+crossing. Tying the hv well to VDD in place of the drain forward-biases its
+junction by 0.58 V to 1.04 V at the corners and takes the PAE at ss_hot to
+16.6 % and 17.7 % (``study.py accept
+benches/study/output_stage/points/point_c_full_vdd_tie.toml
+build/study/output_stage/point_c_full_vdd_tie_accept.json``), so the hv
+well stays on the drain.
+
+10  Status
+===========
 
 Point C of the third attempt meets the stress rows and the PAE, output power
 and gain estimates at every corner and MIM extreme, with ideal sources at
@@ -1350,7 +1469,7 @@ attempts found no such point. The items below stay open in
      - State after this study
    * - Three-device stack
      - Found by the study and reviewed (Design review of the plan, section
-       3). Its operating point is searched again in section 10.
+       3). Its operating point is searched again in section 9.
    * - Cascode gate bias (DR3)
      - Ideal sources in the search. A Schottky rectifier through rppd holds
        point B within the ratings, but the hv gate of point C sits above the

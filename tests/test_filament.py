@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
+import spiral_cases
 import spiral_feed
 from spokelay import filament, greenhouse, inductor, kit, spiral
 from spokelay.filament import FilamentError
@@ -22,26 +23,8 @@ SHEET_TM1 = 0.018
 REVIEW = {0.0: (1.713e-9, 0.979), 2.45e9: (1.628e-9, 1.586)}
 
 
-def draw_case(tmp_path, tm2=(), tm1=(), vias=(), pins=(), marker=(-5, -1, 5, 101),
-              name="case"):
-    """Boxes in um; pins are (name, x, y) with a 2 x 1 um pin box about the label."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for key, boxes in (("TopMetal2", tm2), ("TopMetal1", tm1), ("TopVia2", vias)):
-        region = db.Region()
-        for box in boxes:
-            region.insert(db.DBox(*box).to_itype(layout.dbu))
-        cell.shapes(layout.layer(*kit.LAYERS[key])).insert(region.merged())
-    if marker:
-        cell.shapes(layout.layer(*kit.LAYERS["IND"])).insert(db.DBox(*marker))
-    for label, x, y in pins:
-        cell.shapes(layout.layer(*kit.LAYERS["IND.pin"])).insert(
-            db.DBox(x - 1, y - 0.5, x + 1, y + 0.5))
-        cell.shapes(layout.layer(*kit.LAYERS["IND.text"])).insert(db.DText(label, x, y))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
+def draw_case(tmp_path, tm2=(), tm1=(), vias=(), pins=(), marker=(-5, -1, 5, 101), name="case"):
+    return spiral_cases.draw_case(tmp_path, tm2, tm1, vias, pins, marker, name)
 
 
 def draw_spiral(tmp_path, width, space, inner, turns):

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 from scipy import integrate
 
+import spiral_cases
 from spokelay import inductor, greenhouse, kit, spiral
 from spokelay.greenhouse import GreenhouseError, Segment
 
@@ -32,22 +33,7 @@ def wheeler(geometry, k1, k2):
 
 def draw_case(tmp_path, tm2=(), tm1=(), vias=(), pins=(("LA", 0, 0.5), ("LB", 10, 0.5)),
               marker=(-5, -1, 15, 35), name="case"):
-    """Boxes in um; pins are (name, x, y) with a 2 x 1 um pin box about the label."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for key, boxes in (("TopMetal2", tm2), ("TopMetal1", tm1), ("TopVia2", vias)):
-        region = db.Region()
-        for box in boxes:
-            region.insert(db.DBox(*box).to_itype(layout.dbu))
-        cell.shapes(layout.layer(*kit.LAYERS[key])).insert(region.merged())
-    cell.shapes(layout.layer(*kit.LAYERS["IND"])).insert(db.DBox(*marker))
-    for label, x, y in pins:
-        cell.shapes(layout.layer(*kit.LAYERS["IND.pin"])).insert(db.DBox(x - 1, y - 0.5, x + 1, y + 0.5))
-        cell.shapes(layout.layer(*kit.LAYERS["IND.text"])).insert(db.DText(label, x, y))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
+    return spiral_cases.draw_case(tmp_path, tm2, tm1, vias, pins, marker, name)
 
 
 def draw_spiral(tmp_path, width, space, inner, turns, shape="octagon", change=None):

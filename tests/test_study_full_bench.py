@@ -157,3 +157,27 @@ def test_short_run_without_its_model_fails(point, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "MODELS", tmp_path / "none.spice")
     with pytest.raises(study.StudyError):
         study.run(point, "tt", "mim_low", tmp_path / "run", 20)
+
+
+def test_fourth_search_holds_the_overdrive_run():
+    assert study.SEARCH_RUNS["seven"][-1] == ("ff_cold", "mim_low", 1.15)
+    assert len(study.SEARCH_RUNS["seven"]) == 7
+
+
+# first population about a point
+def test_population_about_the_start(point, root):
+    fixed = study.read_point(root / "benches/study/output_stage/three_stack_full.toml")
+    first = study.around(point, fixed, 12, 0.15, 4)
+    again = study.around(point, fixed, 12, 0.15, 4)
+    assert first.shape == (12, len(study.FULL_SPACE))
+    assert (first == again).all()
+    assert first[0] == pytest.approx(study.starting_vector(point, fixed))
+    for column, (low, high) in zip(first.T, study.FULL_SPACE.values()):
+        assert column.min() >= low and column.max() <= high
+    assert len({tuple(row) for row in first}) == 12
+
+
+def test_population_without_a_start_fails(root, tmp_path):
+    fixed = study.read_point(root / "benches/study/output_stage/three_stack_full.toml")
+    with pytest.raises(study.StudyError, match="needs a starting point"):
+        study.search(fixed, tmp_path, 1, 4, 1, spread=0.1)

@@ -594,6 +594,8 @@ SEARCH_RUNS = {
     "six":   [(corner, mim) for corner in ("tt", "ss_hot", "ff_cold")
               for mim in ("mim_low", "mim_high")],
 }
+# the fourth search adds the ff_cold run with 15 % more drive, held to 1.0
+SEARCH_RUNS["seven"] = SEARCH_RUNS["six"] + [("ff_cold", "mim_low", 1.15)]
 SEARCH_PERIODS = 80
 STRESS_TARGET = 0.97
 STRESS_WEIGHT = 300.0     # per unit of stress ratio over the target
@@ -646,20 +648,44 @@ class Objective:
         tag = Path(f"worker_{os.getpid()}")
         penalty = 0.0
         pae = []
-        for corner, mim in self.runs:
-            figures = _job((point, corner, mim, self.workdir / tag / f"{corner}_{mim}",
+        for corner, mim, *overdrive in self.runs:
+            values, target = point, self.stress_target
+            if overdrive:
+                values, target = dict(point, drive_scale=overdrive[0]), 1.0
+            figures = _job((values, corner, mim,
+                            self.workdir / tag / f"{corner}_{mim}{'_over' if overdrive else ''}",
                             SEARCH_PERIODS))
             if "error" in figures:
                 return FAILED_RUN
-            penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - self.stress_target)
+            penalty += self.stress_weight * max(0.0, figures["stress_ratio"] - target)
+            if overdrive:
+                continue
             penalty += 10 * max(0.0, POUT_TARGET - figures["pout_dbm"])
             if corner == "ss_hot":
                 pae.append(figures["pae_est_pct"])
         return -min(pae) + penalty
 
 
+def around(start, fixed, members, spread, seed, others=()):
+    """A first population of the start point, the other points given, and
+    members less those drawn about the start with a log-normal spread."""
+    bounds = list(space(fixed).values())
+    centre = np.array(starting_vector(start, fixed))
+    rows = [centre] + [np.array(starting_vector(other, fixed)) for other in others]
+    random = np.random.default_rng(seed)
+    while len(rows) < members:
+        drawn = centre * np.exp(random.normal(0.0, spread, len(centre)))
+        rows.append(np.array([min(max(value, low), high)
+                              for value, (low, high) in zip(drawn, bounds)]))
+    return np.array(rows)
+
+
 def search(fixed, workdir, generations, population, seed, start=None,
-           stress_weight=STRESS_WEIGHT, runs="three", stress_target=STRESS_TARGET):
+           stress_weight=STRESS_WEIGHT, runs="three", stress_target=STRESS_TARGET,
+           progress=None, spread=0.0, others=()):
+    """Differential evolution; progress(point, cost, generation) is called
+    with the best point after every generation. With a spread, the first
+    population is drawn about the start point, population members in all."""
     from scipy.optimize import differential_evolution
 
     objective = Objective(fixed, workdir, stress_weight, runs, stress_target)
@@ -668,13 +694,24 @@ def search(fixed, workdir, generations, population, seed, start=None,
     def record(vector, convergence=0.0):
         history.append(float(objective(vector)))
         print(f"generation {len(history)}: cost {history[-1]:.3f}", flush=True)
+        if progress:
+            progress(search_point(vector, fixed), history[-1], len(history))
 
     with multiprocessing.get_context("fork").Pool(8) as pool:
-        result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
-                                        popsize=population, maxiter=generations,
-                                        workers=pool.map, updating="deferred", polish=False,
-                                        tol=0, init="sobol", callback=record,
-                                        x0=None if start is None else starting_vector(start, fixed))
+        if spread > 0:
+            if start is None:
+                raise StudyError("a spread needs a starting point")
+            first = around(start, fixed, population, spread, seed, others)
+            result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
+                                            maxiter=generations, workers=pool.map,
+                                            updating="deferred", polish=False, tol=0,
+                                            init=first, callback=record)
+        else:
+            result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
+                                            popsize=population, maxiter=generations,
+                                            workers=pool.map, updating="deferred", polish=False,
+                                            tol=0, init="sobol", callback=record,
+                                            x0=None if start is None else starting_vector(start, fixed))
     return search_point(result.x, fixed), float(result.fun)
 
 
@@ -824,6 +861,12 @@ def main(argv=None):
     find.add_argument("--runs", choices=list(SEARCH_RUNS), default="three",
                       help="corner and MIM runs of each candidate")
     find.add_argument("--stress-target", type=float, default=STRESS_TARGET)
+    find.add_argument("--spread", type=float, default=0.0,
+                      help="log-normal spread of a first population about --start; "
+                           "--population is then its size")
+    find.add_argument("--also", action="append", default=[],
+                      help="another point TOML placed in the first population, with the "
+                           "start's values for keys it lacks")
     find.add_argument("--workdir", default="build/study/output_stage/search")
     check = commands.add_parser("point")
     check.add_argument("point")
@@ -911,10 +954,16 @@ def main(argv=None):
         if args.command == "search":
             fixed = read_point(args.fixed)
             start = read_point(args.start) if args.start else None
+            command = "benches/study/output_stage/study.py " + " ".join(sys.argv[1:] if argv is None else argv)
+
+            def progress(best, cost, generation):
+                write_point(args.out, best, cost, f"{command} (best after generation {generation})")
+
+            # another point takes the start's values for keys it lacks
+            others = [dict(start or {}, **read_point(path), **fixed) for path in args.also]
             point, cost = search(fixed, args.workdir, args.generations, args.population,
                                  args.seed, start, args.stress_weight, args.runs,
-                                 args.stress_target)
-            command = "benches/study/output_stage/study.py " + " ".join(sys.argv[1:] if argv is None else argv)
+                                 args.stress_target, progress, args.spread, others)
             write_point(args.out, point, cost, command)
             print(f"search: cost {cost:.4f}, point in {args.out}")
         else:

@@ -75,7 +75,7 @@ The package and the design files are laid out as below.
 | `benches/wiring/` | lumped drain, source and mid wiring resistance of the extracted switch cell, its scaling rule and the sizes of the grown cells that check it (`make wiring`, report "Drain, source and mid wiring of the switch cell") |
 | `benches/wells/` | AC bench of the isolated-well junction of an extracted cell |
 | `benches/spiral/` | AC bench of the DC-feed spiral, the filament grid and the fits behind the inductor model, and the figures of the report "Spiral inductors and their model" |
-| `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point (`output_stage/`, report "Output-stage operating point study") |
+| `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point with its full bench, search and acceptance (`output_stage/`, report "Output-stage operating point study") |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
 | `doc/` | design review table and reports |
