@@ -133,8 +133,9 @@ architecture of the project.
        table.
      - Open. At point C of the output-stage study the halved shunt MIM
        trips the stress row only at ff_cold with the high MIM extreme, not
-       at the MIM of any kit corner. The fault run on the stage waits for
-       step 5.
+       at the MIM of any kit corner. At point D it trips nothing (0.934 at
+       most, study report section 9.4), so the fault is expected to stand as
+       a listed miss. The fault run on the stage waits for step 5.
    * - DR8
      - A wildcard pending row such as ``classe_pa:spec:*`` stays while any row
        under it fails, so a row that was met and later lost would not fail CI.
@@ -379,9 +380,11 @@ each.
      - ``study.py search`` and ``study.py accept`` on the full bench
        (``tests/test_study_full_bench.py`` runs it at one corner and holds
        the acceptance limits either side).
-     - Point C on the full bench reads 24.8 % at ss_hot with the high MIM
-       extreme. The fourth search and its result are in section 9 of the
-       study report.
+     - Point C on the full bench reads 24.3 % at ss_hot with the high MIM
+       extreme. Point D of the fourth search reads 31.1 % there and meets
+       every condition of the acceptance (study report, section 9.3). The
+       PAE row on the extracted stage waits for the stage
+       (``classe_pa:spec:pae``).
    * - AR4
      - A drive that ramps while the lv cascode gate still rises puts the lv
        cascode at up to 1.2 times its VDS rating at ff_cold.
@@ -399,8 +402,9 @@ each.
      - Regulated generators whose spread lies inside the window that the
        search states for each gate.
      - The generators swept over supply, corners and crossings.
-     - Open until the generators are drawn (row ``review:AR5``). The
-       windows come with an accepted point.
+     - Open until the generators are drawn (row ``review:AR5``). Point D's
+       windows are about 2.6 V to 2.9 V on the hv gate and 1.15 V to 1.45 V
+       on the lv gate (study report, section 9.4).
    * - AR6
      - The switch gate peaks at exactly 1.5 V, and a fixed-bias preamplifier
        gives 1.3 to 1.7 times the amplitude at ff_cold.
@@ -419,15 +423,17 @@ each.
      - minor
      - The crossings are run on every accepted point, at most 1.0.
      - The ``crossing`` runs of ``study.py accept``.
-     - In the acceptance. Row ``study:crossings`` stays until the stage
-       itself runs them.
+     - In the acceptance. Point D reads 0.965 at most at the crossings.
+       Row ``study:crossings`` stays until the stage itself runs them.
    * - AR8
      - A switch halved in width still gives 13.26 dBm at ss_hot.
      - minor
      - The switch-width fault states its cut, from the output power against
        the cut at every corner.
      - The cut sweep at the accepted point.
-     - Open until a point is accepted (row ``fault:switch_width_cut``).
+     - Recorded at point D: one half gives 12.3 dBm at ss_hot, one quarter
+       fails at every corner (study report, section 9.4). The fault comes
+       with the tran bench (row ``fault:switch_width_cut``).
    * - AR9
      - A generator device on the hv gate node sees up to 3.6 V, and the
        stress reader refuses PMOS.

@@ -1453,14 +1453,231 @@ benches/study/output_stage/points/point_c_full_vdd_tie.toml
 build/study/output_stage/point_c_full_vdd_tie_accept.json``), so the hv
 well stays on the drain.
 
+9.2  Search
+-----------
+
+The fourth search runs differential evolution over the values of the third
+attempt, the drive amplitude and the two spiral tracks (17 values), with
+the hv well on the drain. Each candidate is run at the three corners and
+both MIM extremes, and once more at ff_cold with the low MIM extreme and
+15 % more drive, 80 periods each. The cost is the lower PAE at ss_hot, plus
+300 per unit of stress ratio over 0.95 (over 1.0 for the overdriven run) and
+10 per dB of output power under 13.5 dBm. A first search from a Sobol
+population of 102 with point C as one member ran one generation and kept
+point C as its best, whose cost the overdriven run's stress dominates. The search below starts from 40 members drawn about point C with
+a log-normal spread of 15 %, point C itself and the first point of the
+third attempt (``points/three_stack_lv.toml``), and writes its best point
+after every generation.
+
+.. code-block:: sh
+
+   python benches/study/output_stage/study.py search \
+       benches/study/output_stage/three_stack_full.toml \
+       benches/study/output_stage/points/attempt4_search.toml \
+       --start benches/study/output_stage/points/point_c_full.toml \
+       --also benches/study/output_stage/points/three_stack_lv.toml \
+       --spread 0.15 --runs seven --stress-target 0.95 --generations 40 \
+       --population 40 --seed 4 --workdir build/study/output_stage/search4
+
+The search was stopped after 30 of its 40 generations for the time of the
+session, with a cost of -31.09 reached at generation 23 (-20.45 after the
+first generation, -28.15 after the sixth). The point it wrote, point D, is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Point C
+     - Point D
+   * - Switch, lv cascode, hv cascode width
+     - 2050, 1450, 2120 um
+     - 1590, 2120, 2750 um
+   * - Switch gate bias and amplitude at tt
+     - 0.552 V, 0.948 V
+     - 0.571 V, 0.718 V
+   * - hv and lv cascode gate
+     - 2.71 V, 1.38 V
+     - 2.86 V, 1.23 V
+   * - DC feed
+     - 1.83 nH
+     - 1.51 nH, 25.5 um track
+   * - Shunt MIM, mid-node MIM
+     - 0.748 pF, 1.165 pF
+     - 0.790 pF, 0.136 pF
+   * - Series spiral and MIM
+     - 1.68 nH, 16.7 pF
+     - 1.70 nH, 27.6 um track, 15.5 pF
+   * - MIM at RFOUT
+     - 2.26 pF
+     - 1.87 pF
+   * - Gate bypass MIMs (hv, lv)
+     - 1.21 pF, 12.8 pF
+     - 1.07 pF, 12.1 pF
+
+9.3  Acceptance of point D
+--------------------------
+
+Point D meets every condition of the acceptance at 200 periods
+(``study.py accept benches/study/output_stage/points/attempt4_search.toml
+build/study/output_stage/attempt4_accept.json``). Its figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - MIM
+     - Pout (dBm)
+     - PAE (%)
+     - Drain peak (V)
+     - Stress
+   * - tt
+     - low / high
+     - 14.73 / 15.00
+     - 37.3 / 36.2
+     - 2.22 / 2.14
+     - 0.920 / 0.912
+   * - ss_hot
+     - low / high
+     - 13.71 / 13.86
+     - 32.5 / 31.1
+     - 2.07 / 2.01
+     - 0.896 / 0.891
+   * - ff_cold
+     - low / high
+     - 15.62 / 16.00
+     - 42.2 / 41.6
+     - 2.37 / 2.27
+     - 0.941 / 0.929
+   * - ff_cold, 15 % more drive
+     - low / high
+     - 15.74 / 16.15
+     - 42.0 / 41.5
+     - 2.40 / 2.30
+     - 0.959 / 0.945
+   * - slow_cold
+     - low / high
+     - 14.28 / 14.52
+     - 38.8 / 37.2
+     - 2.12 / 2.10
+     - 0.903 / 0.898
+   * - fast_hot_low (1.14 V)
+     - low / high
+     - 14.64 / 14.95
+     - 35.0 / 34.5
+     - 2.25 / 2.11
+     - 0.937 / 0.927
+   * - fast_cold_high (1.26 V)
+     - low / high
+     - 16.02 / 16.40
+     - 42.7 / 41.9
+     - 2.48 / 2.39
+     - 0.965 / 0.935
+   * - slow_best_pass
+     - low / high
+     - 14.41 / 14.65
+     - 38.8 / 37.3
+     - 2.13 / 2.10
+     - 0.901 / 0.895
+   * - fast_worst_pass
+     - low / high
+     - 14.93 / 15.22
+     - 35.1 / 34.4
+     - 2.32 / 2.20
+     - 0.940 / 0.931
+
+The PAE at ss_hot is 31.1 % with the high MIM extreme, 4.1 points above the
+27 % of the acceptance, and the output power is at least 13.71 dBm, 0.21 dB
+above its 13.5 dBm. Output power is therefore the tighter margin. The worst
+pair is the hv cascode's gate-source voltage at every corner, and the lv
+cascode's drain-source at the fast-cold 1.26 V crossing. The largest forward
+bias of any well junction is 0.024 V. Point D gains its PAE mainly from a
+smaller drive (0.72 V against 0.95 V), which lowers the preamplifier's
+supply power, and from a wider hv cascode under a higher gate.
+
+Point D rests on the stand-ins of section 9.1: ideal MIMs, ideal sources at
+both cascode gates and a stated drive spread. Where its power goes, its
+sizing input and the three-device cell are not built yet (pending rows
+``study:power_breakdown`` and ``study:sizing_input``).
+
+9.4  Gate windows and faults at point D
+---------------------------------------
+
+Each cascode gate level was stepped with the other values of point D, at
+the three corners and both MIM extremes, 200 periods (``study.py sweep
+benches/study/output_stage/points/attempt4_search.toml v_gc
+2.40,2.55,2.70,2.86,3.00,3.15,3.30
+build/study/output_stage/attempt4_sweep_gc.json`` and the same with
+``v_gm 1.00,1.10,1.17,1.23,1.30,1.37,1.45``). The conditions at the corners
+(stress at most 0.95, PAE at ss_hot at least 27 %, output power at least
+13.5 dBm) hold for the levels below. The crossings and the overdriven run
+were not swept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Levels that hold
+     - First level that fails, below and above
+   * - hv cascode (v_gc)
+     - 2.70 V and 2.86 V
+     - 2.55 V (13.48 dBm), 3.00 V (stress 0.987)
+   * - lv cascode (v_gm)
+     - 1.17 V to 1.45 V
+     - 1.10 V (stress 0.967), none up to 1.45 V
+
+The hv gate window is therefore about 2.6 V to 2.9 V and the lv gate window
+at least 1.15 V to 1.45 V. These are the targets of the gate generators. At
+2.40 V on the hv gate the two ff_cold runs failed in ngspice.
+
+With the shunt MIM halved (``study.py point
+benches/study/output_stage/points/attempt4_search.toml
+build/study/output_stage/attempt4_point.json``), the stress ratio stays at
+0.934 or below at every corner and MIM extreme, and the PAE rises by up to
+1.3 points. The planted fault of the specification does not trip the stress
+row at point D (design review DR7).
+
+With the switch cut (``study.py sweep ... w_sw 795,530,397.5
+build/study/output_stage/attempt4_sweep_wsw.json``), the output power is as
+below. A cut to one half fails the output power row at ss_hot alone, and a
+cut to one quarter fails it at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width
+     - tt (dBm)
+     - ss_hot (dBm)
+     - ff_cold (dBm)
+   * - 1590 um (point D)
+     - 14.73 / 15.00
+     - 13.71 / 13.86
+     - 15.62 / 16.00
+   * - 795 um (one half)
+     - 13.50 / 13.61
+     - 12.33 / 12.31
+     - 14.48 / 14.70
+   * - 530 um (one third)
+     - 12.44 / 12.41
+     - 11.13 / 10.96
+     - 13.50 / 13.58
+   * - 397.5 um (one quarter)
+     - 11.50 / 11.35
+     - 10.04 / 9.71
+     - 12.64 / 12.61
+
+
 10  Status
 ===========
 
-Point C of the third attempt meets the stress rows and the PAE, output power
-and gain estimates at every corner and MIM extreme, with ideal sources at
-both cascode gates and the provisional spiral model. The first and second
-attempts found no such point. The items below stay open in
-``signoff/pending``.
+Point D of the fourth attempt meets the acceptance of the plan on the full
+bench: 2 points of PAE margin at ss_hot, output power and gain at every
+corner and MIM extreme, stress at most 0.95 there and at most 1.0 at the
+five crossings and with 15 % more drive at ff_cold. Point C of the third
+attempt met the stress rows and the PAE estimates only with the provisional
+spiral model and without the losses of section 9.1. The items below stay
+open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -1475,13 +1692,18 @@ attempts found no such point. The items below stay open in
        point B within the ratings, but the hv gate of point C sits above the
        drain peak and needs a doubler or a charge pump.
    * - Halved shunt MIM (DR7)
-     - Recorded at points B and C. At the MIM of each kit corner it does not
-       trip the stress row at point C.
+     - Recorded at points B, C and D. It does not trip the stress row at
+       point D at any corner or MIM extreme.
    * - Strap stack (DR9)
      - Strap capacitance is in the bench. The stack for the currents of
        point C is fixed with its layout.
    * - Preamplifier (DR2)
-     - Cascoded, with 2.6 mW to 4.4 mW of drive to deliver at point C.
+     - Cascoded, with 2.6 mW to 4.4 mW of drive to deliver at point C. Its
+       supply power is a stated model in the full bench.
+   * - Point D
+     - Its power list, sizing input and three-device cell are not built.
 
-The runs named in this note were made on 2026-12-21. The crossings of the
-specification were not run, and no run of this study is part of CI.
+The runs of sections 1 to 8 were made on 2026-12-21 and those of section 9
+on 2026-12-22. The crossings of the specification were run on the full
+bench at points C and D only. One short run of the full bench at one corner
+is part of CI (``tests/test_study_full_bench.py``), and no search is.

@@ -181,3 +181,12 @@ def test_population_without_a_start_fails(root, tmp_path):
     fixed = study.read_point(root / "benches/study/output_stage/three_stack_full.toml")
     with pytest.raises(study.StudyError, match="needs a starting point"):
         study.search(fixed, tmp_path, 1, 4, 1, spread=0.1)
+
+
+def test_other_seed_takes_the_start_values_it_lacks(point, root):
+    fixed = study.read_point(root / "benches/study/output_stage/three_stack_full.toml")
+    other = study.read_point(root / "benches/study/output_stage/points/three_stack_lv.toml")
+    merged = study.completed(other, point, fixed)
+    assert merged["w_sw"] == other["w_sw"] and merged["w_feed"] == point["w_feed"]
+    assert merged["bench"] == "full" and merged["vdd"] == 1.2
+    assert len(study.around(point, fixed, 3, 0.1, 1, [merged])) == 3

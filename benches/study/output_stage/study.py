@@ -666,6 +666,14 @@ class Objective:
         return -min(pae) + penalty
 
 
+def completed(point, start, fixed):
+    """A point with the start's values for keys it lacks, under the fixed ones."""
+    merged = dict(start or {})
+    merged.update(point)
+    merged.update(fixed)
+    return merged
+
+
 def around(start, fixed, members, spread, seed, others=()):
     """A first population of the start point, the other points given, and
     members less those drawn about the start with a log-normal spread."""
@@ -960,7 +968,7 @@ def main(argv=None):
                 write_point(args.out, best, cost, f"{command} (best after generation {generation})")
 
             # another point takes the start's values for keys it lacks
-            others = [dict(start or {}, **read_point(path), **fixed) for path in args.also]
+            others = [completed(read_point(path), start, fixed) for path in args.also]
             point, cost = search(fixed, args.workdir, args.generations, args.population,
                                  args.seed, start, args.stress_weight, args.runs,
                                  args.stress_target, progress, args.spread, others)
