@@ -133,7 +133,7 @@ architecture of the project.
        table.
      - Open. At point C of the output-stage study the halved shunt MIM
        trips the stress row only at ff_cold with the high MIM extreme, not
-       at the MIM of any kit corner. At point D it trips nothing (0.934 at
+       at the MIM of any kit corner. At point D it trips nothing (0.933 at
        most, study report section 9.4), so the fault is expected to stand as
        a listed miss. The fault run on the stage waits for step 5.
    * - DR8
@@ -381,8 +381,9 @@ each.
        (``tests/test_study_full_bench.py`` runs it at one corner and holds
        the acceptance limits either side).
      - Point C on the full bench reads 24.3 % at ss_hot with the high MIM
-       extreme. Point D of the fourth search reads 31.1 % there and meets
-       every condition of the acceptance (study report, section 9.3). The
+       extreme. Point D of the fourth search reads 29.6 % there and meets
+       every condition of the acceptance, with 0.02 dB of output power
+       margin at ss_hot (study report, section 9.3). The
        PAE row on the extracted stage waits for the stage
        (``classe_pa:spec:pae``).
    * - AR4
@@ -403,8 +404,9 @@ each.
        search states for each gate.
      - The generators swept over supply, corners and crossings.
      - Open until the generators are drawn (row ``review:AR5``). Point D's
-       windows are about 2.6 V to 2.9 V on the hv gate and 1.15 V to 1.45 V
-       on the lv gate (study report, section 9.4).
+       windows are under 0.14 V wide about 2.86 V on the hv gate and at
+       least 1.2 V to 1.45 V on the lv gate, both limited by the output
+       power margin (study report, section 9.4).
    * - AR6
      - The switch gate peaks at exactly 1.5 V, and a fixed-bias preamplifier
        gives 1.3 to 1.7 times the amplitude at ff_cold.
@@ -423,7 +425,7 @@ each.
      - minor
      - The crossings are run on every accepted point, at most 1.0.
      - The ``crossing`` runs of ``study.py accept``.
-     - In the acceptance. Point D reads 0.965 at most at the crossings.
+     - In the acceptance. Point D reads 0.960 at most at the crossings.
        Row ``study:crossings`` stays until the stage itself runs them.
    * - AR8
      - A switch halved in width still gives 13.26 dBm at ss_hot.
@@ -431,7 +433,7 @@ each.
      - The switch-width fault states its cut, from the output power against
        the cut at every corner.
      - The cut sweep at the accepted point.
-     - Recorded at point D: one half gives 12.3 dBm at ss_hot, one quarter
+     - Recorded at point D: one half gives 12.1 dBm at ss_hot, one quarter
        fails at every corner (study report, section 9.4). The fault comes
        with the tran bench (row ``fault:switch_width_cut``).
    * - AR9

@@ -24,6 +24,8 @@ kit's LVS deck counts as nr_r.
 
 The generator also draws the TEXT label ``inductor2``, PWell:block, NoRCX and
 the nofill layers of every metal, Activ and GatPoly over the IND octagon.
+A GatPoly nofill wider than 400 um would break GFil.i, so over a larger
+spiral it is drawn as tiles of 390 um with 1 um gaps.
 Track width, space and inner diameter are snapped to 10 nm so that every half
 width lies on the 5 nm grid, and the chamfers of each turn are rounded up so
 that no slanted edge is narrower or closer than its flat.
@@ -512,10 +514,13 @@ lowers to the port Q of 15.72.
 5  Sign-off of the DC-feed spiral
 =================================
 
-The cell ``spiral_feed`` (``design/primitives/``) is the DC feed above, rated
-for 112 mA, with an xschem schematic that places the kit's inductor symbol
-with device inductor2 and its substrate on GND. The symbol's format writes
-m=1, which the instance's own format leaves out. The sign-off run
+The cell ``spiral_feed`` (``design/primitives/``) is the DC feed of
+output-stage study point D: 1.506 nH on a 25.5 um track in one turn of
+580.22 um inner diameter, rated for 112 mA (report "Output-stage operating
+point study", section 9). Two turns of that track leave too short a flat for
+the crossing. Its xschem schematic places the kit's inductor symbol with
+device inductor2 and its substrate on GND. The symbol's format writes m=1,
+which the instance's own format leaves out. The sign-off run
 (``signoff run signoff/classe_pa.toml``) gives the results below.
 
 .. list-table::
@@ -531,11 +536,11 @@ m=1, which the instance's own format leaves out. The sign-off run
    * - pex
      - the project's extraction, passed
    * - spec spiral_feed_l
-     - 1.716 nH at tt, 1.728 nH at ss_hot and 1.701 nH at ff_cold, below the
-       1.74 nH floor (pending)
+     - 1.536 nH at tt, 1.548 nH at ss_hot and 1.523 nH at ff_cold, within
+       1.43 to 1.58 nH (5 % about point D's 1.506 nH)
    * - spec spiral_feed_q
-     - 15.71 at tt, 11.36 at ss_hot and 24.57 at ff_cold, under the 13.0
-       that point C assumed at ss_hot (pending)
+     - 14.97 at tt, 10.74 at ss_hot and 23.81 at ff_cold, at least the 10.5
+       that the model gives the feed at ss_hot in point D's bench
 
 The extraction (``python -m spokelay.extract``) runs Magic on a copy of the
 layout with the spiral metal inside IND removed, so that only the wiring
@@ -550,10 +555,12 @@ scales the whole branch, the split is exact at every corner.
 ``tests/test_extract.py`` holds the split netlist within 0.001 % of the
 whole model in ngspice at the three corners.
 
-The feed was sized by the Wheeler formula for point C's 1.83 nH. With the
-drawn path's inductance it holds 1.73 nH at DC and 1.70 to 1.73 nH at its
-port at 2.45 GHz, so the inductance row fails until the feed is redrawn for
-the operating point of the next search.
+The feed first drawn for point C's 1.83 nH by the Wheeler formula held
+1.73 nH at DC and 1.70 to 1.73 nH at its port under this model, below its
+window, until it was redrawn for point D. The extracted feed reads about
+3 % above point D's value because the extraction takes the Greenhouse sum
+of the drawn path, which for this large single turn lies above the fitted
+current-sheet form that sized it.
 
 
 6  Limits of the model
@@ -570,7 +577,5 @@ than 3 turns lie outside the crowding fit, and a fill ratio above about 0.9
 is refused. The two field computations of the DC feed disagree at 2.45 GHz
 (section 4.3).
 
-The feed's Q of 11.4 at ss_hot is under the 13.0 that the output-stage study
-assumed with its provisional model, which had no shunt branch. Point C is
-therefore re-run with inductor2 in the next operating point search (pending
-row ``study:spiral_model``).
+The fourth operating point search runs every spiral on this model, so the
+feed's Q at ss_hot (10.74) is the one its budget assumed.

@@ -1354,8 +1354,9 @@ run. Its parts are listed below.
    * - DC feed and series spiral
      - inductor2 (report "Spiral inductors and their model"), each solved for
        its inductance by ``inductor.inner_for`` at a track width that the
-       search sets (2 um space, 1 turn under 0.8 nH, 2 under 3 nH, else 3), the
-       feed rated for 112 mA
+       search sets (2 um space, 1 turn under 0.8 nH, 2 under 3 nH, else 3, or
+       the nearest count that the generator draws), the feed rated for
+       112 mA
    * - Resistor and capacitor corners
      - the kit's ``cornerRES.lib`` (res_typ, res_wcs, res_bcs with the
        corner) and ``cornerCAP.lib`` (cap_bcs with the low MIM extreme,
@@ -1482,7 +1483,13 @@ after every generation.
 The search was stopped after 30 of its 40 generations for the time of the
 session, with a cost of -31.09 reached at generation 23 (-20.45 after the
 first generation, -28.15 after the sixth). The point it wrote, point D, is
-listed below.
+listed below. During this search the spirals were checked against the
+generator's rules but not drawn, and point D's two spirals of 2 turns on
+25.5 um and 27.6 um tracks leave too short a flat for the crossing. The
+bench now draws each spiral on trial and falls back to the nearest turn
+count that fits, which gives one turn for both. The figures of sections 9.3
+and 9.4 are those of point D with these one-turn spirals. The search was not
+run again with the trial draw.
 
 .. list-table::
    :header-rows: 1
@@ -1501,13 +1508,13 @@ listed below.
      - 2.86 V, 1.23 V
    * - DC feed
      - 1.83 nH
-     - 1.51 nH, 25.5 um track
+     - 1.51 nH, 25.5 um track, one turn of 580 um inner diameter
    * - Shunt MIM, mid-node MIM
      - 0.748 pF, 1.165 pF
      - 0.790 pF, 0.136 pF
    * - Series spiral and MIM
      - 1.68 nH, 16.7 pF
-     - 1.70 nH, 27.6 um track, 15.5 pF
+     - 1.70 nH, 27.6 um track, one turn of 651 um, 15.5 pF
    * - MIM at RFOUT
      - 2.26 pF
      - 1.87 pF
@@ -1520,8 +1527,8 @@ listed below.
 
 Point D meets every condition of the acceptance at 200 periods
 (``study.py accept benches/study/output_stage/points/attempt4_search.toml
-build/study/output_stage/attempt4_accept.json``). Its figures are listed
-below.
+build/study/output_stage/attempt4_drawable_accept.json``). Its figures are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1534,72 +1541,77 @@ below.
      - Stress
    * - tt
      - low / high
-     - 14.73 / 15.00
-     - 37.3 / 36.2
-     - 2.22 / 2.14
-     - 0.920 / 0.912
+     - 14.60 / 14.84
+     - 36.1 / 34.9
+     - 2.21 / 2.13
+     - 0.919 / 0.912
    * - ss_hot
      - low / high
-     - 13.71 / 13.86
-     - 32.5 / 31.1
-     - 2.07 / 2.01
-     - 0.896 / 0.891
+     - 13.52 / 13.63
+     - 31.1 / 29.6
+     - 2.05 / 1.99
+     - 0.896 / 0.892
    * - ff_cold
      - low / high
-     - 15.62 / 16.00
-     - 42.2 / 41.6
-     - 2.37 / 2.27
-     - 0.941 / 0.929
+     - 15.54 / 15.90
+     - 41.4 / 40.6
+     - 2.36 / 2.27
+     - 0.940 / 0.928
    * - ff_cold, 15 % more drive
      - low / high
-     - 15.74 / 16.15
-     - 42.0 / 41.5
-     - 2.40 / 2.30
-     - 0.959 / 0.945
+     - 15.66 / 16.05
+     - 41.1 / 40.5
+     - 2.39 / 2.29
+     - 0.957 / 0.945
    * - slow_cold
      - low / high
-     - 14.28 / 14.52
-     - 38.8 / 37.2
-     - 2.12 / 2.10
+     - 14.15 / 14.36
+     - 37.6 / 35.9
+     - 2.11 / 2.09
      - 0.903 / 0.898
    * - fast_hot_low (1.14 V)
      - low / high
-     - 14.64 / 14.95
-     - 35.0 / 34.5
-     - 2.25 / 2.11
-     - 0.937 / 0.927
+     - 14.53 / 14.81
+     - 34.0 / 33.4
+     - 2.24 / 2.10
+     - 0.936 / 0.927
    * - fast_cold_high (1.26 V)
      - low / high
-     - 16.02 / 16.40
-     - 42.7 / 41.9
-     - 2.48 / 2.39
-     - 0.965 / 0.935
+     - 15.94 / 16.30
+     - 41.8 / 40.9
+     - 2.47 / 2.39
+     - 0.960 / 0.931
    * - slow_best_pass
      - low / high
-     - 14.41 / 14.65
-     - 38.8 / 37.3
-     - 2.13 / 2.10
-     - 0.901 / 0.895
+     - 14.31 / 14.52
+     - 37.9 / 36.3
+     - 2.13 / 2.09
+     - 0.900 / 0.894
    * - fast_worst_pass
      - low / high
-     - 14.93 / 15.22
-     - 35.1 / 34.4
-     - 2.32 / 2.20
+     - 14.75 / 15.01
+     - 33.7 / 32.9
+     - 2.29 / 2.18
      - 0.940 / 0.931
 
-The PAE at ss_hot is 31.1 % with the high MIM extreme, 4.1 points above the
-27 % of the acceptance, and the output power is at least 13.71 dBm, 0.21 dB
-above its 13.5 dBm. Output power is therefore the tighter margin. The worst
-pair is the hv cascode's gate-source voltage at every corner, and the lv
-cascode's drain-source at the fast-cold 1.26 V crossing. The largest forward
-bias of any well junction is 0.024 V. Point D gains its PAE mainly from a
-smaller drive (0.72 V against 0.95 V), which lowers the preamplifier's
-supply power, and from a wider hv cascode under a higher gate.
+The PAE at ss_hot is 29.6 % with the high MIM extreme, 2.6 points above the
+27 % of the acceptance. The output power at ss_hot is 13.52 dBm with the low
+MIM extreme, only 0.02 dB above the 13.5 dBm of the acceptance, so output
+power is the margin that the next search must widen. The worst pair is the
+hv cascode's gate-source voltage at every corner, and the lv cascode's
+drain-source at the fast-cold 1.26 V crossing. The largest forward bias of
+any well junction is 0.023 V. Point D gains its PAE mainly from a smaller
+drive (0.72 V against 0.95 V), which lowers the preamplifier's supply power,
+and from a wider hv cascode under a higher gate. With the two-turn spirals
+that the search evaluated, the same point read 31.1 % and 13.71 dBm at
+ss_hot (``build/study/output_stage/attempt4_accept.json``, written before
+the trial draw).
 
 Point D rests on the stand-ins of section 9.1: ideal MIMs, ideal sources at
-both cascode gates and a stated drive spread. Where its power goes, its
-sizing input and the three-device cell are not built yet (pending rows
-``study:power_breakdown`` and ``study:sizing_input``).
+both cascode gates and a stated drive spread. Its one-turn spirals are large
+(580 um and 651 um inside), which the area stretch row will weigh. Where its
+power goes, its sizing input and the three-device cell are not built yet
+(pending rows ``study:power_breakdown`` and ``study:sizing_input``).
 
 9.4  Gate windows and faults at point D
 ---------------------------------------
@@ -1607,7 +1619,7 @@ sizing input and the three-device cell are not built yet (pending rows
 Each cascode gate level was stepped with the other values of point D, at
 the three corners and both MIM extremes, 200 periods (``study.py sweep
 benches/study/output_stage/points/attempt4_search.toml v_gc
-2.40,2.55,2.70,2.86,3.00,3.15,3.30
+2.40,2.55,2.70,2.86,3.00,3.15
 build/study/output_stage/attempt4_sweep_gc.json`` and the same with
 ``v_gm 1.00,1.10,1.17,1.23,1.30,1.37,1.45``). The conditions at the corners
 (stress at most 0.95, PAE at ss_hot at least 27 %, output power at least
@@ -1619,29 +1631,30 @@ were not swept.
 
    * - Gate
      - Levels that hold
-     - First level that fails, below and above
+     - Nearest level that fails, below and above
    * - hv cascode (v_gc)
-     - 2.70 V and 2.86 V
-     - 2.55 V (13.48 dBm), 3.00 V (stress 0.987)
+     - 2.86 V
+     - 2.70 V (13.42 dBm), 3.00 V (stress 0.985)
    * - lv cascode (v_gm)
-     - 1.17 V to 1.45 V
-     - 1.10 V (stress 0.967), none up to 1.45 V
+     - 1.23 V to 1.45 V
+     - 1.17 V (13.44 dBm), none up to 1.45 V
 
-The hv gate window is therefore about 2.6 V to 2.9 V and the lv gate window
-at least 1.15 V to 1.45 V. These are the targets of the gate generators. At
-2.40 V on the hv gate the two ff_cold runs failed in ngspice.
+The hv gate window is therefore narrower than the 0.14 V between its
+failing neighbours, and the lv gate window is at least 1.2 V to 1.45 V.
+Both are limited below by the output power at ss_hot, so they widen with
+the output power margin. They are the targets of the gate generators.
 
 With the shunt MIM halved (``study.py point
 benches/study/output_stage/points/attempt4_search.toml
 build/study/output_stage/attempt4_point.json``), the stress ratio stays at
-0.934 or below at every corner and MIM extreme, and the PAE rises by up to
-1.3 points. The planted fault of the specification does not trip the stress
+0.933 or below at every corner and MIM extreme, and the PAE rises by up to
+1.1 points. The planted fault of the specification does not trip the stress
 row at point D (design review DR7).
 
 With the switch cut (``study.py sweep ... w_sw 795,530,397.5
 build/study/output_stage/attempt4_sweep_wsw.json``), the output power is as
-below. A cut to one half fails the output power row at ss_hot alone, and a
-cut to one quarter fails it at every corner.
+below. A cut to one half fails the output power row at ss_hot and leaves it
+met at tt and ff_cold, and a cut to one quarter fails it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1651,21 +1664,23 @@ cut to one quarter fails it at every corner.
      - ss_hot (dBm)
      - ff_cold (dBm)
    * - 1590 um (point D)
-     - 14.73 / 15.00
-     - 13.71 / 13.86
-     - 15.62 / 16.00
+     - 14.60 / 14.84
+     - 13.52 / 13.63
+     - 15.54 / 15.90
    * - 795 um (one half)
-     - 13.50 / 13.61
-     - 12.33 / 12.31
-     - 14.48 / 14.70
+     - 13.37 / 13.46
+     - 12.15 / 12.11
+     - 14.39 / 14.60
    * - 530 um (one third)
-     - 12.44 / 12.41
-     - 11.13 / 10.96
-     - 13.50 / 13.58
+     - 12.30 / 12.26
+     - 10.95 / 10.77
+     - 13.41 / 13.48
    * - 397.5 um (one quarter)
-     - 11.50 / 11.35
-     - 10.04 / 9.71
-     - 12.64 / 12.61
+     - 11.36 / 11.20
+     - 9.86 / 9.52
+     - 12.54 / 12.50
+
+Each figure pair is with the low and the high MIM extreme.
 
 
 10  Status

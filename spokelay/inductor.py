@@ -137,8 +137,11 @@ def inner_for(inductance, width, space, turns, current_ma=0.0):
         else:
             high = middle
     inner = round(round((low + high) / 2 / 0.01) * 0.01, 2)
+    # a trial draw, because the crossings must fit on the inner turn's flats
+    trial = db.Layout()
+    trial.dbu = 0.001
     try:
-        spiral.check(spiral.SpiralSpec(width, space, inner, turns, current_ma=current_ma))
+        spiral.draw(trial, spiral.SpiralSpec(width, space, inner, turns, current_ma=current_ma))
     except spiral.SpiralError as error:
         raise InductorError(f"{inductance * 1e9:.3g} nH as w {width:g} s {space:g} d {inner:g} "
                             f"n {turns}: {error}") from None

@@ -20,6 +20,9 @@ TAN = math.tan(math.pi / 8)        # chamfer of a regular octagon
 MARGIN = 15.0       # um, IND beyond the outer turn, crossed by the leads
 LEAD_OUT = 1.0      # um, lead past the IND edge, where the pins sit
 MAX_TURNS = 8
+NOFILL_MAX_UM = {"GatPoly": 400.0}    # GFil.i, largest side of one nofill shape
+NOFILL_TILE = 390.0     # um, tiles of a larger nofill
+NOFILL_GAP = 1.0        # um, between tiles, too narrow for a filler
 NM = 1000           # dbu per um
 STEP = round(kit.GRID * NM)
 
@@ -310,8 +313,20 @@ def draw(layout, spec, name=None):
     marker = outline(far, on_grid(far * TAN), spec.shape)
     for key in ("IND", "PWell.block", "NoRCX"):
         cell.shapes(layer[key]).insert(marker)
-    for number, datatype in kit.NOFILL.values():
-        cell.shapes(layout.layer(number, datatype)).insert(marker)
+    # A GatPoly nofill wider than GFil.i allows is drawn as tiles, with gaps
+    # too narrow for a filler, so that no single shape exceeds the rule.
+    for name, (number, datatype) in kit.NOFILL.items():
+        blockage = db.Region(marker)
+        limit = NOFILL_MAX_UM.get(name)
+        extent = blockage.bbox()
+        if limit and max(extent.width(), extent.height()) > nm(limit):
+            pitch, tile = nm(NOFILL_TILE + NOFILL_GAP), nm(NOFILL_TILE)
+            tiles = db.Region()
+            for x in range(extent.left, extent.right, pitch):
+                for y in range(extent.bottom, extent.top, pitch):
+                    tiles.insert(db.Box(x, y, x + tile, y + tile))
+            blockage &= tiles
+        cell.shapes(layout.layer(number, datatype)).insert(blockage)
     cell.shapes(layer["TEXT"]).insert(db.Text("inductor2", db.Trans(0, 0)))
 
     inside = db.Region(marker)

@@ -12,7 +12,7 @@ from scipy import integrate
 
 import spiral_cases
 import spiral_feed
-from spokelay import filament, greenhouse, inductor, kit, spiral
+from spokelay import filament, files, greenhouse, inductor, kit, spiral
 from spokelay.filament import FilamentError
 from spokelay.greenhouse import Segment
 
@@ -204,7 +204,10 @@ def test_refinement_converges(tmp_path):
 
 @pytest.fixture(scope="module")
 def feed(tmp_path_factory, root):
-    layout, _ = spiral_feed.draw(spiral_feed.read_spec(root / "design/primitives/spiral_feed.toml"))
+    """The DC feed as the review computed it (w 20, s 2, d 214, 2 turns)."""
+    sizes = files.load_toml(root / "tests/fixtures/feed_spiral_field.toml")["spiral"]
+    spec = spiral.SpiralSpec(sizes["width"], sizes["space"], sizes["inner"], sizes["turns"])
+    layout, _ = spiral_feed.draw(spec)
     gds = tmp_path_factory.mktemp("feed") / "spiral_feed.gds"
     layout.write(str(gds))
     network = filament.from_layout(gds, spiral_feed.CELL, strips=8, layers=3, piece=10.0)

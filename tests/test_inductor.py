@@ -310,3 +310,9 @@ def test_inner_for_out_of_reach(target, turns, message):
 def test_inner_for_refuses_a_track_over_its_current():
     with pytest.raises(inductor.InductorError, match="1.83 nH as w 2"):
         inductor.inner_for(1.83e-9, 2.0, 2.0, 2, current_ma=500.0)
+
+
+def test_inner_for_refuses_a_spiral_the_generator_cannot_draw():
+    # two turns of 25.5 um for 1.506 nH leave an 80 um flat for a 91 um crossing
+    with pytest.raises(inductor.InductorError, match="do not fit"):
+        inductor.inner_for(1.50578e-9, 25.5, 2.0, 2, current_ma=112.0)

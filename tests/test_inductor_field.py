@@ -46,9 +46,10 @@ def branch_figures(network, frequency):
 
 @pytest.fixture(scope="module")
 def feed(root, tmp_path_factory):
-    """The drawn DC-feed spiral as the project's extraction gives it."""
+    """The DC feed that the review computed, drawn and extracted by the project."""
     import spiral_feed
-    spec = spiral_feed.read_spec(root / "design/primitives/spiral_feed.toml")
+    sizes = reference(root)["spiral"]
+    spec = spiral.SpiralSpec(sizes["width"], sizes["space"], sizes["inner"], sizes["turns"])
     layout, _ = spiral_feed.draw(spec)
     workdir = tmp_path_factory.mktemp("feed")
     gds = workdir / "spiral_feed.gds"
@@ -63,11 +64,10 @@ def feed(root, tmp_path_factory):
 # Review's field computation of the DC-feed spiral
 # ------------------------------------------------------------------------------
 
-def test_reference_is_the_drawn_feed(root):
+def test_reference_is_the_feed_drawn_for_point_c(root):
+    # the review computed the feed drawn for point C, before its redraw for point D
     values = reference(root)["spiral"]
-    sizes = files.load_toml(root / "design/primitives/spiral_feed.toml")["spiral"]
-    assert [values[key] for key in ("width", "space", "inner", "turns")] == \
-        [sizes[key] for key in ("width", "space", "inner", "turns")]
+    assert [values[key] for key in ("width", "space", "inner", "turns")] == [20.0, 2.0, 214.0, 2]
 
 
 def test_dc_within_the_review(feed, root):

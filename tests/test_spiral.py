@@ -173,3 +173,27 @@ def test_off_grid_request_is_snapped(tmp_path):
     _, geometry, _ = drawn(tmp_path, 2.004, 2.0, 60.0, 2)
     assert geometry.width == 2.0
     assert math.isclose(geometry.outer, 60.0 + 4 * 2.0 + 2 * 2.0)
+
+
+# GatPoly nofill of a large spiral, GFil.i
+def nofill_pieces(layout, cell, name="GatPoly"):
+    number, datatype = kit.NOFILL[name]
+    return list(db.Region(cell.shapes(layout.layer(number, datatype))).merged().each())
+
+
+def test_large_spiral_nofill_is_tiled_under_the_rule():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    geometry = spiral.draw(layout, spiral.SpiralSpec(25.5, 2.0, 580.22, 1), "big")
+    pieces = nofill_pieces(layout, geometry.cell)
+    assert len(pieces) > 1
+    assert all(max(piece.bbox().width(), piece.bbox().height()) <= 400_000 for piece in pieces)
+    other = nofill_pieces(layout, geometry.cell, "Metal1")
+    assert len(other) == 1
+
+
+def test_small_spiral_nofill_is_one_shape():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    geometry = spiral.draw(layout, spiral.SpiralSpec(20.0, 2.0, 214.0, 2), "small")
+    assert len(nofill_pieces(layout, geometry.cell)) == 1

@@ -7,19 +7,21 @@ import re
 import pytest
 
 import spiral_feed
+import study
 from spokelay import inductor
 
 
 def test_committed_sizes_read(root):
     spec = spiral_feed.read_spec(root / "design/primitives/spiral_feed.toml")
-    assert (spec.width, spec.space, spec.inner, spec.turns) == (20.0, 2.0, 214.0, 2)
+    assert (spec.width, spec.space, spec.inner, spec.turns) == (25.5, 2.0, 580.22, 1)
 
 
 def test_sizes_give_the_study_inductance(root):
+    point = study.read_point(root / "benches/study/output_stage/points/attempt4_search.toml")
     spec = spiral_feed.read_spec(root / "design/primitives/spiral_feed.toml")
-    outer = inductor.outer_diameter(spec.width, spec.space, spec.inner, spec.turns)
-    assert inductor.wheeler(spec.shape, spec.turns, spec.inner, outer) == pytest.approx(1.83e-9,
-                                                                                       rel=0.01)
+    assert spec.width == point["w_feed"]
+    assert inductor.current_sheet(spec.turns, spec.inner, spec.width, spec.space) == \
+        pytest.approx(point["l_feed"], rel=1e-3)
 
 
 def test_schematic_holds_the_sizes(root):

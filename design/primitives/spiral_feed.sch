@@ -8,10 +8,10 @@ T {spiral_feed: DC-feed spiral, octagon on TopMetal2, substrate on GND} -140 -13
 T {The kit's symbol writes m=1; the instance format leaves it out,
 because inductor2 is the project's own subcircuit.} -140 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1
-w=20u
+w=25.5u
 s=2u
-d=214u
-nr_r=2
+d=580.22u
+nr_r=1
 device=inductor2
 spiceprefix=X
 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r"

@@ -398,13 +398,18 @@ def turns_for(inductance):
 
 
 def spiral_geometry(inductance, width, current_ma=0.0):
-    """w, s, d and turns of the drawn spiral that holds the inductance."""
-    turns = turns_for(inductance)
-    try:
-        inner = inductor.inner_for(inductance, width, SPACE_UM, turns, current_ma)
-    except inductor.InductorError as error:
-        raise StudyError(str(error)) from None
-    return {"w": width, "s": SPACE_UM, "d": inner, "n": turns}
+    """w, s, d and turns of the drawn spiral that holds the inductance: the
+    turns of turns_for, or the nearest count that the generator can draw."""
+    preferred = turns_for(inductance)
+    refused = []
+    for turns in sorted(range(1, 5), key=lambda count: (abs(count - preferred), count)):
+        try:
+            inner = inductor.inner_for(inductance, width, SPACE_UM, turns, current_ma)
+        except inductor.InductorError as error:
+            refused.append(str(error))
+            continue
+        return {"w": width, "s": SPACE_UM, "d": inner, "n": turns}
+    raise StudyError("; ".join(refused))
 
 
 def well_size(model, width_um):
