@@ -56,7 +56,8 @@ $(VENV)/installed: pyproject.toml
 # sign-off holds the committed copy in design/classe_pa equal to this one
 sizing: build/sizing/sizing_table.toml
 
-build/sizing/sizing_table.toml: $(DESIGN)/sizing.toml $(DESIGN)/switch.toml spokelay/sizing.py $(VENV)/installed
+build/sizing/sizing_table.toml: $(DESIGN)/sizing.toml $(DESIGN)/switch.toml spokelay/sizing.py \
+                                spokelay/inductor.py spokelay/spiral.py $(VENV)/installed
 	$(PYTHON) -m spokelay.sizing $(DESIGN)/sizing.toml $@
 
 # ------------------------------------------------------------------------------

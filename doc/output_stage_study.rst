@@ -1609,9 +1609,12 @@ the trial draw).
 
 Point D rests on the stand-ins of section 9.1: ideal MIMs, ideal sources at
 both cascode gates and a stated drive spread. Its one-turn spirals are large
-(580 um and 651 um inside), which the area stretch row will weigh. Where its
-power goes, its sizing input and the three-device cell are not built yet
-(pending rows ``study:power_breakdown`` and ``study:sizing_input``).
+(580 um and 651 um inside), which the area stretch row will weigh. The
+sizing input ``design/classe_pa/sizing.toml`` carries point D, and its
+generated table holds the array widths and finger counts, the drawable
+spiral geometries and the largest drain currents for the generators. Where
+its power goes and the three-device cell are not built yet (pending rows
+``study:power_breakdown`` and ``cell:stage_layout``).
 
 9.4  Gate windows and faults at point D
 ---------------------------------------
@@ -1716,7 +1719,8 @@ open in ``signoff/pending``.
      - Cascoded, with 2.6 mW to 4.4 mW of drive to deliver at point C. Its
        supply power is a stated model in the full bench.
    * - Point D
-     - Its power list, sizing input and three-device cell are not built.
+     - In the sizing input. Its power list and three-device cell are not
+       built.
 
 The runs of sections 1 to 8 were made on 2026-12-21 and those of section 9
 on 2026-12-22. The crossings of the specification were run on the full

@@ -148,6 +148,24 @@ def inner_for(inductance, width, space, turns, current_ma=0.0):
     return inner
 
 
+def turns_for(inductance):
+    """Preferred turn count of a stage spiral."""
+    return 1 if inductance < 0.8e-9 else 2 if inductance < 3e-9 else 3
+
+
+def geometry_for(inductance, width, space, current_ma=0.0):
+    """(w, s, d, turns) of a drawable spiral that holds the inductance: the
+    preferred turn count, or the nearest one that the generator draws."""
+    preferred = turns_for(inductance)
+    refused = []
+    for turns in sorted(range(1, 5), key=lambda count: (abs(count - preferred), count)):
+        try:
+            return width, space, inner_for(inductance, width, space, turns, current_ma), turns
+        except InductorError as error:
+            refused.append(str(error))
+    raise InductorError("; ".join(refused))
+
+
 def outer_diameter(width, space, inner, turns):
     return inner + 2 * turns * width + 2 * (turns - 1) * space
 

@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from spokelay import inductor
+
 
 class SizingError(ValueError):
     pass
@@ -192,6 +194,12 @@ NEEDED = {
     "cascode_divider":     ["switch", "swing_fraction",
                             "cgd_conducting_ff_per_um", "cgd_peak_ff_per_um"],
     "transformer_example": ["supply_v", "load_ohm", "turns_ratio"],
+    "operating_point":     ["switch_width_um", "lv_cascode_width_um", "hv_cascode_width_um",
+                            "finger_width_um", "gate_bias_v", "gate_amplitude_v", "hv_gate_v",
+                            "lv_gate_v", "feed_nh", "feed_track_um", "feed_current_ma",
+                            "series_nh", "series_track_um", "spiral_space_um", "shunt_pf",
+                            "mid_pf", "series_c_pf", "output_pf", "hv_bypass_pf",
+                            "lv_bypass_pf", "drain_dc_ma", "drain_rms_ma"],
 }
 
 SWITCH_NEEDED = {
@@ -324,6 +332,34 @@ def size(data):
         "bypass_spread":        bypass_capacitance(conducting, alpha) / bypass_capacitance(peak, alpha),
     }
 
+    # operating point: arrays, spirals and currents for the generators
+    point = data["operating_point"]
+    finger = point["finger_width_um"]
+    table = {"finger_width_um": finger}
+    for name in ("switch", "lv_cascode", "hv_cascode"):
+        width = point[f"{name}_width_um"]
+        fingers = round(width / finger)
+        if fingers < 2 or abs(fingers * finger - width) > 1e-6 * width:
+            raise SizingError(f"{name} width {width} um is not whole {finger} um fingers")
+        table[f"{name}_width_um"] = width
+        table[f"{name}_fingers"] = fingers
+    for name, rating in (("feed", point["feed_current_ma"]), ("series", 0.0)):
+        try:
+            width, space, inner, turns = inductor.geometry_for(
+                point[f"{name}_nh"] * 1e-9, point[f"{name}_track_um"], point["spiral_space_um"],
+                rating)
+        except inductor.InductorError as error:
+            raise SizingError(f"{name} spiral: {error}") from None
+        table.update({f"{name}_nh": point[f"{name}_nh"], f"{name}_track_um": width,
+                      f"{name}_space_um": space, f"{name}_inner_um": inner,
+                      f"{name}_turns": turns})
+    table["feed_current_ma"] = point["feed_current_ma"]
+    for key in ("gate_bias_v", "gate_amplitude_v", "hv_gate_v", "lv_gate_v", "shunt_pf",
+                "mid_pf", "series_c_pf", "output_pf", "hv_bypass_pf", "lv_bypass_pf",
+                "drain_dc_ma", "drain_rms_ma"):
+        table[key] = point[key]
+    tables["operating_point"] = table
+
     # transformer example
     example = data["transformer_example"]
     watts = transformer_power(example["supply_v"], example["load_ohm"], example["turns_ratio"])
@@ -338,6 +374,8 @@ def size(data):
 
 
 def _number(value):
+    if isinstance(value, int) and not isinstance(value, bool):
+        return str(value)
     text = f"{value:.6g}"
     if not any(mark in text for mark in ".en"):
         text += ".0"
@@ -351,6 +389,7 @@ NOTES = {
     "interstage":          "Interstage L match, preamplifier drain to switch gate",
     "cascode_divider":     "Cascode gate bypass at both ends of the Cgd swing",
     "transformer_example": "Transformer example of the capacitive cross-coupling slides",
+    "operating_point":     "Accepted operating point: arrays, drawable spirals, levels, currents",
 }
 
 

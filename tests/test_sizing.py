@@ -8,9 +8,10 @@ import subprocess
 import sys
 import tomllib
 
+import klayout.db as db
 import pytest
 
-from spokelay import sizing
+from spokelay import inductor, sizing, spiral
 from spokelay.sizing import SizingError
 
 F0 = 2.45e9
@@ -425,3 +426,65 @@ def test_match_larger_than_the_gate_fails(root):
         sizing.size(data)
     gate["gate_cap_ff_per_um"] = per_um * (1 + 1e-6)
     assert sizing.size(data)["interstage"]["gate_inductance_nh"] > 1e3
+
+
+# ------------------------------------------------------------------------------
+# Accepted operating point
+# ------------------------------------------------------------------------------
+
+POINT_KEYS = {"switch_width_um": "w_sw", "lv_cascode_width_um": "w_mid",
+              "hv_cascode_width_um": "w_cas", "gate_bias_v": "vg_bias",
+              "gate_amplitude_v": "vg_amp", "hv_gate_v": "v_gc", "lv_gate_v": "v_gm",
+              "feed_track_um": "w_feed", "series_track_um": "w_l0"}
+POINT_SCALED = {"feed_nh": ("l_feed", 1e9), "series_nh": ("l0", 1e9),
+                "shunt_pf": ("c_shunt", 1e12), "mid_pf": ("c_mid", 1e12),
+                "series_c_pf": ("c0", 1e12), "output_pf": ("c_out", 1e12),
+                "hv_bypass_pf": ("c_b", 1e12), "lv_bypass_pf": ("c_bm", 1e12)}
+
+
+def test_input_carries_the_accepted_point(root):
+    sizes = tomllib.loads((root / "design/classe_pa/sizing.toml").read_text())["operating_point"]
+    point = tomllib.loads((root / "benches/study/output_stage/points/attempt4_search.toml")
+                          .read_text())["point"]
+    for key, name in POINT_KEYS.items():
+        assert sizes[key] == pytest.approx(point[name], rel=1e-5), key
+    for key, (name, scale) in POINT_SCALED.items():
+        assert sizes[key] == pytest.approx(point[name] * scale, rel=1e-5), key
+
+
+def test_table_spirals_are_drawable_and_hold_their_inductance(root):
+    table = tomllib.loads((root / "design/classe_pa/sizing_table.toml").read_text())
+    point = table["operating_point"]
+    for name in ("feed", "series"):
+        width, space = point[f"{name}_track_um"], point[f"{name}_space_um"]
+        inner, turns = point[f"{name}_inner_um"], point[f"{name}_turns"]
+        layout = db.Layout()
+        layout.dbu = 0.001
+        spiral.draw(layout, spiral.SpiralSpec(width, space, inner, turns,
+                                              current_ma=point.get(f"{name}_current_ma", 0.0)))
+        assert inductor.current_sheet(turns, inner, width, space) == \
+            pytest.approx(point[f"{name}_nh"] * 1e-9, rel=1e-3)
+    assert point["switch_fingers"] * point["finger_width_um"] == point["switch_width_um"]
+
+
+def test_width_of_part_fingers_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, replace=("switch_width_um     = 1590.0",
+                                                  "switch_width_um     = 1592.6"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "is not whole 5.0 um fingers" in result.stderr
+
+
+def test_spiral_out_of_reach_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, replace=("feed_track_um       = 25.5",
+                                                  "feed_track_um       = 2.0"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "feed spiral" in result.stderr
+
+
+def test_missing_point_key_fails(root, tmp_path):
+    source = design_copy(root, tmp_path, drop=("operating_point", "drain_rms_ma"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert "[operating_point] has no 'drain_rms_ma'" in result.stderr

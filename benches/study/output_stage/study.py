@@ -394,22 +394,17 @@ DRIVE_SPREAD = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.05, "slow_cold": 0.97,
 
 
 def turns_for(inductance):
-    return 1 if inductance < 0.8e-9 else 2 if inductance < 3e-9 else 3
+    return inductor.turns_for(inductance)
 
 
 def spiral_geometry(inductance, width, current_ma=0.0):
-    """w, s, d and turns of the drawn spiral that holds the inductance: the
-    turns of turns_for, or the nearest count that the generator can draw."""
-    preferred = turns_for(inductance)
-    refused = []
-    for turns in sorted(range(1, 5), key=lambda count: (abs(count - preferred), count)):
-        try:
-            inner = inductor.inner_for(inductance, width, SPACE_UM, turns, current_ma)
-        except inductor.InductorError as error:
-            refused.append(str(error))
-            continue
-        return {"w": width, "s": SPACE_UM, "d": inner, "n": turns}
-    raise StudyError("; ".join(refused))
+    """w, s, d and turns of the drawn spiral that holds the inductance."""
+    try:
+        width, space, inner, turns = inductor.geometry_for(inductance, width, SPACE_UM,
+                                                           current_ma)
+    except inductor.InductorError as error:
+        raise StudyError(str(error)) from None
+    return {"w": width, "s": space, "d": inner, "n": turns}
 
 
 def well_size(model, width_um):

@@ -57,7 +57,7 @@ The package and the design files are laid out as below.
 | `spokelay/kitdeck.py` | netlist extraction by the kit's KLayout LVS deck |
 | `spokelay/mim.py` | MIM capacitor arrays of cap_cmim units sized from the kit model's area and perimeter terms, plates and cuts rated for the RF current, optional substrate ring |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
-| `spokelay/sizing.py` | Class E, series resonator, L and pi match, cascode divider and transformer relations, and the sizing table |
+| `spokelay/sizing.py` | Class E, series resonator, L and pi match, cascode divider and transformer relations, and the sizing table with the accepted operating point |
 | `spokelay/stress.py` | MOS ratings read from the kit's model cards, peak terminal voltages of every MOS against them |
 | `spokelay/waveform.py` | numpy FFT figures from ngspice waveform files: output, input and supply power, PAE, gain, second harmonic |
 | `spokelay/spice.py` | ngspice run folders with the kit's models, one thread, and the figures a deck prints |
