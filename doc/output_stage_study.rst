@@ -1612,9 +1612,66 @@ both cascode gates and a stated drive spread. Its one-turn spirals are large
 (580 um and 651 um inside), which the area stretch row will weigh. The
 sizing input ``design/classe_pa/sizing.toml`` carries point D, and its
 generated table holds the array widths and finger counts, the drawable
-spiral geometries and the largest drain currents for the generators. Where
-its power goes and the three-device cell are not built yet (pending rows
-``study:power_breakdown`` and ``cell:stage_layout``).
+spiral geometries and the largest drain currents for the generators. The
+three-device cell is not drawn yet (pending row ``cell:stage_layout``).
+
+Where the supply power of the stack goes at ss_hot is listed below
+(``study.py power benches/study/output_stage/points/attempt4_search.toml``,
+200 periods, with ``--mim mim_low`` for the second column). Each device is
+read as its drain-source voltage times its drain current. What the stack
+takes at its drain beyond that leaves through the gate and body terminals,
+into the cascode gate networks, and the charge of the intermediate nodes is
+part of the device rows, not a row of its own. The rows add up to the
+supply power within 0.6 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - High MIM (mW)
+     - Low MIM (mW)
+   * - Switch conduction
+     - 11.86
+     - 11.03
+   * - lv cascode conduction
+     - 9.68
+     - 8.85
+   * - hv cascode conduction
+     - 6.42
+     - 5.21
+   * - Wiring of the three arrays
+     - 3.76
+     - 3.11
+   * - Gate and body terminals of the stack
+     - 4.45
+     - 4.22
+   * - DC feed at DC
+     - 4.84
+     - 4.05
+   * - DC feed at RF
+     - 1.80
+     - 2.11
+   * - Series spiral
+     - 4.63
+     - 3.56
+   * - Load, every harmonic (fundamental 23.06 and 22.46)
+     - 23.07
+     - 22.48
+   * - Sum against the stack's supply
+     - 70.50 against 70.21
+     - 64.62 against 64.27
+   * - Drive into the switch gate, from the preamplifier
+     - 1.66
+     - 1.77
+   * - Preamplifier supply
+     - 5.54
+     - 5.89
+   * - Gate generators
+     - 1.00
+     - 1.00
+
+The three devices take 40 % of the supply power and the spirals 16 %, so
+the stack, and not the passives as at point C, is where the next gain lies.
 
 9.4  Gate windows and faults at point D
 ---------------------------------------
@@ -1719,8 +1776,8 @@ open in ``signoff/pending``.
      - Cascoded, with 2.6 mW to 4.4 mW of drive to deliver at point C. Its
        supply power is a stated model in the full bench.
    * - Point D
-     - In the sizing input. Its power list and three-device cell are not
-       built.
+     - In the sizing input, with its power list. Its three-device cell is not
+       drawn.
 
 The runs of sections 1 to 8 were made on 2026-12-21 and those of section 9
 on 2026-12-22. The crossings of the specification were run on the full

@@ -190,3 +190,18 @@ def test_other_seed_takes_the_start_values_it_lacks(point, root):
     assert merged["w_sw"] == other["w_sw"] and merged["w_feed"] == point["w_feed"]
     assert merged["bench"] == "full" and merged["vdd"] == 1.2
     assert len(study.around(point, fixed, 3, 0.1, 1, [merged])) == 3
+
+
+# power list
+def test_power_list_adds_up_to_the_supply(point, tmp_path):
+    table = study.power_list(point, "ss_hot", "mim_high", tmp_path / "power", 40)
+    assert table["sum_mw"] == pytest.approx(table["supply_mw"], rel=0.02)
+    for name in ("switch conduction", "lv cascode conduction", "hv cascode conduction",
+                 "wiring", "DC feed at DC", "series spiral", "load, every harmonic"):
+        assert table["rows"][name] > 0, name
+    assert table["rows"]["load, every harmonic"] >= table["pout_mw"] * 0.99
+
+
+def test_power_list_refuses_the_first_bench(tmp_path):
+    with pytest.raises(study.StudyError, match="full bench"):
+        study.power_list({"stack": "two"}, "tt", "mim_low", tmp_path, 40)

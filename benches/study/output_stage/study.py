@@ -443,9 +443,11 @@ vg    g   0 sin({vg_bias} {vg_amp} {frequency})
 * switch, lv cascode and hv cascode with lumped wiring
 rvss  ssw 0   {r_source}
 xsw   dsw g  ssw ssw sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
-rm1   dsw mid {r_mid_sw}
+vsw   psw dsw 0
+rm1   psw mid {r_mid_sw}
 xmc   dmc gm mid mid sg13_lv_nmos w={w_mid}u l=0.13u ng={ng_mid}
-rm2   dmc mid2 {r_mid_mc}
+vmc   pmc dmc 0
+rm2   pmc mid2 {r_mid_mc}
 xcas  dcas gc mid2 mid2 sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
 rd    dcas dx {r_drain}
 vid   d   dx 0
@@ -467,10 +469,14 @@ rgm   bgm gm {r_gc}
 cbm   gm  0  {c_bm}
 
 * DC feed, shunt capacitor, series resonator, output
-xlf   vdd d 0 inductor2 w={feed_w}u s={feed_s}u d={feed_d}u nr_r={feed_n}
+vlf   vdd fa 0
+xlf   fa  fb 0 inductor2 w={feed_w}u s={feed_s}u d={feed_d}u nr_r={feed_n}
+vfb   fb  d  0
 csh   d   0  {c_shunt}
-xl0   d   s2 0 inductor2 w={l0_w}u s={l0_s}u d={l0_d}u nr_r={l0_n}
-c0    s2  out {c0}
+vla   d   la 0
+xl0   la  s2 0 inductor2 w={l0_w}u s={l0_s}u d={l0_d}u nr_r={l0_n}
+vlb   s2  lb 0
+c0    lb  out {c0}
 cout  out 0  {c_out}
 rload out 0  {load}
 
@@ -489,7 +495,8 @@ wrdata waves.txt {vectors}
 """
 
 FULL_VECTORS = ["v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)", "v(ssw)",
-                "v(g)", "v(gc)", "v(gm)", "v(out)", "v(vdd)", "i(vdd)", "i(vg)", "i(vid)"]
+                "v(g)", "v(gc)", "v(gm)", "v(out)", "v(vdd)", "i(vdd)", "i(vg)", "i(vid)",
+                "v(s2)", "i(vsw)", "i(vmc)", "i(vlf)", "i(vfb)", "i(vla)", "i(vlb)"]
 
 
 def full_network(point, corner, mim):
@@ -551,6 +558,54 @@ def forward_bias(waves, window, anode, cathode):
     high = waves[anode][window] if anode != "0" else 0.0
     low = waves[cathode][window] if cathode != "0" else 0.0
     return float(np.max(high - low))
+
+
+def power_list(point, corner, mim, workdir, periods):
+    """Where the supply power of the stack goes over the last periods, in mW."""
+    if point.get("bench") != "full":
+        raise StudyError("the power list runs a point of the full bench")
+    figures = run(point, corner, mim, workdir, periods)
+    waves = waveform.read_wrdata(Path(workdir) / "waves.txt")
+    values = full_network(point, corner, mim)
+    time = waves["time"]
+    window = time >= time[-1] - MEASURED * PERIOD
+    span = time[window][-1] - time[window][0]
+
+    def mean(series):
+        return float(np.trapezoid(series[window], time[window]) / span) * 1e3
+
+    v = lambda name: waves[f"v({name})"]     # noqa: E731
+    i = lambda name: waves[f"i({name})"]     # noqa: E731
+    corner_set = corner_values(corner)
+    feed = inductor.network(values["feed_w"], values["feed_s"], values["feed_d"], values["feed_n"],
+                            rsh_rppd=corner_set["rppd"], cap_cpara=MIM_EXTREMES[mim],
+                            temp=corner_set["temp"])
+    feed_dc = float(np.trapezoid(i("vlf")[window], time[window]) / span)
+    rows = {
+        "switch conduction":       mean((v("dsw") - v("ssw")) * i("vsw")),
+        "lv cascode conduction":   mean((v("dmc") - v("mid")) * i("vmc")),
+        "hv cascode conduction":   mean((v("dcas") - v("mid2")) * i("vid")),
+        "wiring":                  mean(v("ssw") ** 2 / values["r_source"]
+                                        + (v("dsw") - v("mid")) ** 2 / values["r_mid_sw"]
+                                        + (v("dmc") - v("mid2")) ** 2 / values["r_mid_mc"]
+                                        + (v("d") - v("dcas")) ** 2 / values["r_drain"]),
+        "DC feed at DC":           feed_dc ** 2 * feed.r_dc * 1e3,
+        "series spiral":           mean(v("d") * i("vla") - v("s2") * i("vlb")),
+        "load, every harmonic":    mean(v("out") ** 2 / LOAD),
+    }
+    rows["DC feed at RF"] = mean(v("vdd") * i("vlf") - v("d") * i("vfb")) - rows["DC feed at DC"]
+
+    # The devices are read as drain-source voltage times drain current. What
+    # the stack takes at its drain beyond that leaves through the gate and
+    # body terminals, into the cascode gate networks and the node charge.
+    stack = mean(v("d") * i("vid"))
+    rows["gate and body terminals"] = stack - sum(rows[key] for key in (
+        "switch conduction", "lv cascode conduction", "hv cascode conduction", "wiring"))
+    supply = mean(-v("vdd") * i("vdd"))
+    return {"corner": corner, "mim": mim, "supply_mw": supply, "rows": rows,
+            "sum_mw": sum(rows.values()), "pout_mw": 10 ** (figures["pout_dbm"] / 10),
+            "drive_mw": figures["drive_mw"], "preamp_mw": figures["preamp_mw"],
+            "generators_mw": GENERATORS_MW}
 
 
 # ------------------------------------------------------------------------------
@@ -888,6 +943,12 @@ def main(argv=None):
     scan.add_argument("out", help="JSON of every run")
     scan.add_argument("--periods", type=int, default=200)
     scan.add_argument("--workdir", default="build/study/output_stage/sweep")
+    power = commands.add_parser("power", help="where the power of a full-bench point goes")
+    power.add_argument("point")
+    power.add_argument("--corner", default="ss_hot")
+    power.add_argument("--mim", default="mim_high", choices=list(MIM_EXTREMES))
+    power.add_argument("--periods", type=int, default=200)
+    power.add_argument("--workdir", default="build/study/output_stage/power")
     accept = commands.add_parser("accept", help="full-bench point against the acceptance")
     accept.add_argument("point")
     accept.add_argument("out", help="JSON of every run")
@@ -900,6 +961,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "power":
+            table = power_list(read_point(args.point), args.corner, args.mim, args.workdir,
+                               args.periods)
+            for name, value in table["rows"].items():
+                print(f"{name:24s} {value:8.2f} mW")
+            print(f"{'sum':24s} {table['sum_mw']:8.2f} mW")
+            print(f"{'stack supply':24s} {table['supply_mw']:8.2f} mW "
+                  f"({100 * (table['sum_mw'] / table['supply_mw'] - 1):+.2f} %)")
+            print(f"{'output, fundamental':24s} {table['pout_mw']:8.2f} mW")
+            for key in ("drive_mw", "preamp_mw", "generators_mw"):
+                print(f"{key[:-3].replace('_', ' '):24s} {table[key]:8.2f} mW")
+            return 0
         if args.command == "accept":
             point = read_point(args.point)
             if point.get("bench") != "full":
