@@ -12,7 +12,7 @@ from scipy import integrate
 
 import spiral_cases
 import spiral_feed
-from spokelay import filament, files, greenhouse, inductor, kit, spiral
+from spokelay import filament, files, greenhouse, inductor, spiral
 from spokelay.filament import FilamentError
 from spokelay.greenhouse import Segment
 

@@ -70,7 +70,7 @@ def test_spiral_over_its_current_is_refused():
 @pytest.mark.parametrize("inductance, turns", [(0.79e-9, 1), (0.81e-9, 2), (2.99e-9, 2),
                                                (3.01e-9, 3)])
 def test_turns_either_side_of_their_steps(inductance, turns):
-    assert study.turns_for(inductance) == turns
+    assert inductor.turns_for(inductance) == turns
 
 
 def test_forward_bias_in_both_orders():

@@ -393,10 +393,6 @@ DRIVE_SPREAD = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.05, "slow_cold": 0.97,
                 "fast_worst_pass": 1.03}
 
 
-def turns_for(inductance):
-    return inductor.turns_for(inductance)
-
-
 def spiral_geometry(inductance, width, current_ma=0.0):
     """w, s, d and turns of the drawn spiral that holds the inductance."""
     try:
