@@ -15,10 +15,12 @@ GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds build/gds/s
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice \
               build/netlist/spiral_feed.spice build/netlist/iso_ring.spice \
               build/netlist/mim_array.spice
+MOSCOPIES  := build/gds/classe_switch_mos_copy.gds build/gds/iso_ring_mos_copy.gds \
+              build/netlist/classe_switch_mos_copy.spice build/netlist/iso_ring_mos_copy.spice
 EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring.spice \
               build/extracted_own/classe_switch.spice
 
-.PHONY: all build layout netlist sizing model extract signoff test check-straps check-rings \
+.PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
         check-wells cost wiring clean
 
 # ------------------------------------------------------------------------------
@@ -27,7 +29,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
 
 all: build signoff
 
-build: sizing model layout netlist extract
+build: sizing model layout netlist moscopy extract
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -131,6 +133,20 @@ build/netlist/%.spice: $(DESIGN)/%.sch $(VENV)/installed
 
 build/netlist/%.spice: $(PRIMITIVES)/%.sch $(VENV)/installed
 	$(xschem_netlist)
+
+# ------------------------------------------------------------------------------
+# Stand-in copies of the isolated-well cells for sign-off's MOS match
+# ------------------------------------------------------------------------------
+
+# the drawn cell and its schematic netlist without the isolbox, which
+# sign-off refuses; built only, never committed
+moscopy: $(MOSCOPIES)
+
+build/gds/%_mos_copy.gds: build/gds/%.gds spokelay/moscopy.py
+	$(PYTHON) -m spokelay.moscopy $* --gds $< $@
+
+build/netlist/%_mos_copy.spice: build/netlist/%.spice spokelay/moscopy.py
+	$(PYTHON) -m spokelay.moscopy $* --spice $< $@
 
 # ------------------------------------------------------------------------------
 # Extraction of cells that hold spirals or isolated wells

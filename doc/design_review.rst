@@ -358,13 +358,18 @@ each.
        extraction, and every bench carries the junctions.
      - ``make check-wells`` on ``iso_ring`` and ``classe_switch``, the
        project's extraction with the isolbox, ``tests/test_wells.py`` and
-       ``benches/wells/junction_ac.py`` (guard ring note, section 4).
+       ``benches/wells/junction_ac.py`` (guard ring note, section 4); the
+       MOS match of both cells through the stand-in copies
+       ``classe_switch_mos_copy`` and ``iso_ring_mos_copy`` in ``signoff
+       run``, with the fault ``cascode_gate_open_cell`` (section 4.1).
      - Wells drawn as isolbox, with the NWell tie a parameter of ``ring.py``
        and of ``classe_switch``. The kit's deck extracts each well as an
        isolbox that matches the schematic and the drawn nBuLay. The
        extraction carries the junction within 0.6 % of the hand value on
        ``iso_ring``. The sign-off LVS refuses the isolbox (rows
-       ``classe_pa:lvs:iso_ring`` and ``classe_pa:lvs:classe_switch``, tool).
+       ``classe_pa:lvs:iso_ring`` and ``classe_pa:lvs:classe_switch``, tool);
+       copies without the isolbox match every MOS of both cells in the
+       same run.
        The fourth search carries both junctions in every run, the lv well
        on VDD and the hv well on the drain, and prints the largest forward
        bias (report "Output-stage operating point study", section 9). On

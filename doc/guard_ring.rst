@@ -184,9 +184,24 @@ The sign-off LVS (signoff 1.6c) picks the kit's KLayout deck for a cell whose
 schematic holds an isolbox, and then refuses the schematic line as "neither
 a defined subcircuit nor a device of the kit". Nothing of ``iso_ring`` or
 ``classe_switch`` is compared while that stands. Both items are open in
-``signoff/pending`` with a reason that starts with ``tool:``. Before the
-isolbox was added to the schematics, the same run matched both cells by
-Magic and netgen.
+``signoff/pending`` with a reason that starts with ``tool:``.
+
+Two stand-in cells carry the MOS match while those rows stand.
+``spokelay/moscopy.py`` copies each drawn cell without the isolbox
+recognition patch and its text, and its schematic netlist (through
+spicelib) without the isolbox line, under the names
+``classe_switch_mos_copy`` and ``iso_ring_mos_copy``. They are built by
+``make moscopy``, never drawn or committed, and are listed as their own
+cells in ``signoff/classe_pa.toml``, where Magic and netgen match them. The
+run of this change reads "2 devices and 4 ports match" for
+``classe_switch_mos_copy`` (600 fingers, merged as parallel devices) and "1
+devices and 5 ports match" for ``iso_ring_mos_copy``. The planted patch
+``tests/faults/cascode_gate_open.patch`` cuts the GC gate bus of the hv
+cascode between its first two rows; the fault ``cascode_gate_open_cell``
+requires the copy's LVS to fail on it, and it fails with an unmatched net
+holding one hv gate. The copier refuses a cell with no isolbox marker or
+line, and a count of patches unequal to the count of texts
+(``tests/test_moscopy.py``).
 
 ``make check-wells`` (``python -m spokelay.wells``) stands in for the
 isolbox. It runs the kit's KLayout deck in extraction mode on the cell and

@@ -54,6 +54,7 @@ The package and the design files are laid out as below.
 | `spokelay/checks.py` | strap current check of a drawn layout against its strap table, gate path included, and the ring continuity check against a ring table |
 | `spokelay/ring.py` | isolated NMOS guard ring (body tap, NWell ring and tie, nBuLay, isolbox recognition) and substrate ring |
 | `spokelay/wells.py` | isolated wells against the kit deck's isolbox and the schematic, and the well junction from the kit's cards |
+| `spokelay/moscopy.py` | stand-in copies of the isolated-well cells without the isolbox (gdstk on the layout, spicelib on the netlist), which sign-off's LVS matches while it refuses the isolbox |
 | `spokelay/kitdeck.py` | netlist extraction by the kit's KLayout LVS deck |
 | `spokelay/mim.py` | MIM capacitor arrays of cap_cmim units sized from the kit model's area and perimeter terms, plates and cuts rated for the RF current, optional substrate ring |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
