@@ -520,3 +520,64 @@ repair and the tests that now hold each one.
        (the hole beside the tap and one grid step inside the outer edge
        fail, a hole just outside passes).
      - Repaired.
+
+
+6  Review after step 4a
+=======================
+
+Three findings were made after the operating point of step 4a was accepted.
+Each is listed below with its failing case and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - LV1
+     - Since the wells are drawn as the kit's isolbox, the sign-off run
+       refuses the schematics of ``iso_ring`` and ``classe_switch``, so
+       nothing of either cell is compared and an opened hv cascode gate in
+       ``classe_switch`` passes CI.
+     - serious
+     - Copies of both cells without the isolbox marker and line
+       (``classe_switch_mos_copy``, ``iso_ring_mos_copy``) are compared by
+       the sign-off run as stand-ins. The 'tool:' rows of the two cells stay.
+     - ``signoff run`` LVS of both copies, the fault
+       ``cascode_gate_open_cell`` (``tests/faults/cascode_gate_open.patch``)
+       and ``tests/test_moscopy.py`` (guard ring note, section 4.1).
+     - Repaired. Every MOS of both copies matches, and the cut GC bus fails
+       the copy's LVS.
+   * - LV2
+     - Point D meets the acceptance with 0.02 dB of output power at ss_hot,
+       so the hv gate window is under 0.14 V wide about 2.86 V. A generator
+       spread of 0.07 V either way over corners and mismatch leaves it.
+     - serious
+     - The stage schematic reads the margins with the drawn generators, and
+       the point is searched again with their spread in the bench if it
+       fails.
+     - Not yet covered. It waits for the gate generators and the stage
+       schematic (``cell:gate_generators``, ``cell:stage_schematic``).
+     - Open.
+   * - LV3
+     - Two filament computations of the same drawn spiral differ by 3 % in
+       L and 13 % in R at 2.45 GHz, and neither is shown converged. The
+       model fitted to the wrong one moves the spiral loss by 10 %, more
+       than point D's margin.
+     - serious
+     - Exact cases (bars, an opposite pair, a square loop) against a 2D
+       cross-section solution and closed forms, a refinement study of the
+       DC feed, and the crowding fit carried to converged figures.
+     - ``tests/test_filament_exact.py``, ``benches/spiral/exact_cases.py``,
+       ``benches/spiral/refine_feed.py``, ``benches/spiral/correct_grid.py``
+       and ``tests/test_inductor_field.py`` (report "Spiral inductors and
+       their model", section 4.4).
+     - Repaired. The project's computation converges to 1.434 ohm at
+       2.45 GHz, 10.6 % below the review's R. The refitted model raises
+       point D's spiral loss by 4 % to 6 %, and point D misses its output
+       power margin by 0.02 dB (row ``study:point_d_acceptance``).

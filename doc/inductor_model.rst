@@ -178,11 +178,11 @@ across an inductor L_k.
    * - Crowding frequency of the track
      - f_c = R\ :sub:`sheet,TM2` / (2 pi mu0 w), 69.7 MHz for a 20 um track at tt
    * - Amplitude
-     - A = (1 + 0.3343 (n - 1)) (1 - 1.1037 rho) (w / (w + s))\ :sup:`0.7081`
+     - A = (1 + 0.3019 (n - 1)) (1 - 1.1323 rho) (w / (w + s))\ :sup:`0.4526`
    * - Section 1
-     - R_1 = 0.3232 A R\ :sub:`dc`, pole at 17.985 f_c
+     - R_1 = 0.5864 A R\ :sub:`dc`, pole at 23.928 f_c
    * - Section 2
-     - R_2 = 0.4878 A R\ :sub:`dc`, pole at 55.147 f_c
+     - R_2 = 1.8708 A R\ :sub:`dc`, pole at 187.27 f_c
    * - Section inductor
      - L_k = R_k / (2 pi f_pole), at the typical sheet and 27 C
 
@@ -191,10 +191,11 @@ exactly L\ :sub:`dc` and R\ :sub:`dc` at DC. Each R_k follows the corner and
 the temperature with R\ :sub:`dc`, while each L_k is fixed by the geometry,
 so a higher sheet resistance moves the poles up and crowds less, as a metal
 of higher resistivity does. The seven numbers were fitted by
-``python benches/spiral/fit_crowding.py benches/spiral/peec_grid.json`` to
-the project's filament computation (section 4) of 26 drawn spirals
+``python benches/spiral/fit_crowding.py benches/spiral/peec_grid_converged.json``
+to the project's filament computation (section 4) of 26 drawn spirals
 (w 5 to 30 um, s 2 to 4 um, d 80 to 250 um, 1 to 3 turns) at f0 / 3, f0,
-2 f0 and 3 f0 (f0 = 2.45 GHz). The fit's largest errors are listed below.
+2 f0 and 3 f0 (f0 = 2.45 GHz), carried to converged cross-sections and
+pieces (section 4.4). The fit's largest errors are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -203,22 +204,25 @@ the project's filament computation (section 4) of 26 drawn spirals
      - R, largest error
      - L, largest error
    * - 0.817 GHz
-     - 3.63 %
-     - 0.82 %
+     - 4.32 %
+     - 0.98 %
    * - 2.45 GHz
-     - 4.98 %
-     - 0.79 %
+     - 4.17 %
+     - 0.84 %
    * - 4.9 GHz
-     - 4.52 %
-     - 0.64 %
+     - 4.11 %
+     - 0.67 %
    * - 7.35 GHz
-     - 8.31 %
-     - 0.72 %
+     - 9.21 %
+     - 0.77 %
+
+The R error at 7.35 GHz is past the 9 % that ``tests/test_inductor_field.py``
+holds the fit to, so that frequency stands there as a listed miss.
 
 The skin factor of Yue and Wong that the first model applied to the whole
 track, (t/delta) / (1 - exp(-t/delta)), was taken out. It raised the DC
-feed's resistance 2.02 times at 2.45 GHz, where the filament computation
-finds 1.38 times.
+feed's resistance 2.02 times at 2.45 GHz, where the converged filament
+computation finds 1.43 times.
 
 2.4  Shunt branch
 -----------------
@@ -296,37 +300,37 @@ the 4 nH choke is the plan's DC-drop example.
    * - kit_smallest (2, 2.1, 15.48, 1)
      - tt / ss_hot / ff_cold
      - 0.034 / 0.034 / 0.034
-     - 0.475 / 0.762 / 0.246
+     - 0.476 / 0.762 / 0.247
      - 0.472 / 0.759 / 0.240
      - 1.09 / 0.68 / 2.10
      - 6.0 / 6.6 / 5.4
    * - narrow_3 (2, 2.1, 40, 3)
      - tt / ss_hot / ff_cold
      - 0.655 / 0.655 / 0.655
-     - 7.512 / 9.306 / 6.062
+     - 7.519 / 9.311 / 6.071
      - 7.428 / 9.236 / 5.961
      - 1.34 / 1.08 / 1.66
      - 15.8 / 17.4 / 14.2
    * - series_l0 (16, 2, 193.4, 2)
      - tt / ss_hot / ff_cold
-     - 1.566 / 1.577 / 1.552
-     - 1.679 / 2.363 / 1.056
+     - 1.566 / 1.579 / 1.551
+     - 1.740 / 2.401 / 1.120
      - 1.132 / 1.790 / 0.599
-     - 14.36 / 10.27 / 22.63
+     - 13.85 / 10.12 / 21.32
      - 131.7 / 144.9 / 118.6
    * - dc_feed (20, 2, 214, 2)
      - tt / ss_hot / ff_cold
-     - 1.715 / 1.728 / 1.701
-     - 1.679 / 2.342 / 1.065
+     - 1.714 / 1.729 / 1.699
+     - 1.748 / 2.397 / 1.141
      - 1.013 / 1.605 / 0.532
-     - 15.72 / 11.36 / 24.58
+     - 15.10 / 11.11 / 22.93
      - 171.6 / 188.8 / 154.5
    * - choke_4n (16, 2, 214.2, 3)
      - tt / ss_hot / ff_cold
-     - 3.878 / 3.910 / 3.841
-     - 4.323 / 5.747 / 3.007
+     - 3.880 / 3.915 / 3.839
+     - 4.441 / 5.818 / 3.131
      - 1.993 / 3.142 / 1.060
-     - 13.81 / 10.47 / 19.67
+     - 13.45 / 10.36 / 18.88
      - 202.2 / 222.4 / 182.0
 
 The narrow spirals lose most of their Q in the single TopVia2 cut of each
@@ -363,10 +367,10 @@ Equations for Rectangular Conductors"), the other parallel pairs and the
 inclined pairs use filaments, and perpendicular pairs couple nothing. The
 sheets are the typical values at 27 C, TopMetal1 lies 2.8 um below
 TopMetal2 (the kit's layer stack), and there is no capacitance and no
-substrate. Refining the DC feed to 24 strips (``python -m spokelay.filament
-build/gds/spiral_feed.gds spiral_feed --strips 24``) raises its R at
-2.45 GHz by 2.4 % (1.380 to 1.413 ohm) and leaves L within 0.1 %, so the
-8-strip figures read a little low in R.
+substrate. The strips may be graded towards the edges (``--grading``). At 8
+uniform strips, 3 layers and 10 um pieces, the setting of the grid that the
+model is fitted to, R at 2.45 GHz reads 4 % low, and section 4.4 carries the
+grid to converged figures.
 
 4.3  Comparison
 ---------------
@@ -409,86 +413,108 @@ the same run of ``model_table.py``.
      - 3.8123
 
 The series branch at 2.45 GHz and tt, without the crossing capacitance,
-is compared with the filament computation below.
+is compared with the filament computation below, at the grid's setting
+(8 x 3, 10 um) and carried to converged cross-sections and pieces
+(section 4.4), from the same run of ``model_table.py``.
 
 .. list-table::
    :header-rows: 1
 
    * - Spiral
      - L model (nH)
-     - L filaments (nH)
+     - L filaments, grid (nH)
+     - L filaments, converged (nH)
      - R model (ohm)
-     - R filaments (ohm)
+     - R filaments, grid (ohm)
+     - R filaments, converged (ohm)
    * - kit_smallest
      - 0.0337
      - 0.0315
-     - 0.4755
+     - 0.0315
+     - 0.4759
      - 0.4860
+     - 0.4873
    * - narrow_3
-     - 0.6550
+     - 0.6552
      - 0.6364
-     - 7.5086
+     - 0.6364
+     - 7.5149
      - 7.4511
+     - 7.4795
    * - series_l0
-     - 1.5513
+     - 1.5516
      - 1.5409
-     - 1.5156
+     - 1.5402
+     - 1.5754
      - 1.4934
+     - 1.5383
    * - dc_feed
-     - 1.6904
+     - 1.6900
      - 1.6794
-     - 1.4233
+     - 1.6785
+     - 1.4901
      - 1.3803
+     - 1.4356
    * - choke_4n
-     - 3.7274
+     - 3.7291
      - 3.7208
-     - 2.7848
+     - 3.7198
+     - 2.8929
      - 2.7460
+     - 2.8309
 
 The review of the three-device stack computed the drawn DC feed with a
-filament network of its own at the same settings. Its figures and the
-model's are listed below. This comparison is made at this one spiral only.
+filament network of its own at 8 strips, 3 layers and 10 um pieces. Its
+figures, the project's converged figures (section 4.4) and the model's are
+listed below. This comparison is made at this one spiral only.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Review
-     - Project's filaments
+     - Converged filaments
+     - Review against converged
      - Model
      - Model against review
    * - L at DC
      - 1.713 nH
-     - 1.7315 nH
+     - 1.7305 nH
+     - -1.0 %
      - 1.7301 nH
      - +1.0 %
    * - R at DC
      - 0.979 ohm
-     - 1.003 ohm
+     - 1.0029 ohm
+     - -2.4 %
      - 1.0125 ohm
      - +3.4 %
    * - L at 2.45 GHz
      - 1.628 nH
-     - 1.679 nH
+     - 1.6765 nH
+     - -2.9 %
      - 1.690 nH
      - +3.8 %
    * - R at 2.45 GHz
      - 1.586 ohm
-     - 1.380 ohm
-     - 1.423 ohm
-     - -10.3 %
+     - 1.4338 ohm
+     - +10.6 %
+     - 1.490 ohm
+     - -6.0 %
 
 The model meets the review at DC (L within 3 %, R within 10 %, the bounds of
-``tests/test_inductor_field.py``) and misses it at 2.45 GHz in both figures.
-The model follows the project's own filament computation, and the two field
-computations differ by 3.1 % in L and 13 % in R at 2.45 GHz. The cause of
-the difference is not known, so both misses stand as listed misses in the
-test (strict xfail) with these figures.
+``tests/test_inductor_field.py``), meets its R at 2.45 GHz and misses its L
+there by 0.8 points, which stands as a listed miss in that test (strict
+xfail) with these figures. The reference of the model is the converged
+computation of section 4.4. The review's R at 2.45 GHz lies 10.6 % above
+it and its L 2.9 % below, while every setting of the refinement study reads
+R between 1.380 and 1.425 ohm, so the difference is not one of refinement
+along the axes that the study varies. Its cause is not known.
 
 The tolerance that the project claims for the model at 2.45 GHz is
-therefore the one against its filament computation, over the spirals of the
-fit (w 5 to 30 um, d 80 to 250 um, 1 to 3 turns): R within 5 % and L within
-1 % of the filament figures, plus the difference between the Greenhouse sum
+therefore the one against the converged filament computation, over the
+spirals of the fit (w 5 to 30 um, d 80 to 250 um, 1 to 3 turns): R within
+5 % and L within 1 % of the converged figures, plus the difference between the Greenhouse sum
 and the filament computation at DC, which is within 0.6 % for the sizes of
 the stage, 3 % for narrow_3 and 7.3 % for the one-turn kit size. ``tests/test_inductor_field.py``
 holds the model to the grid within these bounds and against a fresh filament
@@ -505,10 +531,279 @@ its leads run 30 um inside IND, and its 57.9 squares of TopMetal2 give
 Each kind of figure has one comparison with a hand calculation in
 ``tests/test_inductor.py``: the Wheeler inductance of the DC feed
 (1.8297 nH), the DC and RF resistance of the kit's smallest size and of the
-DC feed (0.4720 ohm, 0.4754 ohm, 1.0125 ohm and 1.4233 ohm), the crowding
+DC feed (0.4720 ohm, 0.4759 ohm, 1.0125 ohm and 1.4901 ohm), the crowding
 sections of the DC feed, the TopMetal2 sheet at the three corners and two
-temperatures, and the DC feed's series Q (18.27), which the shunt branch
-lowers to the port Q of 15.72.
+temperatures, and the DC feed's series Q (17.45), which the shunt branch
+lowers to the port Q of 15.10.
+
+
+4.4  Convergence of the filament computation
+--------------------------------------------
+
+Three cases with an exact or closed-form answer were run through
+``spokelay/filament.py`` on straight and square paths of TopMetal2 (3 um,
+33 nohm m at 27 C). The reference of the bars is a two-dimensional
+cross-section solution written in the project (``spokelay/section.py``).
+It divides each bar into a uniform grid of cells coupled by the exact mean
+of ln r over two rectangles and halves the cell until R at 7.35 GHz changes
+by less than 0.5 %. Filament figures are per unit length from the
+difference of a 500 um and a 1000 um run, which cancels the ends. For a
+single bar the inductance compared is its change from DC, and for the pair
+the loop inductance. The square loop is compared with four bars integrated
+numerically (self less the opposite mutual) and with Grover's formula for a
+square of rectangular wire ("Inductance Calculations", the square of
+rectangular wire), L = (2 mu0 a / pi) (ln(a / (b + c)) + 0.2235 (b + c) / a +
+0.726). The figures below are from ``python benches/spiral/exact_cases.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Reference
+     - Filament setting
+     - Worst R deviation
+     - Worst L deviation
+   * - Bar 25 x 3 um, DC to 7.35 GHz
+     - 2D grid of 0.125 um cells, last change 0.35 %
+     - 64 strips, 32 layers, grading 0.5
+     - -0.02 %
+     - -0.14 %
+   * - Bar 6 x 3 um, DC to 7.35 GHz
+     - 2D grid of 0.125 um cells, last change 0.30 %
+     - 64 strips, 16 layers, grading 0.5
+     - -0.05 %
+     - -0.16 %
+   * - Two 25 x 3 um bars 2 um apart, opposite currents
+     - 2D grid of 0.125 um cells, last change 0.32 %
+     - 64 strips, 16 layers, grading 0.5
+     - -0.16 %
+     - -0.03 %
+   * - Square loop, 200 um side, 20 x 3 um, DC
+     - four bars by quadrature, 467.16 pH
+     - 4 strips, 2 layers, one piece a side
+     -
+     - +0.0000 %; Grover 466.32 pH, -0.18 %
+
+Every case agrees within 1 % in L and 2 % in R. The pair is the least
+settled on the filament side, where its last step moved R by 0.86 %. The
+same form of Grover's bracket first written for the loop with
+ln(2a / (b + c)) reads 23.6 % high, and it stays in
+``tests/test_filament_exact.py`` as a listed miss. That test holds the
+kernels of the 2D solver to quadrature and the bars at 32 strips against
+the converged solution, in CI.
+
+The DC feed of the review (w 20 um, s 2 um, d 214 um, 2 turns) was then
+refined along each axis from a base of 8 strips graded towards the edges
+(``--grading 0.8``; as the count grows, the edge strips tend to 0.2 times
+and the centre strips to 1.46 times the mean width), 3 layers and 10 um
+pieces. Three runs move two axes at once. The runs are listed below, from
+``python benches/spiral/refine_feed.py benches/spiral/refine_feed.json``
+(the JSON file is written by that command and committed with it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strips
+     - Layers
+     - Piece (um)
+     - Grading
+     - Filaments
+     - L at DC (nH)
+     - R at DC (ohm)
+     - L at 2.45 GHz (nH)
+     - R at 2.45 GHz (ohm)
+     - Run time (s)
+   * - 8
+     - 3
+     - 10
+     - 0
+     - 4464
+     - 1.7315
+     - 1.0029
+     - 1.6794
+     - 1.3803
+     - 17
+   * - 8
+     - 3
+     - 10
+     - 0.8
+     - 4464
+     - 1.7316
+     - 1.0029
+     - 1.6789
+     - 1.4120
+     - 14
+   * - 16
+     - 3
+     - 10
+     - 0.8
+     - 8928
+     - 1.7315
+     - 1.0029
+     - 1.6782
+     - 1.4159
+     - 68
+   * - 8
+     - 6
+     - 10
+     - 0.8
+     - 8928
+     - 1.7314
+     - 1.0029
+     - 1.6787
+     - 1.4214
+     - 68
+   * - 8
+     - 3
+     - 5
+     - 0.8
+     - 8784
+     - 1.7315
+     - 1.0029
+     - 1.6785
+     - 1.4163
+     - 55
+   * - 8
+     - 9
+     - 10
+     - 0.8
+     - 13392
+     - 1.7314
+     - 1.0029
+     - 1.6786
+     - 1.4233
+     - 196
+   * - 32
+     - 3
+     - 10
+     - 0.8
+     - 17856
+     - 1.7314
+     - 1.0029
+     - 1.6780
+     - 1.4169
+     - 348
+   * - 8
+     - 3
+     - 2.5
+     - 0.8
+     - 17040
+     - 1.7310
+     - 1.0029
+     - 1.6782
+     - 1.4157
+     - 349
+   * - 16
+     - 6
+     - 10
+     - 0.8
+     - 17856
+     - 1.7312
+     - 1.0029
+     - 1.6779
+     - 1.4253
+     - 376
+   * - 16
+     - 3
+     - 5
+     - 0.8
+     - 17568
+     - 1.7315
+     - 1.0029
+     - 1.6779
+     - 1.4203
+     - 350
+   * - 8
+     - 6
+     - 5
+     - 0.8
+     - 17568
+     - 1.7311
+     - 1.0029
+     - 1.6781
+     - 1.4255
+     - 362
+   * - 48
+     - 3
+     - 10
+     - 0.8
+     - 26784
+     - 1.7314
+     - 1.0029
+     - 1.6779
+     - 1.4171
+     - 1077
+
+Each axis is extrapolated from its three finest runs as v0 + a h\ :sup:`p`,
+with h the strip or layer count inverted or the piece length. The piece
+axis turns back at 2.5 um, so its finest run stands, within its last
+change. The converged figure is the base plus the change of each axis, and
+the three cross runs meet that sum within 0.01 %. The limits of the same
+run are listed below, with the review's figures beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Base
+     - Strips limit
+     - Layers limit
+     - Pieces limit
+     - Converged
+     - Review
+   * - L at DC (nH)
+     - 1.7316
+     - 1.7314
+     - 1.7313
+     - 1.7310
+     - 1.7305 +- 0.0005
+     - 1.713
+   * - R at DC (ohm)
+     - 1.0029
+     - 1.0029
+     - 1.0029
+     - 1.0029
+     - 1.0029 +- 0.0000
+     - 0.979
+   * - L at 2.45 GHz (nH)
+     - 1.6789
+     - 1.6779
+     - 1.6786
+     - 1.6779
+     - 1.6765 +- 0.0004
+     - 1.628
+   * - R at 2.45 GHz (ohm)
+     - 1.4120
+     - 1.4172
+     - 1.4250
+     - 1.4157
+     - 1.4338 +- 0.0025
+     - 1.586
+
+The grid of 26 spirals behind the crowding fit was computed at 8 uniform
+strips, 3 layers and 10 um pieces, which reads the DC feed's R at 2.45 GHz
+3.7 % low. Refining all 26 spirals is out of reach for the dense solver
+(48 strips took 18 minutes and about 17 GB for the feed alone), so the grid was carried to
+converged figures as below by ``python benches/spiral/correct_grid.py
+benches/spiral/peec_grid.json benches/spiral/peec_grid_converged.json
+--piece-excess 1.0090``:
+
+- the cross-section by the ratio of R and of L between 48 graded strips
+  with 9 layers and the grid's setting, on a straight section of the
+  spiral's tracks side by side (1000 um, the same current in each), at
+  each frequency;
+- the pieces by raising the rise of R above DC by 0.90 %, the change of
+  the feed from 10 um to 2.5 um pieces, on every spiral alike.
+
+The section ratio of the DC feed at 2.45 GHz is 1.0373, and 64 strips with
+12 layers move it by 0.06 % more (``correct_grid.py --ladder 20 2 2``). The
+carried grid gives the feed 1.4356 ohm, within 0.12 % of the converged
+1.4338 ohm above. Its ratios reach 1.069 at 2.45 GHz and 1.27 at 7.35 GHz
+for a 30 um track, and stay under 1.01 for a 5 um track. The crowding
+sections of section 2.3 were fitted again to the carried grid. Against the
+fit of the grid's own setting, the model's R at 2.45 GHz rises by 4.7 % for
+the DC feed of the review and by 4.0 % to 6.4 % for the two spirals of
+point D at tt and ss_hot, while L moves by under 0.1 %.
 
 
 5  Sign-off of the DC-feed spiral
@@ -536,11 +831,13 @@ which the instance's own format leaves out. The sign-off run
    * - pex
      - the project's extraction, passed
    * - spec spiral_feed_l
-     - 1.536 nH at tt, 1.548 nH at ss_hot and 1.523 nH at ff_cold, within
+     - 1.533 nH at tt, 1.548 nH at ss_hot and 1.519 nH at ff_cold, within
        1.43 to 1.58 nH (5 % about point D's 1.506 nH)
    * - spec spiral_feed_q
-     - 14.97 at tt, 10.74 at ss_hot and 23.81 at ff_cold, at least the 10.5
-       that the model gives the feed at ss_hot in point D's bench
+     - 14.24 at tt, 10.38 at ss_hot and 21.58 at ff_cold, against at least
+       the 10.5 that the model gave the feed at ss_hot in point D's bench
+       before the refit of section 4.4; ss_hot is open in
+       ``signoff/pending``
 
 The extraction (``python -m spokelay.extract``) runs Magic on a copy of the
 layout with the spiral metal inside IND removed, so that only the wiring
@@ -574,8 +871,10 @@ in the plane of TopMetal2. The crowding sections were fitted at the typical
 sheet, and their change with the corner follows from the one-pole form, not
 from a filament run at each corner. Spirals narrower than 5 um or of more
 than 3 turns lie outside the crowding fit, and a fill ratio above about 0.9
-is refused. The two field computations of the DC feed disagree at 2.45 GHz
-(section 4.3).
+is refused. The review's field computation of the DC feed reads 10.6 % above
+the converged R at 2.45 GHz (section 4.3), for a reason not found.
 
-The fourth operating point search runs every spiral on this model, so the
-feed's Q at ss_hot (10.74) is the one its budget assumed.
+The fourth operating point search ran every spiral on the model before the
+refit of section 4.4, which gave the feed a Q of 10.74 at ss_hot. The
+refitted model gives the drawn feed 10.38, and point D's acceptance run on
+it is reported in the output-stage study note (section 9.5).

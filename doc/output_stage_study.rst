@@ -1743,6 +1743,45 @@ met at tt and ff_cold, and a cut to one quarter fails it at every corner.
 Each figure pair is with the low and the high MIM extreme.
 
 
+9.5  Point D with the refitted spiral model
+------------------------------------------
+
+The crowding sections of the spiral model were fitted again to a filament
+computation carried to converged cross-sections (report "Spiral inductors
+and their model", section 4.4). The loss of point D's two spirals at
+2.45 GHz rises by 4.0 % to 6.4 %, so the acceptance was run again on the
+refitted model (``study.py accept
+benches/study/output_stage/points/attempt4_search.toml
+build/study/output_stage/attempt4_accept_refit.json``, 200 periods). The
+figures at ss_hot are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM extreme
+     - Output power
+     - PAE estimate
+     - Stress
+   * - mim_low
+     - 13.48 dBm
+     - 30.9 %
+     - 0.896
+   * - mim_high
+     - 13.59 dBm
+     - 29.4 %
+     - 0.892
+
+The PAE keeps 2.4 points of margin over the 27 % of the acceptance, and the
+stress stays at 0.940 or below at every corner, 0.963 at the crossings and
+0.957 with the drive 15 % high. The output power at ss_hot with mim_low
+falls 0.02 dB below the acceptance's 13.5 dBm, and the gain to 18.48 dB
+against its 18.5 dB, while both stay above the specification's 13 dBm and
+18 dB. Point D therefore misses its acceptance margins by 0.02 dB on the
+refitted model. It stays the point of the sizing input until the search
+with the drawn generators' spread (the next attempt), and the miss is open
+in ``signoff/pending``.
+
+
 10  Status
 ===========
 

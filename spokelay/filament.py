@@ -23,6 +23,7 @@ class FilamentError(ValueError):
 STRIPS = 8              # across the track
 LAYERS = 3              # through the thickness
 PIECE = 10.0            # um, longest piece along a segment
+GRADING = 0.0           # 0 uniform strips; up to 1, thinner towards the edges
 FREQUENCIES = (0.0, 2.45e9, 7.35e9)
 
 # Bottom faces in um above the substrate, read off the kit's layer stack
@@ -90,8 +91,22 @@ def frequencies(values):
     return found
 
 
+def strip_edges(width, strips, grading=GRADING):
+    """Strip edges across a track of width um, centre at 0.
+
+    u runs evenly from -1 to 1 and an edge sits at
+    w/2 ((1 - g) u + g sin(pi u / 2)). With many strips, those at the
+    edges tend to 1 - g times and those at the centre to 1 + g (pi/2 - 1)
+    times the mean width."""
+    strips = whole(strips, "strips")
+    if not (isinstance(grading, (int, float)) and math.isfinite(grading) and 0 <= grading < 1):
+        raise FilamentError(f"grading must be at least 0 and under 1, got {grading!r}")
+    u = np.linspace(-1.0, 1.0, strips + 1)
+    return width / 2 * ((1 - grading) * u + grading * np.sin(np.pi * u / 2))
+
+
 def discretise(path, cuts, strips=STRIPS, layers=LAYERS, piece=PIECE,
-               rsh_rppd=inductor.RPPD_RANGE[1], temperature=inductor.TNOM):
+               rsh_rppd=inductor.RPPD_RANGE[1], temperature=inductor.TNOM, grading=GRADING):
     """Filaments and nodes of a path from LA to LB.
 
     cuts holds the TopVia2 count of each layer change along the path, in
@@ -131,11 +146,12 @@ def discretise(path, cuts, strips=STRIPS, layers=LAYERS, piece=PIECE,
         along = np.array([x1 - x0, y1 - y0]) / segment.length
         normal = np.array([-along[1], along[0]])
         count = max(1, math.ceil(segment.length / piece - 1e-9))
-        strip = segment.width / strips
+        edges = strip_edges(segment.width, strips, grading)
+        strip = np.repeat(np.diff(edges), layers)
         layer = metal / layers
 
         # one bar per strip and layer, on a common grid of piece ends
-        offsets = (np.arange(strips) + 0.5) * strip - segment.width / 2
+        offsets = (edges[:-1] + edges[1:]) / 2
         heights = BOTTOM[segment.layer] + (np.arange(layers) + 0.5) * layer
         lateral = np.repeat(offsets, layers)
         vertical = np.tile(heights, strips)
@@ -146,10 +162,9 @@ def discretise(path, cuts, strips=STRIPS, layers=LAYERS, piece=PIECE,
             shift = lateral[:, None] * normal[None, :]
             start.append(np.column_stack([a + shift, vertical]))
             end.append(np.column_stack([b + shift, vertical]))
-            width.append(np.full(bars, strip))
+            width.append(strip)
             thickness.append(np.full(bars, layer))
-            resistance.append(np.full(bars, sheet * metal / layer * segment.length / count
-                                      / strip))
+            resistance.append(sheet * metal / layer * segment.length / count / strip)
             branch.append(np.tile([node, node + 1], (bars, 1)))
             node += 1
 
@@ -201,13 +216,13 @@ def landing_cuts(gds_path, cell_name, path):
 
 
 def from_layout(gds_path, cell_name, strips=STRIPS, layers=LAYERS, piece=PIECE,
-                rsh_rppd=inductor.RPPD_RANGE[1], temperature=inductor.TNOM):
+                rsh_rppd=inductor.RPPD_RANGE[1], temperature=inductor.TNOM, grading=GRADING):
     try:
         path = greenhouse.segments(gds_path, cell_name)
         cuts = landing_cuts(gds_path, cell_name, path)
     except greenhouse.GreenhouseError as error:
         raise FilamentError(str(error)) from None
-    return discretise(path, cuts, strips, layers, piece, rsh_rppd, temperature)
+    return discretise(path, cuts, strips, layers, piece, rsh_rppd, temperature, grading)
 
 
 # ------------------------------------------------------------------------------
@@ -453,7 +468,10 @@ def solve(network, frequency, inductances=None):
     else:
         impedance = inductances * (1j * omega)
         impedance[np.diag_indices(network.size)] += network.resistance
-        factors = scipy.linalg.lu_factor(impedance, overwrite_a=True, check_finite=False)
+
+        # the matrix is symmetric, so its transpose is the same matrix in
+        # Fortran order, which LAPACK factors in place without a copy
+        factors = scipy.linalg.lu_factor(impedance.T, overwrite_a=True, check_finite=False)
         flow = scipy.linalg.lu_solve(factors, nodes.T.astype(complex), check_finite=False)
     admittance = nodes @ flow
     for a, b, ohm in network.vias:
@@ -489,6 +507,8 @@ def main(argv=None):
     parser.add_argument("--strips", type=int, default=STRIPS, help="filaments across the track")
     parser.add_argument("--layers", type=int, default=LAYERS, help="filaments through the metal")
     parser.add_argument("--piece", type=float, default=PIECE, help="longest piece, um")
+    parser.add_argument("--grading", type=float, default=GRADING,
+                        help="0 uniform strips; up to 1, thinner at the edges")
     parser.add_argument("--freq", type=float, nargs="+", default=list(FREQUENCIES), help="Hz")
     parser.add_argument("--rsh-rppd", type=float, default=inductor.RPPD_RANGE[1])
     parser.add_argument("--temp", type=float, default=inductor.TNOM, help="degrees C")
@@ -496,7 +516,7 @@ def main(argv=None):
     began = time.perf_counter()
     try:
         network = from_layout(args.gds, args.cell, args.strips, args.layers, args.piece,
-                              args.rsh_rppd, args.temp)
+                              args.rsh_rppd, args.temp, args.grading)
         results = impedance(network, args.freq)
     except (FilamentError, inductor.InductorError) as error:
         print(f"filament: {error}", file=sys.stderr)

@@ -53,13 +53,14 @@ SUBSTRATE_DEPTH = 50e-6
 EPS_SI = 11.7 * EPS0
 
 # Current crowding across the track and skin depth through it, as two
-# resistor-inductor sections fitted to the project's filament computation of
-# the drawn spirals by benches/spiral/fit_crowding.py. Each section adds
+# resistor-inductor sections fitted by benches/spiral/fit_crowding.py to the
+# project's filament computation of the drawn spirals, carried to converged
+# cross-sections (benches/spiral/correct_grid.py). Each section adds
 # R_dc A a in parallel with an inductor whose pole sits at p times the
 # track's crowding frequency f_c = sheet / (2 pi mu0 w), where
 # A = (1 + turns (n - 1)) (1 + fill rho) (w / (w + s))^spacing.
-CROWDING = {"turns": 0.3343, "fill": -1.1037, "spacing": 0.7081,
-            "sections": ((0.3232, 17.9854), (0.4878, 55.1471))}
+CROWDING = {"turns": 0.3019, "fill": -1.1323, "spacing": 0.4526,
+            "sections": ((0.5864, 23.9282), (1.8708, 187.2706))}
 
 
 # ------------------------------------------------------------------------------

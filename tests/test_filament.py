@@ -221,9 +221,10 @@ def test_feed_spiral_at_dc_meets_the_review(feed):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "found 1.679 nH and 1.380 ohm at 2.45 GHz against the review's 1.628 nH and "
-    "1.586 ohm (L 3.2 % high, R 13 % low); 16 and 24 strips give 1.407 and 1.413 ohm, "
-    "so refinement does not close it; at DC 1.732 nH and 1.003 ohm agree"))
+    "listed miss: at 8 x 3 filaments found 1.679 nH and 1.380 ohm at 2.45 GHz against "
+    "the review's 1.628 nH and 1.586 ohm (L 3.2 % high, R 13 % low); the refinement "
+    "study converges to 1.6765 nH and 1.434 ohm, so refinement does not close it; at DC "
+    "1.732 nH and 1.003 ohm agree"))
 def test_feed_spiral_at_2g45_meets_the_review(feed):
     inductance, resistance = REVIEW[2.45e9]
     assert feed[2.45e9].inductance == pytest.approx(inductance, rel=0.02)
@@ -254,6 +255,42 @@ def test_missing_and_garbled_layouts_fail(tmp_path, root):
 def test_bad_refinement_fails(strips, layers, piece, message):
     with pytest.raises(FilamentError, match=message):
         filament.discretise([Segment((0, 0), (0, 10), "TopMetal2", 2.0)], [], strips, layers, piece)
+
+
+# ------------------------------------------------------------------------------
+# Graded strips
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("strips", [1, 2, 8, 48])
+def test_graded_strips_span_the_track(strips):
+    edges = filament.strip_edges(20.0, strips, 0.8)
+    assert edges[0] == pytest.approx(-10.0) and edges[-1] == pytest.approx(10.0)
+    assert np.all(np.diff(edges) > 0)
+    assert np.allclose(edges, -edges[::-1])
+
+
+def test_graded_strips_are_thinner_at_the_edges():
+    widths = np.diff(filament.strip_edges(20.0, 480, 0.8))
+    mean = 20.0 / 480
+    assert widths[0] == pytest.approx(mean * 0.2, rel=0.03)
+    assert widths[240] == pytest.approx(mean * (1 + 0.8 * (math.pi / 2 - 1)), rel=0.01)
+    assert np.allclose(np.diff(filament.strip_edges(20.0, 8, 0.0)), 2.5)
+
+
+def test_graded_bar_keeps_its_dc_resistance():
+    bar = [Segment((0, 0), (0, 100), "TopMetal2", 20.0)]
+    uniform = filament.impedance(filament.discretise(bar, [], 8, 3), [0.0])[0]
+    graded = filament.impedance(filament.discretise(bar, [], 8, 3, grading=0.8), [0.0])[0]
+    assert graded.resistance == pytest.approx(SHEET_TM2 * 100 / 20, rel=1e-9)
+    assert graded.resistance == pytest.approx(uniform.resistance, rel=1e-9)
+    assert graded.inductance == pytest.approx(uniform.inductance, rel=1e-3)
+
+
+@pytest.mark.parametrize("grading", [-0.01, 1.0, float("nan"), "0.5"])
+def test_bad_grading_fails(grading):
+    with pytest.raises(FilamentError, match="grading must be"):
+        filament.discretise([Segment((0, 0), (0, 10), "TopMetal2", 2.0)], [], 8, 3,
+                            grading=grading)
 
 
 @pytest.mark.parametrize("piece, count", [(10.0, 1), (9.99, 2), (1e-3, 10000)])

@@ -135,13 +135,13 @@ def test_garbled_corner(bad):
 
 
 def test_crowding_hand_value():
-    # DC feed: fill 84 / 512 = 0.16406, A = (1 + 0.3343) (1 - 1.1037 * 0.16406)
-    # (20 / 22)^0.7081 = 1.3343 * 0.81892 * 0.93472 = 1.02138. f_c = 0.011 / (2 pi mu0 20 um)
-    # = 69.658 MHz. R1 = 1.0125 A 0.3232 = 0.33424 ohm, L1 = R1 / (2 pi f_c 17.9858) = 42.459 pH,
-    # R2 = 1.0125 A 0.4878 = 0.50446 ohm, L2 = R2 / (2 pi f_c 55.149) = 20.899 pH
+    # DC feed: fill 84 / 512 = 0.16406, A = (1 + 0.3019) (1 - 1.1323 * 0.16406)
+    # (20 / 22)^0.4526 = 1.3019 * 0.81423 * 0.95778 = 1.01529. f_c = 0.011 / (2 pi mu0 20 um)
+    # = 69.658 MHz. R1 = 1.0125 A 0.5864 = 0.60281 ohm, L1 = R1 / (2 pi f_c 23.9282) = 57.560 pH,
+    # R2 = 1.0125 A 1.8708 = 1.92315 ohm, L2 = R2 / (2 pi f_c 187.2706) = 23.463 pH
     (r1, l1), (r2, l2) = inductor.network(20.0, 2.0, 214.0, 2).sections
-    assert (r1, r2) == (pytest.approx(0.33424, rel=1e-3), pytest.approx(0.50446, rel=1e-3))
-    assert (l1, l2) == (pytest.approx(42.459e-12, rel=1e-3), pytest.approx(20.899e-12, rel=1e-3))
+    assert (r1, r2) == (pytest.approx(0.60281, rel=1e-3), pytest.approx(1.92315, rel=1e-3))
+    assert (l1, l2) == (pytest.approx(57.560e-12, rel=1e-3), pytest.approx(23.463e-12, rel=1e-3))
 
 
 @pytest.mark.parametrize("rppd, temp", [(286.0, 85.0), (234.0, -40.0)])
@@ -177,33 +177,33 @@ def test_wheeler_refuses_swapped_diameters():
 def test_resistance_hand_value():
     # one turn of 2 um on a 15.48 um hole: centreline 16 tan(22.5) (7.74 + 1) = 57.92 um,
     # leads 2 * 15 - 2.1 = 27.9 um; 85.82 um / 2 um * 11 mohm = 0.4720 ohm. Fill 4 / 34.96,
-    # A = (1 - 1.1037 * 0.11442) (2 / 4.1)^0.7081 = 0.52556; f_c = 696.58 MHz; the sections
-    # add 0.00295 and 0.00049 ohm at 2.45 GHz, so R_ac = 0.4754 ohm
+    # A = (1 - 1.1323 * 0.11442) (2 / 4.1)^0.4526 = 0.62899; f_c = 696.58 MHz; the sections
+    # add 0.00368 and 0.00020 ohm at 2.45 GHz, so R_ac = 0.4759 ohm
     network = inductor.network(2.0, 2.1, 15.48, 1)
     assert network.r_dc == pytest.approx(0.4720, rel=1e-3)
-    assert network.r_ac == pytest.approx(0.4754, rel=1e-3)
+    assert network.r_ac == pytest.approx(0.4759, rel=1e-3)
 
 
 def test_q_hand_value():
     # DC feed at tt. TopMetal2 1701.8 um: rings 16 tan(22.5) 256 = 1696.6, crossing
     # 22 sqrt(2) - 2 (11 + 15.971) = -22.83, leads 2 * 15 - 2 = 28. TopMetal1 60.59 um.
     # R_dc = 0.011 * 1701.8 / 20 + 0.018 * 60.59 / 20 + 2 * 1.1 / 100 = 1.0125 ohm.
-    # At 2.45 GHz the sections (test_crowding_hand_value) add 0.26495 and 0.14586 ohm,
-    # R_ac = 1.4233 ohm, and take 0.03970 nH off the current-sheet 1.72908 nH, so the
-    # series branch holds 1.6894 nH and omega L / R_ac = 26.005 / 1.4233 = 18.27
+    # At 2.45 GHz the sections (test_crowding_hand_value) add 0.41208 and 0.06552 ohm,
+    # R_ac = 1.4901 ohm, and take 0.04015 nH off the current-sheet 1.72908 nH, so the
+    # series branch holds 1.6889 nH and omega L / R_ac = 25.998 / 1.4901 = 17.45
     network = inductor.network(20.0, 2.0, 214.0, 2)
     assert network.r_dc == pytest.approx(1.0125, rel=2e-3)
-    assert network.r_ac == pytest.approx(1.4233, rel=2e-3)
+    assert network.r_ac == pytest.approx(1.4901, rel=2e-3)
     assert network.inductance == pytest.approx(1.72908e-9, rel=1e-4)
     omega = 2 * math.pi * 2.45e9
     branch = network.series() if network.c_series == 0 else \
         1 / (1 / network.series() - 1j * omega * network.c_series)
-    assert branch.imag / omega == pytest.approx(1.6894e-9, rel=1e-3)
-    assert branch.imag / branch.real == pytest.approx(18.27, rel=5e-3)
+    assert branch.imag / omega == pytest.approx(1.6889e-9, rel=1e-3)
+    assert branch.imag / branch.real == pytest.approx(17.45, rel=5e-3)
     figures = network.figures()
     # the crossing capacitance across the branch adds under 1 %
-    assert figures["series_r_ohm"] == pytest.approx(1.4233, rel=1e-2)
-    assert 0.8 * 18.27 < figures["q"] < 18.27
+    assert figures["series_r_ohm"] == pytest.approx(1.4901, rel=1e-2)
+    assert 0.8 * 17.45 < figures["q"] < 17.45
 
 
 def test_q_falls_from_ff_cold_to_ss_hot():

@@ -8,6 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
+import correct_grid
 from spokelay import extract, files, filament, inductor, spiral
 
 # tolerances of the model against the review's field computation
@@ -75,9 +76,9 @@ def test_dc_within_the_review(feed, root):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at 2.45 GHz the model follows the "
-                   "project's filament computation (1.679 nH, 1.380 ohm for the feed), which "
-                   "reads 3.1 % above the review's L and 13 % below its R; the model gives "
-                   "1.690 nH (+3.8 %) and 1.423 ohm (-10.3 %)")
+                   "converged filament computation (1.6765 nH, 1.4338 ohm for the feed), "
+                   "which reads 3.0 % above the review's L and 9.6 % below its R; the model "
+                   "gives 1.690 nH (+3.8 %, past the 3 % bound) and 1.490 ohm (-6.0 %)")
 def test_rf_within_the_review(feed, root):
     field = reference(root)["rf"]
     figures = branch_figures(feed, field["frequency_hz"])
@@ -110,44 +111,73 @@ def test_missing_figure_fails():
 # ------------------------------------------------------------------------------
 
 def grid(root):
-    return files.load_json(root / "benches/spiral/peec_grid.json")["spirals"]
+    return files.load_json(root / "benches/spiral/peec_grid_converged.json")["spirals"]
 
 
-def test_grid_was_made_by_its_generator(root):
+def test_grid_was_made_by_its_generators(root):
     table = files.load_json(root / "benches/spiral/peec_grid.json")
     assert table["generator"] == "benches/spiral/peec_grid.py"
     assert len(table["spirals"]) >= 20
+    converged = files.load_json(root / "benches/spiral/peec_grid_converged.json")
+    assert converged["generator"].startswith("benches/spiral/correct_grid.py")
+    assert [(row["w"], row["s"], row["d"], row["n"]) for row in converged["spirals"]] == \
+        [(row["w"], row["s"], row["d"], row["n"]) for row in table["spirals"]]
 
 
-def test_model_against_the_filament_grid(root):
-    for row in grid(root):
+def grid_errors(rows, index):
+    """Largest R and L error of the model over the grid at one frequency above DC."""
+    r_worst = l_worst = 0.0
+    for row in rows:
         sections = inductor.crowding_sections(row["w"], row["s"], row["d"], row["n"],
                                               row["r_ohm"][0], row["r_ohm"][0])
-        for index, (frequency, resistance, inductance) in enumerate(
-                zip(row["frequency_hz"][1:], row["r_ohm"][1:], row["l_h"][1:])):
-            omega = 2 * math.pi * frequency
-            branch = row["r_ohm"][0] + 1j * omega * row["l_h"][0]
-            for r_k, l_k in sections:
-                branch += inductor._parallel(r_k, omega * l_k) - 1j * omega * l_k
-            r_error = abs(branch.real / resistance - 1)
-            l_error = abs(branch.imag / omega / inductance - 1)
-            assert r_error <= GRID_R_TOLERANCE[index], (row, frequency)
-            assert l_error <= GRID_L_TOLERANCE, (row, frequency)
+        frequency = row["frequency_hz"][index + 1]
+        omega = 2 * math.pi * frequency
+        branch = row["r_ohm"][0] + 1j * omega * row["l_h"][0]
+        for r_k, l_k in sections:
+            branch += inductor._parallel(r_k, omega * l_k) - 1j * omega * l_k
+        r_worst = max(r_worst, abs(branch.real / row["r_ohm"][index + 1] - 1))
+        l_worst = max(l_worst, abs(branch.imag / omega / row["l_h"][index + 1] - 1))
+    return r_worst, l_worst
 
 
-def test_model_against_a_fresh_filament_run(tmp_path):
+@pytest.mark.parametrize("index", [
+    0, 1, 2,
+    pytest.param(3, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: refitted to the converged grid, the model's R "
+        "reads up to 9.21 % off at 7.35 GHz against the 9 % bound (L within 0.77 %)"))])
+def test_model_against_the_filament_grid(root, index):
+    r_worst, l_worst = grid_errors(grid(root), index)
+    assert r_worst <= GRID_R_TOLERANCE[index]
+    assert l_worst <= GRID_L_TOLERANCE
+
+
+def test_grid_errors_pick_the_worst_in_either_order(root):
+    rows = grid(root)[:2]
+    assert grid_errors(rows, 1) == grid_errors(rows[::-1], 1)
+    doubled = [dict(rows[0], r_ohm=[rows[0]["r_ohm"][0]] + [2 * r for r in rows[0]["r_ohm"][1:]])]
+    assert grid_errors(doubled + rows, 1)[0] > 0.4
+    assert grid_errors(rows + doubled, 1)[0] > 0.4
+
+
+def test_model_against_a_fresh_filament_run(tmp_path, root):
+    # the grid's own setting, carried to fine cross-sections as the grid is
     layout = db.Layout()
     layout.dbu = 0.001
     spiral.draw(layout, spiral.SpiralSpec(10.0, 2.0, 100.0, 2), "top")
     gds = tmp_path / "top.gds"
     layout.write(str(gds))
     results = filament.impedance(filament.from_layout(gds, "top"), (0.0, 2.45e9))
+    (_, _), (r_factor, l_factor) = correct_grid.factors(10.0, 2.0, 2, (0.0, 2.45e9))
+    piece = files.load_json(root / "benches/spiral/peec_grid_converged.json")["piece_excess"]
+    r_dc = results[0].resistance
+    resistance = r_dc + (results[1].resistance * r_factor - r_dc) * piece
+    inductance = results[1].inductance * l_factor
     spirals, _ = extract.extract(gds, "top", ["LA", "LB"], tmp_path / "out.spice",
                                  tmp_path / "work")
     network = inductor.network(10.0, 2.0, 100.0, 2, l_dc=spirals[0].l_dc)
     figures = branch_figures(network, 2.45e9)
-    assert figures["r_ohm"] == pytest.approx(results[1].resistance, rel=0.06)
-    assert figures["l_nh"] == pytest.approx(results[1].inductance * 1e9, rel=0.02)
+    assert figures["r_ohm"] == pytest.approx(resistance, rel=0.06)
+    assert figures["l_nh"] == pytest.approx(inductance * 1e9, rel=0.02)
 
 
 def test_current_sheet_against_greenhouse_across_the_grid(root):

@@ -12,7 +12,7 @@ from spokelay import files, inductor
 
 
 def test_crowding_constants_are_the_fit(root):
-    rows = files.load_json(root / "benches/spiral/peec_grid.json")["spirals"]
+    rows = files.load_json(root / "benches/spiral/peec_grid_converged.json")["spirals"]
     fitted = fit_crowding.pack(fit_crowding.fit(rows))
     assert fitted == pytest.approx(fit_crowding.pack(inductor.CROWDING), rel=2e-4)
 

@@ -17,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from spokelay import filament, files, greenhouse, inductor, kit, spiral  # noqa: E402
 
+import correct_grid  # noqa: E402
+
 FREQUENCY = inductor.FREQUENCY
 
 KIT_L_NH = 0.033303     # kit PCell estimate for w 2, s 2.1, one turn
@@ -90,6 +92,7 @@ def main(argv=None):
         print(f"model_table: {error}", file=sys.stderr)
         return 1
 
+    piece = files.load_json(Path(__file__).with_name("peec_grid_converged.json"))["piece_excess"]
     rows = []
     for row in sizes:
         path = draw(row, workdir)
@@ -104,7 +107,14 @@ def main(argv=None):
                                        measured.space)
         field = filament.impedance(filament.from_layout(path, row["name"]), (0.0, FREQUENCY))
         model = inductor.from_measured(measured, l_dc=partial).series(FREQUENCY, crossing=False)
-        rows.append((row, figures, wheeler, sheet, partial, field, model))
+
+        # the grid's setting carried to converged cross-sections and pieces
+        (_, _), (r_factor, l_factor) = correct_grid.factors(
+            measured.width, measured.space, measured.turns, (0.0, FREQUENCY))
+        r_dc = field[0].resistance
+        converged = (r_dc + (field[1].resistance * r_factor - r_dc) * piece,
+                     field[1].inductance * l_factor)
+        rows.append((row, figures, wheeler, sheet, partial, field, model, converged))
 
     print("Corner figures at 2.45 GHz, LA driven, LB and substrate grounded, with the drawn")
     print("path's DC inductance as the extraction gives it")
@@ -118,17 +128,20 @@ def main(argv=None):
     print()
     print("DC inductance in nH at tt: Wheeler, fitted current sheet, Greenhouse sum, filaments")
     print(f"{'spiral':<13} {'Wheeler':>8} {'sheet':>8} {'Greenhouse':>11} {'filament':>9}")
-    for row, _, wheeler, sheet, partial, field, _ in rows:
+    for row, _, wheeler, sheet, partial, field, _, _ in rows:
         print(f"{row['name']:<13} {wheeler * 1e9:8.4f} {sheet * 1e9:8.4f} {partial * 1e9:11.4f} "
               f"{field[0].inductance * 1e9:9.4f}")
 
     print()
-    print("Series branch at 2.45 GHz and tt, no crossing capacitance: model against filaments")
-    print(f"{'spiral':<13} {'L model':>8} {'L field':>8} {'R model':>8} {'R field':>8}")
-    for row, _, _, _, _, field, model in rows:
+    print("Series branch at 2.45 GHz and tt, no crossing capacitance: model against filaments,")
+    print("at the grid's setting (8 x 3, 10 um) and carried to converged sections")
+    print(f"{'spiral':<13} {'L model':>8} {'L field':>8} {'L conv':>8} {'R model':>8} "
+          f"{'R field':>8} {'R conv':>8}")
+    for row, _, _, _, _, field, model, converged in rows:
         omega = 2 * math.pi * FREQUENCY
         print(f"{row['name']:<13} {model.imag / omega * 1e9:8.4f} "
-              f"{field[1].inductance * 1e9:8.4f} {model.real:8.4f} {field[1].resistance:8.4f}")
+              f"{field[1].inductance * 1e9:8.4f} {converged[1] * 1e9:8.4f} {model.real:8.4f} "
+              f"{field[1].resistance:8.4f} {converged[0]:8.4f}")
     print()
     print(f"kit PCell estimate for w 2, s 2.1, one turn: {KIT_L_NH:.4f} nH, {KIT_R_OHM:.4f} ohm")
     gds = kit_pcell(workdir)

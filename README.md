@@ -67,6 +67,7 @@ The package and the design files are laid out as below.
 | `spokelay/inductor.py` | spiral geometry read back from the GDS, the inductor model (drawn-path or current-sheet DC inductance, crowding sections, corner and temperature) and the `inductor2` subcircuit |
 | `spokelay/greenhouse.py` | second method: partial self and mutual inductances of the drawn segments |
 | `spokelay/filament.py` | filament (PEEC) network of the drawn path, strips across and layers through each track: R and L against frequency |
+| `spokelay/section.py` | two-dimensional cross-section R and L of rectangular bars, the converged reference of the filament computation |
 | `spokelay/extract.py` | extraction of a cell that holds spirals or isolated wells: Magic on the wiring, the spiral model between the spiral's nets, the kit's isolbox between the well's nets |
 | `design/models/` | generated `inductor2` subcircuit, included by sign-off |
 | `design/classe_pa/` | sizing input and its generated table, sizes, layout script and xschem schematic of `classe_switch` |
@@ -75,7 +76,7 @@ The package and the design files are laid out as below.
 | `benches/gate/` | lumped gate resistance of an extracted cell |
 | `benches/wiring/` | lumped drain, source and mid wiring resistance of the extracted switch cell, its scaling rule and the sizes of the grown cells that check it (`make wiring`, report "Drain, source and mid wiring of the switch cell") |
 | `benches/wells/` | AC bench of the isolated-well junction of an extracted cell |
-| `benches/spiral/` | AC bench of the DC-feed spiral, the filament grid and the fits behind the inductor model, and the figures of the report "Spiral inductors and their model" |
+| `benches/spiral/` | AC bench of the DC-feed spiral, the filament grid carried to converged cross-sections, the fits behind the inductor model, the exact cases and the refinement study of the filament computation, and the figures of the report "Spiral inductors and their model" |
 | `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point with its full bench, search and acceptance (`output_stage/`, report "Output-stage operating point study") |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
