@@ -14,14 +14,14 @@ GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds build/gds/s
               build/gds/iso_ring.gds build/gds/mim_array.gds
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice \
               build/netlist/spiral_feed.spice build/netlist/iso_ring.spice \
-              build/netlist/mim_array.spice
+              build/netlist/mim_array.spice build/netlist/gate_generators.spice
 MOSCOPIES  := build/gds/classe_switch_mos_copy.gds build/gds/iso_ring_mos_copy.gds \
               build/netlist/classe_switch_mos_copy.spice build/netlist/iso_ring_mos_copy.spice
 EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring.spice \
               build/extracted_own/classe_switch.spice
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
-        check-wells cost wiring clean
+        check-wells cost wiring enable enable-fault levels clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -181,6 +181,36 @@ cost: build
 	    --periods 4 --workdir build/cost/run_rc | tee build/cost/rc.txt
 	$(PYTHON) benches/cost/cost_per_period.py build/cost/classe_switch_c.spice \
 	    --periods 10 --workdir build/cost/run_c | tee build/cost/c.txt
+
+# ------------------------------------------------------------------------------
+# Enable bench and gate generator levels (outside CI)
+# ------------------------------------------------------------------------------
+
+ENABLE := benches/enable/enable_bench.py
+
+# EN step at the three corners and both MIM extremes, then at the crossings
+enable: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/enable/corners.json --workdir build/enable/corners
+	$(PYTHON) $(ENABLE) build/enable/crossings.json --workdir build/enable/crossings \
+	    --corners slow_cold,fast_hot_low,fast_cold_high,slow_best_pass,fast_worst_pass \
+	    --mims mim_low
+
+# the tenfold enable-path capacitor on a copy of the schematic, every corner
+FAULTED := build/enable_fault
+enable-fault: $(VENV)/installed
+	rm -rf $(FAULTED) && mkdir -p $(FAULTED)/design/classe_pa $(FAULTED)/home/.xschem
+	cp $(DESIGN)/gate_generators.sch $(FAULTED)/design/classe_pa/
+	cd $(FAULTED) && patch -p1 < $(CURDIR)/tests/faults/enable_cap_tenfold.patch
+	HOME=$(CURDIR)/$(FAULTED)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(FAULTED) \
+	    -N gate_generators.spice $(FAULTED)/design/classe_pa/gate_generators.sch \
+	    > $(FAULTED)/xschem.log 2>&1
+	$(PYTHON) $(ENABLE) build/enable/fault.json --generators $(FAULTED)/gate_generators.spice \
+	    --workdir build/enable/fault --window-ns 1500
+
+# steady gate levels over the supply range at every corner and crossing
+levels: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/enable/levels.json --levels --workdir build/enable/levels
 
 # ------------------------------------------------------------------------------
 # Wiring resistance of the switch cell and of the cell grown by rows (outside CI)

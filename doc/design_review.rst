@@ -75,7 +75,11 @@ architecture of the project.
        one hv cascode no point meets stress and PAE together. With an lv
        cascode under the hv cascode, point C meets both with ideal gate
        sources (report "Output-stage operating point study", section 5). Its
-       hv gate sits above the drain peak, so its bias is not designed yet.
+       hv gate sits above the drain peak, so it is pumped from the switch
+       gate by a Cockcroft-Walton ladder and held by a PMOS clamp (report
+       "Cascode gate generators and enable sequence", section 1.3). The
+       stage with the generators in place waits for the stage schematic
+       (row ``review:DR3``).
    * - DR4
      - The spiral model followed neither corner nor temperature. TopMetal2
        reaches 17.7 mohm/sq at ss_hot against the 11 mohm/sq assumed, about
@@ -93,11 +97,11 @@ architecture of the project.
        model takes the drawn path's Greenhouse sum and crowding sections
        fitted to the project's filament computation, with the comparisons of
        the report "Spiral inductors and their model", section 4
-       (``tests/test_inductor_field.py``). Against the field computation of
-       the review it meets DC and misses 2.45 GHz by +3.8 % in L and -10.3 %
-       in R, two listed misses. The output-stage study still budgets its
-       spirals with its provisional model, which is its own pending row
-       (study:spiral_model).
+       (``tests/test_inductor_field.py``), carried to converged
+       cross-sections (section 4.4 of that report). Against the field
+       computation of the review it meets DC and R at 2.45 GHz and misses L
+       at 2.45 GHz by +3.8 %, a listed miss. The output-stage study runs its
+       spirals on this model.
    * - DR5
      - The enable bench took its settled value from the end of its own 450 ns
        window, so it could never report more than about 357 ns. A design of
@@ -109,7 +113,15 @@ architecture of the project.
        the faulted design (section 3.7).
      - Bench test on a synthetic envelope of known tau. The tenfold
        enable-path fault.
-     - Open, step 4 (enable bench).
+     - Covered on the gate generators. ``tests/test_envelope.py`` holds the
+       settle reading against a synthetic envelope of known tau, and
+       ``benches/enable/enable_bench.py`` takes its reference from a
+       settled run of the same corner with EN high from the start (report
+       "Cascode gate generators and enable sequence", section 2). The
+       review's figures hold for an output power that rises as a single
+       pole. For an amplitude that rises so, tau 200 ns settles in 444 ns
+       and reads 319 ns against its own window end. The sign-off enable
+       bench on the stage waits for the stage schematic.
    * - DR6
      - A tenfold enable-path capacitor was not sure to fail. If the cascode
        gate RC set start-up, tau moved from 3 ns to 30 ns and still passed,
@@ -119,7 +131,12 @@ architecture of the project.
      - The enable-path capacitor is a named bias filter with a tau of about
        15 ns to 100 ns (sections 2.5, 3.4).
      - Tenfold fault on the schematic and on the extracted block.
-     - Open, step 4 (schematic faults) and step 5 (block faults).
+     - Tried on the schematic of the gate generators. The filter is 40 kohm
+       and 1 pF, and its tenfold capacitor fails the settle row at every
+       corner (report "Cascode gate generators and enable sequence",
+       section 6, and ``tests/test_enable_bench.py``). The fault on the
+       stage and on the extracted block waits for them
+       (``fault:enable_cap_tenfold``).
    * - DR7
      - Halving the shunt MIM moves PAE by only about half a point, because
        output power rises as efficiency falls. A MIM large enough to trip the
@@ -399,7 +416,13 @@ each.
        gate is in its window, and the lv gate is released after the swing
        has decayed.
      - The enable bench and the burst-end run of the gate generators.
-     - Open until the generators are drawn (row ``review:AR4``).
+     - The drive starts from the enable-path filter only once the lv gate
+       has passed 0.8 V, and ``make enable`` reads a start-up stress of
+       0.930 at most at the three corners with both MIM extremes and 0.977
+       at the fast-cold 1.26 V crossing (report "Cascode gate generators
+       and enable sequence", section 3; ``tests/test_enable_bench.py`` in
+       CI).
+       The burst-end release is open (row ``review:AR4``).
    * - AR5
      - The hv gate window at point C is about 0.1 V wide, and a gate that
        follows the drain amplitude or the supply leaves it at ff_cold or at
@@ -408,10 +431,11 @@ each.
      - Regulated generators whose spread lies inside the window that the
        search states for each gate.
      - The generators swept over supply, corners and crossings.
-     - Open until the generators are drawn (row ``review:AR5``). Point D's
-       windows are under 0.14 V wide about 2.86 V on the hv gate and at
-       least 1.2 V to 1.45 V on the lv gate, both limited by the output
-       power margin (study report, section 9.4).
+     - Swept by ``make levels`` (report "Cascode gate generators and enable
+       sequence", section 4). The hv gate leaves 2.70 V to 3.00 V at
+       slow_cold and at fast_hot, and the lv gate, held at VDD, lies under
+       1.23 V at a supply of 1.2 V or less (rows ``review:AR5``,
+       ``study:hv_gate_window``, ``study:lv_gate_window``).
    * - AR6
      - The switch gate peaks at exactly 1.5 V, and a fixed-bias preamplifier
        gives 1.3 to 1.7 times the amplitude at ff_cold.
@@ -448,7 +472,11 @@ each.
      - The generators are held to the stack's ratings and the stress reader
        reads the PMOS cards.
      - The stress reader's PMOS tests and the generator benches.
-     - Open until the generators are drawn (row ``review:AR9``).
+     - Covered. The stress reader holds each PMOS to its own card
+       (``tests/test_stress.py``), and the enable bench reads every
+       generator device with the stack. The discharge NMOS M8 is the
+       generators' most stressed device, at up to 0.93 of its drain-body
+       rating at the corners at start-up.
 
 
 5  Random draw of the own checks

@@ -27,10 +27,16 @@ class StressError(ValueError):
 DEVICES = {
     "sg13_lv_nmos": "lv",
     "sg13_hv_nmos": "hv",
+    "sg13_lv_pmos": "lv",
+    "sg13_hv_pmos": "hv",
 }
 
-# kit MOS with no rating read here, refused so that none goes unjudged
-UNRATED = {"sg13_lv_pmos", "sg13_hv_pmos"}
+# The ESD clamps are MOS with two ports and no d g s b to judge, so they are
+# refused rather than passed over.
+UNRATED = {"nmoscl_2", "nmoscl_4"}
+
+# any other name of this form is a MOS the kit does not have
+MOS_NAME = re.compile(r"[np]mos", re.IGNORECASE)
 
 PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
 
@@ -198,7 +204,8 @@ def ratings(device, folder=None):
         if above:
             headers.append(above[-1])
 
-    # The lv headers state 1.5 V against 1.6 V on the cards, so the least wins.
+    # The lv headers state 1.5 V against 1.6 V on the cards of both NMOS and
+    # PMOS, so the least wins.
     if not headers:
         raise StressError(f"{folder}: no 'Maximum drain-source voltage' header for {device}")
     limits["ds"] = min(limits["ds"], min(headers))
@@ -304,6 +311,17 @@ def read_netlist(path, seen=None):
             globals_.update(more_globals)
             continue
 
+        # The kit MOS are subcircuits, which ngspice places only as X. An M
+        # line naming one, as the kit's LVS netlists do, is refused because it
+        # would otherwise go unjudged.
+        if keyword.startswith("m"):
+            head = re.split(r"\s+\S+\s*=", line, maxsplit=1)[0].split()
+            model = head[-1].lower()
+            if MOS_NAME.search(model):
+                raise StressError(f"{where}: {model} placed as {head[0]}, but the kit MOS "
+                                  f"are subcircuits and are read only as X instances")
+            continue
+
         # subcircuit instances
         if keyword.startswith("x"):
             head = re.split(r"\s+(params:|\S+\s*=)", line, maxsplit=1, flags=re.IGNORECASE)[0].split()
@@ -382,6 +400,9 @@ def devices(netlist, prefix="", ports=None):
                 found.append(Device(full, instance.model, *nodes))
                 continue
             subcircuit = subcircuits.get(instance.model)
+            if subcircuit is None and MOS_NAME.search(instance.model):
+                raise StressError(f"{instance.where}: no rating for device '{instance.model}' "
+                                  f"(rated devices: {', '.join(DEVICES)})")
             if subcircuit is None:
                 continue
             if instance.model in stack:

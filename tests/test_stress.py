@@ -18,7 +18,10 @@ SPECIFICATION = {
     "sg13_hv_nmos": (3.0, 3.0, 3.0, 3.0, 1.6, 1.6),
 }
 
-LENGTH = {"sg13_lv_nmos": "0.13u", "sg13_hv_nmos": "0.45u"}
+LENGTH = {"sg13_lv_nmos": "0.13u", "sg13_hv_nmos": "0.45u",
+          "sg13_lv_pmos": "0.13u", "sg13_hv_pmos": "0.45u"}
+
+PMOS = ("sg13_lv_pmos", "sg13_hv_pmos")
 
 
 def write_netlist(tmp_path, lines, name="bench.sp"):
@@ -49,6 +52,36 @@ def kit_copy(tmp_path):
     return folder
 
 
+def card_text_limits(device):
+    """Ratings searched out of the card text, without the reader.
+
+    Each limit is the least over the dc and rf cards, and VDS_MAX is lowered
+    to the least header of the corner file and above each card."""
+    family = device.split("_")[1]
+    folder = stress.model_folder()
+    text = (folder / f"sg13g2_mos{family}_parm.lib").read_text()
+    header = re.compile(r"Maximum drain-source voltage:\s*([0-9.]+)")
+    headers = [float(v) for v in header.findall((folder / f"cornerMOS{family}.lib").read_text())]
+    limits = {}
+    for suffix in ("_psp ", "_psp_rf "):
+        start = text.index(".model " + device.replace("sg13_", "sg13g2_") + suffix)
+        end = text.find(".model", start + 1)
+        card = text[start:] if end < 0 else text[start:end]
+        headers.append(float(header.findall(text[:start])[-1]))
+        for pair, key in stress.CARD_LIMITS.items():
+            value = float(re.search(rf"\b{key}\s*=\s*([0-9.]+)\s", card).group(1))
+            limits[pair] = min(value, limits.get(pair, value))
+    limits["ds"] = min(limits["ds"], min(headers))
+    return limits
+
+
+def replace_in_card(path, card, old, new):
+    text = path.read_text()
+    start = text.index(f".model {card} ")
+    at = text.index(old, start)
+    path.write_text(text[:at] + new + text[at + len(old):])
+
+
 # ------------------------------------------------------------------------------
 # Ratings read from the kit
 # ------------------------------------------------------------------------------
@@ -66,6 +99,40 @@ def test_header_sets_the_lv_drain_source_rating(tmp_path):
         path.write_text(path.read_text().replace("drain-source voltage:         1.5",
                                                  "drain-source voltage:         1.7"))
     assert stress.ratings("sg13_lv_nmos", folder)["ds"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("device", PMOS)
+def test_pmos_ratings_match_the_card_text(device):
+    assert stress.ratings(device) == pytest.approx(card_text_limits(device))
+    assert stress.rating_table()[device] == pytest.approx(card_text_limits(device))
+
+
+def test_lv_pmos_header_is_tighter_than_its_card():
+    limits = card_text_limits("sg13_lv_pmos")
+    assert limits["ds"] < min(limits[pair] for pair in stress.PAIRS if pair != "ds")
+    assert stress.ratings("sg13_lv_pmos")["ds"] == pytest.approx(limits["ds"])
+
+
+def test_header_above_the_pmos_card_sets_its_rating(tmp_path):
+    # only the header above the lv PMOS cards drops, so the NMOS keeps 1.5 V
+    folder = kit_copy(tmp_path)
+    path = folder / "sg13g2_moslv_parm.lib"
+    text = path.read_text()
+    stated = "drain-source voltage:         1.5"
+    header = text.rindex(stated, 0, text.index(".model sg13g2_lv_pmos_psp "))
+    path.write_text(text[:header] + stated.replace("1.5", "1.4") + text[header + len(stated):])
+    assert stress.ratings("sg13_lv_pmos", folder)["ds"] == pytest.approx(1.4)
+    assert stress.ratings("sg13_lv_nmos", folder)["ds"] == pytest.approx(1.5)
+
+
+def test_pmos_card_sets_the_rating_under_a_higher_header(tmp_path):
+    folder = kit_copy(tmp_path)
+    for name in ("cornerMOSlv.lib", "sg13g2_moslv_parm.lib"):
+        path = folder / name
+        path.write_text(path.read_text().replace("drain-source voltage:         1.5",
+                                                 "drain-source voltage:         1.7"))
+    assert stress.ratings("sg13_lv_pmos", folder)["ds"] == pytest.approx(1.6)
+    assert stress.ratings("sg13_hv_pmos", folder)["ds"] == pytest.approx(3.0)
 
 
 def test_disagreeing_cards_give_the_least(tmp_path):
@@ -105,6 +172,44 @@ def test_device_without_a_card_fails(tmp_path):
         stress.ratings("sg13_lv_nmos", folder)
 
 
+@pytest.mark.parametrize("device, card", [
+    ("sg13_lv_pmos", "sg13g2_lv_pmos_psp"),
+    ("sg13_lv_pmos", "sg13g2_lv_pmos_psp_rf"),
+    ("sg13_hv_pmos", "sg13g2_hv_pmos_psp"),
+    ("sg13_hv_pmos", "sg13g2_hv_pmos_psp_rf"),
+])
+def test_pmos_without_a_card_fails(tmp_path, device, card):
+    folder = kit_copy(tmp_path)
+    path = folder / f"sg13g2_mos{device.split('_')[1]}_parm.lib"
+    path.write_text(path.read_text().replace(f".model {card} ", ".model other "))
+    with pytest.raises(stress.StressError, match=f"no .model card {card} for {device}"):
+        stress.ratings(device, folder)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("1.6.0", "not a number"),
+    ("1,6", "not a number"),
+    ("'1.6'", "not a number"),
+    ("0", "VGB_MAX = 0.0"),
+    ("-1.6", "VGB_MAX = -1.6"),
+])
+def test_garbled_pmos_limit_fails(tmp_path, value, message):
+    folder = kit_copy(tmp_path)
+    path = folder / "sg13g2_moshv_parm.lib"
+    replace_in_card(path, "sg13g2_hv_pmos_psp_rf", "VGB_MAX = 3.0", f"VGB_MAX = {value}")
+    with pytest.raises(stress.StressError, match=re.escape(message)):
+        stress.ratings("sg13_hv_pmos", folder)
+    assert stress.ratings("sg13_hv_nmos", folder)["gb"] == pytest.approx(3.0)
+
+
+def test_pmos_card_without_a_limit_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    path = folder / "sg13g2_moslv_parm.lib"
+    replace_in_card(path, "sg13g2_lv_pmos_psp", "VSB_MAX", "XVSB_MAX")
+    with pytest.raises(stress.StressError, match="card sg13g2_lv_pmos_psp has no VSB_MAX"):
+        stress.ratings("sg13_lv_pmos", folder)
+
+
 def test_device_without_a_subcircuit_fails(tmp_path):
     folder = kit_copy(tmp_path)
     for name in ("sg13g2_moslv_mod.lib", "sg13g2_moslv_mod_mismatch.lib"):
@@ -135,7 +240,7 @@ def test_missing_header_fails(tmp_path):
         stress.ratings("sg13_lv_nmos", folder)
 
 
-@pytest.mark.parametrize("device", ["sg13_lv_pmos", "nmos_x"])
+@pytest.mark.parametrize("device", ["sg13_lv_pmos2", "rfpmos", "nmoscl_2", "nmos_x"])
 def test_unknown_device_fails(device):
     with pytest.raises(stress.StressError, match="no rating for device"):
         stress.ratings(device)
@@ -182,6 +287,24 @@ def test_flat_extracted_names():
     ]
 
 
+@pytest.mark.parametrize("ports, vdd", [({"VSS": "0"}, "vdd"), ({"VSS": "0", "VDD": "vdd_io"}, "vdd_io")])
+def test_pmos_cell_names(ports, vdd):
+    found = stress.devices(CASES / "stress_pmos_cell.spice", "xdut.", ports)
+    assert as_tuples(found) == [
+        ("xdut.xm1", "sg13_lv_pmos", "xdut.enb", "en", vdd, vdd),
+        ("xdut.xm2", "sg13_lv_nmos", "xdut.enb", "en", "0", "0"),
+        ("xdut.xm3", "sg13_hv_pmos", "gc", "xdut.enb", "xdut.top", vdd),
+        ("xdut.xm4", "sg13_hv_nmos", "gc", "xdut.enb", "0", "0"),
+    ]
+
+
+def test_pmos_body_on_a_global_node(tmp_path):
+    lines = [".global vdd", "xa out in cell", ".subckt cell y a",
+             "xm1 y a vdd vdd sg13_hv_pmos w=1u l=0.45u", ".ends"]
+    found = stress.devices(write_netlist(tmp_path, lines))
+    assert as_tuples(found) == [("xa.xm1", "sg13_hv_pmos", "out", "in", "vdd", "vdd")]
+
+
 def test_saved_vectors_leave_out_ground():
     vectors = stress.saved_vectors(CASES / "stress_two_level.spice", "xdut.", {"VSS": "0"})
     assert vectors == ["v(xdut.x1.mid)", "v(g)", "v(d)", "v(gc)", "v(xdut.x2.mid)", "v(xdut.bias)"]
@@ -194,7 +317,13 @@ def test_netlist_without_mos_fails():
 
 @pytest.mark.parametrize("lines, message", [
     (["xm1 d g 0 sg13_lv_nmos w=1u l=0.13u"], "needs nodes d g s b"),
-    (["xm1 d g 0 0 sg13_lv_pmos w=1u l=0.13u"], "no rating is read for sg13_lv_pmos"),
+    (["xm1 d g vdd sg13_lv_pmos w=1u l=0.13u"], "needs nodes d g s b"),
+    (["xc1 vdd 0 nmoscl_2 m=1"], "no rating is read for nmoscl_2"),
+    (["xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u", "xm2 d g vdd vdd sg13_lv_pmos2 w=1u l=0.13u"],
+     "no rating for device 'sg13_lv_pmos2'"),
+    (["xm1 d g vdd vdd rfpmos w=1u l=0.13u"], "no rating for device 'rfpmos'"),
+    (["M1 d g vdd vdd sg13_lv_pmos w=1u l=0.13u"], "read only as X instances"),
+    (["MXM1 d g 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1"], "read only as X instances"),
     (["+ w=1u"], "continuation line"),
     ([".include absent.spice", "xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u"], "netlist is missing"),
     ([".subckt cell a", "xm1 a a 0 0 sg13_lv_nmos w=1u l=0.13u"], "has no .ends"),
@@ -251,6 +380,37 @@ def test_just_under_and_over_each_limit(tmp_path, model, pair, factor):
     assert highest.rating == pytest.approx(rating)
     assert highest.ratio == pytest.approx(factor, rel=1e-6)
     assert (highest.ratio > 1.0) == (factor > 1.0)
+
+
+@pytest.mark.parametrize("model", PMOS)
+@pytest.mark.parametrize("pair", stress.PAIRS)
+@pytest.mark.parametrize("offset", [-0.003, 0.003])
+def test_pmos_just_inside_and_past_each_limit(tmp_path, model, pair, offset):
+    rating = card_text_limits(model)[pair]
+    highest = pair_case(tmp_path, model, pair, -(rating + offset))
+    assert highest.pair == pair and highest.device.model == model
+    assert highest.signed == pytest.approx(-(rating + offset))
+    assert highest.ratio == pytest.approx((rating + offset) / rating, rel=1e-6)
+    assert (highest.ratio > 1.0) == (offset > 0)
+
+
+@pytest.mark.parametrize("order", ["nmos first", "pmos first"])
+@pytest.mark.parametrize("higher", ["xn", "xp"])
+def test_worst_of_nmos_and_pmos_whichever_comes_first(tmp_path, order, higher):
+    # xn drain to source against 1.5 V, xp drain to body against 1.6 V, with
+    # the PMOS source and body on p and its drain and gate at 0 V
+    lines = [mos("xn", "a 0 0 0", "sg13_lv_nmos"), mos("xp", "0 0 p p", "sg13_hv_pmos")]
+    if order == "pmos first":
+        lines.reverse()
+    n_peak, p_peak = (1.2, 1.12) if higher == "xn" else (1.05, 1.44)
+    waves = write_waves(tmp_path, {"v(a)": [0, n_peak], "v(p)": [0, p_peak]})
+    highest = stress.stress(write_netlist(tmp_path, lines), waves)
+    assert highest.device.name == higher
+    if higher == "xn":
+        assert highest.pair == "ds" and highest.ratio == pytest.approx(1.2 / 1.5)
+    else:
+        assert highest.pair == "db" and highest.signed == pytest.approx(-1.44)
+        assert highest.ratio == pytest.approx(1.44 / card_text_limits("sg13_hv_pmos")["db"])
 
 
 @pytest.mark.parametrize("order", ["lv first", "hv first"])
@@ -402,3 +562,29 @@ def test_ngspice_resolves_every_saved_vector(tmp_path):
     assert list(waves)[1:] == stress.saved_vectors(CASES / "stress_bench.sp")
     highest = stress.stress(CASES / "stress_bench.sp", folder / "stress_bench.txt")
     assert highest.pair == "ds" and highest.device.name == "xdut.x1.xm1"
+
+
+def test_driven_lv_pmos_against_hand_values(tmp_path):
+    # Source at 1.2 V and body at 1.5 V, v(g) = 0.5 + 0.5 sin(wt) and
+    # v(d) = 0.7 - 0.4 sin(wt). Every pair peaks at sin(wt) = -1, where v(g) = 0
+    # and v(d) = 1.1 V. Swapped terminals or a factor of 2 move at least one
+    # of the six values by 0.1 V or more.
+    hand = {"gs": -1.2, "gd": -1.1, "gb": -1.5, "ds": -0.9, "db": -1.2, "sb": -0.3}
+    deck = CASES / "stress_pmos_sines.sp"
+    folder = run_deck(tmp_path, "stress_pmos_sines.sp")
+    rows = stress.peaks(stress.devices(deck), stress.read_wrdata(folder / "stress_pmos_sines.txt"))
+    assert {row.pair: row.signed for row in rows} == pytest.approx(hand, abs=2e-3)
+    highest = stress.worst(rows)
+    assert highest.pair == "gb"
+    assert highest.ratio == pytest.approx(1.5 / card_text_limits("sg13_lv_pmos")["gb"], rel=2e-3)
+
+
+def test_ngspice_resolves_every_pmos_vector(tmp_path):
+    # enable high, so the lv PMOS drain is pulled to 0 V under its 1.2 V source
+    folder = run_deck(tmp_path, "stress_pmos_bench.sp", ["stress_pmos_cell.spice"])
+    waves = stress.read_wrdata(folder / "stress_pmos_bench.txt")
+    assert list(waves)[1:] == stress.saved_vectors(CASES / "stress_pmos_bench.sp")
+    highest = stress.stress(CASES / "stress_pmos_bench.sp", folder / "stress_pmos_bench.txt")
+    assert highest.device.name == "xdut.xm1" and highest.pair == "ds"
+    assert highest.signed == pytest.approx(-1.2, abs=2e-3)
+    assert highest.ratio == pytest.approx(1.2 / card_text_limits("sg13_lv_pmos")["ds"], rel=2e-3)

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# enable_bench.py   EN step of the output stage with its gate generators
+# ==============================================================================
+
+import argparse
+import json
+import math
+import multiprocessing
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
+
+import study  # noqa: E402
+from spokelay import envelope, mim, spice, stress, waveform  # noqa: E402
+
+FREQUENCY = study.FREQUENCY
+PERIOD = study.PERIOD
+POINT = ROOT / "benches/study/output_stage/points/attempt4_search.toml"
+GENERATORS = ROOT / "build/netlist/gate_generators.spice"
+MODELS = ROOT / "design/models/inductor2.spice"
+STEPS_PER_PERIOD = 100
+EDGE = 5e-9                 # s, EN rising
+WINDOW_NS = 600.0           # after the edge
+REFERENCE_PERIODS = 1000    # EN high from the start
+GROUP = 8                   # periods of each settling group
+DRIFT_DB = 0.05
+DRIFT_V = 0.005
+SETTLE_LIMIT_NS = 300.0
+STRESS_LIMIT = 1.0
+SUPPLIES = (1.14, 1.2, 1.26)
+
+# Gate windows of output-stage study point D (its section 9.4): the hv gate
+# held at 2.86 V with failing neighbours at 2.70 V and 3.00 V, the lv gate
+# held from 1.23 V to 1.45 V.
+HV_WINDOW = (2.70, 3.00)
+LV_WINDOW = (1.23, 1.45)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# The switch drive is a stand-in for the preamplifier, which is not drawn: a
+# behavioural source whose bias and amplitude scale with the output of the
+# enable-path filter. Every MIM is the kit's cap_cmim, every spiral inductor2
+# and every isolated well the kit's isolbox.
+
+DECK = """\
+* classe_pa enable bench, {corner}, {mim}
+.lib cornerMOSlv.lib {mos}
+.lib cornerMOShv.lib {mos}
+.lib cornerDIO.lib {dio}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.include {models}
+.include {generators}
+.temp {temp}
+
+vdd   vdd 0 {vdd}
+ven   en  0 pwl(0 {en_start} {edge} {en_start} {edge_end} {vdd})
+
+* gate generators, enable network and enable-path filter
+xgen  vdd en g gc gm ebias 0 gate_generators
+
+* switch drive, stand-in for the preamplifier
+bdrv  gs 0 v = v(ebias) / {vdd} * ({vg_bias} + {vg_amp} * sin(6.283185307179586 * {frequency} * time))
+vg    g gs 0
+
+* switch, lv cascode and hv cascode with lumped wiring
+rvss  ssw 0   {r_source}
+xsw   dsw g  ssw ssw sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
+rm1   dsw mid {r_mid_sw}
+xmc   dmc gm mid mid sg13_lv_nmos w={w_mid}u l=0.13u ng={ng_mid}
+rm2   dmc mid2 {r_mid_mc}
+xcas  dcas gc mid2 mid2 sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
+rd    dcas dx {r_drain}
+vid   d   dx 0
+cstd  d   0 {c_strap_d}
+cstm  mid 0 {c_strap_m}
+cstm2 mid2 0 {c_strap_m2}
+xcmid mid 0 cap_cmim w={side_mid}u l={side_mid}u
+
+* isolated wells: lv cascode on VDD, hv cascode on the drain
+xwmc  mid  vdd 0 isolbox l={l_well_mc}u w={l_well_mc}u
+xwcas mid2 d   0 isolbox l={l_well_cas}u w={l_well_cas}u
+
+* DC feed, shunt capacitor, series resonator, output
+xlf   vdd d  0 inductor2 w={feed_w}u s={feed_s}u d={feed_d}u nr_r={feed_n}
+xcsh  d   0  cap_cmim w={side_shunt}u l={side_shunt}u
+xl0   d   lb 0 inductor2 w={l0_w}u s={l0_s}u d={l0_d}u nr_r={l0_n}
+xc0   lb  out cap_cmim w={side_c0}u l={side_c0}u
+xcout out 0  cap_cmim w={side_out}u l={side_out}u
+rload out 0  {load}
+
+* With EN low the stack nodes float, and the operating point has a second,
+* unphysical solution near -0.55 V with the switch conducting in reverse.
+.nodeset v(mid)=0.3 v(mid2)=0.6 v(dmc)=0.6 v(dsw)=0.3
+.options reltol=1e-3 method=gear
+.tran {step} {stop} 0 {step}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option numdgt=12
+run
+wrdata waves.txt {vectors}
+.endc
+.end
+"""
+
+VECTORS = ["v(out)", "i(vg)", "v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)",
+           "v(ssw)", "v(g)", "v(gc)", "v(gm)", "v(ebias)", "v(en)", "v(vdd)", "i(vdd)",
+           "v(xgen.x1)", "v(xgen.y1)", "v(xgen.x2)", "v(xgen.n1)", "v(xgen.n2)", "v(xgen.p)", "v(xgen.ven)", "v(xgen.enb)",
+           "v(xgen.gmb)", "v(xgen.gok)"]
+
+
+def side(farad):
+    """Side in um of a square cap_cmim of the given capacitance."""
+    return mim.grid_side(farad * 1e15)
+
+
+def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=None):
+    """The bench; edge 0 holds EN high from the start. supply replaces the
+    corner's VDD."""
+    values = study.full_network(point, corner, mim_extreme)
+    corner_set = dict(study.corner_values(corner))
+    if supply is not None:
+        corner_set["vdd"] = values["vdd"] = supply
+    # the MIM extremes come from the kit's cap corner, so the sizes stay nominal
+    nominal = study.full_network(point, corner, "mim_low")
+    scale = study.MIM_EXTREMES["mim_low"]
+    step = PERIOD / STEPS_PER_PERIOD
+    en_start = 0.0 if edge > 0 else corner_set["vdd"]
+    return DECK.format(
+        corner=corner, mim=mim_extreme, mos=corner_set["mos"], dio=corner_set["dio"],
+        res=corner_set["res"], cap=study.CAP_LIBRARY[mim_extreme], temp=corner_set["temp"],
+        models=MODELS, generators=generators, en_start=en_start, edge=max(edge, 1e-12),
+        edge_end=max(edge, 1e-12) + 1e-9, frequency=FREQUENCY, step=step, stop=stop,
+        load=study.LOAD, vectors=" ".join(VECTORS),
+        side_mid=side(nominal["c_mid"] / scale), side_shunt=side(nominal["c_shunt"] / scale),
+        side_c0=side(nominal["c0"] / scale), side_out=side(nominal["c_out"] / scale),
+        **{key: value for key, value in values.items()
+           if key not in ("c_mid", "c_shunt", "c0", "c_out")})
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def simulate(text, workdir):
+    workdir = Path(workdir)
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    (workdir / "bench.sp").write_text(text)
+    try:
+        spice.run("bench.sp", workdir)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    if not (workdir / "waves.txt").is_file():
+        raise BenchError(f"ngspice wrote no waves.txt in {workdir}")
+    return waveform.read_wrdata(workdir / "waves.txt")
+
+
+def amplitude(waves, start, periods):
+    """Fundamental amplitude of v(out) over whole periods from start, in V."""
+    samples = waveform.resample(waves, "v(out)", start, periods, FREQUENCY)
+    count = len(samples)
+    phase = np.exp(-2j * np.pi * periods * np.arange(count) / count)
+    return float(2 * abs(np.sum(samples * phase)) / count)
+
+
+def reference(point, corner, mim_extreme, workdir, generators=GENERATORS,
+              periods=REFERENCE_PERIODS, supply=None):
+    """Steady state with EN high from the start, held to the settling rule."""
+    waves = simulate(deck(point, corner, mim_extreme, periods * PERIOD, 0.0, generators,
+                          supply), workdir)
+    stop = waves["time"][-1]
+    late, early = stop - GROUP * PERIOD, stop - 2 * GROUP * PERIOD
+    last, before = amplitude(waves, late, GROUP), amplitude(waves, early, GROUP)
+    time = waves["time"]
+    window_late = time > late
+    window_early = (time > early) & ~window_late
+    gc_drift = float(np.mean(waves["v(gc)"][window_late]) - np.mean(waves["v(gc)"][window_early]))
+    drift_db = 20 * math.log10(last / before)
+    if abs(drift_db) > DRIFT_DB or abs(gc_drift) > DRIFT_V:
+        raise BenchError(f"{corner} {mim_extreme}: not settled after {periods} periods "
+                         f"(envelope {drift_db:+.3f} dB, gc {1e3 * gc_drift:+.1f} mV over "
+                         f"the last {GROUP} periods)")
+    fft = waveform.figures(waves, FREQUENCY, GROUP, study.LOAD, "v(out)", ("v(g)", "i(vg)"),
+                           [("v(vdd)", "i(vdd)")])
+    rows = stress.peaks(stress.devices(Path(workdir) / "bench.sp"), waves, start=late)
+    worst = stress.worst(rows)
+    return {"amplitude_v": last, "pout_dbm": fft["pout_fft_dbm"], "pdc_mw": fft["pdc_fft_mw"],
+            "stress_ratio": worst.ratio, "stress_worst": f"{worst.device.name}.{worst.pair}",
+            "gc_v": float(np.mean(waves["v(gc)"][window_late])),
+            "gm_v": float(np.mean(waves["v(gm)"][window_late])),
+            "drift_db": drift_db, "gc_drift_v": gc_drift}
+
+
+def enable_run(point, corner, mim_extreme, workdir, generators=GENERATORS,
+               window_ns=WINDOW_NS, reference_periods=REFERENCE_PERIODS):
+    """Settle time and start-up stress of one corner and MIM extreme."""
+    workdir = Path(workdir)
+    steady = reference(point, corner, mim_extreme, workdir / "reference", generators,
+                       reference_periods)
+    stop = EDGE + window_ns * 1e-9
+    waves = simulate(deck(point, corner, mim_extreme, stop, EDGE, generators), workdir / "step")
+    ends, amplitudes = envelope.envelope(waves["time"], waves["v(out)"], FREQUENCY, start=EDGE)
+    found_settle = envelope.settle(ends, amplitudes, steady["amplitude_v"], EDGE)
+    settle_ns, entered, span_ns = (found_settle.settle_ns, found_settle.entered,
+                                   found_settle.window_ns)
+    found = stress.devices(workdir / "step" / "bench.sp")
+    rows = stress.peaks(found, waves, start=0.0)
+    worst = stress.worst(rows)
+    return {"corner": corner, "mim": mim_extreme, "settle_ns": settle_ns, "entered": entered,
+            "window_ns": span_ns, "stress_ratio": worst.ratio,
+            "stress_worst": f"{worst.device.name}.{worst.pair}", "reference": steady}
+
+
+def in_window(level, window):
+    low, high = window
+    return low <= level <= high
+
+
+def level_run(point, corner, supply, workdir, generators=GENERATORS):
+    """Steady gate levels of one corner and supply against their windows."""
+    steady = reference(point, corner, "mim_low", workdir, generators, supply=supply)
+    return {"corner": corner, "vdd": supply, "gc_v": steady["gc_v"], "gm_v": steady["gm_v"],
+            "gc_in": in_window(steady["gc_v"], HV_WINDOW),
+            "gm_in": in_window(steady["gm_v"], LV_WINDOW),
+            "pout_dbm": steady["pout_dbm"], "stress_ratio": steady["stress_ratio"],
+            "stress_worst": steady["stress_worst"]}
+
+
+def _level_job(arguments):
+    point, corner, supply, workdir, generators = arguments
+    try:
+        return level_run(point, corner, supply, workdir, generators)
+    except (BenchError, study.StudyError, stress.StressError, waveform.WaveformError) as error:
+        return {"corner": corner, "vdd": supply, "error": str(error)}
+
+
+def _job(arguments):
+    point, corner, mim_extreme, workdir, generators, *rest = arguments
+    window_ns = rest[0] if rest else WINDOW_NS
+    try:
+        return enable_run(point, corner, mim_extreme, workdir, generators, window_ns)
+    except (BenchError, study.StudyError, stress.StressError, waveform.WaveformError,
+            envelope.EnvelopeError) as error:
+        return {"corner": corner, "mim": mim_extreme, "error": str(error)}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def levels(point, args):
+    names = list(study.CORNERS) + list(study.CROSSINGS)
+    jobs = [(point, corner, supply, Path(args.workdir) / f"{corner}_{supply:.2f}",
+             Path(args.generators).resolve()) for corner in names for supply in SUPPLIES]
+    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
+        rows = pool.map(_level_job, jobs)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    failed = False
+    for row in rows:
+        if "error" in row:
+            print(f"{row['corner']:15s} {row['vdd']:.2f} V error: {row['error']}")
+            failed = True
+            continue
+        print(f"{row['corner']:15s} {row['vdd']:.2f} V  gc {row['gc_v']:.3f} V "
+              f"{'in' if row['gc_in'] else 'OUT':3s}  gm {row['gm_v']:.3f} V "
+              f"{'in' if row['gm_in'] else 'OUT':3s}  pout {row['pout_dbm']:.2f} dBm  stress "
+              f"{row['stress_ratio']:.3f} ({row['stress_worst']})")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="EN step of the output stage")
+    parser.add_argument("out", help="JSON of every run")
+    parser.add_argument("--point", default=str(POINT))
+    parser.add_argument("--generators", default=str(GENERATORS))
+    parser.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    parser.add_argument("--mims", default="mim_low,mim_high")
+    parser.add_argument("--workdir", default="build/enable")
+    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--window-ns", type=float, default=WINDOW_NS, help="window after EN")
+    parser.add_argument("--levels", action="store_true",
+                        help="steady gate levels over the supply range at every corner and "
+                             "crossing, in place of the EN step")
+    args = parser.parse_args(argv)
+    point = study.read_point(args.point)
+    if args.levels:
+        return levels(point, args)
+    jobs = [(point, corner, mim_extreme, Path(args.workdir) / f"{corner}_{mim_extreme}",
+             Path(args.generators).resolve(), args.window_ns)
+            for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]
+    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
+        rows = pool.map(_job, jobs)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    failed = False
+    for row in rows:
+        if "error" in row:
+            print(f"{row['corner']:15s} {row['mim']:9s} error: {row['error']}")
+            failed = True
+            continue
+        ref = row["reference"]
+        print(f"{row['corner']:15s} {row['mim']:9s} settle_ns {row['settle_ns']:7.1f}"
+              f"{'' if row['entered'] else ' (never in band, window)'}  stress "
+              f"{row['stress_ratio']:.3f} ({row['stress_worst']})  pout {ref['pout_dbm']:.2f} dBm "
+              f"gc {ref['gc_v']:.3f} V gm {ref['gm_v']:.3f} V")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

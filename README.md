@@ -59,7 +59,8 @@ The package and the design files are laid out as below.
 | `spokelay/mim.py` | MIM capacitor arrays of cap_cmim units sized from the kit model's area and perimeter terms, plates and cuts rated for the RF current, optional substrate ring |
 | `spokelay/netcheck.py` | check of a netlisted schematic |
 | `spokelay/sizing.py` | Class E, series resonator, L and pi match, cascode divider and transformer relations, and the sizing table with the accepted operating point |
-| `spokelay/stress.py` | MOS ratings read from the kit's model cards, peak terminal voltages of every MOS against them |
+| `spokelay/stress.py` | NMOS and PMOS ratings read from the kit's model cards, peak terminal voltages of every MOS against them |
+| `spokelay/envelope.py` | fundamental envelope per RF period and the settle time against a reference amplitude |
 | `spokelay/waveform.py` | numpy FFT figures from ngspice waveform files: output, input and supply power, PAE, gain, second harmonic |
 | `spokelay/spice.py` | ngspice run folders with the kit's models, one thread, and the figures a deck prints |
 | `spokelay/files.py` | sizes files, JSON tables and layouts read with clear errors |
@@ -70,11 +71,12 @@ The package and the design files are laid out as below.
 | `spokelay/section.py` | two-dimensional cross-section R and L of rectangular bars, the converged reference of the filament computation |
 | `spokelay/extract.py` | extraction of a cell that holds spirals or isolated wells: Magic on the wiring, the spiral model between the spiral's nets, the kit's isolbox between the well's nets |
 | `design/models/` | generated `inductor2` subcircuit, included by sign-off |
-| `design/classe_pa/` | sizing input and its generated table, sizes, layout script and xschem schematic of `classe_switch` |
+| `design/classe_pa/` | sizing input and its generated table, sizes, layout script and xschem schematic of `classe_switch`, xschem schematic of the cascode gate generators with the enable network (`gate_generators`) |
 | `design/primitives/` | primitives laid out alone for sign-off (`switch_array`, `spiral_feed`, `iso_ring`, `mim_array`) |
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `benches/gate/` | lumped gate resistance of an extracted cell |
 | `benches/wiring/` | lumped drain, source and mid wiring resistance of the extracted switch cell, its scaling rule and the sizes of the grown cells that check it (`make wiring`, report "Drain, source and mid wiring of the switch cell") |
+| `benches/enable/` | EN step of the output stage with the gate generators, settle time and start-up stress, and the gate levels over supply, corners and crossings (`make enable`, `make enable-fault`, `make levels`, report "Cascode gate generators and enable sequence") |
 | `benches/wells/` | AC bench of the isolated-well junction of an extracted cell |
 | `benches/spiral/` | AC bench of the DC-feed spiral, the filament grid carried to converged cross-sections, the fits behind the inductor model, the exact cases and the refinement study of the filament computation, and the figures of the report "Spiral inductors and their model" |
 | `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point with its full bench, search and acceptance (`output_stage/`, report "Output-stage operating point study") |
