@@ -21,7 +21,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
               build/extracted_own/classe_switch.spice
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
-        check-wells cost wiring enable enable-fault levels clean
+        check-wells cost wiring enable enable-fault levels off burst late clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -194,6 +194,17 @@ enable: build/netlist/gate_generators.spice $(VENV)/installed
 	$(PYTHON) $(ENABLE) build/enable/crossings.json --workdir build/enable/crossings \
 	    --corners slow_cold,fast_hot_low,fast_cold_high,slow_best_pass,fast_worst_pass \
 	    --mims mim_low
+
+# disabled stage with the drive absent and forced, burst end, and a late drive
+off: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/enable/off.json --mode off --corners tt,ss_hot,ff_cold,fast_hot_low \
+	    --mims absent,forced --workdir build/enable/off
+
+burst: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/enable/burst.json --mode burst --workdir build/enable/burst
+
+late: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/enable/late.json --mode late --mims mim_low --workdir build/enable/late
 
 # the tenfold enable-path capacitor on a copy of the schematic, every corner
 FAULTED := build/enable_fault

@@ -261,9 +261,13 @@ The five cases are listed below.
        pulled down only after the drain swing has decayed.
      - Stress run from EN falling to off with the drive present, at every
        corner.
-     - Not built yet. On the switch cell the pull-down raised the cascode
-       peak from 2.02 V to 2.10 V, but the stand-in already exceeds 1.6 V in
-       steady state, so the case is not judged. Row ``review:SR1``.
+     - Run on the gate generators with the output stage (``make burst``,
+       report "Cascode gate generators and enable sequence", section 8).
+       EN falling stops the drive through the enable-path filter, the lv
+       gate is released 53 ns to 87 ns later, and the stress stays at 0.931
+       or below at every corner and MIM extreme. ``tests/test_off_bench.py``
+       runs ff_cold in CI. Its early-release patch reads 0.930, a listed
+       miss, so the stress row does not catch an early release here.
    * - SR2
      - The disabled current is measured without drive, but the row binds with
        the -5 dBm drive present. With EN low, the input match steps 0.316 mW
@@ -274,7 +278,12 @@ The five cases are listed below.
      - The preamplifier cascode is mandatory, with its gate grounded while EN
        is low.
      - Off bench run with the -5 dBm drive, its supply current held to 10 uA.
-     - Not built yet. Rule recorded, row ``review:SR2``.
+     - The off bench (``make off``, section 7 of the same report) reads
+       0.26 uA at most without drive. With the switch gate driven at full
+       amplitude while EN is low, a bound in place of the preamplifier, it
+       reads 6.4 uA at the corners and 26.5 uA at the fast-hot crossing. The
+       preamplifier's grounded cascode gate waits for the preamplifier (row
+       ``review:SR2``).
    * - SR3
      - Drive that starts after EN (for example 1 us later) meets a cascode gate
        that has not lifted, because only the rectified drain swing lifts it. A
@@ -284,9 +293,11 @@ The five cases are listed below.
      - The cascode gate is lifted independently of the RF drive, or the drain
        swing is limited until the gate has lifted.
      - Stress run that steps the drive on with EN already high.
-     - Not built yet. On the switch cell a gate held at 1.2 V gave 1.70 V
-       against 2.14 V lifted, on a stand-in that exceeds the rating either
-       way, so the case is not judged. Row ``review:SR3``.
+     - Run on the gate generators with the output stage (``make late``,
+       section 9 of the same report). The drive applied 300 ns after EN,
+       removed and applied again, settles within 30 ns and stays at 0.930
+       of a rating or below at the three corners. The lv gate is up before
+       the drive, and the hv gate is pumped from the drive itself.
    * - SR4
      - The tran and enable benches take their references from each other. A
        slow bias error (output 3 dB low, recovering with 1 us) passes the
@@ -422,7 +433,9 @@ each.
        at the fast-cold 1.26 V crossing (report "Cascode gate generators
        and enable sequence", section 3; ``tests/test_enable_bench.py`` in
        CI).
-       The burst-end release is open (row ``review:AR4``).
+       At burst end the lv gate is released 53 ns to 87 ns after EN falls,
+       once the drive has decayed, with the stress at 0.931 or below (same
+       report, section 8).
    * - AR5
      - The hv gate window at point C is about 0.1 V wide, and a gate that
        follows the drain amplitude or the supply leaves it at ff_cold or at

@@ -50,15 +50,22 @@ below.
 
 EN is inverted once (M1, M2) to ``enb``. The lv PMOS M3 (40 um) connects VDD
 to the switched supply ``ven`` while EN is high, and every bias path of the
-cell is fed from ``ven`` or opened by ``enb``. With EN low, M4 pulls the lv
-gate to ground and M8 discharges the hv gate through R2, so no path from
-VDD to ground is left closed.
+cell is fed from ``ven`` or opened by ``enb``. With EN low and the drive
+decayed (section 1.4), M18 and M19 hold ``ven`` at ground and M4 and M13
+pull the lv gate to ground, and M8 discharges the hv gate through R2, so no
+path from VDD to ground is left closed. M18 and M19 keep the ladder of
+section 1.3 from pulling ``ven`` below ground when the switch gate is
+driven with EN low. They wait for the drive to decay as M13 does, because
+the lv gate would otherwise discharge through R1 into ``ven``.
 
 1.2  lv cascode gate
 --------------------
 
 The lv gate is ``ven`` through R1 (2 kohm rppd) onto its bypass C1, the
 12.15 pF of point D, so it rises with a time constant of about 24 ns. Its
+pull-down is two hv NMOS in series (M4 on ``enb``, M13 on the inverted
+filter output), drawn as hv devices because the lv gate rises above 1.5 V
+when the drive is applied late, while the node between them floats. Its
 steady level is VDD. It is not lifted above VDD, because a level above VDD
 that is regulated before the drive starts needs a clocked charge pump and
 a reference, which this cell does not hold. The level therefore misses the
@@ -99,12 +106,19 @@ then draws return to VDD.
 ------------------------------------
 
 An inverter with a strong PMOS and a weak NMOS (M9, M10) reads the lv gate
-and switches at about 0.8 V, and a second inverter (M11, M12) drives
-``gok`` high once the lv gate has passed it. The enable-path filter RFLT
+and switches at about 0.8 V, and a NOR gate (M11, M14, M12, M15) drives
+``gok`` high once the lv gate has passed it and while EN is high. The
+enable-path filter RFLT
 (40 kohm rppd) and CFLT (1 pF cap_cmim) lies between ``gok`` and EBIAS, and
 its time constant of 40 ns is the dominant one of the start-up. The drive
 starts with EBIAS, so it starts only once the lv gate is up, 25 ns after EN
 rises at tt (``make enable``).
+
+When EN falls, ``gok`` falls at once, so the drive decays with the filter
+first. An inverter with a weak PMOS (M16, M17) turns M13 and M19 on once
+the filter output has fallen to about 0.35 V, and only then is the lv gate
+pulled down.
+The hv gate decays through R2 with a time constant of about 0.5 us.
 
 
 2  Enable bench
@@ -175,23 +189,23 @@ The EN step at the three corners and both MIM extremes is listed below, from ``m
      - lv gate (V)
    * - tt
      - mim_low
-     - 121.6
+     - 122.4
      - 0.927
      - xcas.gs
      - 14.48
      - 2.866
-     - 1.198
+     - 1.199
    * - tt
      - mim_high
-     - 146.9
+     - 147.8
      - 0.917
      - xcas.gs
      - 14.71
      - 2.865
-     - 1.199
+     - 1.200
    * - ss_hot
      - mim_low
-     - 141.2
+     - 142.0
      - 0.911
      - xcas.gs
      - 13.41
@@ -199,31 +213,31 @@ The EN step at the three corners and both MIM extremes is listed below, from ``m
      - 1.199
    * - ss_hot
      - mim_high
-     - 170.6
-     - 0.904
+     - 171.8
+     - 0.903
      - xcas.gs
      - 13.51
-     - 2.880
+     - 2.881
      - 1.200
    * - ff_cold
      - mim_low
-     - 103.7
-     - 0.930
+     - 104.1
+     - 0.931
      - xcas.gs
      - 15.40
      - 2.818
      - 1.198
    * - ff_cold
      - mim_high
-     - 125.3
+     - 126.1
      - 0.928
      - xgen.xm8.db
      - 15.74
-     - 2.822
+     - 2.821
      - 1.199
 
-Every corner settles within 171 ns of EN rising, against the 300 ns of the
-specification, and no MOS passes 0.93 of a rating at start-up. The output
+Every corner settles within 172 ns of EN rising, against the 300 ns of the
+specification, and no MOS passes 0.931 of a rating at start-up. The output
 power at ss_hot with the low MIM extreme is 13.41 dBm, within the
 specification's 13 dBm and under the 13.5 dBm of point D's acceptance,
 because the lv gate sits at VDD rather than at point D's 1.233 V and the
@@ -244,23 +258,23 @@ The same step at the five crossings, with the low MIM extreme, is listed below f
      - lv gate (V)
    * - slow_cold
      - mim_low
-     - 144.1
+     - 144.9
      - 0.934
      - xgen.xm8.db
      - 13.92
      - 2.637
-     - 1.198
+     - 1.199
    * - fast_hot_low
      - mim_low
-     - 109.4
+     - 109.8
      - 0.969
      - xcas.gs
      - 14.43
      - 2.946
-     - 1.138
+     - 1.140
    * - fast_cold_high
      - mim_low
-     - 100.4
+     - 101.2
      - 0.977
      - xcas.gs
      - 15.90
@@ -268,22 +282,22 @@ The same step at the five crossings, with the low MIM extreme, is listed below f
      - 1.258
    * - slow_best_pass
      - mim_low
-     - 122.4
+     - 123.3
      - 0.893
      - xgen.xm8.db
-     - 14.14
+     - 14.15
      - 2.795
-     - 1.198
+     - 1.199
    * - fast_worst_pass
      - mim_low
-     - 120.8
+     - 121.6
      - 0.968
      - xcas.gs
      - 14.67
      - 2.929
      - 1.198
 
-The crossings settle within 144 ns and read a start-up stress of 0.977 at
+The crossings settle within 145 ns and read a start-up stress of 0.977 at
 most, at the fast-cold crossing with 1.26 V, where the review of the
 three-device stack found 1.10 for a drive that ramps while the lv gate
 still rises.
@@ -311,7 +325,7 @@ listed beside them.
      - Worst pair
    * - tt
      - 1.14
-     - 2.789
+     - 2.788
      - 1.139 (out)
      - 13.99
      - 0.903
@@ -319,20 +333,20 @@ listed beside them.
    * - tt
      - 1.20
      - 2.866
-     - 1.198 (out)
+     - 1.199 (out)
      - 14.48
-     - 0.926
+     - 0.927
      - xcas.gs
    * - tt
      - 1.26
-     - 2.944
+     - 2.943
      - 1.258
      - 14.94
      - 0.948
      - xcas.gs
    * - ss_hot
      - 1.14
-     - 2.808
+     - 2.809
      - 1.139 (out)
      - 12.91
      - 0.888
@@ -382,7 +396,7 @@ listed beside them.
    * - slow_cold
      - 1.20
      - 2.637 (out)
-     - 1.198 (out)
+     - 1.199 (out)
      - 13.92
      - 0.934
      - xgen.xm8.db
@@ -396,7 +410,7 @@ listed beside them.
    * - fast_hot_low
      - 1.14
      - 2.946
-     - 1.138 (out)
+     - 1.140 (out)
      - 14.43
      - 0.968
      - xcas.gs
@@ -418,12 +432,12 @@ listed beside them.
      - 1.14
      - 2.800
      - 1.139 (out)
-     - 14.95
+     - 14.96
      - 0.929
      - xcas.gs
    * - fast_cold_high
      - 1.20
-     - 2.879
+     - 2.878
      - 1.198 (out)
      - 15.44
      - 0.954
@@ -445,21 +459,21 @@ listed beside them.
    * - slow_best_pass
      - 1.20
      - 2.795
-     - 1.198 (out)
-     - 14.14
+     - 1.199 (out)
+     - 14.15
      - 0.893
      - xgen.xm8.db
    * - slow_best_pass
      - 1.26
      - 2.874
-     - 1.258
+     - 1.259
      - 14.62
      - 0.931
      - xgen.xm8.db
    * - fast_worst_pass
      - 1.14
-     - 2.852
-     - 1.138 (out)
+     - 2.853
+     - 1.139 (out)
      - 14.19
      - 0.945
      - xcas.gs
@@ -477,7 +491,6 @@ listed beside them.
      - 15.12
      - 0.989
      - xcas.gs
-
 
 The hv gate follows the supply by 1.3 V per V, because the ladder starts
 from the switched supply and the clamp is soft, and the slow and fast
@@ -574,64 +587,272 @@ larger. The results are listed below.
      - Largest tau (ns)
    * - tt
      - mim_low
-     - 121.6
-     - 763.7
-     - 50.3
-     - 1.783
-     - 14.0
-     - 140.0
+     - 122.4
+     - 764.9
+     - 51.1
+     - 1.785
+     - 13.9
+     - 139.5
    * - tt
      - mim_high
-     - 146.9
-     - 964.9
-     - 56.1
-     - 2.272
+     - 147.8
+     - 966.5
+     - 56.8
+     - 2.274
      - 10.7
-     - 107.4
+     - 106.9
    * - ss_hot
      - mim_low
-     - 141.2
-     - 892.2
-     - 57.8
-     - 2.086
+     - 142.0
+     - 893.5
+     - 58.5
+     - 2.087
      - 11.6
-     - 116.1
+     - 115.7
    * - ss_hot
      - mim_high
-     - 170.6
-     - 1122.4
-     - 64.9
-     - 2.644
-     - 8.9
-     - 88.9
+     - 171.8
+     - 1124.1
+     - 66.0
+     - 2.645
+     - 8.8
+     - 88.5
    * - ff_cold
      - mim_low
-     - 103.7
-     - 649.8
-     - 43.0
-     - 1.517
+     - 104.1
+     - 650.6
+     - 43.4
+     - 1.518
      - 16.9
-     - 169.4
+     - 169.1
    * - ff_cold
      - mim_high
-     - 125.3
-     - 825.3
-     - 47.5
+     - 126.1
+     - 826.1
+     - 48.3
      - 1.944
-     - 13.0
-     - 129.8
+     - 12.9
+     - 129.4
 
-The window is therefore 17 ns to 89 ns, bounded below at ff_cold with the
+The window is therefore 17 ns to 88 ns, bounded below at ff_cold with the
 low MIM extreme and above at ss_hot with the high one. The filter of 40 ns
-(40 kohm and 1 pF) lies inside it, and its tenfold fault reads 650 ns to
-1122 ns, each run entering the band within its 1500 ns window.
+(40 kohm and 1 pF) lies inside it, and its tenfold fault reads 651 ns to
+1124 ns, each run entering the band within its 1500 ns window.
 ``tests/test_enable_bench.py`` runs that fault at ss_hot with the high MIM
 extreme in CI.
 
 
+7  Disabled stage
+=================
 
-7  Open items
+The off bench (``make off``) holds EN low from the start for 160 periods and
+averages the supply current over the last 80. It is run without drive, and
+with the switch gate driven at full amplitude whatever the enable-path
+filter says. The driven case is a bound in place of the -5 dBm drive,
+which reaches the switch gate only through the preamplifier, and that is
+not drawn. Every bias path, generator and clamp of the cell and the whole
+output stage are in the bench. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Drive
+     - Supply current (uA)
+     - Stress
+     - Worst pair
+     - hv gate (V)
+     - lv gate (V)
+   * - tt
+     - absent
+     - 0.013
+     - 0.800
+     - xgen.xm10.ds
+     - 0.000
+     - 0.000
+   * - tt
+     - forced
+     - 6.179
+     - 0.939
+     - xgen.xm3.ds
+     - 0.907
+     - -0.002
+   * - ss_hot
+     - absent
+     - 0.093
+     - 0.800
+     - xgen.xm2.ds
+     - 0.001
+     - 0.000
+   * - ss_hot
+     - forced
+     - 6.427
+     - 0.935
+     - xgen.xm3.ds
+     - 0.917
+     - -0.003
+   * - ff_cold
+     - absent
+     - 0.002
+     - 0.800
+     - xgen.xm10.ds
+     - 0.000
+     - 0.000
+   * - ff_cold
+     - forced
+     - 5.619
+     - 0.938
+     - xgen.xm3.ds
+     - 0.878
+     - -0.000
+   * - fast_hot_low
+     - absent
+     - 0.261
+     - 0.760
+     - xgen.xm2.ds
+     - 0.000
+     - 0.000
+   * - fast_hot_low
+     - forced
+     - 26.461
+     - 0.913
+     - xgen.xm3.ds
+     - 1.170
+     - 0.001
+
+Without drive the stage draws 0.26 uA at most, at the fast-hot crossing,
+against the 10 uA of the specification. With the bound drive it draws
+5.6 uA to 6.4 uA at the three corners and 26.5 uA at the fast-hot crossing,
+where the ladder pumps the hv gate to 1.17 V. That crossing is open in
+``signoff/pending``. A first form in which ``ven`` floated with EN low
+read 1.06 on M3 with the bound drive, because the ladder pulled ``ven``
+below ground, so M18 and M19 hold it.
+
+``tests/test_off_bench.py`` runs every line of the table in CI, with the
+fast-hot bound as a listed miss. Its planted patch
+``tests/faults/off_leakage.patch`` adds 100 kohm from VDD to the lv gate in
+a copy of the schematic, and the off bench must read more than 10 uA at
+ss_hot, where the resistor is 10 % high.
+
+
+8  Burst end
+============
+
+The burst-end run (``make burst``) settles the stage for 1000 periods with
+EN high and the drive present, lets EN fall, and runs 500 ns more. It reads
+the stress from EN falling to the end, the drain swing over the last 20
+periods, and when the lv gate has fallen to half its level. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Stress after EN falls
+     - Worst pair
+     - Drain swing at the end (V)
+     - lv gate released (ns)
+   * - tt
+     - mim_low
+     - 0.926
+     - xcas.gs
+     - 0.0000
+     - 62.7
+   * - tt
+     - mim_high
+     - 0.917
+     - xcas.gs
+     - 0.0000
+     - 75.4
+   * - ss_hot
+     - mim_low
+     - 0.910
+     - xcas.gs
+     - 0.0000
+     - 72.5
+   * - ss_hot
+     - mim_high
+     - 0.903
+     - xcas.gs
+     - 0.0000
+     - 87.1
+   * - ff_cold
+     - mim_low
+     - 0.931
+     - xcas.gs
+     - 0.0000
+     - 53.2
+   * - ff_cold
+     - mim_high
+     - 0.929
+     - xgen.xm8.db
+     - 0.0000
+     - 63.9
+
+Every run stays within 0.931 of a rating and is quiet at the end. The lv
+gate is released 53 ns to 87 ns after EN falls, once the drive has
+decayed. A run takes about 2 minutes, so CI runs ff_cold with the low MIM
+extreme only, with the planted patch ``tests/faults/lv_release_early.patch``
+that ties the gate of M13 to VDD, so that the lv gate is released at once.
+On the patched copy the release comes earlier, but the stress reads 0.930,
+because the drive decays with the 40 ns filter about as fast as the lv gate
+falls. The stress row therefore does not catch an early release here, and
+the case stands in that test as a listed miss.
+
+
+9  Late drive
 =============
+
+The late-drive run (``make late``) raises EN at 5 ns with the switch drive
+absent, applies the drive at 300 ns, removes it at 600 ns and applies it
+again at 800 ns. The switch gate keeps the DC bias that the enable-path
+filter gives it throughout. The settle time after each application is taken
+against the settled reference of the same corner. The results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MIM
+     - Settle after the first drive (ns)
+     - Settle after the second drive (ns)
+     - Stress
+     - Worst pair
+   * - tt
+     - mim_low
+     - 24.1
+     - 0.8
+     - 0.926
+     - xcas.gs
+   * - ss_hot
+     - mim_low
+     - 29.8
+     - 0.8
+     - 0.909
+     - xcas.gs
+   * - ff_cold
+     - mim_low
+     - 18.8
+     - 0.8
+     - 0.930
+     - xcas.gs
+
+The hv gate stays at its precharge until the drive starts, because it is
+pumped from the switch gate. The stage then settles within 30 ns, and no
+MOS passes 0.930 of a rating, because the lv gate is already up. After
+200 ns without drive the hv gate has not fallen far, and the output is in
+band from the first period. A first form with lv NMOS in the lv gate's
+pull-down read 1.011 on its drain-source pair at ff_cold, with the lv gate
+rising above 1.5 V as the drive arrived and the node between the two
+devices floating, so both are hv NMOS. The late-drive runs take about
+4 minutes each and are run outside CI.
+
+
+
+10  Open items
+==============
 
 The items below stay open in ``signoff/pending``.
 
@@ -652,16 +873,20 @@ The items below stay open in ``signoff/pending``.
    * - ``study:fast_hot_stress``
      - At fast_hot with 1.26 V the steady stress of the hv cascode
        gate-source pair is above 1.0.
-   * - ``review:AR4``
-     - The burst-end release of the lv gate belongs to the off and
-       burst-end runs.
+   * - ``study:off_fast_hot_forced``
+     - With the switch driven at full amplitude while EN is low, the
+       fast-hot crossing draws 26.5 uA. The drive through a disabled
+       preamplifier replaces that bound once the preamplifier is drawn.
    * - ``cell:gate_generators``
      - The layout is not drawn.
-   * - ``bench:enable``
-     - The sign-off enable bench on the stage waits for the stage schematic
-       and the preamplifier in place of the stand-in drive.
+   * - ``bench:enable``, ``bench:off``
+     - The sign-off enable and off benches on the stage wait for the stage
+       schematic and the preamplifier in place of the stand-in drive.
 
 The enable runs and the level sweep were made on 2026-12-22 with the
-schematic of this change. Only the runs of ``tests/test_enable_bench.py``
-(tt with the low MIM extreme, ss_hot with the high one, ff_cold with both,
-and the tenfold fault at ss_hot) are part of CI.
+schematic of this change. The runs of ``tests/test_enable_bench.py`` (tt
+with the low MIM extreme, ss_hot with the high one, ff_cold with both, and
+the tenfold fault at ss_hot) and of ``tests/test_off_bench.py`` (the whole
+off table, the leakage fault, and the burst end at ff_cold with its
+early-release fault) are part of CI. The crossings, the level sweep, the
+other burst-end runs and the late-drive runs are not.

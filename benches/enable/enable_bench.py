@@ -67,13 +67,14 @@ DECK = """\
 .temp {temp}
 
 vdd   vdd 0 {vdd}
-ven   en  0 pwl(0 {en_start} {edge} {en_start} {edge_end} {vdd})
+ven   en  0 pwl({en_wave})
+vdrv  drv 0 pwl({drive_wave})
 
 * gate generators, enable network and enable-path filter
 xgen  vdd en g gc gm ebias 0 gate_generators
 
-* switch drive, stand-in for the preamplifier
-bdrv  gs 0 v = v(ebias) / {vdd} * ({vg_bias} + {vg_amp} * sin(6.283185307179586 * {frequency} * time))
+* switch drive, stand-in for the preamplifier; drv applies or removes the RF
+bdrv  gs 0 v = {drive_scale} * ({vg_bias} + {vg_amp} * v(drv) * sin(6.283185307179586 * {frequency} * time))
 vg    g gs 0
 
 * switch, lv cascode and hv cascode with lumped wiring
@@ -121,7 +122,7 @@ wrdata waves.txt {vectors}
 VECTORS = ["v(out)", "i(vg)", "v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)",
            "v(ssw)", "v(g)", "v(gc)", "v(gm)", "v(ebias)", "v(en)", "v(vdd)", "i(vdd)",
            "v(xgen.x1)", "v(xgen.y1)", "v(xgen.x2)", "v(xgen.n1)", "v(xgen.n2)", "v(xgen.p)", "v(xgen.ven)", "v(xgen.enb)",
-           "v(xgen.gmb)", "v(xgen.gok)"]
+           "v(xgen.gmb)", "v(xgen.gok)", "v(xgen.q)", "v(xgen.r)", "v(xgen.ebb)", "v(xgen.s)"]
 
 
 def side(farad):
@@ -129,9 +130,12 @@ def side(farad):
     return mim.grid_side(farad * 1e15)
 
 
-def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=None):
+def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=None,
+         en_wave=None, drive_wave="0 1", forced=False):
     """The bench; edge 0 holds EN high from the start. supply replaces the
-    corner's VDD."""
+    corner's VDD. en_wave and drive_wave are pwl pairs in place of the EN
+    step and of a drive always present. forced drives the switch whatever
+    the enable-path filter says, as a preamplifier that kept driving would."""
     values = study.full_network(point, corner, mim_extreme)
     corner_set = dict(study.corner_values(corner))
     if supply is not None:
@@ -141,11 +145,15 @@ def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=N
     scale = study.MIM_EXTREMES["mim_low"]
     step = PERIOD / STEPS_PER_PERIOD
     en_start = 0.0 if edge > 0 else corner_set["vdd"]
+    if en_wave is None:
+        en_wave = (f"0 {en_start} {max(edge, 1e-12):g} {en_start} "
+                   f"{max(edge, 1e-12) + 1e-9:g} {corner_set['vdd']}")
+    drive_scale = "1" if forced else f"v(ebias) / {corner_set['vdd']}"
     return DECK.format(
         corner=corner, mim=mim_extreme, mos=corner_set["mos"], dio=corner_set["dio"],
         res=corner_set["res"], cap=study.CAP_LIBRARY[mim_extreme], temp=corner_set["temp"],
-        models=MODELS, generators=generators, en_start=en_start, edge=max(edge, 1e-12),
-        edge_end=max(edge, 1e-12) + 1e-9, frequency=FREQUENCY, step=step, stop=stop,
+        models=MODELS, generators=generators, en_wave=en_wave, drive_wave=drive_wave,
+        drive_scale=drive_scale, frequency=FREQUENCY, step=step, stop=stop,
         load=study.LOAD, vectors=" ".join(VECTORS),
         side_mid=side(nominal["c_mid"] / scale), side_shunt=side(nominal["c_shunt"] / scale),
         side_c0=side(nominal["c0"] / scale), side_out=side(nominal["c_out"] / scale),
@@ -228,6 +236,94 @@ def enable_run(point, corner, mim_extreme, workdir, generators=GENERATORS,
             "stress_worst": f"{worst.device.name}.{worst.pair}", "reference": steady}
 
 
+# ------------------------------------------------------------------------------
+# Disabled stage, burst end and a late drive
+# ------------------------------------------------------------------------------
+
+OFF_PERIODS = 160           # EN low from the start
+OFF_READ = 80               # periods averaged at the end
+OFF_LIMIT_UA = 10.0
+BURST_AFTER_NS = 500.0      # run after EN falls
+QUIET_V = 0.02              # drain swing left at the end of a burst-end run
+LATE_TIMES_NS = (300.0, 600.0, 800.0, 1100.0)   # drive on, off, on, end
+
+
+def off_run(point, corner, workdir, generators=GENERATORS, forced=False):
+    """Supply current and stress with EN low, the drive absent or forced."""
+    stop = OFF_PERIODS * PERIOD
+    text = deck(point, corner, "mim_low", stop, 1.0, generators, forced=forced,
+                en_wave="0 0 1 0")
+    waves = simulate(text, workdir)
+    time = waves["time"]
+    window = time > stop - OFF_READ * PERIOD
+    if np.count_nonzero(window) < OFF_READ:
+        raise BenchError(f"{corner}: too few points in the last {OFF_READ} periods")
+    idd_ua = -float(np.trapezoid(waves["i(vdd)"][window], time[window])
+                    / (time[window][-1] - time[window][0])) * 1e6
+    rows = stress.peaks(stress.devices(Path(workdir) / "bench.sp"), waves, start=0.0)
+    worst = stress.worst(rows)
+    return {"corner": corner, "drive": "forced" if forced else "absent", "idd_ua": idd_ua,
+            "stress_ratio": worst.ratio, "stress_worst": f"{worst.device.name}.{worst.pair}",
+            "gc_v": float(np.mean(waves["v(gc)"][window])),
+            "gm_v": float(np.mean(waves["v(gm)"][window]))}
+
+
+def burst_run(point, corner, mim_extreme, workdir, generators=GENERATORS,
+              settle_periods=REFERENCE_PERIODS):
+    """EN falls with the drive present after a settled burst; stress until quiet."""
+    fall = settle_periods * PERIOD
+    stop = fall + BURST_AFTER_NS * 1e-9
+    vdd = study.corner_values(corner)["vdd"]
+    text = deck(point, corner, mim_extreme, stop, 1.0, generators,
+                en_wave=f"0 {vdd} {fall:g} {vdd} {fall + 1e-9:g} 0")
+    waves = simulate(text, workdir)
+    time = waves["time"]
+    rows = stress.peaks(stress.devices(Path(workdir) / "bench.sp"), waves, start=fall)
+    worst = stress.worst(rows)
+    tail = time > stop - 20 * PERIOD
+    swing = float(np.ptp(waves["v(d)"][tail]))
+    released = time[np.argmax((time > fall) & (waves["v(gm)"] < 0.5 * waves["v(gm)"][
+        np.searchsorted(time, fall)]))]
+    return {"corner": corner, "mim": mim_extreme, "stress_ratio": worst.ratio,
+            "stress_worst": f"{worst.device.name}.{worst.pair}", "drain_swing_end_v": swing,
+            "quiet": swing < QUIET_V, "lv_release_ns": (released - fall) * 1e9}
+
+
+def late_run(point, corner, mim_extreme, workdir, generators=GENERATORS):
+    """The drive applied after EN has settled, removed and applied again."""
+    on, off, again, end = (value * 1e-9 for value in LATE_TIMES_NS)
+    steady = reference(point, corner, mim_extreme, Path(workdir) / "reference", generators)
+    text = deck(point, corner, mim_extreme, end, EDGE, generators,
+                drive_wave=f"0 0 {on:g} 0 {on + 1e-9:g} 1 {off:g} 1 {off + 1e-9:g} 0 "
+                           f"{again:g} 0 {again + 1e-9:g} 1")
+    waves = simulate(text, Path(workdir) / "late")
+    settles = []
+    for start, stop in ((on, off), (again, end)):
+        part = waves["time"] <= stop
+        ends, amplitudes = envelope.envelope(waves["time"][part], waves["v(out)"][part],
+                                             FREQUENCY, start=start)
+        found = envelope.settle(ends, amplitudes, steady["amplitude_v"], start)
+        settles.append((found.settle_ns, found.entered))
+    rows = stress.peaks(stress.devices(Path(workdir) / "late" / "bench.sp"), waves, start=0.0)
+    worst = stress.worst(rows)
+    return {"corner": corner, "mim": mim_extreme, "settle_first_ns": settles[0][0],
+            "settle_again_ns": settles[1][0], "entered": all(flag for _, flag in settles),
+            "stress_ratio": worst.ratio, "stress_worst": f"{worst.device.name}.{worst.pair}"}
+
+
+def _mode_job(arguments):
+    mode, point, corner, mim_extreme, workdir, generators = arguments
+    try:
+        if mode == "off":
+            return off_run(point, corner, workdir, generators, forced=mim_extreme == "forced")
+        if mode == "burst":
+            return burst_run(point, corner, mim_extreme, workdir, generators)
+        return late_run(point, corner, mim_extreme, workdir, generators)
+    except (BenchError, study.StudyError, stress.StressError, waveform.WaveformError,
+            envelope.EnvelopeError) as error:
+        return {"corner": corner, "mim": mim_extreme, "error": str(error)}
+
+
 def in_window(level, window):
     low, high = window
     return low <= level <= high
@@ -265,6 +361,36 @@ def _job(arguments):
 # Command line
 # ------------------------------------------------------------------------------
 
+def other_mode(point, args):
+    jobs = [(args.mode, point, corner, mim_extreme,
+             Path(args.workdir) / f"{args.mode}_{corner}_{mim_extreme}",
+             Path(args.generators).resolve())
+            for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]
+    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
+        rows = pool.map(_mode_job, jobs)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    failed = False
+    for row in rows:
+        if "error" in row:
+            print(f"{row['corner']:15s} {row['mim']:9s} error: {row['error']}")
+            failed = True
+        elif args.mode == "off":
+            print(f"{row['corner']:15s} drive {row['drive']:7s} idd_ua {row['idd_ua']:8.3f}  "
+                  f"stress {row['stress_ratio']:.3f} ({row['stress_worst']})  gc {row['gc_v']:.3f} V "
+                  f"gm {row['gm_v']:.3f} V")
+        elif args.mode == "burst":
+            print(f"{row['corner']:15s} {row['mim']:9s} stress {row['stress_ratio']:.3f} "
+                  f"({row['stress_worst']})  drain swing at the end {row['drain_swing_end_v']:.4f} V"
+                  f"{'' if row['quiet'] else ' (not quiet)'}  lv gate released "
+                  f"{row['lv_release_ns']:.1f} ns after EN")
+        else:
+            print(f"{row['corner']:15s} {row['mim']:9s} settle_ns {row['settle_first_ns']:.1f} and "
+                  f"{row['settle_again_ns']:.1f}{'' if row['entered'] else ' (never in band)'}  "
+                  f"stress {row['stress_ratio']:.3f} ({row['stress_worst']})")
+    return 1 if failed else 0
+
+
 def levels(point, args):
     names = list(study.CORNERS) + list(study.CROSSINGS)
     jobs = [(point, corner, supply, Path(args.workdir) / f"{corner}_{supply:.2f}",
@@ -296,6 +422,9 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/enable")
     parser.add_argument("--workers", type=int, default=6)
     parser.add_argument("--window-ns", type=float, default=WINDOW_NS, help="window after EN")
+    parser.add_argument("--mode", choices=["step", "off", "burst", "late"], default="step",
+                        help="EN step, disabled stage (--mims absent,forced for the drive), "
+                             "burst end or late drive")
     parser.add_argument("--levels", action="store_true",
                         help="steady gate levels over the supply range at every corner and "
                              "crossing, in place of the EN step")
@@ -303,6 +432,8 @@ def main(argv=None):
     point = study.read_point(args.point)
     if args.levels:
         return levels(point, args)
+    if args.mode != "step":
+        return other_mode(point, args)
     jobs = [(point, corner, mim_extreme, Path(args.workdir) / f"{corner}_{mim_extreme}",
              Path(args.generators).resolve(), args.window_ns)
             for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]

@@ -1,0 +1,122 @@
+# ==============================================================================
+# test_off_bench.py   Disabled stage and burst end, with their faults
+# ==============================================================================
+
+import json
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import enable_bench
+from test_enable_bench import netlist
+
+OFF_CORNERS = "tt,ss_hot,ff_cold,fast_hot_low"
+BURST_RUN = ("ff_cold", "mim_low")
+
+
+def patched(root, work, name, patch):
+    """Netlist of a copy of the generators' schematic with a planted patch."""
+    copy = work / name
+    (copy / "design/classe_pa").mkdir(parents=True)
+    shutil.copy(root / "design/classe_pa/gate_generators.sch", copy / "design/classe_pa")
+    subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults" / patch)], cwd=copy,
+                   check=True, capture_output=True)
+    return netlist(copy / "design/classe_pa/gate_generators.sch", copy)
+
+
+def launch(root, out, mode, corners, mims, generators, workdir):
+    return subprocess.Popen(
+        [sys.executable, str(root / "benches/enable/enable_bench.py"), str(out), "--mode", mode,
+         "--corners", corners, "--mims", mims, "--generators", str(generators),
+         "--workdir", str(workdir), "--workers", "2"],
+        cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+@pytest.fixture(scope="module")
+def runs(root, tmp_path_factory):
+    work = tmp_path_factory.mktemp("off")
+    built = netlist(root / "design/classe_pa/gate_generators.sch", work / "clean")
+    leaking = patched(root, work, "leaking", "off_leakage.patch")
+    early = patched(root, work, "early", "lv_release_early.patch")
+    assert "XRLEAK VDD GM" in leaking.read_text()
+    groups = {
+        "off": ("off", OFF_CORNERS, "absent,forced", built),
+        "leak": ("off", "ss_hot", "absent", leaking),
+        "burst": ("burst", BURST_RUN[0], BURST_RUN[1], built),
+        "early": ("burst", BURST_RUN[0], BURST_RUN[1], early),
+    }
+    processes = {}
+    for name, (mode, corners, mims, generators) in groups.items():
+        out = work / f"{name}.json"
+        processes[name] = (out, launch(root, out, mode, corners, mims, generators, work / name))
+    found = {}
+    for name, (out, process) in processes.items():
+        log, _ = process.communicate()
+        assert out.is_file(), log
+        found[name] = json.loads(out.read_text())
+    return found
+
+
+def off_row(runs, corner, drive):
+    (row,) = [row for row in runs["off"] if row["corner"] == corner and row["drive"] == drive]
+    assert "error" not in row, row.get("error")
+    return row
+
+
+# ------------------------------------------------------------------------------
+# Disabled stage
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", OFF_CORNERS.split(","))
+def test_disabled_current_without_drive(runs, corner):
+    row = off_row(runs, corner, "absent")
+    assert 0 <= row["idd_ua"] <= enable_bench.OFF_LIMIT_UA
+    assert row["stress_ratio"] <= enable_bench.STRESS_LIMIT
+    assert row["gm_v"] < 0.05 and row["gc_v"] < 0.05
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", "ss_hot", "ff_cold",
+    pytest.param("fast_hot_low", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: with the switch driven at full amplitude while "
+        "EN is low, a bound for the preamplifier that is not drawn, the fast-hot crossing "
+        "draws 26.5 uA from VDD against 10 uA"))])
+def test_disabled_current_with_the_drive_forced(runs, corner):
+    row = off_row(runs, corner, "forced")
+    assert row["idd_ua"] <= enable_bench.OFF_LIMIT_UA
+    assert row["stress_ratio"] <= enable_bench.STRESS_LIMIT
+
+
+def test_leakage_path_fails_the_off_bench(runs):
+    (row,) = runs["leak"]
+    assert "error" not in row, row.get("error")
+    assert row["idd_ua"] > enable_bench.OFF_LIMIT_UA
+
+
+# ------------------------------------------------------------------------------
+# Burst end
+# ------------------------------------------------------------------------------
+
+def test_burst_end_within_the_ratings(runs):
+    (row,) = runs["burst"]
+    assert "error" not in row, row.get("error")
+    assert row["quiet"]
+    assert row["stress_ratio"] <= enable_bench.STRESS_LIMIT
+
+
+def test_lv_gate_released_after_the_drive(runs):
+    (clean,) = runs["burst"]
+    (early,) = runs["early"]
+    assert "error" not in early, early.get("error")
+    assert early["lv_release_ns"] < clean["lv_release_ns"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the lv gate released at once, "
+                   "ff_cold with the low MIM extreme reads 0.930 after EN falls, as against "
+                   "0.931 with the release after the drive; the drive decays with the 40 ns "
+                   "filter as fast as the lv gate falls, so the stress row does not catch it")
+def test_early_release_fails_the_burst_end_stress(runs):
+    (row,) = runs["early"]
+    assert row["stress_ratio"] > enable_bench.STRESS_LIMIT

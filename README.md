@@ -76,7 +76,7 @@ The package and the design files are laid out as below.
 | `benches/cost/` | cost per RF period of an extracted cell |
 | `benches/gate/` | lumped gate resistance of an extracted cell |
 | `benches/wiring/` | lumped drain, source and mid wiring resistance of the extracted switch cell, its scaling rule and the sizes of the grown cells that check it (`make wiring`, report "Drain, source and mid wiring of the switch cell") |
-| `benches/enable/` | EN step of the output stage with the gate generators, settle time and start-up stress, and the gate levels over supply, corners and crossings (`make enable`, `make enable-fault`, `make levels`, report "Cascode gate generators and enable sequence") |
+| `benches/enable/` | EN step of the output stage with the gate generators, settle time and start-up stress, and the gate levels over supply, corners and crossings the disabled stage, burst end and a late drive (`make enable`, `make enable-fault`, `make levels`, `make off`, `make burst`, `make late`, report "Cascode gate generators and enable sequence") |
 | `benches/wells/` | AC bench of the isolated-well junction of an extracted cell |
 | `benches/spiral/` | AC bench of the DC-feed spiral, the filament grid carried to converged cross-sections, the fits behind the inductor model, the exact cases and the refinement study of the filament computation, and the figures of the report "Spiral inductors and their model" |
 | `benches/study/` | studies run outside CI: the second review cases and the output-stage operating point with its full bench, search and acceptance (`output_stage/`, report "Output-stage operating point study") |
