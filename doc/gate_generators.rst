@@ -76,9 +76,10 @@ supply range (section 4), and that row is open.
 --------------------
 
 The hv gate sits above the drain peak (2.87 V against a drain peak of
-2.19 V at tt), so it cannot be rectified from the drain, and a first form
-pumped from the drain stayed at 1.14 V because the drain swing stays small
-while the gate is low. The gate is therefore pumped from the switch gate,
+2.19 V at tt in the run of section 3), so it cannot be rectified from the
+drain. A first form pumped from the drain stayed at 1.14 V in the enable
+bench at tt, because the drain swing stays small while the gate is low; that
+form was not kept, so its run cannot be repeated. The gate is therefore pumped from the switch gate,
 which swings 1.44 V peak to peak from the moment the drive starts, by a
 two-stage Cockcroft-Walton ladder: C2 and C5 (0.5 pF each) and four
 Schottky diodes (Nx = 8), with C4 (0.3 pF) on the first stage. The ladder
@@ -724,9 +725,10 @@ Without drive the stage draws 0.26 uA at most, at the fast-hot crossing,
 against the 10 uA of the specification. With the bound drive it draws
 5.6 uA to 6.4 uA at the three corners and 26.5 uA at the fast-hot crossing,
 where the ladder pumps the hv gate to 1.17 V. That crossing is open in
-``signoff/pending``. A first form in which ``ven`` floated with EN low
-read 1.06 on M3 with the bound drive, because the ladder pulled ``ven``
-below ground, so M18 and M19 hold it.
+``signoff/pending``. An earlier form in which ``ven`` floated with EN low
+read 1.06 on M3 with the bound drive in ``make off``, because the ladder
+pulled ``ven`` below ground, so M18 and M19 hold it. That form was not
+kept.
 
 ``tests/test_off_bench.py`` runs every line of the table in CI, with the
 fast-hot bound as a listed miss. Its planted patch
@@ -843,10 +845,11 @@ The hv gate stays at its precharge until the drive starts, because it is
 pumped from the switch gate. The stage then settles within 30 ns, and no
 MOS passes 0.930 of a rating, because the lv gate is already up. After
 200 ns without drive the hv gate has not fallen far, and the output is in
-band from the first period. A first form with lv NMOS in the lv gate's
-pull-down read 1.011 on its drain-source pair at ff_cold, with the lv gate
-rising above 1.5 V as the drive arrived and the node between the two
-devices floating, so both are hv NMOS. The late-drive runs take about
+band from the first period. An earlier form with lv NMOS in the lv gate's
+pull-down read 1.011 on its drain-source pair at ff_cold in ``make late``,
+with the lv gate rising above 1.5 V as the drive arrived and the node
+between the two devices floating, so both are hv NMOS. That form was not
+kept. The late-drive runs take about
 4 minutes each and are run outside CI.
 
 

@@ -193,7 +193,7 @@ spicelib) without the isolbox line, under the names
 ``classe_switch_mos_copy`` and ``iso_ring_mos_copy``. They are built by
 ``make moscopy``, never drawn or committed, and are listed as their own
 cells in ``signoff/classe_pa.toml``, where Magic and netgen match them. The
-run of this change reads "2 devices and 4 ports match" for
+run of ``signoff run signoff/classe_pa.toml`` reads "2 devices and 4 ports match" for
 ``classe_switch_mos_copy`` (600 fingers, merged as parallel devices) and "1
 devices and 5 ports match" for ``iso_ring_mos_copy``. The planted patch
 ``tests/faults/cascode_gate_open.patch`` cuts the GC gate bus of the hv

@@ -797,13 +797,17 @@ benches/spiral/peec_grid.json benches/spiral/peec_grid_converged.json
 
 The section ratio of the DC feed at 2.45 GHz is 1.0373, and 64 strips with
 12 layers move it by 0.06 % more (``correct_grid.py --ladder 20 2 2``). The
-carried grid gives the feed 1.4356 ohm, within 0.12 % of the converged
-1.4338 ohm above. Its ratios reach 1.069 at 2.45 GHz and 1.27 at 7.35 GHz
-for a 30 um track, and stay under 1.01 for a 5 um track. The crowding
-sections of section 2.3 were fitted again to the carried grid. Against the
-fit of the grid's own setting, the model's R at 2.45 GHz rises by 4.7 % for
-the DC feed of the review and by 4.0 % to 6.4 % for the two spirals of
-point D at tt and ss_hot, while L moves by under 0.1 %.
+carried grid gives the feed 1.4356 ohm (``model_table.py``, section 4.3),
+within 0.12 % of the converged 1.4338 ohm above. Its ratios reach 1.069 at
+2.45 GHz and 1.27 at 7.35 GHz for a 30 um track, and stay under 1.01 for a
+5 um track (the printout of ``correct_grid.py``). The crowding sections of
+section 2.3 were fitted again to the carried grid. Against the fit of the
+grid's own setting, the model's R at 2.45 GHz rises by 4.7 % for the DC
+feed of the review (1.4233 ohm to 1.4901 ohm, ``tests/test_inductor.py``
+before and after) and by 4.0 % to 6.4 % for the two spirals of point D at
+tt and ss_hot, while L moves by under 0.1 %. The point D figures were
+computed once with both sets of coefficients through
+``spokelay.inductor.crowding_sections``, by a script that was not kept.
 
 
 5  Sign-off of the DC-feed spiral

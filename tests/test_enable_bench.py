@@ -37,12 +37,23 @@ def netlist(schematic, out_dir):
     return path
 
 
-def launch(root, out, corners, mims, generators, workdir, window_ns=enable_bench.WINDOW_NS):
+def patched(root, work, name, patch):
+    """Netlist of a copy of the generators' schematic with a planted patch."""
+    copy = work / name
+    (copy / "design/classe_pa").mkdir(parents=True)
+    shutil.copy(root / "design/classe_pa/gate_generators.sch", copy / "design/classe_pa")
+    subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults" / patch)], cwd=copy,
+                   check=True, capture_output=True)
+    return netlist(copy / "design/classe_pa/gate_generators.sch", copy)
+
+
+def launch(root, out, corners, mims, generators, workdir, window_ns=enable_bench.WINDOW_NS,
+           mode="step"):
     """The bench's own command, one process with its own pool."""
     return subprocess.Popen(
-        [sys.executable, str(root / "benches/enable/enable_bench.py"), str(out), "--corners", corners,
-         "--mims", mims, "--generators", str(generators), "--workdir", str(workdir),
-         "--window-ns", str(window_ns), "--workers", "2"],
+        [sys.executable, str(root / "benches/enable/enable_bench.py"), str(out), "--mode", mode,
+         "--corners", corners, "--mims", mims, "--generators", str(generators),
+         "--workdir", str(workdir), "--window-ns", str(window_ns), "--workers", "2"],
         cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -52,13 +63,7 @@ def runs(root, tmp_path_factory):
     work = tmp_path_factory.mktemp("enable")
     built = netlist(root / "design/classe_pa/gate_generators.sch", work / "clean")
 
-    # the planted fault on a copy of the schematic
-    copy = work / "faulted"
-    (copy / "design/classe_pa").mkdir(parents=True)
-    shutil.copy(root / "design/classe_pa/gate_generators.sch", copy / "design/classe_pa")
-    subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults/enable_cap_tenfold.patch")],
-                   cwd=copy, check=True, capture_output=True)
-    faulted = netlist(copy / "design/classe_pa/gate_generators.sch", copy)
+    faulted = patched(root, work, "faulted", "enable_cap_tenfold.patch")
     assert "w=81.595e-6" in faulted.read_text()
 
     groups = [("tt", "mim_low", built, enable_bench.WINDOW_NS),

@@ -3,35 +3,14 @@
 # ==============================================================================
 
 import json
-import shutil
-import subprocess
-import sys
 
 import pytest
 
 import enable_bench
-from test_enable_bench import netlist
+from test_enable_bench import launch, netlist, patched
 
 OFF_CORNERS = "tt,ss_hot,ff_cold,fast_hot_low"
 BURST_RUN = ("ff_cold", "mim_low")
-
-
-def patched(root, work, name, patch):
-    """Netlist of a copy of the generators' schematic with a planted patch."""
-    copy = work / name
-    (copy / "design/classe_pa").mkdir(parents=True)
-    shutil.copy(root / "design/classe_pa/gate_generators.sch", copy / "design/classe_pa")
-    subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults" / patch)], cwd=copy,
-                   check=True, capture_output=True)
-    return netlist(copy / "design/classe_pa/gate_generators.sch", copy)
-
-
-def launch(root, out, mode, corners, mims, generators, workdir):
-    return subprocess.Popen(
-        [sys.executable, str(root / "benches/enable/enable_bench.py"), str(out), "--mode", mode,
-         "--corners", corners, "--mims", mims, "--generators", str(generators),
-         "--workdir", str(workdir), "--workers", "2"],
-        cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +29,8 @@ def runs(root, tmp_path_factory):
     processes = {}
     for name, (mode, corners, mims, generators) in groups.items():
         out = work / f"{name}.json"
-        processes[name] = (out, launch(root, out, mode, corners, mims, generators, work / name))
+        processes[name] = (out, launch(root, out, corners, mims, generators, work / name,
+                                       mode=mode))
     found = {}
     for name, (out, process) in processes.items():
         log, _ = process.communicate()

@@ -361,15 +361,21 @@ def _job(arguments):
 # Command line
 # ------------------------------------------------------------------------------
 
+def run_jobs(function, jobs, workers, out):
+    """Every job in its own worker, the rows written to out as JSON."""
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        rows = pool.map(function, jobs)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(rows, indent=1) + "\n")
+    return rows
+
+
 def other_mode(point, args):
     jobs = [(args.mode, point, corner, mim_extreme,
              Path(args.workdir) / f"{args.mode}_{corner}_{mim_extreme}",
              Path(args.generators).resolve())
             for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]
-    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
-        rows = pool.map(_mode_job, jobs)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    rows = run_jobs(_mode_job, jobs, args.workers, args.out)
     failed = False
     for row in rows:
         if "error" in row:
@@ -395,10 +401,7 @@ def levels(point, args):
     names = list(study.CORNERS) + list(study.CROSSINGS)
     jobs = [(point, corner, supply, Path(args.workdir) / f"{corner}_{supply:.2f}",
              Path(args.generators).resolve()) for corner in names for supply in SUPPLIES]
-    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
-        rows = pool.map(_level_job, jobs)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    rows = run_jobs(_level_job, jobs, args.workers, args.out)
     failed = False
     for row in rows:
         if "error" in row:
@@ -437,10 +440,7 @@ def main(argv=None):
     jobs = [(point, corner, mim_extreme, Path(args.workdir) / f"{corner}_{mim_extreme}",
              Path(args.generators).resolve(), args.window_ns)
             for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]
-    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
-        rows = pool.map(_job, jobs)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(rows, indent=1) + "\n")
+    rows = run_jobs(_job, jobs, args.workers, args.out)
     failed = False
     for row in rows:
         if "error" in row:
