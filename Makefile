@@ -21,7 +21,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
               build/extracted_own/classe_switch.spice
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
-        check-wells cost wiring enable enable-fault levels off burst late clean
+        check-wells cost wiring enable enable-fault levels lv-gate off burst late schematics clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -118,6 +118,10 @@ check-straps: layout
 
 netlist: $(NETLISTS)
 
+# the generated schematic of the gate generators, written in place
+schematics: $(VENV)/installed
+	$(PYTHON) $(DESIGN)/gate_generators.py
+
 # xschem exits 1 without a netlist where HOME has no .xschem, so it gets its own.
 define xschem_netlist
 	@mkdir -p build/netlist build/xschem-home/.xschem
@@ -208,7 +212,7 @@ late: build/netlist/gate_generators.spice $(VENV)/installed
 
 # the tenfold enable-path capacitor on a copy of the schematic, every corner
 FAULTED := build/enable_fault
-enable-fault: $(VENV)/installed
+enable-fault: build/netlist/gate_generators.spice $(VENV)/installed
 	rm -rf $(FAULTED) && mkdir -p $(FAULTED)/design/classe_pa $(FAULTED)/home/.xschem
 	cp $(DESIGN)/gate_generators.sch $(FAULTED)/design/classe_pa/
 	cd $(FAULTED) && patch -p1 < $(CURDIR)/tests/faults/enable_cap_tenfold.patch
@@ -217,7 +221,12 @@ enable-fault: $(VENV)/installed
 	    -N gate_generators.spice $(FAULTED)/design/classe_pa/gate_generators.sch \
 	    > $(FAULTED)/xschem.log 2>&1
 	$(PYTHON) $(ENABLE) build/enable/fault.json --generators $(FAULTED)/gate_generators.spice \
+	    --reference-generators build/netlist/gate_generators.spice \
 	    --workdir build/enable/fault --window-ns 1500
+
+# the lv gate regulator alone, every corner, crossing and supply
+lv-gate: build/netlist/gate_generators.spice $(VENV)/installed
+	$(PYTHON) benches/enable/lv_gate_bench.py build/enable/lv_gate.json --workdir build/enable/lv_gate
 
 # steady gate levels over the supply range at every corner and crossing
 levels: build/netlist/gate_generators.spice $(VENV)/installed

@@ -264,10 +264,11 @@ The five cases are listed below.
      - Run on the gate generators with the output stage (``make burst``,
        report "Cascode gate generators and enable sequence", section 8).
        EN falling stops the drive through the enable-path filter, the lv
-       gate is released 53 ns to 87 ns later, and the stress stays at 0.931
+       gate is released 86 ns to 193 ns later, and the stress stays at 0.947
        or below at every corner and MIM extreme. ``tests/test_off_bench.py``
-       runs ff_cold in CI. Its early-release patch reads 0.930, a listed
-       miss, so the stress row does not catch an early release here.
+       runs ff_cold in CI. Its early-release patch does not push the stress
+       past 1.0, a listed miss, so the stress row does not catch an early
+       release here.
    * - SR2
      - The disabled current is measured without drive, but the row binds with
        the -5 dBm drive present. With EN low, the input match steps 0.316 mW
@@ -281,7 +282,7 @@ The five cases are listed below.
      - The off bench (``make off``, section 7 of the same report) reads
        0.26 uA at most without drive. With the switch gate driven at full
        amplitude while EN is low, a bound in place of the preamplifier, it
-       reads 6.4 uA at the corners and 26.5 uA at the fast-hot crossing. The
+       reads 6.6 uA at the corners and 38.4 uA at the fast-hot crossing. The
        preamplifier's grounded cascode gate waits for the preamplifier (row
        ``review:SR2``).
    * - SR3
@@ -295,9 +296,12 @@ The five cases are listed below.
      - Stress run that steps the drive on with EN already high.
      - Run on the gate generators with the output stage (``make late``,
        section 9 of the same report). The drive applied 300 ns after EN,
-       removed and applied again, settles within 30 ns and stays at 0.930
+       removed and applied again, settles within 33 ns and stays at 0.998
        of a rating or below at the three corners. The lv gate is up before
-       the drive, and the hv gate is pumped from the drive itself.
+       the drive, and the hv gate is pumped from the drive itself. The 0.998
+       is the drain to body of M4 at ff_cold, where the regulated lv gate
+       peaks at 1.597 V as the drive is stepped on; it is the least margin
+       of the generators' runs.
    * - SR4
      - The tran and enable benches take their references from each other. A
        slow bias error (output 3 dB low, recovering with 1 us) passes the
@@ -427,14 +431,17 @@ each.
        gate is in its window, and the lv gate is released after the swing
        has decayed.
      - The enable bench and the burst-end run of the gate generators.
-     - The drive starts from the enable-path filter only once the lv gate
-       has passed 0.8 V, and ``make enable`` reads a start-up stress of
-       0.930 at most at the three corners with both MIM extremes and 0.977
-       at the fast-cold 1.26 V crossing (report "Cascode gate generators
-       and enable sequence", section 3; ``tests/test_enable_bench.py`` in
-       CI).
-       At burst end the lv gate is released 53 ns to 87 ns after EN falls,
-       once the drive has decayed, with the stress at 0.931 or below (same
+     - The drive starts from the enable-path filter only once a comparator
+       has read the lv gate past about 1.25 V, inside its window, and
+       ``make enable`` reads a start-up stress of 0.963 at most at the three
+       corners with both MIM extremes and 0.975 at the fast-cold 1.26 V
+       crossing (report "Cascode gate generators and enable sequence",
+       section 3; ``tests/test_enable_bench.py`` in CI). The lv gate bench
+       reads the drive starting 38 ns to 46 ns after the lv gate has entered
+       its window at every corner, crossing and supply (same report,
+       section 4.1; ``tests/test_lv_gate_bench.py`` in CI).
+       At burst end the lv gate is released 86 ns to 193 ns after EN falls,
+       once the drive has decayed, with the stress at 0.947 or below (same
        report, section 8).
    * - AR5
      - The hv gate window at point C is about 0.1 V wide, and a gate that
@@ -444,11 +451,15 @@ each.
      - Regulated generators whose spread lies inside the window that the
        search states for each gate.
      - The generators swept over supply, corners and crossings.
-     - Swept by ``make levels`` (report "Cascode gate generators and enable
-       sequence", section 4). The hv gate leaves 2.70 V to 3.00 V at
-       slow_cold and at fast_hot, and the lv gate, held at VDD, lies under
-       1.23 V at a supply of 1.2 V or less (rows ``review:AR5``,
-       ``study:hv_gate_window``, ``study:lv_gate_window``).
+     - Swept by ``make levels`` and ``make lv-gate`` (report "Cascode gate
+       generators and enable sequence", sections 4 and 4.1). The lv gate,
+       regulated by a shunt on a bandgap reference, lies at 1.329 V to
+       1.356 V, inside 1.23 V to 1.45 V at every point, and
+       ``tests/test_lv_gate_bench.py`` runs that sweep in CI with a planted
+       divider fault. The hv gate leaves 2.70 V to 3.00 V at slow_cold, at
+       slow_best_pass with 1.14 V and at fast_hot with 1.26 V; a regulated
+       hv clamp was tried and not kept (rows ``review:AR5``,
+       ``study:hv_gate_window``).
    * - AR6
      - The switch gate peaks at exactly 1.5 V, and a fixed-bias preamplifier
        gives 1.3 to 1.7 times the amplitude at ff_cold.

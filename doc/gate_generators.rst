@@ -13,9 +13,13 @@ Cascode gate generators and enable sequence
 The cell ``gate_generators`` (``design/classe_pa/gate_generators.sch``)
 raises both cascode gates of the output stage when EN rises, holds them in
 steady state, and starts the switch drive only once the lv cascode gate is
-up. It holds kit devices only: lv and hv MOS, the Schottky diode
-schottky_nbl1, rppd resistors and cap_cmim capacitors. Its ports are listed
-below.
+in its window. It holds kit devices only: lv and hv MOS, the Schottky diode
+schottky_nbl1, the substrate pnp pnpMPA, rppd resistors and cap_cmim
+capacitors. The schematic is written from the part list of
+``design/classe_pa/gate_generators.py`` (``make schematics``), which takes
+both bypass capacitors from the sizing table, and
+``tests/test_gate_generators.py`` holds the committed schematic equal to
+its output. Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -61,16 +65,62 @@ the lv gate would otherwise discharge through R1 into ``ven``.
 1.2  lv cascode gate
 --------------------
 
-The lv gate is ``ven`` through R1 (2 kohm rppd) onto its bypass C1, the
-12.15 pF of point D, so it rises with a time constant of about 24 ns. Its
-pull-down is two hv NMOS in series (M4 on ``enb``, M13 on the inverted
-filter output), drawn as hv devices because the lv gate rises above 1.5 V
-when the drive is applied late, while the node between them floats. Its
-steady level is VDD. It is not lifted above VDD, because a level above VDD
-that is regulated before the drive starts needs a clocked charge pump and
-a reference, which this cell does not hold. The level therefore misses the
-lower end of the lv window of point D (1.23 V) by up to 0.09 V over the
-supply range (section 4), and that row is open.
+The lv gate is held by a shunt regulator at 3.07 times a reference, above
+VDD, on its bypass C1, the 12.15 pF of point D. Every part is fed from
+``ven``, so all of it is off with EN low. The parts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Description
+   * - Reference
+     - M20 to M32, Q1, Q2, R3 to R6, C6
+     - current-mode bandgap: a PTAT current of VT ln 8 over R3 (14 kohm)
+       and a VBE current over R4 and R5 (120 kohm) in each branch, held
+       equal by an lv NMOS pair with a PMOS mirror load; the sum mirrored
+       into R6 (40 kohm) gives ``vref``, about 0.417 V. Q1 and Q2 are the
+       kit's pnpMPA, 4 and 32 um2. M30 to M32 start it, and C6 (10 um
+       side) sets the loop's dominant pole on the mirror gate ``pg``.
+   * - Clock
+     - M33 to M46
+     - five-stage ring of lv inverters at L = 1 um, 130 MHz to 242 MHz
+       over corners and supply, and two buffers for the clock ``ck`` and
+       its inverse ``ckb``
+   * - Doubler
+     - C7, C8, D7 to D10
+     - two-phase Schottky doubler: each phase's 16 um MIM charges from
+       ``ven`` and delivers into GM, which it could lift to about twice VDD
+   * - Precharge
+     - D11
+     - Schottky (Nx = 8) from ``ven``, which brings GM to about VDD less
+       one diode drop within a few ns
+   * - Regulator
+     - R7 to R9, M47 to M52
+     - divider 120.4 kohm, 4 kohm and 60 kohm, a PMOS-input amplifier that
+       compares its lower tap ``gt`` with ``vref``, and the hv NMOS shunt
+       M52 (24 um) from GM to ground, which sinks what the doubler gives
+       above the level
+   * - Level detector
+     - M53 to M59
+     - a second amplifier on the upper tap ``gd``, 6.7 % below the level,
+       whose output through an inverter (``gmb``) starts the sequence of
+       section 1.4
+
+The reference holds ``vref`` within 1.7 % of its mean over corners, supply and
+temperature in the runs of section 4.1, and the amplifier's systematic offset
+sets the level about 4 % above the divider's ratio. The level lies at the
+centre of the lv window of point D (1.23 V to 1.45 V), 0.1 V above the
+1.233 V of the point itself. The pull-down of the lv gate is two hv NMOS in
+series (M4 on ``enb``, M13 on the inverted filter output), drawn as hv
+devices because the lv gate rises above 1.5 V when the drive is applied
+late, while the node between them floats.
+
+The doubler runs as long as EN is high, and the shunt sinks its excess,
+so the cell draws 0.16 mA to 0.35 mA from VDD with EN high (section 4.1),
+under 0.6 % of the stage's DC power. The ripple on GM at the clock
+frequency is 13.5 mV peak to peak at most.
 
 1.3  hv cascode gate
 --------------------
@@ -106,14 +156,16 @@ then draws return to VDD.
 1.4  Sequence and enable-path filter
 ------------------------------------
 
-An inverter with a strong PMOS and a weak NMOS (M9, M10) reads the lv gate
-and switches at about 0.8 V, and a NOR gate (M11, M14, M12, M15) drives
-``gok`` high once the lv gate has passed it and while EN is high. The
+The level detector of section 1.2 drives ``gmb`` low once the lv gate has
+passed about 1.25 V on its way to the regulated level, and a NOR gate (M11,
+M14, M12, M15) drives ``gok`` high once ``gmb`` is low and while EN is
+high. The
 enable-path filter RFLT
 (40 kohm rppd) and CFLT (1 pF cap_cmim) lies between ``gok`` and EBIAS, and
 its time constant of 40 ns is the dominant one of the start-up. The drive
-starts with EBIAS, so it starts only once the lv gate is up, 25 ns after EN
-rises at tt (``make enable``).
+starts with EBIAS, so it starts only once the lv gate is in its window,
+60 ns after EN rises at tt with 1.2 V and 43 ns to 97 ns over every corner,
+crossing and supply (section 4.1).
 
 When EN falls, ``gok`` falls at once, so the drive decays with the filter
 first. An inverter with a weak PMOS (M16, M17) turns M13 and M19 on once
@@ -129,7 +181,9 @@ The bench (``benches/enable/enable_bench.py``) holds the output stage of
 point D at transistor level: the switch, lv cascode and hv cascode with the
 lumped wiring of the drawn switch cell, every MIM as the kit's cap_cmim at
 the MIM extreme of the kit's capacitor corner, both spirals as inductor2
-and both isolated wells as the kit's isolbox. The stand-ins that remain are
+and both isolated wells as the kit's isolbox. The reference's pnpMPA takes
+the kit's HBT corner beside the MOS corner (hbt_typ, hbt_wcs and hbt_bcs
+with tt, slow and fast). The stand-ins that remain are
 listed below. None may stay in a signed-off block.
 
 .. list-table::
@@ -190,59 +244,63 @@ The EN step at the three corners and both MIM extremes is listed below, from ``m
      - lv gate (V)
    * - tt
      - mim_low
-     - 122.4
-     - 0.927
-     - xcas.gs
-     - 14.48
-     - 2.866
-     - 1.199
+     - 176.3
+     - 0.941
+     - xgen.xm4.db
+     - 14.58
+     - 2.836
+     - 1.337
    * - tt
      - mim_high
-     - 147.8
-     - 0.917
+     - 198.4
+     - 0.915
      - xcas.gs
-     - 14.71
-     - 2.865
-     - 1.200
+     - 14.81
+     - 2.823
+     - 1.341
    * - ss_hot
      - mim_low
-     - 142.0
-     - 0.911
-     - xcas.gs
-     - 13.41
-     - 2.886
-     - 1.199
-   * - ss_hot
-     - mim_high
-     - 171.8
-     - 0.903
-     - xcas.gs
-     - 13.51
-     - 2.881
-     - 1.200
-   * - ff_cold
-     - mim_low
-     - 104.1
-     - 0.931
-     - xcas.gs
-     - 15.40
-     - 2.818
-     - 1.198
-   * - ff_cold
-     - mim_high
-     - 126.1
+     - 193.5
      - 0.928
-     - xgen.xm8.db
-     - 15.74
-     - 2.821
-     - 1.199
+     - xgen.xm4.db
+     - 13.50
+     - 2.838
+     - 1.331
+   * - ss_hot
+     - mim_high
+     - 219.2
+     - 0.899
+     - xcas.gs
+     - 13.60
+     - 2.814
+     - 1.335
+   * - ff_cold
+     - mim_low
+     - 162.9
+     - 0.963
+     - xgen.xm4.db
+     - 15.50
+     - 2.799
+     - 1.350
+   * - ff_cold
+     - mim_high
+     - 181.6
+     - 0.931
+     - xgen.xm4.db
+     - 15.86
+     - 2.798
+     - 1.353
 
-Every corner settles within 172 ns of EN rising, against the 300 ns of the
-specification, and no MOS passes 0.931 of a rating at start-up. The output
-power at ss_hot with the low MIM extreme is 13.41 dBm, within the
-specification's 13 dBm and under the 13.5 dBm of point D's acceptance,
-because the lv gate sits at VDD rather than at point D's 1.233 V and the
-spirals carry the refitted model.
+Every corner settles within 219 ns of EN rising, against the 300 ns of the
+specification, and no MOS passes 0.963 of a rating at start-up. The worst
+pair at most corners is now the drain to body of M4, the upper device of
+the lv gate's pull-down, which sees the regulated lv gate and its RF ripple
+against its 1.6 V rating. The settle time is 47 ns to 59 ns longer than
+with the lv gate at VDD (the form of the previous change, 104 ns to 172 ns
+in ``make enable``), because the sequence now waits for the lv gate to
+reach its window. The output power at ss_hot with the low MIM extreme is
+13.50 dBm, back on the 13.5 dBm of point D's acceptance, since the lv gate
+sits at 1.331 V.
 
 The same step at the five crossings, with the low MIM extreme, is listed below from the same run.
 
@@ -259,46 +317,46 @@ The same step at the five crossings, with the low MIM extreme, is listed below f
      - lv gate (V)
    * - slow_cold
      - mim_low
-     - 144.9
-     - 0.934
-     - xgen.xm8.db
-     - 13.92
-     - 2.637
-     - 1.199
+     - 211.4
+     - 0.948
+     - xgen.xm4.db
+     - 14.10
+     - 2.598
+     - 1.347
    * - fast_hot_low
      - mim_low
-     - 109.8
-     - 0.969
-     - xcas.gs
-     - 14.43
-     - 2.946
-     - 1.140
+     - 172.2
+     - 0.971
+     - xgen.xm4.db
+     - 14.47
+     - 2.912
+     - 1.330
    * - fast_cold_high
      - mim_low
-     - 101.2
-     - 0.977
+     - 140.0
+     - 0.975
      - xcas.gs
-     - 15.90
-     - 2.957
-     - 1.258
+     - 15.95
+     - 2.941
+     - 1.348
    * - slow_best_pass
      - mim_low
-     - 123.3
-     - 0.893
-     - xgen.xm8.db
-     - 14.15
-     - 2.795
-     - 1.199
+     - 188.6
+     - 0.941
+     - xgen.xm4.db
+     - 14.30
+     - 2.752
+     - 1.340
    * - fast_worst_pass
      - mim_low
-     - 121.6
-     - 0.968
+     - 165.7
+     - 0.966
      - xcas.gs
-     - 14.67
-     - 2.929
-     - 1.198
+     - 14.71
+     - 2.901
+     - 1.332
 
-The crossings settle within 145 ns and read a start-up stress of 0.977 at
+The crossings settle within 212 ns and read a start-up stress of 0.975 at
 most, at the fast-cold crossing with 1.26 V, where the review of the
 three-device stack found 1.10 for a drive that ramps while the lv gate
 still rises.
@@ -326,184 +384,455 @@ listed beside them.
      - Worst pair
    * - tt
      - 1.14
-     - 2.788
-     - 1.139 (out)
-     - 13.99
-     - 0.903
-     - xcas.gs
-   * - tt
-     - 1.20
-     - 2.866
-     - 1.199 (out)
-     - 14.48
+     - 2.736
+     - 1.339
+     - 14.12
      - 0.927
-     - xcas.gs
+     - xgen.xm4.db
+   * - tt
+     - 1.20
+     - 2.836
+     - 1.337
+     - 14.58
+     - 0.927
+     - xgen.xm4.db
    * - tt
      - 1.26
-     - 2.943
-     - 1.258
-     - 14.94
-     - 0.948
+     - 2.917
+     - 1.336
+     - 14.99
+     - 0.940
      - xcas.gs
    * - ss_hot
      - 1.14
-     - 2.809
-     - 1.139 (out)
-     - 12.91
-     - 0.888
-     - xcas.gs
-   * - ss_hot
-     - 1.20
-     - 2.886
-     - 1.199 (out)
-     - 13.41
+     - 2.744
+     - 1.329
+     - 13.05
      - 0.910
-     - xcas.gs
+     - xgen.xm4.db
+   * - ss_hot
+     - 1.20
+     - 2.838
+     - 1.331
+     - 13.50
+     - 0.912
+     - xgen.xm4.db
    * - ss_hot
      - 1.26
-     - 2.962
-     - 1.259
-     - 13.88
-     - 0.930
+     - 2.924
+     - 1.333
+     - 13.92
+     - 0.917
      - xcas.gs
    * - ff_cold
      - 1.14
-     - 2.740
-     - 1.139 (out)
-     - 14.91
-     - 0.906
-     - xcas.gs
+     - 2.705
+     - 1.356
+     - 15.06
+     - 0.951
+     - xgen.xm4.db
    * - ff_cold
      - 1.20
-     - 2.818
-     - 1.198 (out)
-     - 15.40
-     - 0.930
-     - xcas.gs
+     - 2.799
+     - 1.350
+     - 15.50
+     - 0.948
+     - xgen.xm4.db
    * - ff_cold
      - 1.26
-     - 2.897
-     - 1.258
-     - 15.85
+     - 2.881
+     - 1.349
+     - 15.91
      - 0.966
      - xgen.xm8.db
    * - slow_cold
      - 1.14
-     - 2.557 (out)
-     - 1.139 (out)
-     - 13.39
-     - 0.896
-     - xgen.xm8.db
-   * - slow_cold
-     - 1.20
-     - 2.637 (out)
-     - 1.199 (out)
-     - 13.92
-     - 0.934
-     - xgen.xm8.db
-   * - slow_cold
-     - 1.26
-     - 2.717
-     - 1.258
-     - 14.40
-     - 0.972
-     - xgen.xm8.db
-   * - fast_hot_low
-     - 1.14
-     - 2.946
-     - 1.140 (out)
-     - 14.43
-     - 0.968
-     - xcas.gs
-   * - fast_hot_low
-     - 1.20
-     - 3.022 (out)
-     - 1.198 (out)
-     - 14.91
-     - 0.990
-     - xcas.gs
-   * - fast_hot_low
-     - 1.26
-     - 3.098 (out)
-     - 1.259
-     - 15.36
-     - 1.010
-     - xcas.gs
-   * - fast_cold_high
-     - 1.14
-     - 2.800
-     - 1.139 (out)
-     - 14.96
-     - 0.929
-     - xcas.gs
-   * - fast_cold_high
-     - 1.20
-     - 2.878
-     - 1.198 (out)
-     - 15.44
-     - 0.954
-     - xcas.gs
-   * - fast_cold_high
-     - 1.26
-     - 2.957
-     - 1.258
-     - 15.90
-     - 0.977
-     - xcas.gs
-   * - slow_best_pass
-     - 1.14
-     - 2.715
-     - 1.139 (out)
+     - 2.464 (out)
+     - 1.345
      - 13.63
-     - 0.859
+     - 0.916
+     - xgen.xm4.db
+   * - slow_cold
+     - 1.20
+     - 2.598 (out)
+     - 1.347
+     - 14.10
+     - 0.933
+     - xgen.xm8.db
+   * - slow_cold
+     - 1.26
+     - 2.685 (out)
+     - 1.344
+     - 14.50
+     - 0.971
+     - xgen.xm8.db
+   * - fast_hot_low
+     - 1.14
+     - 2.912
+     - 1.330
+     - 14.47
+     - 0.959
+     - xcas.gs
+   * - fast_hot_low
+     - 1.20
+     - 2.998
+     - 1.330
+     - 14.94
+     - 0.983
+     - xcas.gs
+   * - fast_hot_low
+     - 1.26
+     - 3.077 (out)
+     - 1.331
+     - 15.37
+     - 1.005
+     - xgen.xm5.db
+   * - fast_cold_high
+     - 1.14
+     - 2.767
+     - 1.356
+     - 15.11
+     - 0.951
+     - xgen.xm4.db
+   * - fast_cold_high
+     - 1.20
+     - 2.860
+     - 1.350
+     - 15.55
+     - 0.950
+     - xcas.gs
+   * - fast_cold_high
+     - 1.26
+     - 2.941
+     - 1.348
+     - 15.95
+     - 0.973
      - xcas.gs
    * - slow_best_pass
+     - 1.14
+     - 2.651 (out)
+     - 1.335
+     - 13.86
+     - 0.912
+     - xgen.xm4.db
+   * - slow_best_pass
      - 1.20
-     - 2.795
-     - 1.199 (out)
-     - 14.15
-     - 0.893
-     - xgen.xm8.db
+     - 2.752
+     - 1.340
+     - 14.30
+     - 0.916
+     - xgen.xm4.db
    * - slow_best_pass
      - 1.26
-     - 2.874
-     - 1.259
-     - 14.62
+     - 2.844
+     - 1.339
+     - 14.70
      - 0.931
      - xgen.xm8.db
    * - fast_worst_pass
      - 1.14
-     - 2.853
-     - 1.139 (out)
-     - 14.19
-     - 0.945
-     - xcas.gs
+     - 2.810
+     - 1.334
+     - 14.24
+     - 0.938
+     - xgen.xm4.db
    * - fast_worst_pass
      - 1.20
-     - 2.929
-     - 1.198 (out)
-     - 14.67
-     - 0.968
+     - 2.901
+     - 1.332
+     - 14.71
+     - 0.960
      - xcas.gs
    * - fast_worst_pass
      - 1.26
-     - 3.006 (out)
-     - 1.258
-     - 15.12
-     - 0.989
+     - 2.981
+     - 1.332
+     - 15.14
+     - 0.982
      - xcas.gs
 
-The hv gate follows the supply by 1.3 V per V, because the ladder starts
-from the switched supply and the clamp is soft, and the slow and fast
-corners by the PMOS threshold of the clamp. It lies inside its window at
-the three corners over the whole supply range, and leaves it at slow_cold
-below 1.26 V (down to 2.557 V) and at fast_hot above 1.14 V (up to
-3.098 V). The steady stress stays at 0.990 or less at every point but
-fast_hot with 1.26 V, which reads 1.010 on the hv cascode's gate-source
-pair. That point lies inside the operating range of the specification
-without being one of its five crossings. The lv gate is VDD and lies under
-its window at 1.14 V and 1.2 V everywhere. The output power holds 13 dBm
-everywhere but ss_hot at 1.14 V (12.91 dBm), where the rows do not bind.
+The lv gate lies at 1.329 V to 1.356 V at every point, inside its window,
+with the stage and its drive in place. The hv gate follows the supply by
+1.4 V to 1.8 V per V, because the ladder starts from the switched supply and
+the clamp is soft, and the slow and fast corners by the Schottky drops and
+the PMOS threshold of the clamp. It lies inside its window at the three
+corners over the whole supply range, and leaves it at slow_cold at every
+supply (2.464 V to 2.685 V), at slow_best_pass with 1.14 V (2.651 V) and
+at fast_hot with 1.26 V (3.077 V). The steady stress stays at 0.983 or less
+at every point but fast_hot with 1.26 V, which reads 1.005 on the drain to
+body of M5, the upper PMOS of the clamp. That point lies inside the
+operating range of the specification without being one of its five
+crossings. The output power is 13.05 dBm or more everywhere.
+
+A regulated hv clamp was tried as a second attempt at the hv window and
+not kept. The ladder started from the lv gate, and a shunt of two hv PMOS
+drops over an hv NMOS, driven by an amplifier that compared a filtered
+divider of the hv gate (510 kohm, 92 kohm, 1 pF) with ``vref``, was added
+beside the fixed clamp. In the level sweep on that form (``make levels``
+run on a schematic that was not kept), 11 of the 24 points did not meet
+the settling rule in 1000 periods, the hv gate read 2.78 V to 3.05 V where
+it settled, and the shunt NMOS read 1.715 of its drain-to-body rating,
+because its drain follows the hv gate's swing of 1.6 V. A shunt whose
+lowest device stays below 1.6 V needs a third drop, which lifts the
+lowest level it can hold, and a loop slow enough to filter the swing but
+settled within the start-up; neither was designed here.
+
+
+4.1  lv gate regulator alone
+----------------------------
+
+The lv gate bench (``benches/enable/lv_gate_bench.py``, ``make lv-gate``)
+runs the cell alone with the switch gate at ground, EN rising at 5 ns, for
+1 us at every corner, crossing and supply. It reads the lv gate's mean and
+ripple over the last 200 ns, the reference, the time from EN to the lower
+end of the lv window and to EBIAS at half the supply, the cell's supply
+current and the ring's frequency. Each run takes about 35 s. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - VDD (V)
+     - lv gate (V)
+     - Ripple (mV)
+     - vref (V)
+     - In window (ns)
+     - Drive starts (ns)
+     - Supply current (uA)
+     - Clock (MHz)
+   * - tt
+     - 1.14
+     - 1.3384
+     - 6.2
+     - 0.4188
+     - 80.1
+     - 122.4
+     - 201
+     - 164
+   * - tt
+     - 1.20
+     - 1.3382
+     - 8.3
+     - 0.4175
+     - 60.1
+     - 100.8
+     - 245
+     - 176
+   * - tt
+     - 1.26
+     - 1.3387
+     - 10.4
+     - 0.4164
+     - 46.1
+     - 86.2
+     - 293
+     - 187
+   * - ss_hot
+     - 1.14
+     - 1.3300
+     - 8.0
+     - 0.4138
+     - 85.5
+     - 127.0
+     - 185
+     - 130
+   * - ss_hot
+     - 1.20
+     - 1.3315
+     - 10.0
+     - 0.4132
+     - 65.4
+     - 106.7
+     - 222
+     - 140
+   * - ss_hot
+     - 1.26
+     - 1.3339
+     - 12.0
+     - 0.4128
+     - 50.6
+     - 93.0
+     - 262
+     - 149
+   * - ff_cold
+     - 1.14
+     - 1.3562
+     - 4.0
+     - 0.4271
+     - 77.0
+     - 122.3
+     - 211
+     - 216
+   * - ff_cold
+     - 1.20
+     - 1.3515
+     - 6.3
+     - 0.4240
+     - 57.1
+     - 96.9
+     - 266
+     - 229
+   * - ff_cold
+     - 1.26
+     - 1.3483
+     - 8.6
+     - 0.4215
+     - 43.1
+     - 80.8
+     - 325
+     - 242
+   * - slow_cold
+     - 1.14
+     - 1.3456
+     - 3.6
+     - 0.4214
+     - 97.4
+     - 143.1
+     - 161
+     - 182
+   * - slow_cold
+     - 1.20
+     - 1.3479
+     - 5.6
+     - 0.4208
+     - 69.4
+     - 112.9
+     - 207
+     - 197
+   * - slow_cold
+     - 1.26
+     - 1.3457
+     - 7.6
+     - 0.4186
+     - 50.6
+     - 93.0
+     - 258
+     - 212
+   * - fast_hot_low
+     - 1.14
+     - 1.3297
+     - 9.1
+     - 0.4168
+     - 71.4
+     - 109.2
+     - 252
+     - 154
+   * - fast_hot_low
+     - 1.20
+     - 1.3309
+     - 11.3
+     - 0.4160
+     - 55.7
+     - 93.4
+     - 299
+     - 163
+   * - fast_hot_low
+     - 1.26
+     - 1.3329
+     - 13.5
+     - 0.4155
+     - 44.1
+     - 81.8
+     - 352
+     - 171
+   * - fast_cold_high
+     - 1.14
+     - 1.3562
+     - 4.0
+     - 0.4271
+     - 77.0
+     - 122.3
+     - 211
+     - 216
+   * - fast_cold_high
+     - 1.20
+     - 1.3515
+     - 6.3
+     - 0.4240
+     - 57.1
+     - 96.9
+     - 266
+     - 229
+   * - fast_cold_high
+     - 1.26
+     - 1.3483
+     - 8.6
+     - 0.4215
+     - 43.1
+     - 80.8
+     - 325
+     - 242
+   * - slow_best_pass
+     - 1.14
+     - 1.3360
+     - 5.9
+     - 0.4172
+     - 91.1
+     - 128.6
+     - 187
+     - 150
+   * - slow_best_pass
+     - 1.20
+     - 1.3399
+     - 7.8
+     - 0.4175
+     - 68.7
+     - 104.0
+     - 228
+     - 162
+   * - slow_best_pass
+     - 1.26
+     - 1.3403
+     - 9.8
+     - 0.4165
+     - 51.7
+     - 86.9
+     - 273
+     - 174
+   * - fast_worst_pass
+     - 1.14
+     - 1.3364
+     - 6.8
+     - 0.4188
+     - 70.3
+     - 117.4
+     - 221
+     - 178
+   * - fast_worst_pass
+     - 1.20
+     - 1.3359
+     - 9.1
+     - 0.4173
+     - 54.6
+     - 99.0
+     - 268
+     - 189
+   * - fast_worst_pass
+     - 1.26
+     - 1.3366
+     - 11.8
+     - 0.4161
+     - 42.6
+     - 86.7
+     - 323
+     - 200
+
+
+The lv gate lies at 1.330 V to 1.356 V at every point, inside 1.23 V to
+1.45 V, and ``vref`` at 0.413 V to 0.427 V. The drive starts 81 ns to 143
+ns after EN, 38 ns to 46 ns after the lv gate has entered its window.
+ff_cold and fast_cold_high read alike here, because the cell sees the same
+MOS, resistor and temperature corner at both.
+
+The reference and the level are compared at tt with 1.2 V with hand
+values. From the run's own VBE of 0.7555 V, ``vref`` = R6 (V(a)/R4 + VT
+ln 8 / R3) = 0.4055 V against 0.4175 V simulated (+3.0 %). From the run's
+``vref``, the level ``vref`` (R7 + R8 + R9)/R9 = 1.283 V against 1.338 V
+simulated (+4.3 %, the regulator's offset). Each is held within 7 %. ``tests/test_lv_gate_bench.py`` runs the whole table
+in CI with that comparison and a planted patch,
+``tests/faults/lv_divider_long.patch``, which draws R7 15 % longer; the
+bench must read the lv gate above 1.45 V on it.
 
 
 5  Stress reader for PMOS
@@ -571,7 +900,12 @@ the planted patch ``tests/faults/enable_cap_tenfold.patch`` on a copy of
 the schematic, with a window of 1500 ns so that the faulted design settles
 inside it). A straight line through the two settle times of each corner
 gives the delay at zero filter and the settle time per ns of nominal time
-constant, which carries the corner's rppd and MIM. The largest time
+constant, which carries the corner's rppd and MIM. The fault's settle time
+is read against the settled reference of the clean schematic at the same
+corner (``--reference-generators``): the larger capacitor leaves the
+steady state as it is, and with the reference now starting from an
+operating point in which the lv gate is not yet regulated, the faulted
+reference does not settle within its 1000 periods. The largest time
 constant meets 300 ns, and the least one still fails 300 ns when ten times
 larger. The results are listed below.
 
@@ -588,57 +922,60 @@ larger. The results are listed below.
      - Largest tau (ns)
    * - tt
      - mim_low
-     - 122.4
-     - 764.9
-     - 51.1
-     - 1.785
-     - 13.9
-     - 139.5
+     - 176.3
+     - 806.1
+     - 106.3
+     - 1.749
+     - 11.1
+     - 110.7
    * - tt
      - mim_high
-     - 147.8
-     - 966.5
-     - 56.8
-     - 2.274
-     - 10.7
-     - 106.9
+     - 198.4
+     - 1000.0
+     - 109.3
+     - 2.227
+     - 8.6
+     - 85.6
    * - ss_hot
      - mim_low
-     - 142.0
-     - 893.5
-     - 58.5
-     - 2.087
-     - 11.6
-     - 115.7
+     - 193.5
+     - 926.5
+     - 112.0
+     - 2.036
+     - 9.2
+     - 92.3
    * - ss_hot
      - mim_high
-     - 171.8
-     - 1124.1
-     - 66.0
-     - 2.645
-     - 8.8
-     - 88.5
+     - 219.2
+     - 1144.1
+     - 116.4
+     - 2.569
+     - 7.1
+     - 71.5
    * - ff_cold
      - mim_low
-     - 104.1
-     - 650.6
-     - 43.4
-     - 1.518
-     - 16.9
-     - 169.1
+     - 162.9
+     - 700.0
+     - 103.2
+     - 1.492
+     - 13.2
+     - 131.9
    * - ff_cold
      - mim_high
-     - 126.1
-     - 826.1
-     - 48.3
-     - 1.944
-     - 12.9
-     - 129.4
+     - 181.6
+     - 871.0
+     - 105.0
+     - 1.915
+     - 10.2
+     - 101.8
 
-The window is therefore 17 ns to 88 ns, bounded below at ff_cold with the
-low MIM extreme and above at ss_hot with the high one. The filter of 40 ns
-(40 kohm and 1 pF) lies inside it, and its tenfold fault reads 651 ns to
-1124 ns, each run entering the band within its 1500 ns window.
+The window is therefore 13 ns to 72 ns, bounded below at ff_cold with the
+low MIM extreme and above at ss_hot with the high one. It is narrower than
+the 17 ns to 88 ns of the previous change's runs, because the delay before
+the filter has grown by about 50 ns with the wait for the regulated lv
+gate. The filter of 40 ns (40 kohm and 1 pF) lies inside it, and its
+tenfold fault reads 700 ns to 1144 ns, each run entering the band within
+its 1500 ns window.
 ``tests/test_enable_bench.py`` runs that fault at ss_hot with the high MIM
 extreme in CI.
 
@@ -668,16 +1005,16 @@ output stage are in the bench. The results are listed below.
      - absent
      - 0.013
      - 0.800
-     - xgen.xm10.ds
+     - xgen.xm2.ds
      - 0.000
      - 0.000
    * - tt
      - forced
-     - 6.179
-     - 0.939
+     - 6.250
+     - 0.941
      - xgen.xm3.ds
-     - 0.907
-     - -0.002
+     - 0.901
+     - 0.012
    * - ss_hot
      - absent
      - 0.093
@@ -687,45 +1024,51 @@ output stage are in the bench. The results are listed below.
      - 0.000
    * - ss_hot
      - forced
-     - 6.427
-     - 0.935
+     - 6.553
+     - 0.934
      - xgen.xm3.ds
-     - 0.917
-     - -0.003
+     - 0.915
+     - 0.014
    * - ff_cold
      - absent
      - 0.002
      - 0.800
-     - xgen.xm10.ds
+     - xgen.xm14.ds
      - 0.000
      - 0.000
    * - ff_cold
      - forced
-     - 5.619
-     - 0.938
+     - 5.490
+     - 0.942
      - xgen.xm3.ds
-     - 0.878
-     - -0.000
+     - 0.870
+     - 0.009
    * - fast_hot_low
      - absent
-     - 0.261
+     - 0.264
      - 0.760
      - xgen.xm2.ds
      - 0.000
      - 0.000
    * - fast_hot_low
      - forced
-     - 26.461
-     - 0.913
+     - 38.447
+     - 0.916
      - xgen.xm3.ds
-     - 1.170
-     - 0.001
+     - 1.160
+     - 0.024
 
 Without drive the stage draws 0.26 uA at most, at the fast-hot crossing,
 against the 10 uA of the specification. With the bound drive it draws
-5.6 uA to 6.4 uA at the three corners and 26.5 uA at the fast-hot crossing,
-where the ladder pumps the hv gate to 1.17 V. That crossing is open in
-``signoff/pending``. An earlier form in which ``ven`` floated with EN low
+5.5 uA to 6.6 uA at the three corners and 38.4 uA at the fast-hot crossing,
+where the ladder pumps the hv gate to 1.16 V and the stack leaks. That
+crossing is open in ``signoff/pending``. It read 26.5 uA with the lv gate
+fed through 2 kohm (the form of the previous change, ``make off``). The
+precharge Schottky D11 now rectifies the RF that reaches the lv gate, which
+sits at 24 mV in place of 1 mV against the pull-down, and the stack's leak
+rises with it. A copy with M4 and M13 four times wider (16 um), run once
+with the same command and not kept, reads 29.3 uA with the lv gate at
+7 mV. An earlier form in which ``ven`` floated with EN low
 read 1.06 on M3 with the bound drive in ``make off``, because the ladder
 pulled ``ven`` below ground, so M18 and M19 hold it. That form was not
 kept.
@@ -757,47 +1100,52 @@ are listed below.
      - lv gate released (ns)
    * - tt
      - mim_low
-     - 0.926
-     - xcas.gs
+     - 0.925
+     - xgen.xm4.db
      - 0.0000
-     - 62.7
+     - 119.7
    * - tt
      - mim_high
-     - 0.917
-     - xcas.gs
+     - 0.906
+     - xgen.xm4.db
      - 0.0000
-     - 75.4
+     - 143.4
    * - ss_hot
      - mim_low
-     - 0.910
-     - xcas.gs
+     - 0.909
+     - xgen.xm4.db
      - 0.0000
-     - 72.5
+     - 160.6
    * - ss_hot
      - mim_high
-     - 0.903
-     - xcas.gs
+     - 0.895
+     - xgen.xm4.db
      - 0.0000
-     - 87.1
+     - 192.8
    * - ff_cold
      - mim_low
-     - 0.931
-     - xcas.gs
+     - 0.947
+     - xgen.xm4.db
      - 0.0000
-     - 53.2
+     - 85.9
    * - ff_cold
      - mim_high
      - 0.929
      - xgen.xm8.db
      - 0.0000
-     - 63.9
+     - 103.4
 
-Every run stays within 0.931 of a rating and is quiet at the end. The lv
-gate is released 53 ns to 87 ns after EN falls, once the drive has
-decayed. A run takes about 2 minutes, so CI runs ff_cold with the low MIM
+Every run stays within 0.947 of a rating and is quiet at the end. The lv
+gate is released 86 ns to 193 ns after EN falls, once the drive has
+decayed. The release comes 33 ns to 106 ns later than with the lv gate
+at VDD (53 ns to 87 ns in the previous change's ``make burst``). The cause
+was not traced; the doubler, which runs from ``ven`` until M18 and M19
+ground it, may hold the lv gate against the pull-down for part of that
+time. A run takes about 2 minutes, so CI runs ff_cold with the low MIM
 extreme only, with the planted patch ``tests/faults/lv_release_early.patch``
 that ties the gate of M13 to VDD, so that the lv gate is released at once.
-On the patched copy the release comes earlier, but the stress reads 0.930,
+On the patched copy the release comes earlier (46.7 ns against 85.9 ns),
+but the stress reads 0.946 against 0.947,
 because the drive decays with the 40 ns filter about as fast as the lv gate
 falls. The stress row therefore does not catch an early release here, and
 the case stands in that test as a listed miss.
@@ -824,26 +1172,32 @@ below.
      - Worst pair
    * - tt
      - mim_low
-     - 24.1
+     - 26.1
      - 0.8
-     - 0.926
-     - xcas.gs
+     - 0.977
+     - xgen.xm4.db
    * - ss_hot
      - mim_low
-     - 29.8
+     - 32.7
      - 0.8
-     - 0.909
-     - xcas.gs
+     - 0.959
+     - xgen.xm4.db
    * - ff_cold
      - mim_low
-     - 18.8
+     - 20.4
      - 0.8
-     - 0.930
-     - xcas.gs
+     - 0.998
+     - xgen.xm4.db
 
 The hv gate stays at its precharge until the drive starts, because it is
-pumped from the switch gate. The stage then settles within 30 ns, and no
-MOS passes 0.930 of a rating, because the lv gate is already up. After
+pumped from the switch gate. The stage then settles within 33 ns, because
+the lv gate is already up. The stress reads 0.998 at ff_cold on the drain
+to body of M4, and the shunt M52 shares that node: the lv gate, regulated
+at 1.35 V, peaks at 1.597 V 8.6 ns after the drive is stepped on at full
+amplitude within 1 ns, against the 1.6 V drain-to-body rating, and its
+steady peaks are 1.52 V. That margin of 0.2 % is the least of any run in
+this note; a lower regulated level or a larger C1 would widen it, and
+neither was tried. After
 200 ns without drive the hv gate has not fallen far, and the output is in
 band from the first period. An earlier form with lv NMOS in the lv gate's
 pull-down read 1.011 on its drain-source pair at ff_cold in ``make late``,
@@ -864,21 +1218,18 @@ The items below stay open in ``signoff/pending``.
 
    * - Row
      - State
-   * - ``study:lv_gate_window``
-     - The lv gate is VDD, under the lv window of point D at a supply of
-       1.2 V or less. A level regulated above VDD before the drive starts
-       needs a clocked charge pump and a reference.
    * - ``study:hv_gate_window``
-     - The clamp follows the supply by about 1.3 V per V and the corners by
-       the PMOS threshold, so the hv gate leaves 2.70 V to 3.00 V at
-       slow_cold and at fast_hot. A clamp referred to a reference in place
-       of three source-gate drops would narrow it.
+     - The clamp follows the supply by 1.4 V to 1.8 V per V and the corners
+       by the Schottky drops and the PMOS threshold, so the hv gate leaves
+       2.70 V to 3.00 V at slow_cold, at slow_best_pass with 1.14 V and at
+       fast_hot with 1.26 V. Two attempts are recorded: the fixed clamp of
+       this cell and the regulated clamp of section 4, not kept.
    * - ``study:fast_hot_stress``
-     - At fast_hot with 1.26 V the steady stress of the hv cascode
-       gate-source pair is above 1.0.
+     - At fast_hot with 1.26 V the steady stress of the drain to body of
+       M5, the upper PMOS of the hv clamp, is 1.005.
    * - ``study:off_fast_hot_forced``
      - With the switch driven at full amplitude while EN is low, the
-       fast-hot crossing draws 26.5 uA. The drive through a disabled
+       fast-hot crossing draws 38.4 uA. The drive through a disabled
        preamplifier replaces that bound once the preamplifier is drawn.
    * - ``cell:gate_generators``
      - The layout is not drawn.
@@ -886,10 +1237,12 @@ The items below stay open in ``signoff/pending``.
      - The sign-off enable and off benches on the stage wait for the stage
        schematic and the preamplifier in place of the stand-in drive.
 
-The enable runs and the level sweep were made on 2026-12-22 with the
-schematic of this change. The runs of ``tests/test_enable_bench.py`` (tt
-with the low MIM extreme, ss_hot with the high one, ff_cold with both, and
-the tenfold fault at ss_hot) and of ``tests/test_off_bench.py`` (the whole
-off table, the leakage fault, and the burst end at ff_cold with its
-early-release fault) are part of CI. The crossings, the level sweep, the
-other burst-end runs and the late-drive runs are not.
+The enable runs, the level sweeps, the off, burst-end and late-drive runs
+and the tenfold fault were made on 2026-12-22 with the schematic of this
+change. The runs of ``tests/test_enable_bench.py`` (tt with the low MIM
+extreme, ss_hot with the high one, ff_cold with both, and the tenfold fault
+at ss_hot), of ``tests/test_off_bench.py`` (the whole off table, the
+leakage fault, and the burst end at ff_cold with its early-release fault)
+and of ``tests/test_lv_gate_bench.py`` (the whole table of section 4.1 and
+its divider fault) are part of CI. The crossings, the level sweep with the
+stage, the other burst-end runs and the late-drive runs are not.

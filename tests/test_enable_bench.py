@@ -48,12 +48,13 @@ def patched(root, work, name, patch):
 
 
 def launch(root, out, corners, mims, generators, workdir, window_ns=enable_bench.WINDOW_NS,
-           mode="step"):
+           mode="step", reference=None):
     """The bench's own command, one process with its own pool."""
+    extra = ["--reference-generators", str(reference)] if reference else []
     return subprocess.Popen(
         [sys.executable, str(root / "benches/enable/enable_bench.py"), str(out), "--mode", mode,
          "--corners", corners, "--mims", mims, "--generators", str(generators),
-         "--workdir", str(workdir), "--window-ns", str(window_ns), "--workers", "2"],
+         "--workdir", str(workdir), "--window-ns", str(window_ns), "--workers", "2", *extra],
         cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -66,15 +67,16 @@ def runs(root, tmp_path_factory):
     faulted = patched(root, work, "faulted", "enable_cap_tenfold.patch")
     assert "w=81.595e-6" in faulted.read_text()
 
-    groups = [("tt", "mim_low", built, enable_bench.WINDOW_NS),
-              ("ss_hot", "mim_high", built, enable_bench.WINDOW_NS),
-              ("ff_cold", "mim_low,mim_high", built, enable_bench.WINDOW_NS),
-              (*FAULT_RUN, faulted, FAULT_WINDOW_NS)]
+    # the fault keeps the design's steady state, so its reference is the clean one
+    groups = [("tt", "mim_low", built, enable_bench.WINDOW_NS, None),
+              ("ss_hot", "mim_high", built, enable_bench.WINDOW_NS, None),
+              ("ff_cold", "mim_low,mim_high", built, enable_bench.WINDOW_NS, None),
+              (*FAULT_RUN, faulted, FAULT_WINDOW_NS, built)]
     processes = []
-    for index, (corners, mims, generators, window_ns) in enumerate(groups):
+    for index, (corners, mims, generators, window_ns, reference) in enumerate(groups):
         out = work / f"group{index}.json"
         processes.append((out, launch(root, out, corners, mims, generators,
-                                      work / f"group{index}", window_ns)))
+                                      work / f"group{index}", window_ns, reference=reference)))
     rows = []
     for out, process in processes:
         log, _ = process.communicate()
@@ -128,7 +130,7 @@ def test_gate_level_just_inside_and_past_its_window(level, window, inside):
 def test_missing_generators_fail(tmp_path):
     point = study.read_point(str(enable_bench.POINT))
     row = enable_bench._job((point, "tt", "mim_low", tmp_path / "run",
-                             tmp_path / "none.spice"))
+                             tmp_path / "none.spice", enable_bench.WINDOW_NS, None))
     assert "error" in row
 
 
@@ -154,6 +156,12 @@ def test_enable_settles_within_the_row(runs, corner, mim):
 @pytest.mark.parametrize("corner, mim", CI_RUNS)
 def test_startup_stress_within_the_ratings(runs, corner, mim):
     assert runs[0][(corner, mim)]["stress_ratio"] <= enable_bench.STRESS_LIMIT
+
+
+@pytest.mark.parametrize("corner, mim", CI_RUNS)
+def test_lv_gate_inside_its_window_with_the_stage(runs, corner, mim):
+    level = runs[0][(corner, mim)]["reference"]["gm_v"]
+    assert enable_bench.in_window(level, enable_bench.LV_WINDOW), level
 
 
 def test_tenfold_filter_fails_the_settle_row(runs):

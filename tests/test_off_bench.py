@@ -62,7 +62,7 @@ def test_disabled_current_without_drive(runs, corner):
     pytest.param("fast_hot_low", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: with the switch driven at full amplitude while "
         "EN is low, a bound for the preamplifier that is not drawn, the fast-hot crossing "
-        "draws 26.5 uA from VDD against 10 uA"))])
+        "draws 38.4 uA from VDD against 10 uA"))])
 def test_disabled_current_with_the_drive_forced(runs, corner):
     row = off_row(runs, corner, "forced")
     assert row["idd_ua"] <= enable_bench.OFF_LIMIT_UA
@@ -94,8 +94,8 @@ def test_lv_gate_released_after_the_drive(runs):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with the lv gate released at once, "
-                   "ff_cold with the low MIM extreme reads 0.930 after EN falls, as against "
-                   "0.931 with the release after the drive; the drive decays with the 40 ns "
+                   "ff_cold with the low MIM extreme reads 0.946 after EN falls, as against "
+                   "0.947 with the release after the drive; the drive decays with the 40 ns "
                    "filter as fast as the lv gate falls, so the stress row does not catch it")
 def test_early_release_fails_the_burst_end_stress(runs):
     (row,) = runs["early"]

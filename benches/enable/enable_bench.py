@@ -62,6 +62,7 @@ DECK = """\
 .lib cornerDIO.lib {dio}
 .lib cornerRES.lib {res}
 .lib cornerCAP.lib {cap}
+.lib cornerHBT.lib {hbt}
 .include {models}
 .include {generators}
 .temp {temp}
@@ -119,10 +120,23 @@ wrdata waves.txt {vectors}
 .end
 """
 
+# the kit's HBT corner beside each MOS corner, for the reference's pnpMPA
+HBT_CORNER = {"mos_tt": "hbt_typ", "mos_ss": "hbt_wcs", "mos_ff": "hbt_bcs"}
+GENERATOR_PORTS = {"VDD": "vdd", "EN": "en", "G": "g", "GC": "gc", "GM": "gm", "EBIAS": "ebias",
+                   "VSS": "0"}
 VECTORS = ["v(out)", "i(vg)", "v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)",
            "v(ssw)", "v(g)", "v(gc)", "v(gm)", "v(ebias)", "v(en)", "v(vdd)", "i(vdd)",
-           "v(xgen.x1)", "v(xgen.y1)", "v(xgen.x2)", "v(xgen.n1)", "v(xgen.n2)", "v(xgen.p)", "v(xgen.ven)", "v(xgen.enb)",
-           "v(xgen.gmb)", "v(xgen.gok)", "v(xgen.q)", "v(xgen.r)", "v(xgen.ebb)", "v(xgen.s)"]
+           "v(xgen.ven)", "v(xgen.enb)", "v(xgen.gmb)", "v(xgen.gok)", "v(xgen.ebb)",
+           "v(xgen.vref)", "v(xgen.sh)"]
+
+
+def vectors(generators):
+    """The bench's vectors with every node of the generators' MOS."""
+    names = list(VECTORS)
+    for name in stress.saved_vectors(generators, "xgen", GENERATOR_PORTS):
+        if name not in names:
+            names.append(name)
+    return names
 
 
 def side(farad):
@@ -152,9 +166,10 @@ def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=N
     return DECK.format(
         corner=corner, mim=mim_extreme, mos=corner_set["mos"], dio=corner_set["dio"],
         res=corner_set["res"], cap=study.CAP_LIBRARY[mim_extreme], temp=corner_set["temp"],
-        models=MODELS, generators=generators, en_wave=en_wave, drive_wave=drive_wave,
+        hbt=HBT_CORNER[corner_set["mos"]], models=MODELS, generators=generators,
+        en_wave=en_wave, drive_wave=drive_wave,
         drive_scale=drive_scale, frequency=FREQUENCY, step=step, stop=stop,
-        load=study.LOAD, vectors=" ".join(VECTORS),
+        load=study.LOAD, vectors=" ".join(vectors(generators)),
         side_mid=side(nominal["c_mid"] / scale), side_shunt=side(nominal["c_shunt"] / scale),
         side_c0=side(nominal["c0"] / scale), side_out=side(nominal["c_out"] / scale),
         **{key: value for key, value in values.items()
@@ -217,11 +232,15 @@ def reference(point, corner, mim_extreme, workdir, generators=GENERATORS,
 
 
 def enable_run(point, corner, mim_extreme, workdir, generators=GENERATORS,
-               window_ns=WINDOW_NS, reference_periods=REFERENCE_PERIODS):
-    """Settle time and start-up stress of one corner and MIM extreme."""
+               window_ns=WINDOW_NS, reference_periods=REFERENCE_PERIODS,
+               reference_generators=None):
+    """Settle time and start-up stress of one corner and MIM extreme.
+    reference_generators, where given, makes the settled reference in place
+    of generators: a fault that slows the start-up alone keeps the steady
+    state of the design, and its own reference would not settle."""
     workdir = Path(workdir)
-    steady = reference(point, corner, mim_extreme, workdir / "reference", generators,
-                       reference_periods)
+    steady = reference(point, corner, mim_extreme, workdir / "reference",
+                       reference_generators or generators, reference_periods)
     stop = EDGE + window_ns * 1e-9
     waves = simulate(deck(point, corner, mim_extreme, stop, EDGE, generators), workdir / "step")
     ends, amplitudes = envelope.envelope(waves["time"], waves["v(out)"], FREQUENCY, start=EDGE)
@@ -348,10 +367,10 @@ def _level_job(arguments):
 
 
 def _job(arguments):
-    point, corner, mim_extreme, workdir, generators, *rest = arguments
-    window_ns = rest[0] if rest else WINDOW_NS
+    point, corner, mim_extreme, workdir, generators, window_ns, reference_generators = arguments
     try:
-        return enable_run(point, corner, mim_extreme, workdir, generators, window_ns)
+        return enable_run(point, corner, mim_extreme, workdir, generators, window_ns,
+                          reference_generators=reference_generators)
     except (BenchError, study.StudyError, stress.StressError, waveform.WaveformError,
             envelope.EnvelopeError) as error:
         return {"corner": corner, "mim": mim_extreme, "error": str(error)}
@@ -425,6 +444,9 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/enable")
     parser.add_argument("--workers", type=int, default=6)
     parser.add_argument("--window-ns", type=float, default=WINDOW_NS, help="window after EN")
+    parser.add_argument("--reference-generators", default=None,
+                        help="generators of the settled reference, where a fault slows the "
+                             "start-up alone (default: --generators)")
     parser.add_argument("--mode", choices=["step", "off", "burst", "late"], default="step",
                         help="EN step, disabled stage (--mims absent,forced for the drive), "
                              "burst end or late drive")
@@ -438,7 +460,8 @@ def main(argv=None):
     if args.mode != "step":
         return other_mode(point, args)
     jobs = [(point, corner, mim_extreme, Path(args.workdir) / f"{corner}_{mim_extreme}",
-             Path(args.generators).resolve(), args.window_ns)
+             Path(args.generators).resolve(), args.window_ns,
+             Path(args.reference_generators).resolve() if args.reference_generators else None)
             for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")]
     rows = run_jobs(_job, jobs, args.workers, args.out)
     failed = False

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_lv_gate_bench.py   Regulated lv cascode gate of the generators
+# ==============================================================================
+
+import json
+import math
+import subprocess
+import sys
+
+import pytest
+
+import enable_bench
+import lv_gate_bench
+import study
+from test_enable_bench import netlist, patched
+
+POINTS = [(corner, supply) for corner in list(study.CORNERS) + list(study.CROSSINGS)
+          for supply in lv_gate_bench.SUPPLIES]
+HAND_POINT = ("tt", 1.2)
+HAND_TOLERANCE = 0.07
+AREA_RATIO = 8.0          # Q2 32 um2 against Q1 4 um2
+
+
+def launch(root, out, generators, workdir, corners, supplies, workers):
+    return subprocess.Popen(
+        [sys.executable, str(root / "benches/enable/lv_gate_bench.py"), str(out),
+         "--generators", str(generators), "--workdir", str(workdir), "--corners", corners,
+         "--supplies", supplies, "--workers", str(workers)],
+        cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+@pytest.fixture(scope="module")
+def runs(root, tmp_path_factory):
+    """Every corner, crossing and supply, and the long-divider fault at tt."""
+    work = tmp_path_factory.mktemp("lv_gate")
+    built = netlist(root / "design/classe_pa/gate_generators.sch", work / "clean")
+    faulted = patched(root, work, "faulted", "lv_divider_long.patch")
+    assert "l=269.192e-6" in faulted.read_text()
+    clean = launch(root, work / "clean.json", built, work / "clean_runs",
+                   ",".join(list(study.CORNERS) + list(study.CROSSINGS)),
+                   ",".join(f"{value:g}" for value in lv_gate_bench.SUPPLIES), 4)
+    fault = launch(root, work / "fault.json", faulted, work / "fault_runs", "tt", "1.2", 1)
+    clean_log, _ = clean.communicate()
+    fault_log, _ = fault.communicate()
+    assert (work / "clean.json").is_file(), clean_log
+    assert (work / "fault.json").is_file(), fault_log
+    rows = {(row["corner"], row["vdd"]): row
+            for row in json.loads((work / "clean.json").read_text())}
+    return rows, clean.returncode, json.loads((work / "fault.json").read_text())[0], \
+        fault.returncode
+
+
+@pytest.mark.parametrize("corner, supply", POINTS)
+def test_lv_gate_inside_its_window(runs, corner, supply):
+    row = runs[0][(corner, supply)]
+    assert "error" not in row, row.get("error")
+    assert enable_bench.in_window(row["gm_v"], lv_gate_bench.LV_WINDOW), row["gm_v"]
+
+
+@pytest.mark.parametrize("corner, supply", POINTS)
+def test_drive_starts_after_the_lv_gate_is_in_window(runs, corner, supply):
+    row = runs[0][(corner, supply)]
+    assert row["drive_after_window"], (row["window_ns"], row["drive_ns"])
+
+
+def test_clean_sweep_exits_zero(runs):
+    assert runs[1] == 0
+
+
+def test_level_against_the_hand_value(runs):
+    """vref = R6 (V(a)/R4 + VT ln 8 / R3), and the level the divider's ratio
+    on the run's own vref."""
+    row = runs[0][HAND_POINT]
+    thermal = 1.380649e-23 * (27 + 273.15) / 1.602176634e-19
+    r3, r4, r6, r7, r8, r9 = 14e3, 120e3, 40e3, 120.4e3, 4e3, 60e3
+    vref = r6 * (row["va_v"] / r4 + thermal * math.log(AREA_RATIO) / r3)
+    level = row["vref_v"] * (r7 + r8 + r9) / r9
+    assert row["vref_v"] == pytest.approx(vref, rel=HAND_TOLERANCE)
+    assert row["gm_v"] == pytest.approx(level, rel=HAND_TOLERANCE)
+
+
+def test_long_divider_fails_the_window(runs):
+    _, _, row, code = runs
+    assert "error" not in row, row.get("error")
+    assert row["gm_v"] > lv_gate_bench.LV_WINDOW[1]
+    assert not row["gm_in"]
+    assert code == 1
+
+
+def test_missing_generators_fail(root, tmp_path):
+    out = tmp_path / "rows.json"
+    process = launch(root, out, tmp_path / "none.spice", tmp_path / "runs", "tt", "1.2", 1)
+    log, _ = process.communicate()
+    assert process.returncode == 1
+    assert "is missing" in json.loads(out.read_text())[0]["error"], log
+
+
+def test_missing_measure_fails():
+    log = "gm_v = 1.33\nripple_v = 0.01\nvref_v = 0.41\nva_v = 0.74\nt_window = 6e-08\n"
+    with pytest.raises(lv_gate_bench.BenchError):
+        lv_gate_bench.figures(log + "idd_a = -2e-4\nt_ck_a = 1e-7\nt_ck_b = 2e-7\n")
+    with pytest.raises(lv_gate_bench.BenchError):
+        lv_gate_bench.figures(log + "t_drive = failed\nidd_a = -2e-4\nt_ck_a = 1e-7\n"
+                              "t_ck_b = 2e-7\n")
+
+
+def test_deck_reads_the_corner_and_its_hbt_library():
+    text = lv_gate_bench.deck("ss_hot", 1.14, "gen.spice")
+    assert ".lib cornerHBT.lib hbt_wcs" in text
+    assert ".temp 85" in text
+    assert "vdd  vdd 0 1.14" in text
