@@ -59,8 +59,10 @@ decayed (section 1.4), M18 and M19 hold ``ven`` at ground and M4 and M13
 pull the lv gate to ground, and M8 discharges the hv gate through R2, so no
 path from VDD to ground is left closed. M18 and M19 keep the ladder of
 section 1.3 from pulling ``ven`` below ground when the switch gate is
-driven with EN low. They wait for the drive to decay as M13 does, because
-the lv gate would otherwise discharge through R1 into ``ven``.
+driven with EN low. They wait for the drive to decay as M13 does. That
+wait was needed while the lv gate was fed from ``ven`` through 2 kohm (the
+form of the previous change); the lv gate now sits behind the Schottky D11,
+and the wait was kept without a run that tries it without.
 
 1.2  lv cascode gate
 --------------------
@@ -119,14 +121,16 @@ late, while the node between them floats.
 
 The doubler runs as long as EN is high, and the shunt sinks its excess,
 so the cell draws 0.16 mA to 0.35 mA from VDD with EN high (section 4.1),
-under 0.6 % of the stage's DC power. The ripple on GM at the clock
+0.44 mW at most, under 1 % of the stage's DC power of 64 mW to 88 mW at
+the corners (the reference runs of section 3). The ripple on GM at the clock
 frequency is 13.5 mV peak to peak at most.
 
 1.3  hv cascode gate
 --------------------
 
-The hv gate sits above the drain peak (2.87 V against a drain peak of
-2.19 V at tt in the run of section 3), so it cannot be rectified from the
+The hv gate sits above the drain peak (2.84 V against a drain peak of
+2.22 V at tt with the low MIM extreme in the reference run of section 3),
+so it cannot be rectified from the
 drain. A first form pumped from the drain stayed at 1.14 V in the enable
 bench at tt, because the drain swing stays small while the gate is low; that
 form was not kept, so its run cannot be repeated. The gate is therefore pumped from the switch gate,
@@ -145,8 +149,8 @@ rises. The bypass C3 is the 1.07 pF of the sizing table. With the hv
 cascode's gate-drain capacitance of 0.58 pF at the drain peak and 2.28 pF
 while conducting (2750 um), the divider relation
 (``spokelay.sizing.divider_fraction``) gives a swing fraction of 0.35 and
-0.68. The gate swings 2.10 V to 3.69 V at tt, 0.79 of the drain swing, in
-the run of section 3.
+0.68. The gate swings 2.07 V to 3.69 V at tt, 0.79 of the drain swing, in
+the same run.
 
 R2 (500 kohm) discharges the gate when EN falls, through M8 (hv NMOS). The
 Schottky D4 holds the node ``p`` between them at one diode drop above VDD
@@ -210,6 +214,16 @@ in its own folder at 100 steps per period:
   average within 5 mV between the last two groups of 8 periods) and gives
   the settled amplitude of the last 8 periods;
 - the step, with EN rising at 5 ns and 600 ns after it.
+
+Both runs are limited by count, the number of periods, not by time. Their
+cost on this machine in ``make enable``, with six runs side by side on its
+eight cores, was 2.7 minutes for the reference and 4.2 minutes for the
+step; the 1500 ns step of the tenfold fault took 13.5 minutes in ``make
+enable-fault`` with nine runs side by side. The cell now holds 88 devices
+against 34 before, with a ring that switches throughout; how much of the
+longer run time each accounts for was not measured. The
+whole CI job of this change took 30.5 minutes, 28.3 of them in the tests,
+against 12.8 minutes before it.
 
 The settle time is the end of the last period, after the edge, whose
 fundamental amplitude at the output lies outside 1 dB of the reference
