@@ -10,6 +10,7 @@ import sys
 import pytest
 
 import enable_bench
+import gate_generators
 import lv_gate_bench
 import study
 from test_enable_bench import netlist, patched
@@ -18,7 +19,6 @@ POINTS = [(corner, supply) for corner in list(study.CORNERS) + list(study.CROSSI
           for supply in lv_gate_bench.SUPPLIES]
 HAND_POINT = ("tt", 1.2)
 HAND_TOLERANCE = 0.07
-AREA_RATIO = 8.0          # Q2 32 um2 against Q1 4 um2
 
 
 def launch(root, out, generators, workdir, corners, supplies, workers):
@@ -68,12 +68,15 @@ def test_clean_sweep_exits_zero(runs):
 
 
 def test_level_against_the_hand_value(runs):
-    """vref = R6 (V(a)/R4 + VT ln 8 / R3), and the level the divider's ratio
-    on the run's own vref."""
+    """vref = R6 (V(a)/R4 + VT ln(A2/A1) / R3), and the level the divider's
+    ratio on the run's own vref; the sizes are the part list's."""
     row = runs[0][HAND_POINT]
-    thermal = 1.380649e-23 * (27 + 273.15) / 1.602176634e-19
-    r3, r4, r6, r7, r8, r9 = 14e3, 120e3, 40e3, 120.4e3, 4e3, 60e3
-    vref = r6 * (row["va_v"] / r4 + thermal * math.log(AREA_RATIO) / r3)
+    sizes = {name: size for name, _, _, size in gate_generators.parts(1.0, 1.0)}
+    r3, r4, r6, r7, r8, r9 = (sizes[name]["ohm"] for name in ("R3", "R4", "R6", "R7", "R8", "R9"))
+    area = sizes["Q2"]["w"] * sizes["Q2"]["l"] / (sizes["Q1"]["w"] * sizes["Q1"]["l"])
+    thermal = 1.380649e-23 * (study.corner_values(HAND_POINT[0])["temp"] + 273.15) \
+        / 1.602176634e-19
+    vref = r6 * (row["va_v"] / r4 + thermal * math.log(area) / r3)
     level = row["vref_v"] * (r7 + r8 + r9) / r9
     assert row["vref_v"] == pytest.approx(vref, rel=HAND_TOLERANCE)
     assert row["gm_v"] == pytest.approx(level, rel=HAND_TOLERANCE)

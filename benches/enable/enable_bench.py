@@ -125,9 +125,7 @@ HBT_CORNER = {"mos_tt": "hbt_typ", "mos_ss": "hbt_wcs", "mos_ff": "hbt_bcs"}
 GENERATOR_PORTS = {"VDD": "vdd", "EN": "en", "G": "g", "GC": "gc", "GM": "gm", "EBIAS": "ebias",
                    "VSS": "0"}
 VECTORS = ["v(out)", "i(vg)", "v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)",
-           "v(ssw)", "v(g)", "v(gc)", "v(gm)", "v(ebias)", "v(en)", "v(vdd)", "i(vdd)",
-           "v(xgen.ven)", "v(xgen.enb)", "v(xgen.gmb)", "v(xgen.gok)", "v(xgen.ebb)",
-           "v(xgen.vref)", "v(xgen.sh)"]
+           "v(ssw)", "v(g)", "v(gc)", "v(gm)", "v(ebias)", "v(en)", "v(vdd)", "i(vdd)"]
 
 
 def vectors(generators):

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from spokelay import files, mim  # noqa: E402
+from spokelay import files, inductor, mim  # noqa: E402
 
 SIZING_TABLE = ROOT / "design/classe_pa/sizing_table.toml"
 SCHEMATIC = ROOT / "design/classe_pa/gate_generators.sch"
@@ -178,8 +178,10 @@ def parts(lv_bypass_ff, hv_bypass_ff):
 
 
 def rppd_length(ohm, width):
-    """Length in um of an rppd of width um (kit expression with b=0)."""
-    return (ohm - 70e-6 / (width * 1e-6)) * (width * 1e-6 + 6e-9) / 260.0 * 1e6
+    """Length in um of an rppd of width um (kit expression with b=0, typical
+    sheet resistance)."""
+    sheet = inductor.RPPD_RANGE[1]
+    return (ohm - 70e-6 / (width * 1e-6)) * (width * 1e-6 + 6e-9) / sheet * 1e6
 
 
 def body(name, model, size):
