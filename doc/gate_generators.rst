@@ -82,14 +82,15 @@ VDD, on its bypass C1, the 12.15 pF of point D. Every part is fed from
      - current-mode bandgap: a PTAT current of VT ln 8 over R3 (14 kohm)
        and a VBE current over R4 and R5 (120 kohm) in each branch, held
        equal by an lv NMOS pair with a PMOS mirror load; the sum mirrored
-       into R6 (40 kohm) gives ``vref``, about 0.417 V. Q1 and Q2 are the
+       into R6 (40 kohm) gives ``vref``, 0.413 V to 0.427 V (section 4.1).
+       Q1 and Q2 are the
        kit's pnpMPA, 4 and 32 um2. M30 to M32 start it, and C6 (10 um
        side) sets the loop's dominant pole on the mirror gate ``pg``.
    * - Clock
      - M33 to M46
      - five-stage ring of lv inverters at L = 1 um, 130 MHz to 242 MHz
-       over corners and supply, and two buffers for the clock ``ck`` and
-       its inverse ``ckb``
+       over corners and supply (section 4.1), and two buffers for the clock
+       ``ck`` and its inverse ``ckb``
    * - Doubler
      - C7, C8, D7 to D10
      - two-phase Schottky doubler: each phase's 16 um MIM charges from
