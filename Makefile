@@ -14,14 +14,17 @@ GDS        := build/gds/classe_switch.gds build/gds/switch_array.gds build/gds/s
               build/gds/iso_ring.gds build/gds/mim_array.gds
 NETLISTS   := build/netlist/classe_switch.spice build/netlist/switch_array.spice \
               build/netlist/spiral_feed.spice build/netlist/iso_ring.spice \
-              build/netlist/mim_array.spice build/netlist/gate_generators.spice
+              build/netlist/mim_array.spice build/netlist/gate_generators.spice \
+              build/netlist/input_match.spice build/netlist/preamplifier.spice \
+              build/netlist/interstage_match.spice
 MOSCOPIES  := build/gds/classe_switch_mos_copy.gds build/gds/iso_ring_mos_copy.gds \
               build/netlist/classe_switch_mos_copy.spice build/netlist/iso_ring_mos_copy.spice
 EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring.spice \
               build/extracted_own/classe_switch.spice
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
-        check-wells cost wiring enable enable-fault levels lv-gate off burst late schematics clean
+        check-wells cost wiring enable enable-fault levels lv-gate off burst late drive reflection \
+        schematics clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -118,9 +121,10 @@ check-straps: layout
 
 netlist: $(NETLISTS)
 
-# the generated schematic of the gate generators, written in place
+# the generated schematics of the gate generators and the drive chain, written in place
 schematics: $(VENV)/installed
 	$(PYTHON) $(DESIGN)/gate_generators.py
+	$(PYTHON) $(DESIGN)/drive_chain.py
 
 # xschem exits 1 without a netlist where HOME has no .xschem, so it gets its own.
 define xschem_netlist
@@ -191,6 +195,8 @@ cost: build
 # ------------------------------------------------------------------------------
 
 ENABLE := benches/enable/enable_bench.py
+CHAIN := build/netlist/gate_generators.spice build/netlist/input_match.spice \
+         build/netlist/preamplifier.spice build/netlist/interstage_match.spice
 
 # EN step at the three corners and both MIM extremes, then at the crossings
 enable: build/netlist/gate_generators.spice $(VENV)/installed
@@ -200,9 +206,11 @@ enable: build/netlist/gate_generators.spice $(VENV)/installed
 	    --mims mim_low
 
 # disabled stage with the drive absent and forced, burst end, and a late drive
-off: build/netlist/gate_generators.spice $(VENV)/installed
+off: $(CHAIN) $(VENV)/installed
 	$(PYTHON) $(ENABLE) build/enable/off.json --mode off --corners tt,ss_hot,ff_cold,fast_hot_low \
 	    --mims absent,forced --workdir build/enable/off
+	$(PYTHON) benches/drive/drive_bench.py build/enable/off_chain.json --off \
+	    --corners tt,ss_hot,ff_cold,fast_hot_low --workdir build/enable/off_chain
 
 burst: build/netlist/gate_generators.spice $(VENV)/installed
 	$(PYTHON) $(ENABLE) build/enable/burst.json --mode burst --workdir build/enable/burst
@@ -231,6 +239,26 @@ lv-gate: build/netlist/gate_generators.spice $(VENV)/installed
 # steady gate levels over the supply range at every corner and crossing
 levels: build/netlist/gate_generators.spice $(VENV)/installed
 	$(PYTHON) $(ENABLE) build/enable/levels.json --levels --workdir build/enable/levels
+
+# ------------------------------------------------------------------------------
+# Drive chain into the output stage (outside CI)
+# ------------------------------------------------------------------------------
+
+DRIVE := benches/drive/drive_bench.py
+
+# both drive levels at every corner and MIM extreme, the source amplitude 15 %
+# either way at ff_cold, then the crossings
+drive: $(CHAIN) $(VENV)/installed
+	$(PYTHON) $(DRIVE) build/drive/corners.json --workdir build/drive/corners
+	$(PYTHON) $(DRIVE) build/drive/sweep.json --workdir build/drive/sweep --corners ff_cold \
+	    --drives=-6.41,-3.79
+	$(PYTHON) $(DRIVE) build/drive/crossings.json --workdir build/drive/crossings \
+	    --corners slow_cold,fast_hot_low,fast_cold_high,slow_best_pass,fast_worst_pass \
+	    --mims mim_low
+
+# the three band frequencies at every corner and MIM extreme; CI runs mim_low
+reflection: $(CHAIN) $(VENV)/installed
+	$(PYTHON) $(DRIVE) build/drive/reflection.json --reflection --workdir build/drive/reflection
 
 # ------------------------------------------------------------------------------
 # Wiring resistance of the switch cell and of the cell grown by rows (outside CI)

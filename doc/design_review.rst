@@ -55,10 +55,14 @@ architecture of the project.
        the lv ratings (section 3.3).
      - Stress figure over every preamplifier MOS. Drain swing and DC power of
        the sizing study at every corner.
-     - Open. The output-stage study reports 2.6 mW to 4.4 mW of drive at
-       its point C, which an lv preamplifier alone cannot deliver within the
-       budget, so the preamplifier is cascoded (report "Output-stage operating
-       point study", section 6). Its stress waits for step 4.
+     - Covered. The drawn preamplifier is cascoded by an lv NMOS in its own
+       isolated p-well under the lv gate GM (report "Input match,
+       preamplifier and interstage match", section 1.2). The drive bench
+       (``make drive``) reads its DC power at 6.15 mW to 7.41 mW, its drain
+       swing at 1.00 V to 1.17 V and the stress of every preamplifier MOS at
+       0.931 or below at the three corners and both MIM extremes (section
+       4 of that report). ``tests/test_drive_bench.py`` runs the band at the
+       three corners in CI and holds the preamplifier's stress to 0.95.
    * - DR3
      - A cascode gate self-biased at VDD conducts near 0.85 V, where Ron x W
        is 24300 ohm um at ss_hot and the loss floor 0.77 instead of the 0.25
@@ -236,7 +240,7 @@ enable and tran benches, and the extraction of the full stage), so the Fix
 column states the rule that each part must follow when it is built. SR1, SR3
 and SR5 were run once on the extracted switch cell inside a stand-in network
 of ideal elements (report "Switch cell runs for the second review cases").
-SR2 and SR4 need parts that do not exist and were not run.
+SR2 and SR4 needed parts that did not exist then.
 
 The five cases are listed below.
 
@@ -279,12 +283,18 @@ The five cases are listed below.
      - The preamplifier cascode is mandatory, with its gate grounded while EN
        is low.
      - Off bench run with the -5 dBm drive, its supply current held to 10 uA.
-     - The off bench (``make off``, section 7 of the same report) reads
-       0.26 uA at most without drive. With the switch gate driven at full
-       amplitude while EN is low, a bound in place of the preamplifier, it
-       reads 6.6 uA at the corners and 38.4 uA at the fast-hot crossing. The
-       preamplifier's grounded cascode gate waits for the preamplifier (row
-       ``review:SR2``).
+     - Covered on the drive bench. The drawn preamplifier's cascode gate is
+       the lv gate GM, which the generators hold at ground while EN is low.
+       With the -5 dBm drive at RFIN and EN low, the chain and the stage
+       draw 0.05 uA to 0.17 uA at the three corners and 3.79 uA at the
+       fast-hot crossing, and the switch gate carries 1.8 mV (``make off``,
+       report "Input match, preamplifier and interstage match", section 7).
+       ``tests/test_drive_bench.py`` runs ff_cold and the fast-hot crossing
+       in CI. The earlier bound, the switch gate driven at full amplitude
+       while EN is low, read 38.4 uA at the fast-hot crossing and stays a
+       listed miss in ``tests/test_off_bench.py``. The sign-off off bench on
+       the stage waits for the stage schematic (row
+       ``classe_pa:spec:off_current``).
    * - SR3
      - Drive that starts after EN (for example 1 us later) meets a cascode gate
        that has not lifted, because only the rectified drain swing lifts it. A
@@ -470,8 +480,13 @@ each.
        ratings.
      - The full bench's drive spread and the ``overdrive`` runs of
        ``study.py accept``.
-     - In the bench as a stated spread (section 9 of the study report). The
-       drawn preamplifier replaces it (row ``review:AR6``).
+     - In part. The drawn preamplifier is compressed, and the drive bench
+       holds the switch gate at 0.690 V to 0.793 V over the corners and MIM
+       extremes, 0.728 V to 0.804 V with the source amplitude 15 % either
+       way at ff_cold, with the stress at 0.950 or below (``make drive``,
+       report "Input match, preamplifier and interstage match", sections 4
+       and 6). At the fast-cold 1.26 V crossing the stage reads 1.004 (row
+       ``review:AR6``).
    * - AR7
      - The fast-hot 1.14 V and fast-cold 1.26 V crossings read 0.977 and
        1.012 with inductor2 and the VDD-tied well.

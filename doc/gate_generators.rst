@@ -199,7 +199,8 @@ listed below. None may stay in a signed-off block.
      - Until
    * - Behavioural switch drive, whose bias and amplitude scale with EBIAS
      - ``bdrv``
-     - the preamplifier of step 4c
+     - the stage schematic, which takes the drawn drive chain (report
+       "Input match, preamplifier and interstage match")
    * - Strap capacitance of the arrays, 63 aF per um
      - ``cstd``, ``cstm``, ``cstm2``
      - the stage extraction
@@ -1242,10 +1243,6 @@ The items below stay open in ``signoff/pending``.
    * - ``study:fast_hot_stress``
      - At fast_hot with 1.26 V the steady stress of the drain to body of
        M5, the upper PMOS of the hv clamp, is 1.005.
-   * - ``study:off_fast_hot_forced``
-     - With the switch driven at full amplitude while EN is low, the
-       fast-hot crossing draws 38.4 uA. The drive through a disabled
-       preamplifier replaces that bound once the preamplifier is drawn.
    * - ``cell:gate_generators``
      - The layout is not drawn.
    * - ``bench:enable``, ``bench:off``

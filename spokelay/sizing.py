@@ -145,6 +145,74 @@ def resonating_inductance(capacitance, frequency):
 
 
 # ------------------------------------------------------------------------------
+# Interstage, preamplifier drain to switch gate
+# ------------------------------------------------------------------------------
+# The preamplifier drain PD is fed from VDD through a shunt spiral Lp, a
+# series MIM Cs couples PD to the switch gate G, and a series trap Lt Ct
+# from G to VSS shorts the second harmonic. At the fundamental the trap is
+# capacitive, so the gate side is the switch gate capacitance plus the
+# trap's effective capacitance. Cs and the gate side divide the drain
+# amplitude down to the gate, and Lp resonates their series combination
+# plus the drain node capacitance.
+
+def trap_capacitance(inductance, frequency):
+    """Ct = 1 / ((2 w0)^2 Lt), farad, the trap resonant at the second harmonic."""
+    return 1 / ((2 * angular(frequency)) ** 2 * _positive("inductance", inductance))
+
+
+def trap_effective_capacitance(capacitance, inductance, frequency):
+    """Ct_eff = Ct / (1 - w0^2 Lt Ct), farad, the series trap seen at w0.
+    It is 4/3 Ct for a trap at the second harmonic."""
+    capacitance = _positive("capacitance", capacitance)
+    inductance = _positive("inductance", inductance)
+    product = angular(frequency) ** 2 * inductance * capacitance
+    if product >= 1:
+        raise SizingError(f"the trap of {inductance!r} H and {capacitance!r} F resonates at or "
+                          f"below the fundamental, so it is not capacitive there")
+    return capacitance / (1 - product)
+
+
+def gate_side_capacitance(gate, trap_effective):
+    """CG = Cg + Ct_eff, farad, the gate node at w0 without the coupling capacitor."""
+    return _positive("gate", gate) + _positive("trap_effective", trap_effective)
+
+
+def _fraction(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise SizingError(f"{name} must be a number, not {value!r}")
+    if not math.isfinite(value) or not 0 < value < 1:
+        raise SizingError(f"{name} must lie strictly between 0 and 1, not {value!r}")
+    return float(value)
+
+
+def amplitude_fraction(gate_amplitude, drain_amplitude):
+    """k = vg / vd, the gate amplitude as a fraction of the drain amplitude."""
+    gate_amplitude = _positive("gate_amplitude", gate_amplitude)
+    drain_amplitude = _positive("drain_amplitude", drain_amplitude)
+    return _fraction("fraction", gate_amplitude / drain_amplitude)
+
+
+def coupling_capacitance(gate_side, fraction):
+    """Cs = k CG / (1 - k), farad, so that Cs / (Cs + CG) = k."""
+    gate_side = _positive("gate_side", gate_side)
+    fraction = _fraction("fraction", fraction)
+    return fraction * gate_side / (1 - fraction)
+
+
+def drain_inductance(coupling, gate_side, drain, frequency):
+    """Lp = 1 / (w0^2 (Cs CG / (Cs + CG) + Cpd)), henry."""
+    coupling = _positive("coupling", coupling)
+    gate_side = _positive("gate_side", gate_side)
+    series = coupling * gate_side / (coupling + gate_side)
+    return resonating_inductance(series + _positive("drain", drain), frequency)
+
+
+def load_line(amplitude, power):
+    """R = vd^2 / (2 P), ohm, the drain load that takes the drive power."""
+    return _positive("amplitude", amplitude) ** 2 / (2 * _positive("power", power))
+
+
+# ------------------------------------------------------------------------------
 # Self-biased cascode divider
 # ------------------------------------------------------------------------------
 # A 2.4 GHz CMOS PA Using Capacitive Cross-Coupling, self-biased cascode
@@ -190,7 +258,8 @@ NEEDED = {
     "class_e":             ["supply_v", "frequency_ghz", "drain_power_mw"],
     "series_resonator":    ["loaded_q"],
     "output_match":        ["loaded_q", "load_ohm"],
-    "interstage":          ["switch", "preamp_load_ohm", "gate_loss_ohm"],
+    "interstage":          ["gate_capacitance_pf", "gate_amplitude_v", "drain_amplitude_v",
+                            "trap_inductance_nh", "drain_capacitance_pf", "drive_mw"],
     "cascode_divider":     ["switch", "swing_fraction",
                             "cgd_conducting_ff_per_um", "cgd_peak_ff_per_um"],
     "transformer_example": ["supply_v", "load_ohm", "turns_ratio"],
@@ -203,7 +272,6 @@ NEEDED = {
 }
 
 SWITCH_NEEDED = {
-    "switch":  ["gate_cap_ff_per_um", "finger_width", "fingers"],
     "cascode": ["finger_width", "fingers"],
 }
 
@@ -239,7 +307,7 @@ def read_input(path):
     data = _read_toml(path, "sizing input")
     _check_keys(path, data, NEEDED)
     switches = {}
-    for table in ("interstage", "cascode_divider"):
+    for table in ("cascode_divider",):
         switch_path = path.parent / data[table]["switch"]
         if switch_path not in switches:
             sizes = _read_toml(switch_path, "switch sizes file")
@@ -289,30 +357,29 @@ def size(data):
         "output_capacitance_pf":  pi.load_capacitance * 1e12,
     }
 
-    # interstage L match
+    # interstage: coupling capacitor, second-harmonic trap and drain spiral
     stage = data["interstage"]
-    gate = stage["switch"]["switch"]
-    gate_capacitance = gate["gate_cap_ff_per_um"] * gate["finger_width"] * gate["fingers"] * 1e-15
-    match = l_match(stage["preamp_load_ohm"], stage["gate_loss_ohm"], frequency)
-    if match.shunt_side != "load":
-        raise SizingError("the preamplifier load must be below the gate loss resistance, "
-                          "so that the shunt capacitor of the match sits at the gate")
-
-    # The shunt capacitor of the match is taken from the gate capacitance,
-    # so the spiral at the gate resonates only the rest of it.
-    shunt_at_gate = gate_capacitance - match.shunt_capacitance
-    if shunt_at_gate <= 0:
-        raise SizingError(f"the match needs {match.shunt_capacitance * 1e12:.6g} pF at the gate, "
-                          f"more than the {gate_capacitance * 1e12:.6g} pF gate capacitance")
+    gate = _positive("gate_capacitance_pf", stage["gate_capacitance_pf"]) * 1e-12
+    trap_l = _positive("trap_inductance_nh", stage["trap_inductance_nh"]) * 1e-9
+    drain = _positive("drain_capacitance_pf", stage["drain_capacitance_pf"]) * 1e-12
+    trap_c = trap_capacitance(trap_l, frequency)
+    trap_effective = trap_effective_capacitance(trap_c, trap_l, frequency)
+    gate_side = gate_side_capacitance(gate, trap_effective)
+    fraction = amplitude_fraction(stage["gate_amplitude_v"], stage["drain_amplitude_v"])
+    coupling = coupling_capacitance(gate_side, fraction)
     tables["interstage"] = {
-        "preamp_load_ohm":          stage["preamp_load_ohm"],
-        "gate_loss_ohm":            stage["gate_loss_ohm"],
-        "gate_capacitance_pf":      gate_capacitance * 1e12,
-        "resonating_inductance_nh": resonating_inductance(gate_capacitance, frequency) * 1e9,
-        "match_q":                  match.q,
-        "series_inductance_nh":     match.series_inductance * 1e9,
-        "shunt_capacitance_pf":     match.shunt_capacitance * 1e12,
-        "gate_inductance_nh":       resonating_inductance(shunt_at_gate, frequency) * 1e9,
+        "gate_capacitance_pf":  stage["gate_capacitance_pf"],
+        "trap_inductance_nh":   stage["trap_inductance_nh"],
+        "trap_capacitance_pf":  trap_c * 1e12,
+        "trap_effective_pf":    trap_effective * 1e12,
+        "gate_side_pf":         gate_side * 1e12,
+        "divider_fraction":     fraction,
+        "coupling_pf":          coupling * 1e12,
+        "drain_capacitance_pf": stage["drain_capacitance_pf"],
+        "drain_inductance_nh":  drain_inductance(coupling, gate_side, drain, frequency) * 1e9,
+        "drain_amplitude_v":    stage["drain_amplitude_v"],
+        "drive_mw":             stage["drive_mw"],
+        "load_line_ohm":        load_line(stage["drain_amplitude_v"], stage["drive_mw"] * 1e-3),
     }
 
     # cascode divider
@@ -386,7 +453,7 @@ NOTES = {
     "class_e":             "Class E load and shunt capacitance at the drain power target",
     "series_resonator":    "Series resonator L0 and C0",
     "output_match":        "Output pi match, series resonator to RFOUT",
-    "interstage":          "Interstage L match, preamplifier drain to switch gate",
+    "interstage":          "Interstage, preamplifier drain to switch gate",
     "cascode_divider":     "Cascode gate bypass at both ends of the Cgd swing",
     "transformer_example": "Transformer example of the capacitive cross-coupling slides",
     "operating_point":     "Accepted operating point: arrays, drawable spirals, levels, currents",

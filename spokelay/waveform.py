@@ -161,6 +161,63 @@ def dbm(watts):
 
 
 # ------------------------------------------------------------------------------
+# Phasors and reflection
+# ------------------------------------------------------------------------------
+# A phasor is the complex peak of the fundamental over whole periods from start,
+# its phase read against cos(2 pi f (t - start)): A cos(2 pi f t + p) reads
+# A exp(j p) when start is a whole number of periods.
+
+def phasor(waves, name, start, periods, frequency):
+    """Peak phasor of the fundamental of one vector over whole periods from start."""
+    if not frequency > 0:
+        raise WaveformError(f"frequency {frequency} must be positive")
+    if not periods >= 1 or not float(periods).is_integer():
+        raise WaveformError(f"the period count must be a whole number of at least 1, "
+                            f"not {periods}")
+    periods = int(periods)
+    samples = resample(waves, name, start, periods, frequency)
+    return complex(2 * np.fft.rfft(samples)[periods] / len(samples))
+
+
+def impedance(waves, voltage, current, sense, start, periods, frequency):
+    """V1 / I1 at the fundamental, I1 the current into the circuit (see SENSES)."""
+    if sense not in SENSES:
+        raise WaveformError(f"current sense must be {' or '.join(SENSES)}, not {sense!r}")
+    volts = phasor(waves, voltage, start, periods, frequency)
+    amps = SENSES[sense] * phasor(waves, current, start, periods, frequency)
+    for name, value in ((voltage, volts), (current, amps)):
+        if abs(value) == 0:
+            raise WaveformError(f"{name} has no fundamental at {frequency:.6g} Hz, "
+                                f"so there is no impedance")
+    return volts / amps
+
+
+def reflection(impedance, reference):
+    """(Z - R) / (Z + R) against a positive real reference R."""
+    if (isinstance(reference, (complex, np.complexfloating)) or not np.isfinite(reference)
+            or not reference > 0):
+        raise WaveformError(f"reference {reference} must be a positive finite real number "
+                            f"of ohms")
+    impedance = complex(impedance)
+    if not np.isfinite(impedance):
+        raise WaveformError(f"impedance {impedance} is not finite")
+    if impedance + reference == 0:
+        raise WaveformError(f"impedance {impedance} is minus the reference; "
+                            f"the reflection is not finite")
+    return (impedance - reference) / (impedance + reference)
+
+
+def reflection_db(gamma):
+    """20 log10 |gamma|, negative for a passive port (the return loss is its negative)."""
+    gamma = complex(gamma)
+    if not np.isfinite(gamma):
+        raise WaveformError(f"reflection {gamma} is not finite")
+    if abs(gamma) == 0:
+        raise WaveformError("reflection of 0 has no finite figure in dB")
+    return float(20 * np.log10(abs(gamma)))
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches/gate"))
 sys.path.insert(0, str(ROOT / "benches/wiring"))
 sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
 sys.path.insert(0, str(ROOT / "benches/enable"))
+sys.path.insert(0, str(ROOT / "benches/drive"))
 sys.path.insert(0, str(ROOT / "benches/wells"))
 sys.path.insert(0, str(ROOT / "benches/spiral"))
 

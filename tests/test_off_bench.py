@@ -61,8 +61,8 @@ def test_disabled_current_without_drive(runs, corner):
     "tt", "ss_hot", "ff_cold",
     pytest.param("fast_hot_low", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: with the switch driven at full amplitude while "
-        "EN is low, a bound for the preamplifier that is not drawn, the fast-hot crossing "
-        "draws 38.4 uA from VDD against 10 uA"))])
+        "EN is low, a bound that the drawn preamplifier does not reach (it leaves 1.75 mV "
+        "on the switch gate), the fast-hot crossing draws 38.4 uA from VDD against 10 uA"))])
 def test_disabled_current_with_the_drive_forced(runs, corner):
     row = off_row(runs, corner, "forced")
     assert row["idd_ua"] <= enable_bench.OFF_LIMIT_UA

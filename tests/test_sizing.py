@@ -191,6 +191,129 @@ def test_resonating_inductance_hand_value():
 
 
 # ------------------------------------------------------------------------------
+# Interstage, preamplifier drain to switch gate
+# ------------------------------------------------------------------------------
+# Shunt spiral Lp at the drain, series Cs to the gate, trap Lt Ct from the
+# gate to VSS at the second harmonic. Hand values at 2.45 GHz for the
+# figures of the sizing input: Cg 2.55 pF, Lt 2 nH, k 0.68, Cpd 0.1 pF.
+
+CG_GATE = 2.55e-12
+LT = 2e-9
+K = 0.68
+CPD = 0.1e-12
+
+# Ct = 1 / ((2 x 1.539380e10)^2 x 2 nH) = 1 / (9.478766e20 x 2e-9) = 0.527495 pF
+CT = 1 / ((2 * W0) ** 2 * LT)
+# Ct_eff = Ct / (1 - w0^2 Lt Ct) = Ct / (1 - 1/4) = 0.703326 pF
+CT_EFF = CT / (1 - W0 ** 2 * LT * CT)
+# CG = 2.55 + 0.703326 = 3.253326 pF
+CG_SIDE = CG_GATE + CT_EFF
+# Cs = 0.68 x 3.253326 / 0.32 = 6.913318 pF
+CS = K * CG_SIDE / (1 - K)
+# Lp = 1 / (w0^2 (Cs CG / (Cs + CG) + Cpd)) = 1 / (2.369691e20 x 2.312262e-12) = 1.825030 nH
+LP = 1 / (W0 ** 2 * (CS * CG_SIDE / (CS + CG_SIDE) + CPD))
+
+
+def test_interstage_closed_forms_are_the_hand_figures():
+    assert CT == pytest.approx(0.527495e-12, rel=1e-5)
+    assert CT_EFF == pytest.approx(0.703326e-12, rel=1e-5)
+    assert CG_SIDE == pytest.approx(3.253326e-12, rel=1e-5)
+    assert CS == pytest.approx(6.913318e-12, rel=1e-5)
+    assert LP == pytest.approx(1.825030e-9, rel=1e-5)
+
+
+def test_trap_capacitance_hand_value():
+    trap = sizing.trap_capacitance(LT, F0)
+    assert trap == pytest.approx(CT, rel=1e-6)
+    # the trap resonates at the second harmonic
+    assert (2 * W0) ** 2 * LT * trap == pytest.approx(1, rel=1e-12)
+
+
+def test_trap_effective_capacitance_hand_value_is_four_thirds():
+    effective = sizing.trap_effective_capacitance(CT, LT, F0)
+    assert effective == pytest.approx(CT_EFF, rel=1e-6)
+    assert effective == pytest.approx(4 / 3 * sizing.trap_capacitance(LT, F0), rel=1e-12)
+
+
+def test_trap_effective_capacitance_is_the_series_trap_at_the_fundamental():
+    # 1 / (j w0 Ct_eff) = j w0 Lt + 1 / (j w0 Ct)
+    effective = sizing.trap_effective_capacitance(CT, LT, F0)
+    z_trap = 1j * W0 * LT + 1 / (1j * W0 * CT)
+    assert 1 / (1j * W0 * effective) == pytest.approx(z_trap, rel=1e-9)
+
+
+def test_trap_at_or_below_the_fundamental_fails():
+    at_fundamental = 1 / (W0 ** 2 * LT)
+    with pytest.raises(SizingError, match="at or below the fundamental"):
+        sizing.trap_effective_capacitance(at_fundamental, LT, F0)
+    with pytest.raises(SizingError, match="at or below the fundamental"):
+        sizing.trap_effective_capacitance(at_fundamental * 1.0001, LT, F0)
+    assert sizing.trap_effective_capacitance(at_fundamental * 0.9999, LT, F0) > 1e-9
+
+
+def test_gate_side_capacitance_hand_value():
+    assert sizing.gate_side_capacitance(CG_GATE, CT_EFF) == pytest.approx(CG_SIDE, rel=1e-6)
+
+
+def test_amplitude_fraction_hand_value():
+    assert sizing.amplitude_fraction(0.68, 1.0) == pytest.approx(K, rel=1e-6)
+    assert sizing.amplitude_fraction(0.34, 0.5) == pytest.approx(K, rel=1e-6)
+
+
+def test_coupling_capacitance_hand_value_and_divider():
+    coupling = sizing.coupling_capacitance(CG_SIDE, K)
+    assert coupling == pytest.approx(CS, rel=1e-6)
+    # the divider Cs / (Cs + CG) returns k
+    assert coupling / (coupling + CG_SIDE) == pytest.approx(K, rel=1e-12)
+
+
+def test_drain_inductance_hand_value_and_resonance():
+    inductance = sizing.drain_inductance(CS, CG_SIDE, CPD, F0)
+    assert inductance == pytest.approx(LP, rel=1e-6)
+    series = CS * CG_SIDE / (CS + CG_SIDE)
+    assert W0 ** 2 * inductance * (series + CPD) == pytest.approx(1, rel=1e-12)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 1.0001, -0.0001])
+def test_coupling_refuses_fraction_at_or_past_zero_and_one(fraction):
+    with pytest.raises(SizingError, match="strictly between 0 and 1"):
+        sizing.coupling_capacitance(CG_SIDE, fraction)
+
+
+@pytest.mark.parametrize("gate", [1.0, 1.0001])
+def test_amplitude_fraction_refuses_gate_at_or_above_the_drain(gate):
+    with pytest.raises(SizingError, match="strictly between 0 and 1"):
+        sizing.amplitude_fraction(gate, 1.0)
+
+
+@pytest.mark.parametrize("gate", [0.0, -0.0001])
+def test_amplitude_fraction_refuses_gate_at_or_below_zero(gate):
+    with pytest.raises(SizingError, match="gate_amplitude must be positive"):
+        sizing.amplitude_fraction(gate, 1.0)
+
+
+def test_load_line_hand_value():
+    # 1.0 V peak at the drain delivering 2.9 mW: 1 / 5.8e-3 = 172.41 ohm
+    assert sizing.load_line(1.0, 2.9e-3) == pytest.approx(172.4138, rel=1e-6)
+    assert sizing.load_line(1.0, 2.91e-3) < sizing.load_line(1.0, 2.89e-3)
+
+
+@pytest.mark.parametrize("amplitude, power", [(0.0, 2.9e-3), (1.0, 0.0), (1.0, -1e-6)])
+def test_load_line_refuses_non_positive_inputs(amplitude, power):
+    with pytest.raises(SizingError):
+        sizing.load_line(amplitude, power)
+
+
+def test_coupling_grows_with_the_gate_amplitude():
+    # Cs = k CG / (1 - k) rises with k: 0.69 gives more, 0.67 less, than 0.68
+    middle = sizing.coupling_capacitance(CG_SIDE, sizing.amplitude_fraction(0.68, 1.0))
+    larger = sizing.coupling_capacitance(CG_SIDE, sizing.amplitude_fraction(0.69, 1.0))
+    smaller = sizing.coupling_capacitance(CG_SIDE, sizing.amplitude_fraction(0.67, 1.0))
+    assert larger > middle
+    assert smaller < middle
+
+
+# ------------------------------------------------------------------------------
 # Cascode divider
 # ------------------------------------------------------------------------------
 # A 2.4 GHz CMOS PA Using Capacitive Cross-Coupling, self-biased cascode
@@ -249,6 +372,14 @@ VALID = [
     (sizing.l_match,               {"source": 45.0, "load": 280.0, "frequency": F0}),
     (sizing.pi_match,              {"source": 20.0, "load": 50.0, "q": 2.0, "frequency": F0}),
     (sizing.resonating_inductance, {"capacitance": 3e-12, "frequency": F0}),
+    (sizing.trap_capacitance,      {"inductance": 2e-9, "frequency": F0}),
+    (sizing.trap_effective_capacitance,
+                                   {"capacitance": 0.5e-12, "inductance": 2e-9, "frequency": F0}),
+    (sizing.gate_side_capacitance, {"gate": 2.55e-12, "trap_effective": 0.7e-12}),
+    (sizing.amplitude_fraction,    {"gate_amplitude": 0.68, "drain_amplitude": 1.0}),
+    (sizing.coupling_capacitance,  {"gate_side": 3.25e-12, "fraction": 0.68}),
+    (sizing.drain_inductance,      {"coupling": 6.9e-12, "gate_side": 3.25e-12, "drain": 0.1e-12,
+                                    "frequency": F0}),
     (sizing.divider_fraction,      {"cgd": 1e-12, "bypass": 9e-12}),
     (sizing.bypass_capacitance,    {"cgd": 1e-12, "alpha": 0.1}),
     (sizing.transformer_power,     {"supply": 3.3, "load": 50.0, "turns": 2.0}),
@@ -323,9 +454,16 @@ def test_table_holds_the_hand_values(root):
     assert table["series_resonator"]["inductance_nh"] == pytest.approx(6.42559, rel=1e-5)
     assert table["series_resonator"]["capacitance_pf"] == pytest.approx(0.976117, rel=1e-5)
 
-    # 2 fF/um x 5 um x 300 = 3 pF of gate, 1.5 mm of cascode
-    assert table["interstage"]["gate_capacitance_pf"] == pytest.approx(3.0)
-    assert table["interstage"]["resonating_inductance_nh"] == pytest.approx(1.40665, rel=1e-5)
+    # interstage: Ct 0.527495 pF, Ct_eff 0.703326 pF, CG 3.25333 pF, Cs 6.91332 pF,
+    # Lp 1.82503 nH; 1.5 mm of cascode
+    stage = table["interstage"]
+    assert stage["gate_capacitance_pf"] == pytest.approx(2.55)
+    assert stage["trap_capacitance_pf"] == pytest.approx(CT * 1e12, rel=1e-5)
+    assert stage["trap_effective_pf"] == pytest.approx(CT_EFF * 1e12, rel=1e-5)
+    assert stage["gate_side_pf"] == pytest.approx(CG_SIDE * 1e12, rel=1e-5)
+    assert stage["divider_fraction"] == pytest.approx(0.68)
+    assert stage["coupling_pf"] == pytest.approx(CS * 1e12, rel=1e-5)
+    assert stage["drain_inductance_nh"] == pytest.approx(LP * 1e9, rel=1e-5)
     assert table["cascode_divider"]["width_um"] == pytest.approx(1500)
     assert table["cascode_divider"]["bypass_conducting_pf"] == pytest.approx(11.205)
     assert table["cascode_divider"]["bypass_peak_pf"] == pytest.approx(2.835)
@@ -343,15 +481,25 @@ def test_table_output_match_meets_the_load(root):
     assert abs(z.imag) < 1e-3
 
 
-def test_table_interstage_presents_the_preamp_load(root):
+def test_table_interstage_divides_and_resonates(root):
     stage = tomllib.loads((root / "design/classe_pa/sizing_table.toml").read_text())["interstage"]
+    pf = 1e-12
 
-    # gate Cg || Rp with its own shunt spiral, so the match C is the gate's rest
-    gate = 1 / (1 / stage["gate_loss_ohm"] + 1j * W0 * stage["gate_capacitance_pf"] * 1e-12
-                + 1 / (1j * W0 * stage["gate_inductance_nh"] * 1e-9))
-    z = gate + 1j * W0 * stage["series_inductance_nh"] * 1e-9
-    assert z.real == pytest.approx(stage["preamp_load_ohm"], rel=1e-4)
-    assert abs(z.imag) < 1e-2
+    # the trap shorts the second harmonic, and at the fundamental the gate
+    # with the trap across it is the gate-side capacitance
+    lt, ct = stage["trap_inductance_nh"] * 1e-9, stage["trap_capacitance_pf"] * pf
+    assert (2 * W0) ** 2 * lt * ct == pytest.approx(1, rel=1e-5)
+    y_gate = 1j * W0 * stage["gate_capacitance_pf"] * pf + 1 / (1j * W0 * lt + 1 / (1j * W0 * ct))
+    assert y_gate.imag / W0 == pytest.approx(stage["gate_side_pf"] * pf, rel=1e-5)
+
+    # the drain amplitude divides down to the gate through Cs
+    y_cs = 1j * W0 * stage["coupling_pf"] * pf
+    assert abs(y_cs / (y_cs + y_gate)) == pytest.approx(stage["divider_fraction"], rel=1e-5)
+
+    # Lp resonates the drain node: no reactance left at PD
+    y_drain = (1 / (1j * W0 * stage["drain_inductance_nh"] * 1e-9)
+               + 1j * W0 * stage["drain_capacitance_pf"] * pf + 1 / (1 / y_cs + 1 / y_gate))
+    assert abs(y_drain) < 1e-5 * W0 * stage["coupling_pf"] * pf
 
 
 def test_missing_input_fails(root, tmp_path):
@@ -371,7 +519,11 @@ def test_garbled_input_fails(root, tmp_path):
 
 @pytest.mark.parametrize("table, key", [("class_e", "drain_power_mw"),
                                         ("output_match", "load_ohm"),
-                                        ("interstage", "gate_loss_ohm"),
+                                        ("interstage", "gate_capacitance_pf"),
+                                        ("interstage", "gate_amplitude_v"),
+                                        ("interstage", "drain_amplitude_v"),
+                                        ("interstage", "trap_inductance_nh"),
+                                        ("interstage", "drain_capacitance_pf"),
                                         ("cascode_divider", "cgd_peak_ff_per_um"),
                                         ("transformer_example", "turns_ratio")])
 def test_missing_key_fails(root, tmp_path, table, key):
@@ -404,28 +556,52 @@ def test_resonator_q_at_the_pole_fails(root, tmp_path):
     assert "pole" in result.stderr
 
 
-def test_preamp_load_above_the_gate_loss_fails(root):
+@pytest.mark.parametrize("gate", [1.0, 1.0001])
+def test_gate_amplitude_at_or_above_the_drain_fails(root, gate):
     data = sizing.read_input(root / "design/classe_pa/sizing.toml")
-    data["interstage"]["preamp_load_ohm"] = 281.0
-    with pytest.raises(SizingError, match="below the gate loss"):
+    data["interstage"]["gate_amplitude_v"] = gate
+    with pytest.raises(SizingError, match="strictly between 0 and 1"):
         sizing.size(data)
-    data["interstage"]["preamp_load_ohm"] = 279.0
-    assert sizing.size(data)["interstage"]["match_q"] < 0.1
 
 
-def test_match_larger_than_the_gate_fails(root):
-    # 45 to 280 ohm needs 0.530180 pF at the gate, against a 3 pF gate
+@pytest.mark.parametrize("gate", [0.0, -0.0001])
+def test_gate_amplitude_at_or_below_zero_fails(root, gate):
     data = sizing.read_input(root / "design/classe_pa/sizing.toml")
-    needed = sizing.l_match(45.0, 280.0, F0).shunt_capacitance
-    assert needed == pytest.approx(0.530180e-12, rel=1e-5)
-    gate = data["interstage"]["switch"]["switch"]
-    per_um = needed / (gate["finger_width"] * gate["fingers"] * 1e-15)
-
-    gate["gate_cap_ff_per_um"] = per_um * (1 - 1e-6)
-    with pytest.raises(SizingError, match="more than the"):
+    data["interstage"]["gate_amplitude_v"] = gate
+    with pytest.raises(SizingError, match="gate_amplitude must be positive"):
         sizing.size(data)
-    gate["gate_cap_ff_per_um"] = per_um * (1 + 1e-6)
-    assert sizing.size(data)["interstage"]["gate_inductance_nh"] > 1e3
+
+
+@pytest.mark.parametrize("key", ["gate_capacitance_pf", "drain_capacitance_pf"])
+@pytest.mark.parametrize("value", [0.0, -0.1])
+def test_non_positive_interstage_capacitance_fails(root, tmp_path, key, value):
+    line = next(line for line in (root / "design/classe_pa/sizing.toml").read_text().splitlines()
+                if line.split("=")[0].strip() == key)
+    old = line.split("#")[0].rstrip()
+    source = design_copy(root, tmp_path, replace=(old, f"{key} = {value}"))
+    result = run_cli(root, source, tmp_path / "out.toml")
+    assert result.returncode != 0
+    assert f"{key} must be positive" in result.stderr
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_trap_inductance_of_zero_fails(root):
+    data = sizing.read_input(root / "design/classe_pa/sizing.toml")
+    data["interstage"]["trap_inductance_nh"] = 0.0
+    with pytest.raises(SizingError, match="trap_inductance_nh must be positive"):
+        sizing.size(data)
+
+
+def test_coupling_follows_the_gate_amplitude_in_the_table(root):
+    data = sizing.read_input(root / "design/classe_pa/sizing.toml")
+    middle = sizing.size(data)["interstage"]
+    data["interstage"]["gate_amplitude_v"] = 0.70
+    larger = sizing.size(data)["interstage"]
+    data["interstage"]["gate_amplitude_v"] = 0.66
+    smaller = sizing.size(data)["interstage"]
+    assert larger["coupling_pf"] > middle["coupling_pf"] > smaller["coupling_pf"]
+    # the gate side does not depend on the amplitudes
+    assert larger["gate_side_pf"] == middle["gate_side_pf"] == smaller["gate_side_pf"]
 
 
 # ------------------------------------------------------------------------------

@@ -303,6 +303,183 @@ def test_output_without_fundamental_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Phasors and reflection
+# ------------------------------------------------------------------------------
+
+def cosine(time, amplitude, harmonic=1, phase_deg=0.0):
+    return amplitude * np.cos(2 * np.pi * harmonic * FREQUENCY * time + np.radians(phase_deg))
+
+
+def port(time, **columns):
+    return {"time": time, **columns}
+
+
+@pytest.mark.parametrize("amplitude, phase_deg", [(0.7, 35.0), (1.3, -120.0)])
+def test_phasor_of_a_cosine(amplitude, phase_deg):
+    time = uniform_time(10)
+    waves = port(time, **{"v(a)": cosine(time, amplitude, phase_deg=phase_deg) + 0.4})
+    hand = amplitude * np.exp(1j * np.radians(phase_deg))
+    assert waveform.phasor(waves, "v(a)", 2 * PERIOD, 8, FREQUENCY) == pytest.approx(hand, abs=1e-6)
+
+
+def test_phasor_ignores_the_second_harmonic():
+    time = uniform_time(10)
+    waves = port(time, **{"v(a)": cosine(time, 1.3, phase_deg=-120) + cosine(time, 0.4, 2, 50)})
+    hand = 1.3 * np.exp(-1j * np.radians(120))
+    assert waveform.phasor(waves, "v(a)", PERIOD, 8, FREQUENCY) == pytest.approx(hand, abs=1e-6)
+
+
+def test_phasor_phase_is_read_from_start():
+    # a quarter period past a whole one advances the phase by 90 degrees
+    time = uniform_time(10)
+    waves = port(time, **{"v(a)": cosine(time, 0.7, phase_deg=35)})
+    hand = 0.7 * np.exp(1j * np.radians(35 + 90))
+    result = waveform.phasor(waves, "v(a)", 1.25 * PERIOD, 8, FREQUENCY)
+    assert result == pytest.approx(hand, abs=1e-6)
+
+
+def test_phasor_of_the_sine_helper_lags_by_90_degrees():
+    time = uniform_time(8)
+    waves = port(time, **{"v(a)": tone(time, 1.0)})
+    assert waveform.phasor(waves, "v(a)", 0.0, 8, FREQUENCY) == pytest.approx(-1j, abs=1e-6)
+
+
+Z_HAND = 30 - 40j
+
+
+def impedance_waves(time, sense):
+    """V of 1 V at 20 degrees into 30 - 40 ohm, the current column in the given sense."""
+    volts = 1.0 * np.exp(1j * np.radians(20))
+    amps = volts / Z_HAND
+    into = cosine(time, abs(amps), phase_deg=np.degrees(np.angle(amps)))
+    return port(time, **{"v(port)": cosine(time, 1.0, phase_deg=20) + 0.1,
+                         "i(vp)": waveform.SENSES[sense] * into - 2e-3})
+
+
+@pytest.mark.parametrize("sense", [waveform.SOURCE, waveform.AMMETER])
+def test_impedance_in_both_senses(sense):
+    time = uniform_time(10)
+    waves = impedance_waves(time, sense)
+    result = waveform.impedance(waves, "v(port)", "i(vp)", sense, 2 * PERIOD, 8, FREQUENCY)
+    assert result == pytest.approx(Z_HAND, abs=1e-6)
+
+
+def test_ammeter_column_is_the_source_column_negated():
+    time = uniform_time(10)
+    source = impedance_waves(time, waveform.SOURCE)["i(vp)"] + 2e-3
+    ammeter = impedance_waves(time, waveform.AMMETER)["i(vp)"] + 2e-3
+    assert np.allclose(ammeter, -source)
+
+
+def test_swapped_sense_reads_the_negated_impedance():
+    time = uniform_time(10)
+    waves = impedance_waves(time, waveform.SOURCE)
+    result = waveform.impedance(waves, "v(port)", "i(vp)", waveform.AMMETER, 2 * PERIOD, 8,
+                                FREQUENCY)
+    assert result == pytest.approx(-Z_HAND, abs=1e-6)
+
+
+@pytest.mark.parametrize("quiet, message", [("v(port)", "v\\(port\\) has no fundamental"),
+                                            ("i(vp)", "i\\(vp\\) has no fundamental")])
+def test_impedance_without_a_fundamental_fails(quiet, message):
+    time = uniform_time(10)
+    waves = impedance_waves(time, waveform.SOURCE)
+    waves[quiet] = np.full_like(time, 0.2)
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.impedance(waves, "v(port)", "i(vp)", waveform.SOURCE, 2 * PERIOD, 8, FREQUENCY)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"voltage": "v(out)"}, "no column v\\(out\\)"),
+    ({"current": "i(vq)"}, "no column i\\(vq\\)"),
+    ({"start": 3 * PERIOD}, "outside the file"),
+    ({"periods": 0}, "at least 1"),
+    ({"periods": 2.5}, "at least 1"),
+    ({"sense": "probe"}, "current sense must be source or ammeter, not 'probe'"),
+    ({"frequency": 0.0}, "must be positive"),
+])
+def test_impedance_refusals(change, message):
+    time = uniform_time(10)
+    arguments = dict(voltage="v(port)", current="i(vp)", sense=waveform.SOURCE,
+                     start=2 * PERIOD, periods=8, frequency=FREQUENCY)
+    arguments.update(change)
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.impedance(impedance_waves(time, waveform.SOURCE), **arguments)
+
+
+def test_phasor_refuses_a_coarse_file():
+    time = uniform_time(10, PERIOD / 40)
+    waves = port(time, **{"v(a)": cosine(time, 1.0)})
+    with pytest.raises(waveform.WaveformError, match="longer than"):
+        waveform.phasor(waves, "v(a)", 2 * PERIOD, 8, FREQUENCY)
+
+
+@pytest.mark.parametrize("load, hand", [
+    (50.0, 0.0),
+    (150.0, 0.5),
+    (50 / 3, -0.5),
+    (0.0, -1.0),
+    (50 - 50j, (-50j) / (100 - 50j)),
+])
+def test_reflection_by_hand(load, hand):
+    assert waveform.reflection(load, 50.0) == pytest.approx(hand, abs=1e-12)
+
+
+@pytest.mark.parametrize("load", [1e12, 1e12j, -1e12j])
+def test_reflection_of_an_open_tends_to_one(load):
+    assert waveform.reflection(load, 50) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_reflection_of_a_reactance_is_whole():
+    assert waveform.reflection(50j, 50) == pytest.approx(1j, abs=1e-12)
+    assert waveform.reflection(-50j, 50) == pytest.approx(-1j, abs=1e-12)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-9, float("inf"), float("nan"), 50 + 1j])
+def test_reflection_refuses_the_reference(reference):
+    with pytest.raises(waveform.WaveformError, match="reference"):
+        waveform.reflection(40.0, reference)
+
+
+def test_reflection_takes_the_smallest_reference():
+    assert waveform.reflection(0.0, 1e-9) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("load", [complex(float("inf"), 0), complex(10, float("nan")),
+                                  float("nan"), -float("inf")])
+def test_reflection_refuses_a_load_not_finite(load):
+    with pytest.raises(waveform.WaveformError, match="not finite"):
+        waveform.reflection(load, 50.0)
+
+
+def test_reflection_refuses_minus_the_reference():
+    with pytest.raises(waveform.WaveformError, match="minus the reference"):
+        waveform.reflection(-50.0, 50.0)
+
+
+@pytest.mark.parametrize("magnitude, below", [(0.3161, True), (0.3163, False)])
+def test_reflection_db_either_side_of_minus_10(magnitude, below):
+    assert 10 ** (-10 / 20) == pytest.approx(0.316228, abs=1e-6)
+    for gamma in (magnitude, -magnitude, magnitude * np.exp(0.7j)):
+        figure = waveform.reflection_db(gamma)
+        assert (figure < -10) is below
+        assert figure == pytest.approx(-10, abs=0.01)
+
+
+def test_reflection_db_by_hand():
+    assert waveform.reflection_db(0.5j) == pytest.approx(20 * np.log10(0.5))
+    assert waveform.reflection_db(-1) == 0.0
+
+
+@pytest.mark.parametrize("gamma, message", [(0, "no finite figure"), (0j, "no finite figure"),
+                                            (complex(float("nan"), 0), "not finite"),
+                                            (float("inf"), "not finite")])
+def test_reflection_db_refusals(gamma, message):
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.reflection_db(gamma)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -391,3 +568,55 @@ def test_ngspice_fourier_agrees(root, tmp_path):
     assert result["pdc_fft_mw_vdd"] == pytest.approx(12.0, rel=1e-3)
     assert result["pdc_fft_mw_vbias"] == pytest.approx(0.6, rel=1e-3)
     assert result["pdc_fft_mw"] == pytest.approx(12.6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# ngspice hand check of the impedance
+# ------------------------------------------------------------------------------
+# vsrc's + node is the Thevenin node th, so the current it sends out of th,
+# through rsrc and into the load at port, is -i(vsrc): the SOURCE sense.
+
+HAND_DECK = """* impedance hand check: 50 ohm Thevenin source into 100 ohm and 1 pF in series
+.param freq    = 2.45g
+.param period  = {1/freq}
+.param periods = 40
+
+vsrc   th    0    sin(0 0.3557 {freq})
+rsrc   th    port 50
+rload  port  mid  100
+cload  mid   0    1p
+
+.tran {period/200} {periods*period} 0 {period/200}
+
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata impedance_hand.txt v(port) i(vsrc)
+.endc
+.end
+"""
+
+
+def test_ngspice_impedance_by_hand(tmp_path):
+    (tmp_path / "deck.sp").write_text(HAND_DECK)
+    spice.run("deck.sp", tmp_path, timeout=120)
+    waves = waveform.read_wrdata(tmp_path / "impedance_hand.txt")
+    start, stop = waveform.last_periods(waves, FREQUENCY, 8)
+    assert stop * FREQUENCY == pytest.approx(40, abs=1e-6)
+
+    load = 100 - 1j / (2 * np.pi * FREQUENCY * 1e-12)
+    result = waveform.impedance(waves, "v(port)", "i(vsrc)", waveform.SOURCE, start, 8, FREQUENCY)
+    assert abs(result) == pytest.approx(abs(load), rel=5e-3)
+    assert np.degrees(np.angle(result / load)) == pytest.approx(0, abs=0.5)
+
+    # the port voltage itself: the sin source is a cosine 90 degrees late
+    volts = waveform.phasor(waves, "v(port)", start, 8, FREQUENCY)
+    hand = 0.3557 * np.exp(-0.5j * np.pi) * load / (load + 50)
+    assert abs(volts) == pytest.approx(abs(hand), rel=5e-3)
+    assert np.degrees(np.angle(volts / hand)) == pytest.approx(0, abs=0.5)
+
+    # against 50 ohm, by hand (50 - 64.96j) / (150 - 64.96j) = 0.4386 - 0.2431j
+    hand = 0.4386 - 0.2431j
+    assert waveform.reflection(load, 50) == pytest.approx(hand, abs=1e-4)
+    assert waveform.reflection(result, 50) == pytest.approx(hand, abs=0.005)

@@ -74,10 +74,7 @@ vdrv  drv 0 pwl({drive_wave})
 * gate generators, enable network and enable-path filter
 xgen  vdd en g gc gm ebias 0 gate_generators
 
-* switch drive, stand-in for the preamplifier; drv applies or removes the RF
-bdrv  gs 0 v = {drive_scale} * ({vg_bias} + {vg_amp} * v(drv) * sin(6.283185307179586 * {frequency} * time))
-vg    g gs 0
-
+{drive}
 * switch, lv cascode and hv cascode with lumped wiring
 rvss  ssw 0   {r_source}
 xsw   dsw g  ssw ssw sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
@@ -120,6 +117,12 @@ wrdata waves.txt {vectors}
 .end
 """
 
+STAND_IN = """\
+* switch drive, stand-in for the preamplifier; drv applies or removes the RF
+bdrv  gs 0 v = {drive_scale} * ({vg_bias} + {vg_amp} * v(drv) * sin(6.283185307179586 * {frequency} * time))
+vg    g gs 0
+"""
+
 # the kit's HBT corner beside each MOS corner, for the reference's pnpMPA
 HBT_CORNER = {"mos_tt": "hbt_typ", "mos_ss": "hbt_wcs", "mos_ff": "hbt_bcs"}
 GENERATOR_PORTS = {"VDD": "vdd", "EN": "en", "G": "g", "GC": "gc", "GM": "gm", "EBIAS": "ebias",
@@ -143,11 +146,12 @@ def side(farad):
 
 
 def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=None,
-         en_wave=None, drive_wave="0 1", forced=False):
+         en_wave=None, drive_wave="0 1", forced=False, drive=None, names=None, step=None):
     """The bench; edge 0 holds EN high from the start. supply replaces the
     corner's VDD. en_wave and drive_wave are pwl pairs in place of the EN
     step and of a drive always present. forced drives the switch whatever
-    the enable-path filter says, as a preamplifier that kept driving would."""
+    the enable-path filter says, as a preamplifier that kept driving would.
+    drive and names replace the stand-in drive and the saved vectors."""
     values = study.full_network(point, corner, mim_extreme)
     corner_set = dict(study.corner_values(corner))
     if supply is not None:
@@ -155,19 +159,20 @@ def deck(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=N
     # the MIM extremes come from the kit's cap corner, so the sizes stay nominal
     nominal = study.full_network(point, corner, "mim_low")
     scale = study.MIM_EXTREMES["mim_low"]
-    step = PERIOD / STEPS_PER_PERIOD
+    step = step or PERIOD / STEPS_PER_PERIOD
     en_start = 0.0 if edge > 0 else corner_set["vdd"]
     if en_wave is None:
         en_wave = (f"0 {en_start} {max(edge, 1e-12):g} {en_start} "
                    f"{max(edge, 1e-12) + 1e-9:g} {corner_set['vdd']}")
     drive_scale = "1" if forced else f"v(ebias) / {corner_set['vdd']}"
+    if drive is None:
+        drive = STAND_IN.format(drive_scale=drive_scale, frequency=FREQUENCY, **values)
     return DECK.format(
         corner=corner, mim=mim_extreme, mos=corner_set["mos"], dio=corner_set["dio"],
         res=corner_set["res"], cap=study.CAP_LIBRARY[mim_extreme], temp=corner_set["temp"],
         hbt=HBT_CORNER[corner_set["mos"]], models=MODELS, generators=generators,
-        en_wave=en_wave, drive_wave=drive_wave,
-        drive_scale=drive_scale, frequency=FREQUENCY, step=step, stop=stop,
-        load=study.LOAD, vectors=" ".join(vectors(generators)),
+        en_wave=en_wave, drive_wave=drive_wave, drive=drive, step=step, stop=stop,
+        load=study.LOAD, vectors=" ".join(names or vectors(generators)),
         side_mid=side(nominal["c_mid"] / scale), side_shunt=side(nominal["c_shunt"] / scale),
         side_c0=side(nominal["c0"] / scale), side_out=side(nominal["c_out"] / scale),
         **{key: value for key, value in values.items()

@@ -33,10 +33,14 @@ PINS = {
     "cap": {"c0": (0, -30), "c1": (0, 30)},
     "pnp": {"C": (20, 30), "B": (-20, 0), "E": (20, -30)},
     "schottky": {"PLUS": (0, 30), "MINUS": (0, -30), "TIE": (10, 10)},
+    "inductor": {"LA": (0, -30), "LB": (0, 30), "SUB": (30, 30)},
+    "isolbox": {"WELL": (0, -60), "NWELL": (0, 0), "SUB": (0, 60)},
 }
 KIND = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmos", "sg13_lv_pmos": "pmos",
         "sg13_hv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cap",
-        "schottky_nbl1": "schottky", "pnpMPA": "pnp"}
+        "schottky_nbl1": "schottky", "pnpMPA": "pnp", "inductor2": "inductor",
+        "isolbox": "isolbox"}
+SYMBOL = {"inductor2": "inductor"}
 PORTS = [("VDD", "io"), ("EN", "in"), ("G", "in"), ("GC", "out"), ("GM", "out"),
          ("EBIAS", "out"), ("VSS", "io")]
 
@@ -199,16 +203,23 @@ def body(name, model, size):
         lines += ["model=cap_cmim", f"w={side}e-6", f"l={side}e-6", "m=1", "spiceprefix=X"]
     elif kind == "schottky":
         lines += ["model=schottky_nbl1", f"Nx={size['nx']}", "Ny=1", "spiceprefix=X"]
+    elif kind == "inductor":
+        # the project's own subcircuit, so the kit symbol's m=1 is left out
+        lines += [f"w={size['w']}u", f"s={size['s']}u", f"d={size['d']}u", f"nr_r={size['turns']}",
+                  "device=inductor2", "spiceprefix=X",
+                  'format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r"']
+    elif kind == "isolbox":
+        lines += ["model=isolbox", f"l={size['side']}u", f"w={size['side']}u", "spiceprefix=X"]
     else:
         lines += ["model=pnpMPA", "spiceprefix=X", f"w={size['w']}e-6", f"l={size['l']}e-6",
                   "m=1"]
     return lines
 
 
-def schematic(table):
+def schematic(table, title=TITLE, ports=PORTS):
     """The xschem text of the part table."""
     out = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-           f"T {{{TITLE}}} -120 -330 0 0 0.3 0.3 {{}}"]
+           f"T {{{title}}} -120 -330 0 0 0.3 0.3 {{}}"]
     names = [row[0] for row in table]
     if len(set(names)) != len(names):
         raise GeneratorError("a part name appears twice")
@@ -218,7 +229,7 @@ def schematic(table):
         if set(pins) != set(PINS[kind]):
             raise GeneratorError(f"{name}: pins {sorted(pins)} for a {kind}")
         x, y = (index % COLUMNS) * PITCH[0], (index // COLUMNS) * PITCH[1]
-        out.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{" + "\n".join(
+        out.append(f"C {{sg13g2_pr/{SYMBOL.get(model, model)}.sym}} {x} {y} 0 0 {{" + "\n".join(
             body(name, model, size)) + "\n}")
         for pin, net in pins.items():
             dx, dy = PINS[kind][pin]
@@ -226,7 +237,7 @@ def schematic(table):
             flip = 1 if dx > 0 else 0
             out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
                        f"{{name=l{label} sig_type=std_logic lab={net}}}")
-    for index, (net, direction) in enumerate(PORTS):
+    for index, (net, direction) in enumerate(ports):
         symbol = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[direction]
         out.append(f"C {{{symbol}}} -200 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
     return "\n".join(out) + "\n"

@@ -1,0 +1,224 @@
+# ==============================================================================
+# test_drive_bench.py   Drive chain into the output stage, reflection in CI
+# ==============================================================================
+
+import json
+import math
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import drive_bench
+import study
+
+CI_CORNERS = tuple(study.CORNERS)
+CI_MIM = "mim_low"
+CI_POINTS = [(corner, frequency) for corner in CI_CORNERS for frequency in drive_bench.BAND_MHZ]
+
+# listed misses: the interstage tank sits above the low band edge with the low MIM extreme
+LOW_EDGE_MISS = {"tt": -9.2, "ss_hot": -9.0, "ff_cold": -9.5}
+INTERSTAGE_POINTS = [
+    pytest.param(corner, frequency, marks=pytest.mark.xfail(
+        strict=True, reason=f"listed miss: the interstage reflection reads "
+        f"{LOW_EDGE_MISS[corner]} dB at {corner}, 2402 MHz, low MIM extreme, against -10 dB"))
+    if frequency == 2402.0 else (corner, frequency) for corner, frequency in CI_POINTS]
+
+
+OFF_CORNERS = ("ff_cold", "fast_hot_low")
+
+
+def launch(root, out, workdir, corners, mims, netlists, reflection=True, workers=9, off=False):
+    extra = ["--off"] if off else ["--reflection"] if reflection else []
+    return subprocess.Popen(
+        [sys.executable, str(root / "benches/drive/drive_bench.py"), str(out), "--corners",
+         corners, "--mims", mims, "--netlists", str(netlists), "--workdir", str(workdir),
+         "--workers", str(workers), *extra],
+        cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+@pytest.fixture(scope="module")
+def runs(root, tmp_path_factory):
+    """The three band frequencies at the three corners, -5 dBm drive."""
+    work = tmp_path_factory.mktemp("drive")
+    process = launch(root, work / "rows.json", work / "runs", ",".join(CI_CORNERS), CI_MIM,
+                     root / "build/netlist")
+    disabled = launch(root, work / "off.json", work / "off", ",".join(OFF_CORNERS), CI_MIM,
+                      root / "build/netlist", workers=2, off=True)
+    log, _ = process.communicate()
+    off_log, _ = disabled.communicate()
+    assert (work / "rows.json").is_file(), log
+    assert (work / "off.json").is_file(), off_log
+    rows = {(row["corner"], row["frequency_mhz"]): row
+            for row in json.loads((work / "rows.json").read_text())}
+    off = {row["corner"]: row for row in json.loads((work / "off.json").read_text())}
+    return rows, process.returncode, log, off, disabled.returncode
+
+
+# ------------------------------------------------------------------------------
+# Reflection bench in CI
+# ------------------------------------------------------------------------------
+
+def test_reflection_runs_exit_zero(runs):
+    assert runs[1] == 0, runs[2]
+
+
+@pytest.mark.parametrize("corner, frequency", CI_POINTS)
+def test_input_reflection_within_its_table(runs, corner, frequency):
+    row = runs[0][(corner, frequency)]
+    assert "error" not in row, row.get("error")
+    assert row["input_db"] <= drive_bench.REFLECTION_LIMIT_DB
+
+
+@pytest.mark.parametrize("corner, frequency", INTERSTAGE_POINTS)
+def test_interstage_reflection_within_its_table(runs, corner, frequency):
+    row = runs[0][(corner, frequency)]
+    assert "error" not in row, row.get("error")
+    assert row["interstage_db"] <= drive_bench.REFLECTION_LIMIT_DB
+
+
+@pytest.mark.parametrize("corner, frequency", CI_POINTS)
+def test_preamplifier_within_its_ratings(runs, corner, frequency):
+    row = runs[0][(corner, frequency)]
+    assert "error" not in row, row.get("error")
+    assert row["preamp_stress"] <= drive_bench.PREAMP_STRESS_LIMIT
+    assert row["stress_ratio"] <= drive_bench.OVERDRIVE_STRESS_LIMIT
+
+
+def test_gate_amplitude_follows_the_band_centre(runs):
+    """The gate amplitude at the band edges against the centre, at tt."""
+    centre = runs[0][("tt", 2441.0)]["gate_v"]
+    for edge in (2402.0, 2480.0):
+        assert abs(20 * math.log10(runs[0][("tt", edge)]["gate_v"] / centre)) < 1.0
+
+
+@pytest.mark.parametrize("corner", OFF_CORNERS)
+def test_disabled_current_with_the_drive_at_rfin(runs, corner):
+    row = runs[3][corner]
+    assert "error" not in row, row.get("error")
+    assert row["idd_ua"] <= drive_bench.enable_bench.OFF_LIMIT_UA
+    assert row["stress_ratio"] <= drive_bench.OVERDRIVE_STRESS_LIMIT
+    assert runs[4] == 0
+
+
+# ------------------------------------------------------------------------------
+# Bench pieces
+# ------------------------------------------------------------------------------
+
+def test_open_voltage_of_the_available_power():
+    # -5 dBm into 50 ohm is 0.1778 V across the load, twice that open
+    assert drive_bench.open_voltage(-5.0) == pytest.approx(2 * math.sqrt(2 * 50 * 10 ** -0.5 * 1e-3))
+    assert drive_bench.open_voltage(-5.0) == pytest.approx(0.35566, rel=1e-4)
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.open_voltage(-5.0, 0.0)
+
+
+def test_load_line_from_the_sizing_table():
+    assert drive_bench.load_line() == pytest.approx(1.0 / (2 * 2.9e-3), rel=1e-4)
+
+
+def test_sizing_table_without_the_load_line_inputs_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text("[interstage]\ndrain_amplitude_v = 1.0\n")
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.load_line(path)
+    path.write_text("[interstage\ndrive_mw = \n")
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.load_line(path)
+
+
+def row(**changes):
+    base = {"corner": "tt", "drive_dbm": -5.0, "input_db": -15.0, "interstage_db": -15.0,
+            "preamp_stress": 0.9, "stress_ratio": 0.9, "gate_v": 0.72}
+    return base | changes
+
+
+@pytest.mark.parametrize("changes, missed", [
+    ({"input_db": -9.99}, True), ({"input_db": -10.01}, False),
+    ({"interstage_db": -9.99}, True), ({"interstage_db": -10.01}, False),
+    ({"preamp_stress": 0.951}, True), ({"preamp_stress": 0.949}, False),
+    ({"preamp_stress": 0.99, "drive_dbm": -4.0}, False),
+    ({"preamp_stress": 1.001, "drive_dbm": -4.0}, True),
+    ({"stress_ratio": 1.001}, True), ({"stress_ratio": 0.999}, False),
+    ({"corner": "ss_hot", "gate_v": drive_bench.GATE_LEAST_V - 1e-3}, True),
+    ({"corner": "ss_hot", "gate_v": drive_bench.GATE_LEAST_V + 1e-3}, False),
+    ({"corner": "tt", "gate_v": drive_bench.GATE_LEAST_V - 1e-3}, False),
+    ({"corner": "ff_cold", "drive_dbm": -4.0, "gate_v": drive_bench.GATE_MOST_V + 1e-3}, True),
+    ({"corner": "ff_cold", "drive_dbm": -4.0, "gate_v": drive_bench.GATE_MOST_V - 1e-3}, False),
+    ({"corner": "ff_cold", "drive_dbm": -5.0, "gate_v": drive_bench.GATE_MOST_V + 1e-3}, False),
+])
+def test_table_rows_just_inside_and_past(changes, missed):
+    assert bool(drive_bench.misses(row(**changes))) is missed
+
+
+@pytest.mark.parametrize("idd_ua, missed", [(10.001, True), (9.999, False)])
+def test_off_current_just_inside_and_past(idd_ua, missed):
+    figures = {"off": True, "corner": "tt", "drive_dbm": -5.0, "idd_ua": idd_ua, "gate_v": 1e-3,
+               "stress_ratio": 0.5, "stress_worst": "xsw.gs"}
+    assert ("MISS" in drive_bench.line(figures)) is missed
+
+
+@pytest.mark.parametrize("preamp, gate, departs", [
+    (5.5, 0.70, False), (5.5 * 1.101, 0.70, True), (5.5 * 0.899, 0.70, True),
+    (5.5 * 1.099, 0.70, False), (5.5, 0.70 + 0.051, True), (5.5, 0.70 - 0.051, True),
+    (5.5, 0.70 + 0.049, False),
+])
+def test_departure_from_the_model_both_ways(preamp, gate, departs):
+    figures = {"preamp_mw": preamp, "model_preamp_mw": 5.5, "gate_v": gate,
+               "model_gate_v": 0.70}
+    assert drive_bench.against_model(figures) is departs
+
+
+def test_model_is_the_operating_point_model():
+    point = study.read_point(str(drive_bench.enable_bench.POINT))
+    figures = drive_bench.model("ss_hot", "mim_low", point)
+    assert figures["model_gate_v"] == pytest.approx(0.95 * 0.717563)
+    assert figures["model_preamp_mw"] == pytest.approx(5.908)
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.model("slow_cold", "mim_low", point)
+
+
+def synthetic(drift_db=0.0, gc_drift=0.0, periods=40, frequency=2.45e9):
+    time = np.arange(periods * 100 + 1) / (100 * frequency)
+    growth = (10 ** (drift_db / 20)) ** (time * frequency / 8)
+    return {"time": time, "v(out)": growth * np.cos(2 * np.pi * frequency * time),
+            "v(gc)": 2.86 + gc_drift * time * frequency / 8}
+
+
+def test_settled_run_passes():
+    drift_db, gc_drift = drive_bench.settled(synthetic(0.01, 0.001), 2.45e9)
+    assert drift_db == pytest.approx(0.01, abs=2e-3)
+    assert gc_drift == pytest.approx(0.001, abs=1e-4)
+
+
+@pytest.mark.parametrize("drift_db, gc_drift", [(0.06, 0.0), (-0.06, 0.0), (0.0, 0.006),
+                                                (0.0, -0.006)])
+def test_unsettled_run_fails(drift_db, gc_drift):
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.settled(synthetic(drift_db, gc_drift), 2.45e9)
+
+
+def test_missing_vector_fails():
+    waves = synthetic()
+    del waves["v(gc)"]
+    with pytest.raises(KeyError):
+        drive_bench.settled(waves, 2.45e9)
+
+
+def test_missing_netlists_fail(root, tmp_path):
+    out = tmp_path / "rows.json"
+    process = launch(root, out, tmp_path / "runs", "tt", "mim_low", tmp_path, workers=1)
+    log, _ = process.communicate()
+    assert process.returncode == 1
+    assert all("is missing" in row["error"] for row in json.loads(out.read_text())), log
+
+
+def test_deck_holds_the_chain_and_no_stand_in(root):
+    point = study.read_point(str(drive_bench.enable_bench.POINT))
+    text = drive_bench.deck(point, "tt", "mim_low", 2.45e9, -5.0, periods=10)
+    assert "bdrv" not in text and "\nvg " not in text
+    assert "xpre  vdp  ebias ga vb gm pd vgb 0 preamplifier" in text
+    amplitude = float(re.search(r"^vsrc\s+rs\s+0\s+sin\(0 (\S+) ", text, re.MULTILINE)[1])
+    assert amplitude == pytest.approx(0.35566, rel=1e-4)
