@@ -89,8 +89,8 @@ M1 (sg13_lv_nmos, 160 um in 32 fingers) is a common source. Its cascode M2
 with the well on M2's source and the NWell on VDD, so M2's drain to body
 voltage equals its drain to source voltage. M2's gate is the output stage's
 lv cascode gate GM, which the gate generators regulate to 1.33 V to 1.36 V.
-Against a gate on VDD, that lifts M2's source by about 0.15 V, which the
-drain peak of about 2.2 V needs (section 4).
+Against a gate on VDD, that lifts M2's source by about 0.14 V and lowers
+its drain to source voltage at the drain peak of up to 2.27 V by as much.
 
 The bias is a 1:32 mirror. The rppd R2 (6.2 kohm) feeds the diode M6 from
 the switched supply ``vs``, and C2 bypasses the mirror node VB. The PMOS M5
@@ -100,7 +100,7 @@ whose output ``ebn`` also drives the pull-down M7 on VB. The divider R3, R4
 EBIAS is low, ``vs`` is open, VB and VGB are at ground, and GM is pulled to
 ground by the generators, so the chain has no path from VDD to ground and
 M2 is off. The preamplifier starts when EBIAS crosses the inverter's
-threshold, after the generators have raised both cascode gates.
+threshold, after the lv cascode gate is in its window.
 
 1.3  Interstage match
 ---------------------
@@ -941,7 +941,8 @@ Point D was accepted with a model of the preamplifier: the gate amplitude
 of each corner as a stated spread of the nominal 0.718 V, and a supply
 power of VDD times 1.25 times the RF current that the gate network takes at
 a 0.9 V drain amplitude. The acceptance run on the refitted spiral model
-(``study.py accept``, 200 periods) gave that power as 4.88 mW to 5.91 mW.
+(report "Output-stage operating point study", section 9.5, 200 periods)
+gave that power as 4.88 mW to 5.91 mW.
 The drawn chain at -5 dBm against that model is listed below.
 
 .. list-table::

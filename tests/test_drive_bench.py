@@ -115,6 +115,14 @@ def test_open_voltage_of_the_available_power():
         drive_bench.open_voltage(-5.0, 0.0)
 
 
+def test_delivered_power_by_hand():
+    # 1 V and 2 mA peak, 60 degrees apart: 0.5 x 1 x 2e-3 x cos 60 = 0.5 mW
+    current = 2e-3 * np.exp(1j * np.pi / 3)
+    assert drive_bench.delivered_mw(1.0 + 0j, current) == pytest.approx(0.5)
+    assert drive_bench.delivered_mw(current, 1.0 + 0j) == pytest.approx(0.5)
+    assert drive_bench.delivered_mw(1.0 + 0j, -current) == pytest.approx(-0.5)
+
+
 def test_load_line_from_the_sizing_table():
     assert drive_bench.load_line() == pytest.approx(1.0 / (2 * 2.9e-3), rel=1e-4)
 

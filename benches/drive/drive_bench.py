@@ -152,6 +152,11 @@ def settled(waves, frequency):
     return drift_db, gc_drift
 
 
+def delivered_mw(voltage, current):
+    """Mean power of peak phasors, current into the load, in mW."""
+    return 0.5e3 * (voltage * np.conj(current)).real
+
+
 def measure(waves, frequency, deck_path, load_ohm):
     """Every figure of one run over its last GROUP periods."""
     drift_db, gc_drift = settled(waves, frequency)
@@ -170,7 +175,7 @@ def measure(waves, frequency, deck_path, load_ohm):
     z_in = waveform.impedance(waves, "v(rfin)", "i(vsrc)", waveform.SOURCE, start, GROUP,
                               frequency)
     z_pd = waveform.impedance(waves, "v(pd)", "i(vpd)", waveform.AMMETER, start, GROUP, frequency)
-    drive_mw = 0.5e3 * (phasor("v(pd)") * np.conj(phasor("i(vpd)"))).real
+    drive_mw = delivered_mw(phasor("v(pd)"), phasor("i(vpd)"))
     rows = stress.peaks(stress.devices(deck_path), waves, start=start)
     preamp = [row for row in rows if row.device.name.startswith("xpre.")]
     if not preamp:
