@@ -141,7 +141,8 @@ series with it at RF and the tank is centred between the MIM extremes, as
 the reflection runs of section 5 show. The load line takes the drive power
 that the drawn chain delivers into the interstage at tt, 2.9 mW, against
 the 1.70 mW that the operating point's model gave for the gate and its
-resonating spiral. The difference is the trap, R6 and L2's own loss.
+resonating spiral. The model left out the trap, R6 and L2's own loss,
+and how the difference splits among them was not measured.
 
 Without the trap, the switch gate carries a second harmonic from its own
 nonlinear gate charge. In an exploratory run made while the chain was
@@ -291,7 +292,10 @@ periods (``spokelay/waveform.py``).
 
 A run cost about 5 minutes on this machine with six runs side by side on
 its eight cores. The twelve runs of ``make drive``'s first command took
-15 minutes with three more runs beside them. The reflection measure
+15 minutes with three more runs beside them. In CI the nine band runs and
+the two disabled runs go side by side, and the whole CI job on a fresh
+clone took 32 minutes, 30.4 of them in the tests, against 23.6 minutes
+before this change. The reflection measure
 was checked against a hand value: a 50 ohm source into 100 ohm in series
 with 1 pF reads the load within 2.4e-5 and its reflection within 2e-5 in
 ``tests/test_waveform.py``.
@@ -1015,9 +1019,8 @@ The drawn chain at -5 dBm against that model is listed below.
 The gate amplitude lies within 0.05 V of the model everywhere, 0.040 V at
 most. The preamplifier's power exceeds the model by 4 % to 52 %, past
 10 % in four of the six runs. Its drive into the interstage is 2.7 mW to
-3.1 mW against the model's 1.5 mW to 1.8 mW, because the trap, R6 and
-L2's loss take part of it, and the drain swings 1.00 V to 1.15 V against the
-model's 0.9 V. Point D was therefore run again with the drawn chain in
+3.1 mW against the model's 1.5 mW to 1.8 mW (section 1.3), and the drain
+swings 1.00 V to 1.15 V against the model's 0.9 V. Point D was therefore run again with the drawn chain in
 place of the model, and those runs are the figures of section 4. They meet
 point D's acceptance at ss_hot: 13.67 dBm and 18.80 dB with the low MIM
 extreme, 29.3 % PAE with the high one, and a stress of 0.950 at most at
