@@ -127,9 +127,9 @@ def test_load_line_from_the_sizing_table():
     assert drive_bench.load_line() == pytest.approx(1.0 / (2 * 2.9e-3), rel=1e-4)
 
 
-def test_sizing_table_without_the_load_line_inputs_fails(tmp_path):
+def test_sizing_table_without_the_load_line_fails(tmp_path):
     path = tmp_path / "table.toml"
-    path.write_text("[interstage]\ndrain_amplitude_v = 1.0\n")
+    path.write_text("[interstage]\ndrain_amplitude_v = 1.0\ndrive_mw = 2.9\n")
     with pytest.raises(drive_bench.BenchError):
         drive_bench.load_line(path)
     path.write_text("[interstage\ndrive_mw = \n")
@@ -195,8 +195,13 @@ def synthetic(drift_db=0.0, gc_drift=0.0, periods=40, frequency=2.45e9):
             "v(gc)": 2.86 + gc_drift * time * frequency / 8}
 
 
+def test_gate_limits_of_the_acceptance():
+    assert drive_bench.GATE_LEAST_V == pytest.approx(0.95 * 0.717563)
+    assert drive_bench.GATE_MOST_V == pytest.approx(1.15 * 1.05 * 0.717563)
+
+
 def test_settled_run_passes():
-    drift_db, gc_drift = drive_bench.settled(synthetic(0.01, 0.001), 2.45e9)
+    _, drift_db, gc_drift = drive_bench.enable_bench.settled(synthetic(0.01, 0.001), 2.45e9)
     assert drift_db == pytest.approx(0.01, abs=2e-3)
     assert gc_drift == pytest.approx(0.001, abs=1e-4)
 
@@ -204,15 +209,15 @@ def test_settled_run_passes():
 @pytest.mark.parametrize("drift_db, gc_drift", [(0.06, 0.0), (-0.06, 0.0), (0.0, 0.006),
                                                 (0.0, -0.006)])
 def test_unsettled_run_fails(drift_db, gc_drift):
-    with pytest.raises(drive_bench.BenchError):
-        drive_bench.settled(synthetic(drift_db, gc_drift), 2.45e9)
+    with pytest.raises(drive_bench.enable_bench.BenchError):
+        drive_bench.enable_bench.settled(synthetic(drift_db, gc_drift), 2.45e9)
 
 
 def test_missing_vector_fails():
     waves = synthetic()
     del waves["v(gc)"]
     with pytest.raises(KeyError):
-        drive_bench.settled(waves, 2.45e9)
+        drive_bench.enable_bench.settled(waves, 2.45e9)
 
 
 def test_missing_netlists_fail(root, tmp_path):

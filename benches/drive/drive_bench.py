@@ -27,19 +27,18 @@ DRIVE_DBM = -5.0
 OVERDRIVE_DB = 1.0
 BAND_MHZ = (2402.0, 2441.0, 2480.0)
 STEPS_PER_PERIOD = 100
-PERIODS = 1000              # EN high from the start, as the enable reference
-GROUP = 8                   # periods of each settling group
-DRIFT_DB = 0.05
-DRIFT_V = 0.005
+PERIODS = enable_bench.REFERENCE_PERIODS
+GROUP = enable_bench.GROUP
 
 # Figures of the cells' tables. The gate amplitudes are those of the
-# operating point's acceptance: the ss_hot drive (0.95 of nominal) and the
-# ff_cold drive 15 % above its nominal (1.05 of nominal).
+# operating point's acceptance: the ss_hot drive, and the ff_cold drive of
+# its overdriven run.
 REFLECTION_LIMIT_DB = -10.0
 PREAMP_STRESS_LIMIT = 0.95
 OVERDRIVE_STRESS_LIMIT = 1.0
-GATE_LEAST_V = 0.95 * 0.717563
-GATE_MOST_V = 1.15 * 1.05 * 0.717563
+NOMINAL_GATE_V = study.read_point(enable_bench.POINT)["vg_amp"]
+GATE_LEAST_V = study.DRIVE_SPREAD["ss_hot"] * NOMINAL_GATE_V
+GATE_MOST_V = study.OVERDRIVE * study.DRIVE_SPREAD["ff_cold"] * NOMINAL_GATE_V
 
 # The operating point's model: the gate amplitude of each corner, and the
 # preamplifier power that the acceptance run of point D on the refitted
@@ -96,12 +95,11 @@ def open_voltage(dbm, source_ohm=SOURCE_OHM):
 
 
 def load_line(path=SIZING_TABLE):
-    """Drain load of the interstage: drain amplitude squared over twice the
-    drive power of the operating point at tt."""
+    """Drain load of the interstage from the sizing table."""
     table = files.load_toml(path, BenchError, "sizing table").get("interstage", {})
-    if "drain_amplitude_v" not in table or "drive_mw" not in table:
-        raise BenchError(f"{path}: [interstage] must hold drain_amplitude_v and drive_mw")
-    return table["drain_amplitude_v"] ** 2 / (2 * table["drive_mw"] * 1e-3)
+    if "load_line_ohm" not in table:
+        raise BenchError(f"{path}: [interstage] must hold load_line_ohm")
+    return table["load_line_ohm"]
 
 
 def names(generators, netlists):
@@ -136,22 +134,6 @@ def deck(point, corner, mim_extreme, frequency, dbm, periods=PERIODS,
 # Figures
 # ------------------------------------------------------------------------------
 
-def settled(waves, frequency):
-    """Envelope and hv gate drift over the last two groups, refused past the rule."""
-    stop = waves["time"][-1]
-    late, early = stop - GROUP / frequency, stop - 2 * GROUP / frequency
-    last = abs(waveform.phasor(waves, "v(out)", late, GROUP, frequency))
-    before = abs(waveform.phasor(waves, "v(out)", early, GROUP, frequency))
-    time = waves["time"]
-    gc_drift = float(np.mean(waves["v(gc)"][time > late])
-                     - np.mean(waves["v(gc)"][(time > early) & (time <= late)]))
-    drift_db = 20 * math.log10(last / before)
-    if abs(drift_db) > DRIFT_DB or abs(gc_drift) > DRIFT_V:
-        raise BenchError(f"not settled (envelope {drift_db:+.3f} dB, gc {1e3 * gc_drift:+.1f} mV "
-                         f"over the last {GROUP} periods)")
-    return drift_db, gc_drift
-
-
 def delivered_mw(voltage, current):
     """Mean power of peak phasors, current into the load, in mW."""
     return 0.5e3 * (voltage * np.conj(current)).real
@@ -159,7 +141,7 @@ def delivered_mw(voltage, current):
 
 def measure(waves, frequency, deck_path, load_ohm):
     """Every figure of one run over its last GROUP periods."""
-    drift_db, gc_drift = settled(waves, frequency)
+    _, drift_db, gc_drift = enable_bench.settled(waves, frequency)
     start = waves["time"][-1] - GROUP / frequency
     window = waves["time"] >= start
 

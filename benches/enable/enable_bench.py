@@ -198,12 +198,30 @@ def simulate(text, workdir):
     return waveform.read_wrdata(workdir / "waves.txt")
 
 
-def amplitude(waves, start, periods):
+def amplitude(waves, start, periods, frequency=FREQUENCY):
     """Fundamental amplitude of v(out) over whole periods from start, in V."""
-    samples = waveform.resample(waves, "v(out)", start, periods, FREQUENCY)
+    samples = waveform.resample(waves, "v(out)", start, periods, frequency)
     count = len(samples)
     phase = np.exp(-2j * np.pi * periods * np.arange(count) / count)
     return float(2 * abs(np.sum(samples * phase)) / count)
+
+
+def settled(waves, frequency=FREQUENCY):
+    """Output amplitude of the last group and its drift, and the hv gate
+    average's drift, between the last two groups; refused past the rule."""
+    stop = waves["time"][-1]
+    late, early = stop - GROUP / frequency, stop - 2 * GROUP / frequency
+    last = amplitude(waves, late, GROUP, frequency)
+    before = amplitude(waves, early, GROUP, frequency)
+    time = waves["time"]
+    window_late = time > late
+    window_early = (time > early) & ~window_late
+    gc_drift = float(np.mean(waves["v(gc)"][window_late]) - np.mean(waves["v(gc)"][window_early]))
+    drift_db = 20 * math.log10(last / before)
+    if abs(drift_db) > DRIFT_DB or abs(gc_drift) > DRIFT_V:
+        raise BenchError(f"not settled (envelope {drift_db:+.3f} dB, gc {1e3 * gc_drift:+.1f} mV "
+                         f"over the last {GROUP} periods)")
+    return last, drift_db, gc_drift
 
 
 def reference(point, corner, mim_extreme, workdir, generators=GENERATORS,
@@ -211,18 +229,12 @@ def reference(point, corner, mim_extreme, workdir, generators=GENERATORS,
     """Steady state with EN high from the start, held to the settling rule."""
     waves = simulate(deck(point, corner, mim_extreme, periods * PERIOD, 0.0, generators,
                           supply), workdir)
-    stop = waves["time"][-1]
-    late, early = stop - GROUP * PERIOD, stop - 2 * GROUP * PERIOD
-    last, before = amplitude(waves, late, GROUP), amplitude(waves, early, GROUP)
-    time = waves["time"]
-    window_late = time > late
-    window_early = (time > early) & ~window_late
-    gc_drift = float(np.mean(waves["v(gc)"][window_late]) - np.mean(waves["v(gc)"][window_early]))
-    drift_db = 20 * math.log10(last / before)
-    if abs(drift_db) > DRIFT_DB or abs(gc_drift) > DRIFT_V:
-        raise BenchError(f"{corner} {mim_extreme}: not settled after {periods} periods "
-                         f"(envelope {drift_db:+.3f} dB, gc {1e3 * gc_drift:+.1f} mV over "
-                         f"the last {GROUP} periods)")
+    try:
+        last, drift_db, gc_drift = settled(waves)
+    except BenchError as error:
+        raise BenchError(f"{corner} {mim_extreme}: {error} after {periods} periods") from None
+    late = waves["time"][-1] - GROUP * PERIOD
+    window_late = waves["time"] > late
     fft = waveform.figures(waves, FREQUENCY, GROUP, study.LOAD, "v(out)", ("v(g)", "i(vg)"),
                            [("v(vdd)", "i(vdd)")])
     rows = stress.peaks(stress.devices(Path(workdir) / "bench.sp"), waves, start=late)

@@ -9,7 +9,6 @@ interstage values come from the sizing table.
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -17,8 +16,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
 
 import gate_generators as sheet  # noqa: E402
+import study  # noqa: E402
 from gate_generators import capacitor, mos, nmos, pmos, resistor  # noqa: E402
 from spokelay import files, inductor  # noqa: E402
 
@@ -45,11 +46,6 @@ DRAIN_SCALE        = 1.10
 BIAS_UPPER_OHM     = 6200
 BIAS_LOWER_OHM     = 5800
 GATE_FEED_OHM      = 2000
-
-# array area per um of width at 5 um fingers and the ring margin of an
-# isolated well, as in the output-stage study
-LV_AREA_UM2_PER_UM = 0.7203
-WELL_MARGIN_UM = 4.0
 
 PORTS = {
     "input_match": [("RFIN", "in"), ("GA", "out"), ("VB", "io"), ("VSS", "io")],
@@ -83,8 +79,7 @@ def fingers(width_um, finger_um=5.0):
 
 
 def well(width_um):
-    side = math.sqrt(LV_AREA_UM2_PER_UM * width_um) + 2 * WELL_MARGIN_UM
-    return round(side, 2)
+    return study.well_size("sg13_lv_nmos", width_um)
 
 
 def interstage_values(path=SIZING_TABLE):
