@@ -336,3 +336,10 @@ def draw(layout, spec, name=None):
         crossings=crossings, pins=pins,
         tm2_area=(tm2 & inside).area() / NM ** 2, tm1_area=(tm1 & inside).area() / NM ** 2,
         cell=cell)
+
+
+def draw_alone(spec, name):
+    """New layout holding the spiral as its only cell, and the spiral's geometry."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, draw(layout, spec, name)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from spokelay import devices, geometry, kit
+from spokelay import devices, files, geometry, kit
 from spokelay.geometry import box, cut_array
 
 
@@ -71,6 +71,21 @@ class SwitchSpec:
                 raise SwitchError(f"{what} must be positive, got {value}")
         devices.check_size(self.row_size)
         return self
+
+
+# [array] table of a sizes file
+SPEC_KEYS = {"device": str, "finger_width": float, "length": float, "fingers": int, "rows": int,
+             "gate_cap_ff_per_um": float, "gate_swing_v": float, "drain_dc_ma": float,
+             "drain_rms_ma": float, "slots": int}
+
+
+def read_spec(path):
+    """SwitchSpec of a sizes file, its trunk slots alternating from a drain."""
+    table = files.section(path, "array", SPEC_KEYS)
+    slots = ["drain" if slot % 2 == 0 else "source" for slot in range(table["slots"])]
+    return SwitchSpec(table["device"], table["finger_width"], table["length"], table["fingers"],
+                      table["rows"], table["drain_dc_ma"], table["drain_rms_ma"],
+                      table["gate_cap_ff_per_um"], table["gate_swing_v"], slots)
 
 
 def _moved(box, dx, dy):

@@ -5,37 +5,37 @@
 import pytest
 
 import correct_grid
-from correct_grid import CorrectionError
-from spokelay import inductor
+from spokelay import correction, inductor
+from spokelay.correction import CorrectionError
 
 SHEET_TM2 = inductor.sheet("TopMetal2", inductor.RPPD_RANGE[1], inductor.TNOM)
 
 
 @pytest.mark.parametrize("tracks", [1, 3])
 def test_section_dc_resistance_by_hand(tracks):
-    ((r_dc, l_dc),) = correct_grid.section_impedance(10.0, 2.0, tracks, (4, 2, 0.0), [0.0])
-    assert r_dc == pytest.approx(tracks * SHEET_TM2 * correct_grid.LENGTH / 10.0, rel=1e-9)
+    ((r_dc, l_dc),) = correction.section_impedance(10.0, 2.0, tracks, (4, 2, 0.0), [0.0])
+    assert r_dc == pytest.approx(tracks * SHEET_TM2 * correction.LENGTH / 10.0, rel=1e-9)
     assert l_dc > 0
 
 
 def test_finer_section_crowds_more():
-    coarse = correct_grid.section_impedance(20.0, 2.0, 2, (4, 2, 0.0), [0.0, 2.45e9])
-    fine = correct_grid.section_impedance(20.0, 2.0, 2, (12, 4, 0.8), [0.0, 2.45e9])
+    coarse = correction.section_impedance(20.0, 2.0, 2, (4, 2, 0.0), [0.0, 2.45e9])
+    fine = correction.section_impedance(20.0, 2.0, 2, (12, 4, 0.8), [0.0, 2.45e9])
     assert fine[0][0] == pytest.approx(coarse[0][0], rel=1e-9)
     assert fine[1][0] > coarse[1][0] * 1.02
     assert fine[1][1] < coarse[1][1]
 
 
 def test_neighbour_track_raises_the_loss_per_track():
-    one = correct_grid.section_impedance(20.0, 2.0, 1, (8, 3, 0.0), [2.45e9])[0][0]
-    two = correct_grid.section_impedance(20.0, 2.0, 2, (8, 3, 0.0), [2.45e9])[0][0]
+    one = correction.section_impedance(20.0, 2.0, 1, (8, 3, 0.0), [2.45e9])[0][0]
+    two = correction.section_impedance(20.0, 2.0, 2, (8, 3, 0.0), [2.45e9])[0][0]
     assert two / 2 > one
 
 
 @pytest.mark.parametrize("width, space, tracks", [(0.0, 2.0, 1), (20.0, 0.0, 2), (20.0, 2.0, 0)])
 def test_undrawable_section_fails(width, space, tracks):
     with pytest.raises(CorrectionError):
-        correct_grid.section_impedance(width, space, tracks, (4, 2, 0.0), [0.0])
+        correction.section_impedance(width, space, tracks, (4, 2, 0.0), [0.0])
 
 
 def grid_row():
@@ -44,7 +44,7 @@ def grid_row():
 
 
 def test_corrected_row_keeps_dc_and_scales_the_rise(monkeypatch):
-    monkeypatch.setattr(correct_grid, "factors",
+    monkeypatch.setattr(correction, "factors",
                         lambda width, space, tracks, frequencies: [(1.0, 1.0), (1.1, 0.99)])
     (plain,) = correct_grid.corrected([grid_row()])
     assert plain["r_ohm"] == pytest.approx([1.0, 1.43])

@@ -5,7 +5,7 @@
 import pytest
 
 import drive_chain
-import gate_generators
+from spokelay import schematic
 
 
 def tables():
@@ -14,8 +14,8 @@ def tables():
 
 @pytest.mark.parametrize("cell", drive_chain.CELLS)
 def test_committed_schematic_is_the_generated_one(cell):
-    text = gate_generators.schematic(tables()[cell], drive_chain.TITLES[cell] + " (generated "
-                                     "by drive_chain.py, do not edit)", drive_chain.PORTS[cell])
+    text = schematic.schematic(tables()[cell], drive_chain.TITLES[cell] + " (generated "
+                               "by drive_chain.py, do not edit)", drive_chain.PORTS[cell])
     assert (drive_chain.HERE / f"{cell}.sch").read_text() == text
 
 

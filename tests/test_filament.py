@@ -207,7 +207,7 @@ def feed(tmp_path_factory, root):
     """The DC feed as the review computed it (w 20, s 2, d 214, 2 turns)."""
     sizes = files.load_toml(root / "tests/fixtures/feed_spiral_field.toml")["spiral"]
     spec = spiral.SpiralSpec(sizes["width"], sizes["space"], sizes["inner"], sizes["turns"])
-    layout, _ = spiral_feed.draw(spec)
+    layout, _ = spiral.draw_alone(spec, spiral_feed.CELL)
     gds = tmp_path_factory.mktemp("feed") / "spiral_feed.gds"
     layout.write(str(gds))
     network = filament.from_layout(gds, spiral_feed.CELL, strips=8, layers=3, piece=10.0)

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-import gate_resistance as gate
-from spokelay import extract, kit
+import gate_resistance
+from spokelay import extract, kit, resistance
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -19,7 +19,7 @@ def ladder_ohm(segment, count):
 
 
 def wiring(name, port):
-    return gate.wiring_ohm(gate.read_netlist(CASES / name), port)[0]
+    return resistance.wiring_ohm(resistance.read_netlist(CASES / name), port)[0]
 
 
 def straps():
@@ -37,43 +37,43 @@ def test_ladders_in_both_orders(name, g_segment, gc_segment):
 
 
 def test_gate_terminals_counted():
-    assert gate.wiring_ohm(gate.read_netlist(CASES / "gate_ladder.spice"), "G")[1] == 4
+    assert resistance.wiring_ohm(resistance.read_netlist(CASES / "gate_ladder.spice"), "G")[1] == 4
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(gate.GateError, match="missing"):
-        gate.read_netlist(tmp_path / "none.spice")
+    with pytest.raises(resistance.GateError, match="missing"):
+        resistance.read_netlist(tmp_path / "none.spice")
 
 
 def test_port_not_in_netlist_fails():
-    with pytest.raises(gate.GateError, match="not a port"):
+    with pytest.raises(resistance.GateError, match="not a port"):
         wiring("gate_ladder.spice", "GB")
 
 
 def test_net_without_gate_fails():
-    with pytest.raises(gate.GateError, match="no MOS gate"):
+    with pytest.raises(resistance.GateError, match="no MOS gate"):
         wiring("gate_no_gate.spice", "G")
 
 
 def test_garbled_resistor_fails():
-    with pytest.raises(gate.GateError, match="cannot read resistance '0.5x'"):
-        gate.read_netlist(CASES / "gate_garbled.spice")
+    with pytest.raises(resistance.GateError, match="cannot read resistance '0.5x'"):
+        resistance.read_netlist(CASES / "gate_garbled.spice")
 
 
 def test_zero_ohm_resistor_fails(tmp_path):
     path = tmp_path / "zero.spice"
     path.write_text(".subckt cell G\nR1 G G__n1 0\n.ends\n")
-    with pytest.raises(gate.GateError, match="must be positive"):
-        gate.read_netlist(path)
+    with pytest.raises(resistance.GateError, match="must be positive"):
+        resistance.read_netlist(path)
 
 
 def test_floating_gate_fails():
-    with pytest.raises(gate.GateError, match="1 gate terminals of G are not connected"):
+    with pytest.raises(resistance.GateError, match="1 gate terminals of G are not connected"):
         wiring("gate_floating.spice", "G")
 
 
 def test_failure_prints_no_figure(capsys):
-    assert gate.main([str(CASES / "gate_garbled.spice"), "G"]) == 1
+    assert gate_resistance.main([str(CASES / "gate_garbled.spice"), "G"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert "0.5x" in err
@@ -81,26 +81,26 @@ def test_failure_prints_no_figure(capsys):
 
 # finger poly
 def test_model_cards():
-    assert gate.card_sheet_ohm("sg13_lv_nmos", 0) == 0.0
-    assert gate.card_sheet_ohm("sg13_lv_nmos", 1) == pytest.approx(3.0)
-    assert gate.card_sheet_ohm("sg13_hv_nmos", 0) == pytest.approx(20.0)
+    assert resistance.card_sheet_ohm("sg13_lv_nmos", 0) == 0.0
+    assert resistance.card_sheet_ohm("sg13_lv_nmos", 1) == pytest.approx(3.0)
+    assert resistance.card_sheet_ohm("sg13_hv_nmos", 0) == pytest.approx(20.0)
 
 
 def test_poly_of_four_fingers():
-    netlist = gate.read_netlist(CASES / "gate_ladder.spice")
-    assert gate.poly_ohm(netlist, "G") == pytest.approx(7.0 * 5 / 0.13 / 12 / 4)
-    assert gate.poly_ohm(netlist, "GC") == pytest.approx(20.0 * 5 / 0.45 / 12 / 4)
+    netlist = resistance.read_netlist(CASES / "gate_ladder.spice")
+    assert resistance.poly_ohm(netlist, "G") == pytest.approx(7.0 * 5 / 0.13 / 12 / 4)
+    assert resistance.poly_ohm(netlist, "GC") == pytest.approx(20.0 * 5 / 0.45 / 12 / 4)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="does not exist"):
-        gate.card_sheet_ohm("sg13_lv_nmos", 0)
+        resistance.card_sheet_ohm("sg13_lv_nmos", 0)
 
 
 def test_report_lines(capsys):
-    assert gate.main([str(CASES / "gate_ladder.spice"), "G",
-                      "--straps", str(CASES / "gate_straps.json")]) == 0
+    assert gate_resistance.main([str(CASES / "gate_ladder.spice"), "G",
+                                 "--straps", str(CASES / "gate_straps.json")]) == 0
     lines = dict(map(str.strip, line.split("=")) for line in capsys.readouterr().out.splitlines())
     total = float(lines["gate_wiring_ohm"]) + float(lines["gate_poly_ohm"])
     assert float(lines["gate_total_ohm"]) == pytest.approx(total, rel=1e-3)
@@ -115,26 +115,26 @@ def test_hand_rows_in_both_orders():
     riser = sheet["Metal2"] * 1 / 0.5
     bus = sheet["Metal2"] * 10 / 2 / 12
     expected = 1 / (1 / (riser + long_bar) + 1 / (riser + short_bar)) + bus
-    assert gate.hand_wiring_ohm(straps(), "switch") == pytest.approx(expected)
-    assert gate.hand_wiring_ohm(straps()[::-1], "switch") == pytest.approx(expected)
+    assert resistance.hand_wiring_ohm(straps(), "switch") == pytest.approx(expected)
+    assert resistance.hand_wiring_ohm(straps()[::-1], "switch") == pytest.approx(expected)
 
 
 def test_hand_without_rows_fails():
-    with pytest.raises(gate.GateError, match="no 'cascode gate bar' rows"):
-        gate.hand_wiring_ohm(straps(), "cascode")
+    with pytest.raises(resistance.GateError, match="no 'cascode gate bar' rows"):
+        resistance.hand_wiring_ohm(straps(), "cascode")
 
 
 def test_hand_bar_without_riser_fails():
     rows = [row for row in straps() if row["name"] != "switch gate riser 3"]
-    with pytest.raises(gate.GateError, match="touches 0 risers"):
-        gate.hand_wiring_ohm(rows, "switch")
+    with pytest.raises(resistance.GateError, match="touches 0 risers"):
+        resistance.hand_wiring_ohm(rows, "switch")
 
 
 def test_hand_unknown_layer_fails():
     rows = straps()
     rows[0]["layers"] = ["Metal9"]
-    with pytest.raises(gate.GateError, match="no sheet resistance for Metal9"):
-        gate.hand_wiring_ohm(rows, "switch")
+    with pytest.raises(resistance.GateError, match="no sheet resistance for Metal9"):
+        resistance.hand_wiring_ohm(rows, "switch")
 
 
 # built and extracted layout
@@ -151,7 +151,7 @@ def extracted(tmp_path_factory):
 
 @pytest.mark.parametrize("port", ["G", "GC"])
 def test_extracted_wiring_against_the_hand_value(extracted, port):
-    figures = gate.figures(extracted, port, ROOT / "build/gds/classe_switch.straps.json")
+    figures = resistance.figures(extracted, port, ROOT / "build/gds/classe_switch.straps.json")
     ratio = figures["gate_wiring_ohm"] / figures["gate_hand_wiring_ohm"]
     assert 0.67 < ratio < 1.5, figures
 
@@ -161,4 +161,4 @@ def test_extracted_wiring_against_the_hand_value(extracted, port):
     ("G", "G", True), ("G__3", "G", True), ("G.n12", "G", True), ("G.t4", "G", True),
     ("GC.n1", "G", False), ("GC__2", "G", False), ("G.n1", "GC", False), ("mid.t3", "G", False)])
 def test_net_pieces(node, port, expected):
-    assert gate.on_net(node, port) is expected
+    assert resistance.on_net(node, port) is expected

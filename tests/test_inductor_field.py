@@ -8,8 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-import correct_grid
-from spokelay import extract, files, filament, inductor, spiral
+from spokelay import correction, extract, files, filament, inductor, spiral
 
 # tolerances of the model against the review's field computation
 L_TOLERANCE = 0.03
@@ -48,10 +47,9 @@ def branch_figures(network, frequency):
 @pytest.fixture(scope="module")
 def feed(root, tmp_path_factory):
     """The DC feed that the review computed, drawn and extracted by the project."""
-    import spiral_feed
     sizes = reference(root)["spiral"]
     spec = spiral.SpiralSpec(sizes["width"], sizes["space"], sizes["inner"], sizes["turns"])
-    layout, _ = spiral_feed.draw(spec)
+    layout, _ = spiral.draw_alone(spec, "spiral_feed")
     workdir = tmp_path_factory.mktemp("feed")
     gds = workdir / "spiral_feed.gds"
     layout.write(str(gds))
@@ -167,7 +165,7 @@ def test_model_against_a_fresh_filament_run(tmp_path, root):
     gds = tmp_path / "top.gds"
     layout.write(str(gds))
     results = filament.impedance(filament.from_layout(gds, "top"), (0.0, 2.45e9))
-    (_, _), (r_factor, l_factor) = correct_grid.factors(10.0, 2.0, 2, (0.0, 2.45e9))
+    (_, _), (r_factor, l_factor) = correction.factors(10.0, 2.0, 2, (0.0, 2.45e9))
     piece = files.load_json(root / "benches/spiral/peec_grid_converged.json")["piece_excess"]
     r_dc = results[0].resistance
     resistance = r_dc + (results[1].resistance * r_factor - r_dc) * piece

@@ -7,13 +7,12 @@ import re
 import pytest
 
 import iso_ring
-import switch_array
-from spokelay import checks, ring
+from spokelay import checks, ring, switch
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, root):
-    spec = switch_array.read_spec(root / "design/primitives/iso_ring.toml")
+    spec = switch.read_spec(root / "design/primitives/iso_ring.toml")
     workdir = tmp_path_factory.mktemp("iso")
     layout, records, wells = iso_ring.draw(spec, workdir / "devices")
     gds = workdir / "iso_ring.gds"
@@ -34,7 +33,7 @@ def test_ring_nets(drawn):
 
 
 def test_schematic_holds_the_sizes(root):
-    spec = switch_array.read_spec(root / "design/primitives/iso_ring.toml")
+    spec = switch.read_spec(root / "design/primitives/iso_ring.toml")
     text = (root / "design/primitives/iso_ring.sch").read_text()
     assert f"w={spec.finger_width * spec.fingers:g}u" in text
     assert f"ng={spec.fingers}" in text

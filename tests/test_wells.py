@@ -10,8 +10,7 @@ import pytest
 
 import iso_ring
 import junction_ac
-import switch_array
-from spokelay import extract, kit, ring, wells
+from spokelay import extract, kit, ring, switch, wells
 
 WELL = {"name": "iso", "body": "S", "tie": "T", "substrate": "VSS",
         "box": [0.0, 0.0, 16.46, 15.1], "l": 16.46, "w": 15.1}
@@ -154,7 +153,7 @@ def test_table_without_wells_reads_empty(tmp_path):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, root):
-    spec = switch_array.read_spec(root / "design/primitives/iso_ring.toml")
+    spec = switch.read_spec(root / "design/primitives/iso_ring.toml")
     workdir = tmp_path_factory.mktemp("wells")
     layout, records, drawn_wells = iso_ring.draw(spec, workdir / "devices")
     gds = workdir / "iso_ring.gds"

@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 import classe_switch
-import gate_resistance as gate
 import wiring_resistance as wiring
-from spokelay import extract, kit
+from spokelay import extract, kit, resistance
+from spokelay.resistance import GateError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -23,8 +23,8 @@ def ladder_ohm(segment, count=4):
 
 
 def solve(name, figure):
-    load, _, _ = wiring.net_load(gate.read_netlist(CASES / name), figure)
-    return gate.matrix_ohm(load)
+    load, _, _ = wiring.net_load(resistance.read_netlist(CASES / name), figure)
+    return resistance.matrix_ohm(load)
 
 
 def straps():
@@ -59,7 +59,7 @@ def test_mid_is_two_ladders_in_series(name):
 
 
 def test_terminals_taken_in_either_column():
-    netlist = gate.read_netlist(CASES / "wiring_ladder.spice")
+    netlist = resistance.read_netlist(CASES / "wiring_ladder.spice")
     assert wiring.terminals(netlist, "mid", wiring.SWITCH) == [f"mid.a{k}" for k in range(1, 5)]
     assert wiring.terminals(netlist, "D", wiring.CASCODE) == [f"D.n{k}" for k in range(1, 5)]
 
@@ -102,13 +102,13 @@ def test_garbled_netlist_fails(capsys):
 
 
 def test_net_without_drain_terminals_fails():
-    with pytest.raises(gate.GateError, match="net D has no MOS hv drain terminal"):
+    with pytest.raises(GateError, match="net D has no MOS hv drain terminal"):
         solve("wiring_no_drain.spice", "drain")
 
 
 def test_floating_sink_terminal_fails():
-    with pytest.raises(gate.GateError, match="1 hv source terminals of mid are not connected "
-                                             "to the lv drain terminal mid.a1"):
+    with pytest.raises(GateError, match="1 hv source terminals of mid are not connected "
+                                        "to the lv drain terminal mid.a1"):
         solve("wiring_floating.spice", "mid")
 
 
@@ -116,7 +116,7 @@ def test_terminal_without_resistor_fails(tmp_path):
     text = (CASES / "wiring_ladder.spice").read_text().replace("X7 D.n3", "X7 D.n9")
     path = tmp_path / "bare.spice"
     path.write_text(text)
-    with pytest.raises(gate.GateError, match="1 hv drain terminals of D are not connected to D"):
+    with pytest.raises(GateError, match="1 hv drain terminals of D are not connected to D"):
         solve(path, "drain")
 
 
@@ -125,7 +125,7 @@ def test_drain_and_source_on_one_net_fails(tmp_path):
                                                               "mid.a3 G.n3 mid.a2")
     path = tmp_path / "shorted.spice"
     path.write_text(text)
-    with pytest.raises(gate.GateError, match="X3 has drain and source on net mid"):
+    with pytest.raises(GateError, match="X3 has drain and source on net mid"):
         solve(path, "mid")
 
 
@@ -134,7 +134,7 @@ def test_sources_on_the_sinks_fail(tmp_path):
     path.write_text(".subckt cell D G GC VSS\nR1 mid mid.a1 1.0\n"
                     "X1 mid.a1 G VSS VSS sg13_lv_nmos w=5u l=0.13u\n"
                     "X2 D GC mid.a1 mid sg13_hv_nmos w=5u l=0.45u\n.ends\n")
-    with pytest.raises(gate.GateError, match="sits on the same nodes as the hv source"):
+    with pytest.raises(GateError, match="sits on the same nodes as the hv source"):
         solve(path, "mid")
 
 
@@ -142,8 +142,8 @@ def test_missing_array_fails(tmp_path):
     text = (CASES / "wiring_ladder.spice").read_text().replace("sg13_lv_nmos", "sg13_lv_pmos")
     path = tmp_path / "no_switch.spice"
     path.write_text(text)
-    with pytest.raises(gate.GateError, match="no sg13_lv_nmos instance for the switch array"):
-        wiring.array_widths(gate.read_netlist(path))
+    with pytest.raises(GateError, match="no sg13_lv_nmos instance for the switch array"):
+        wiring.array_widths(resistance.read_netlist(path))
 
 
 def test_widths_need_straps(capsys):
@@ -175,7 +175,7 @@ def test_strap_parts_in_both_orders():
 
 def test_strap_rows_missing_fail():
     rows = [row for row in straps() if row["name"] != "VSS bus"]
-    with pytest.raises(gate.GateError, match="no 'VSS bus' rows"):
+    with pytest.raises(GateError, match="no 'VSS bus' rows"):
         wiring.strap_parts(rows, "source")
 
 
@@ -186,7 +186,7 @@ def test_trunks_over_the_extraction_fail(tmp_path):
             row["box"] = [row["box"][0], 0.0, row["box"][0] + 0.01, 1000.0]
     path = tmp_path / "long.json"
     path.write_text(json.dumps({"straps": rows}))
-    with pytest.raises(gate.GateError, match="trunks and bus of source"):
+    with pytest.raises(GateError, match="trunks and bus of source"):
         wiring.figures(CASES / "wiring_ladder.spice", path)
 
 
@@ -211,7 +211,7 @@ def test_scaled_drain_at_the_drawn_width_is_the_figure(capsys):
 
 
 def test_scaled_at_no_width_fails():
-    with pytest.raises(gate.GateError, match="must be positive"):
+    with pytest.raises(GateError, match="must be positive"):
         wiring.scaled_ohm({"switch_width_um": 1.0, "cascode_width_um": 1.0}, "drain", 0.0, 1.0)
 
 
@@ -220,21 +220,21 @@ def test_scaled_at_no_width_fails():
 # ------------------------------------------------------------------------------
 
 def test_spice_on_the_ladder(tmp_path):
-    load, _, _ = wiring.net_load(gate.read_netlist(CASES / "wiring_ladder.spice"), "mid")
+    load, _, _ = wiring.net_load(resistance.read_netlist(CASES / "wiring_ladder.spice"), "mid")
     assert wiring.spice_ohm(load, tmp_path / "mid") == pytest.approx(ladder_ohm(2.5), rel=1e-4)
 
 
 @pytest.fixture(scope="module")
 def built():
     assert BUILT.is_file(), f"{BUILT} is missing: run 'make build' first"
-    return gate.read_netlist(BUILT)
+    return resistance.read_netlist(BUILT)
 
 
 @pytest.mark.parametrize("figure", ["drain", "source", "mid"])
 def test_built_cell_against_spice(built, figure, tmp_path):
     load, count, _ = wiring.net_load(built, figure)
     assert count == 300
-    matrix = gate.matrix_ohm(load)
+    matrix = resistance.matrix_ohm(load)
     assert wiring.spice_ohm(load, tmp_path / figure) == pytest.approx(matrix, rel=0.01)
 
 

@@ -11,9 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import spice  # noqa: E402
+from spokelay import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests/cases/cost_per_period.sp"

@@ -21,10 +21,8 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import filament, inductor, section  # noqa: E402
-from spokelay.greenhouse import Segment  # noqa: E402
+from spokelay import filament, inductor, section
+from spokelay.greenhouse import Segment
 
 FREQUENCIES = (0.0, 0.8167e9, 2.45e9, 4.9e9, 7.35e9)
 LENGTHS = (500.0, 1000.0)       # um, the difference cancels the ends

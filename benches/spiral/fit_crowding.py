@@ -6,14 +6,11 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import files, inductor  # noqa: E402
+from spokelay import files, inductor
 
 L_WEIGHT = 5.0          # L errors are five times smaller than R errors
 START = {"turns": 0.2, "fill": 0.0, "spacing": 0.0, "sections": ((0.3, 10.0), (0.3, 60.0))}

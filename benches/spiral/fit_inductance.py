@@ -13,9 +13,7 @@ import klayout.db as db
 import numpy as np
 from scipy.optimize import least_squares
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import greenhouse, inductor, spiral  # noqa: E402
+from spokelay import greenhouse, inductor, spiral
 
 WIDTHS = (4, 8, 12, 20, 30)         # um
 SPACES = (2, 3, 5)

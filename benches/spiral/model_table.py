@@ -13,11 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import filament, files, greenhouse, inductor, kit, spiral  # noqa: E402
-
-import correct_grid  # noqa: E402
+from spokelay import correction, filament, files, greenhouse, inductor, kit, spiral
 
 FREQUENCY = inductor.FREQUENCY
 
@@ -109,7 +105,7 @@ def main(argv=None):
         model = inductor.from_measured(measured, l_dc=partial).series(FREQUENCY, crossing=False)
 
         # the grid's setting carried to converged cross-sections and pieces
-        (_, _), (r_factor, l_factor) = correct_grid.factors(
+        (_, _), (r_factor, l_factor) = correction.factors(
             measured.width, measured.space, measured.turns, (0.0, FREQUENCY))
         r_dc = field[0].resistance
         converged = (r_dc + (field[1].resistance * r_factor - r_dc) * piece,

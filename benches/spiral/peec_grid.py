@@ -18,8 +18,6 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import klayout.db as db  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
 from spokelay import filament, greenhouse, spiral  # noqa: E402
 
 FREQUENCIES = (0.0, 2.45e9 / 3, 2.45e9, 4.9e9, 7.35e9)

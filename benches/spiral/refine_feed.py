@@ -5,20 +5,16 @@
 
 import argparse
 import json
-import math
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "design/primitives"))
-
-import spiral_feed  # noqa: E402
-from spokelay import files, filament, spiral  # noqa: E402
+from spokelay import files, filament, spiral
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "tests/fixtures/feed_spiral_field.toml"
+CELL = "spiral_feed"
 FREQUENCIES = (0.0, 2.45e9)
 GRADED = 0.8
 
@@ -61,14 +57,14 @@ def key_of(row):
 def draw_feed(path):
     sizes = files.load_toml(FIXTURE)["spiral"]
     spec = spiral.SpiralSpec(sizes["width"], sizes["space"], sizes["inner"], sizes["turns"])
-    layout, _ = spiral_feed.draw(spec)
+    layout, _ = spiral.draw_alone(spec, CELL)
     layout.write(str(path))
 
 
 def run(gds, setting):
     strips, layers, piece, grading = setting
     began = time.perf_counter()
-    network = filament.from_layout(gds, "spiral_feed", strips, layers, piece, grading=grading)
+    network = filament.from_layout(gds, CELL, strips, layers, piece, grading=grading)
     results = filament.impedance(network, FREQUENCIES)
     return {"strips": strips, "layers": layers, "piece_um": piece, "grading": grading,
             "filaments": network.size, "frequency_hz": list(FREQUENCIES),

@@ -7,9 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import extract, kit, spice, wells  # noqa: E402
+from spokelay import extract, kit, spice, wells
 
 DECK = """\
 * isolated-well junction, {what}

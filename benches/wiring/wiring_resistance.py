@@ -9,13 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches/gate"))
-
-import gate_resistance as gate                 # noqa: E402
-from gate_resistance import GateError          # noqa: E402
-from spokelay import kit, spice                # noqa: E402
+from spokelay import kit, resistance, spice
+from spokelay.resistance import GateError
 
 SWITCH = "sg13_lv_nmos"
 CASCODE = "sg13_hv_nmos"
@@ -60,7 +55,7 @@ def terminals(netlist, net, model):
     for device in netlist.devices:
         if device.model != model:
             continue
-        ends = [node for node in (device.drain, device.source) if gate.on_net(node, net)]
+        ends = [node for node in (device.drain, device.source) if resistance.on_net(node, net)]
         if len(ends) == 2:
             raise GateError(f"{netlist.path}: {device.name} has drain and source on net {net}")
         nodes += ends
@@ -94,8 +89,8 @@ def net_load(netlist, name):
     sinks = None
     if figure.sink_array is not None:
         sinks = terminals(netlist, figure.net, ARRAYS[figure.sink_array])
-    load = gate.net_load(netlist, figure.net, sources, sinks, figure.port, figure.kind,
-                         figure.sink_kind)
+    load = resistance.net_load(netlist, figure.net, sources, sinks, figure.port, figure.kind,
+                               figure.sink_kind)
     return load, len(sources), len(sinks or [])
 
 
@@ -115,15 +110,15 @@ def strap_parts(rows, name):
     trunks, extension, bus = STRAPS[name]
 
     # trunks in parallel, each loaded evenly along its length
-    trunk = {array: 1.0 / sum(1.0 / gate.strap_ohm(row) for row in named(rows, prefix)) / 3
+    trunk = {array: 1.0 / sum(1.0 / resistance.strap_ohm(row) for row in named(rows, prefix)) / 3
              for array, prefix in trunks.items()}
 
     # extensions carry the whole current
-    fixed = 1.0 / sum(1.0 / gate.strap_ohm(row) for row in named(rows, extension))
+    fixed = 1.0 / sum(1.0 / resistance.strap_ohm(row) for row in named(rows, extension))
 
     # bus fed at its centre and tapped evenly by the trunks, as the gate bus
     if bus is not None:
-        fixed += sum(gate.strap_ohm(row) / 12 for row in named(rows, bus))
+        fixed += sum(resistance.strap_ohm(row) / 12 for row in named(rows, bus))
     return trunk, fixed
 
 
@@ -183,15 +178,15 @@ def spice_ohm(load, workdir):
 # ------------------------------------------------------------------------------
 
 def figures(netlist_path, straps=None, spice_dir=None):
-    netlist = gate.read_netlist(netlist_path)
-    rows = None if straps is None else gate.read_straps(straps)
+    netlist = resistance.read_netlist(netlist_path)
+    rows = None if straps is None else resistance.read_straps(straps)
     widths = array_widths(netlist)
     result = {"switch_width_um": widths["switch"], "cascode_width_um": widths["cascode"]}
 
     # drain, source and mid
     for name, figure in FIGURES.items():
         load, count, sink_count = net_load(netlist, name)
-        ohm = gate.matrix_ohm(load)
+        ohm = resistance.matrix_ohm(load)
         width = effective_um(name, widths)
         if figure.sink_array is None:
             result[f"{name}_terminals"] = count
@@ -215,7 +210,7 @@ def figures(netlist_path, straps=None, spice_dir=None):
 
     # gates
     for port, array in (("G", "switch"), ("GC", "cascode")):
-        for key, value in gate.net_figures(netlist, port, rows, array).items():
+        for key, value in resistance.net_figures(netlist, port, rows, array).items():
             result[f"{array}_{key}"] = value
         result[f"{array}_gate_wiring_ohm_um"] = result[f"{array}_gate_wiring_ohm"] * widths[array]
         result[f"{array}_gate_total_ohm_um"] = result[f"{array}_gate_total_ohm"] * widths[array]

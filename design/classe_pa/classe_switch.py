@@ -9,11 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import checks, files, geometry, kit, ring, switch  # noqa: E402
-from spokelay.switch import Strap                    # noqa: E402
-from spokelay.geometry import box, via_stack        # noqa: E402
+from spokelay import checks, files, geometry, kit, ring, switch
+from spokelay.switch import Strap
+from spokelay.geometry import box, via_stack
 
 CELL = "classe_switch"
 

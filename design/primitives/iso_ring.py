@@ -9,12 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from spokelay import geometry, kit, ring, switch  # noqa: E402
-from spokelay.geometry import box, via_stack      # noqa: E402
-import switch_array                                # noqa: E402
+from spokelay import geometry, kit, ring, switch
+from spokelay.geometry import box, via_stack
 
 CELL = "iso_ring"
 
@@ -68,7 +64,7 @@ def main(argv=None):
     out = Path(args.gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
-        spec = switch_array.read_spec(args.sizes)
+        spec = switch.read_spec(args.sizes)
         layout, records, wells = draw(spec, out.parent / "devices")
     except (ValueError, kit.KitError) as error:
         print(f"iso_ring: {error}", file=sys.stderr)

@@ -9,9 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import files, kit, mim, ring  # noqa: E402
+from spokelay import files, kit, mim, ring
 
 CELL = "mim_array"
 KEYS = {"target_pf": float, "rows": int, "columns": int, "current_ma": float, "ring": bool}

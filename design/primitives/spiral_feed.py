@@ -7,11 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import files, spiral  # noqa: E402
+from spokelay import files, spiral
 
 CELL = "spiral_feed"
 KEYS = {"width": float, "space": float, "inner": float, "turns": int, "shape": str,
@@ -22,20 +18,13 @@ def read_spec(path):
     return spiral.SpiralSpec(**files.section(path, "spiral", KEYS))
 
 
-def draw(spec):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    geometry = spiral.draw(layout, spec, CELL)
-    return layout, geometry
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("sizes")
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
-        layout, geometry = draw(read_spec(args.sizes))
+        layout, geometry = spiral.draw_alone(read_spec(args.sizes), CELL)
     except (ValueError, spiral.SpiralError) as error:
         print(f"spiral_feed: {error}", file=sys.stderr)
         return 1

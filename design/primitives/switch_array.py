@@ -9,23 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from spokelay import checks, files, geometry, kit, switch  # noqa: E402
+from spokelay import checks, geometry, kit, switch
 
 CELL = "switch_array"
-KEYS = {"device": str, "finger_width": float, "length": float, "fingers": int, "rows": int,
-        "gate_cap_ff_per_um": float, "gate_swing_v": float, "drain_dc_ma": float,
-        "drain_rms_ma": float, "slots": int}
-
-
-def read_spec(path):
-    table = files.section(path, "array", KEYS)
-    slots = ["drain" if slot % 2 == 0 else "source" for slot in range(table["slots"])]
-    return switch.SwitchSpec(table["device"], table["finger_width"], table["length"],
-                             table["fingers"], table["rows"], table["drain_dc_ma"],
-                             table["drain_rms_ma"], table["gate_cap_ff_per_um"],
-                             table["gate_swing_v"], slots)
 
 
 def draw(spec, workdir):
@@ -51,7 +37,7 @@ def main(argv=None):
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
-        spec = read_spec(args.sizes)
+        spec = switch.read_spec(args.sizes)
         out = Path(args.gds)
         out.parent.mkdir(parents=True, exist_ok=True)
         layout, array = draw(spec, out.parent / "devices")

@@ -5,11 +5,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
-
-from spokelay import files  # noqa: E402
+from spokelay import files
 
 PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
 

@@ -9,9 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
-
-from spokelay import spice  # noqa: E402
+from spokelay import spice
 
 HERE = Path(__file__).resolve().parent
 
