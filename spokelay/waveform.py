@@ -179,6 +179,15 @@ def phasor(waves, name, start, periods, frequency):
     return complex(2 * np.fft.rfft(samples)[periods] / len(samples))
 
 
+def fundamental_power(waves, voltage, current, sense, start, periods, frequency):
+    """Power at the fundamental into the circuit, 0.5 Re(V1 conj(I1)), in W."""
+    if sense not in SENSES:
+        raise WaveformError(f"current sense must be {' or '.join(SENSES)}, not {sense!r}")
+    volts = phasor(waves, voltage, start, periods, frequency)
+    amps = SENSES[sense] * phasor(waves, current, start, periods, frequency)
+    return 0.5 * (volts * np.conj(amps)).real
+
+
 def impedance(waves, voltage, current, sense, start, periods, frequency):
     """V1 / I1 at the fundamental, I1 the current into the circuit (see SENSES)."""
     if sense not in SENSES:
@@ -239,8 +248,9 @@ def figures_between(waves, frequency, start, stop, load, output, input, supplies
         raise WaveformError(f"{output} has no fundamental at {frequency:.6g} Hz")
     pout = first ** 2 / (2 * load)
 
-    # input
-    pin = average_power(waves, *input, input_sense, start, periods, frequency)
+    # Input at the fundamental only. The harmonics that a driven stage sends back
+    # into its source are not drive, and the mean of v x i would count them.
+    pin = fundamental_power(waves, *input, input_sense, start, periods, frequency)
     if not pin > 0:
         raise WaveformError(f"input {input[0]}, {input[1]} takes {pin * 1e3:.4g} mW; "
                             f"the power into the input must be positive (check the current sense)")

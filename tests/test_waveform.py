@@ -564,7 +564,8 @@ def test_ngspice_fourier_agrees(root, tmp_path):
     # against the hand figures in the deck
     assert result["pout_fft_dbm"] == pytest.approx(10.0, abs=0.01)
     assert result["h2_fft_dbc"] == pytest.approx(-20.0, abs=0.01)
-    assert result["pin_fft_dbm"] == pytest.approx(10 * np.log10(11.35), abs=0.01)
+    # input at the fundamental alone: 1 V peak into 50 ohm, of the 11.35 mW in all
+    assert result["pin_fft_dbm"] == pytest.approx(10.0, abs=0.01)
     assert result["pdc_fft_mw_vdd"] == pytest.approx(12.0, rel=1e-3)
     assert result["pdc_fft_mw_vbias"] == pytest.approx(0.6, rel=1e-3)
     assert result["pdc_fft_mw"] == pytest.approx(12.6, rel=1e-3)
@@ -620,3 +621,84 @@ def test_ngspice_impedance_by_hand(tmp_path):
     hand = 0.4386 - 0.2431j
     assert waveform.reflection(load, 50) == pytest.approx(hand, abs=1e-4)
     assert waveform.reflection(result, 50) == pytest.approx(hand, abs=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Input power at the fundamental
+# ------------------------------------------------------------------------------
+
+def test_harmonics_sent_back_are_not_input(tmp_path):
+    time = uniform_time(8)
+    columns = bench(time)
+
+    # 2.5 mW at the fundamental, and 0.1 V by 20 mA in phase at twice the carrier
+    # going back into the source, which a mean of v x i would subtract
+    columns["v(rfin)"] = tone(time, 0.5) + tone(time, 0.1, 2)
+    columns["i(vin)"] = -tone(time, 0.02, phase_deg=-60) + tone(time, 0.02, 2)
+    waves = load(tmp_path, time, columns)
+    start, _ = waveform.last_periods(waves, FREQUENCY, 8)
+    mean = waveform.average_power(waves, "v(rfin)", "i(vin)", waveform.SOURCE, start, 8,
+                                  FREQUENCY)
+    assert mean * 1e3 == pytest.approx(2.5 - 1.0, rel=1e-6)
+    assert waveform.fundamental_power(waves, "v(rfin)", "i(vin)", waveform.SOURCE, start, 8,
+                                      FREQUENCY) * 1e3 == pytest.approx(2.5, rel=1e-6)
+    assert measure(waves)["pin_fft_dbm"] == pytest.approx(10 * np.log10(2.5), abs=1e-6)
+
+
+def test_fundamental_power_sense_both_ways(tmp_path):
+    time = uniform_time(8)
+    waves = load(tmp_path, time, bench(time))
+    start, _ = waveform.last_periods(waves, FREQUENCY, 8)
+    source = waveform.fundamental_power(waves, "v(rfin)", "i(vin)", waveform.SOURCE, start, 8,
+                                        FREQUENCY)
+    ammeter = waveform.fundamental_power(waves, "v(rfin)", "i(vin)", waveform.AMMETER, start,
+                                         8, FREQUENCY)
+    assert source * 1e3 == pytest.approx(2.5, rel=1e-6)
+    assert ammeter == pytest.approx(-source, rel=1e-9)
+    with pytest.raises(waveform.WaveformError, match="current sense"):
+        waveform.fundamental_power(waves, "v(rfin)", "i(vin)", "into", start, 8, FREQUENCY)
+    with pytest.raises(waveform.WaveformError, match="no column"):
+        waveform.fundamental_power(waves, "v(rfin)", "i(vnone)", waveform.SOURCE, start, 8,
+                                   FREQUENCY)
+
+
+# A 50 ohm source drives 100 ohm at the carrier while a current source puts
+# 4 mA at twice the carrier into the port, as a driven stage would. By hand the
+# port takes (0.3 x 100 / 150)^2 / 200 = 0.2 mW at the carrier, and the
+# harmonic sends (4 mA x 33.3 ohm)^2 / 100 = 0.178 mW back into the source
+# resistor, so the mean of v x i reads 0.2 - 0.178 = 0.022 mW.
+
+POWER_DECK = """* input power hand check: 50 ohm source into 100 ohm, harmonic current at the port
+.param freq    = 2.45g
+.param period  = {1/freq}
+.param periods = 40
+
+vsrc   th    0    sin(0 0.3 {freq})
+rsrc   th    port 50
+rload  port  0    100
+iharm  0     port sin(0 4m {2*freq})
+
+.tran {period/200} {periods*period} 0 {period/200}
+
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata power_hand.txt v(port) i(vsrc)
+.endc
+.end
+"""
+
+
+def test_ngspice_input_power_by_hand(tmp_path):
+    (tmp_path / "deck.sp").write_text(POWER_DECK)
+    spice.run("deck.sp", tmp_path, timeout=120)
+    waves = waveform.read_wrdata(tmp_path / "power_hand.txt")
+    start, _ = waveform.last_periods(waves, FREQUENCY, 8)
+    fundamental = waveform.fundamental_power(waves, "v(port)", "i(vsrc)", waveform.SOURCE,
+                                             start, 8, FREQUENCY)
+    mean = waveform.average_power(waves, "v(port)", "i(vsrc)", waveform.SOURCE, start, 8,
+                                  FREQUENCY)
+    harmonic = (4e-3 * 50 * 100 / 150) ** 2 / (2 * 50)
+    assert fundamental * 1e3 == pytest.approx(0.2, rel=2e-3)
+    assert mean * 1e3 == pytest.approx((0.2e-3 - harmonic) * 1e3, rel=2e-2)
