@@ -2,6 +2,10 @@
 # Makefile   Build, test and sign off spokelay and classe_pa
 # ==============================================================================
 
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+$(info make: PDK_ROOT $(PDK_ROOT) ($(if $(filter file,$(origin PDK_ROOT)),default,$(origin PDK_ROOT))))
+
 PYTHON_BASE ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
@@ -24,7 +28,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
         check-wells cost wiring enable enable-fault levels lv-gate off burst late drive reflection \
-        schematics clean
+        precharge schematics clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -34,12 +38,19 @@ all: build signoff
 
 build: sizing model layout netlist moscopy extract
 
-test: build
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory check-straps
-	$(MAKE) --no-print-directory check-rings
-	$(MAKE) --no-print-directory check-wells
-	signoff run $(CONFIG)
+# Each part's wall time goes to build/ci_times.txt, which .ci/run prints.
+TIMES := build/ci_times.txt
+define timed
+	@mkdir -p build && start=$$(date +%s) && $(2) \
+	    && echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES)
+endef
+
+test:
+	@mkdir -p build && rm -f $(TIMES)
+	$(call timed,build,$(MAKE) --no-print-directory build)
+	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
+	$(call timed,layout_checks,$(MAKE) --no-print-directory check-straps check-rings check-wells)
+	$(call timed,signoff_run,signoff run $(CONFIG))
 
 signoff: build
 	signoff run $(CONFIG)
@@ -87,7 +98,7 @@ build/gds/classe_switch.gds: $(DESIGN)/switch.toml $(DESIGN)/classe_switch.py sp
 build/gds/switch_array.gds: $(PRIMITIVES)/switch_array.toml $(PRIMITIVES)/switch_array.py spokelay/*.py $(VENV)/installed
 	$(PYTHON) $(PRIMITIVES)/switch_array.py $< $@
 
-build/gds/iso_ring.gds: $(PRIMITIVES)/iso_ring.toml $(PRIMITIVES)/iso_ring.py $(PRIMITIVES)/switch_array.py spokelay/*.py $(VENV)/installed
+build/gds/iso_ring.gds: $(PRIMITIVES)/iso_ring.toml $(PRIMITIVES)/iso_ring.py spokelay/*.py $(VENV)/installed
 	$(PYTHON) $(PRIMITIVES)/iso_ring.py $< $@
 
 build/gds/mim_array.gds: $(PRIMITIVES)/mim_array.toml $(PRIMITIVES)/mim_array.py spokelay/*.py $(VENV)/installed
@@ -259,6 +270,18 @@ drive: $(CHAIN) $(VENV)/installed
 # the three band frequencies at every corner and MIM extreme; CI runs mim_low
 reflection: $(CHAIN) $(VENV)/installed
 	$(PYTHON) $(DRIVE) build/drive/reflection.json --reflection --workdir build/drive/reflection
+
+# ------------------------------------------------------------------------------
+# Precharged starts of the CI runs (outside CI)
+# ------------------------------------------------------------------------------
+
+# Cold runs of every steady state that CI reads, a probe run from their node
+# levels, and the short precharged form against the cold one. Writes the
+# committed benches/precharge.json, which refuses a short form that departs.
+precharge: $(CHAIN) $(VENV)/installed
+	$(PYTHON) $(ENABLE) build/precharge/enable.json --precharge --workdir build/precharge/enable
+	$(PYTHON) $(DRIVE) build/precharge/drive.json --precharge --mims mim_low \
+	    --workdir build/precharge/drive
 
 # ------------------------------------------------------------------------------
 # Wiring resistance of the switch cell and of the cell grown by rows (outside CI)
