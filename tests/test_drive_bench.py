@@ -12,9 +12,10 @@ import numpy as np
 import pytest
 
 import drive_bench
-import study
+import stage_runs
+from spokelay import stage
 
-CI_CORNERS = tuple(study.CORNERS)
+CI_CORNERS = tuple(stage_runs.DRIVE_CORNERS.split(","))
 CI_MIM = "mim_low"
 CI_POINTS = [(corner, frequency) for corner in CI_CORNERS for frequency in drive_bench.BAND_MHZ]
 
@@ -27,34 +28,28 @@ INTERSTAGE_POINTS = [
     if frequency == 2402.0 else (corner, frequency) for corner, frequency in CI_POINTS]
 
 
-OFF_CORNERS = ("ff_cold", "fast_hot_low")
+OFF_CORNERS = tuple(stage_runs.DRIVE_OFF_CORNERS.split(","))
 
 
-def launch(root, out, workdir, corners, mims, netlists, reflection=True, workers=9, off=False):
-    extra = ["--off"] if off else ["--reflection"] if reflection else []
+def launch(root, out, workdir, corners, mims, netlists, workers=1):
     return subprocess.Popen(
         [sys.executable, str(root / "benches/drive/drive_bench.py"), str(out), "--corners",
          corners, "--mims", mims, "--netlists", str(netlists), "--workdir", str(workdir),
-         "--workers", str(workers), *extra],
+         "--workers", str(workers), "--reflection"],
         cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 @pytest.fixture(scope="module")
-def runs(root, tmp_path_factory):
-    """The three band frequencies at the three corners, -5 dBm drive."""
-    work = tmp_path_factory.mktemp("drive")
-    process = launch(root, work / "rows.json", work / "runs", ",".join(CI_CORNERS), CI_MIM,
-                     root / "build/netlist")
-    disabled = launch(root, work / "off.json", work / "off", ",".join(OFF_CORNERS), CI_MIM,
-                      root / "build/netlist", workers=2, off=True)
-    log, _ = process.communicate()
-    off_log, _ = disabled.communicate()
-    assert (work / "rows.json").is_file(), log
-    assert (work / "off.json").is_file(), off_log
-    rows = {(row["corner"], row["frequency_mhz"]): row
-            for row in json.loads((work / "rows.json").read_text())}
-    off = {row["corner"]: row for row in json.loads((work / "off.json").read_text())}
-    return rows, process.returncode, log, off, disabled.returncode
+def runs(bench_runs):
+    """The three band frequencies at the three corners, -5 dBm drive, from
+    precharged starts, and the disabled stage with the drive at RFIN."""
+    rows, code, log = bench_runs.result("drive")
+    off_rows, off_code, off_log = bench_runs.result("drive_off")
+    assert rows is not None, log
+    assert off_rows is not None, off_log
+    rows = {(row["corner"], row["frequency_mhz"]): row for row in rows}
+    off = {row["corner"]: row for row in off_rows}
+    return rows, code, log, off, off_code
 
 
 # ------------------------------------------------------------------------------
@@ -98,7 +93,7 @@ def test_gate_amplitude_follows_the_band_centre(runs):
 def test_disabled_current_with_the_drive_at_rfin(runs, corner):
     row = runs[3][corner]
     assert "error" not in row, row.get("error")
-    assert row["idd_ua"] <= drive_bench.enable_bench.OFF_LIMIT_UA
+    assert row["idd_ua"] <= stage.OFF_LIMIT_UA
     assert row["stress_ratio"] <= drive_bench.OVERDRIVE_STRESS_LIMIT
     assert runs[4] == 0
 
@@ -180,7 +175,7 @@ def test_departure_from_the_model_both_ways(preamp, gate, departs):
 
 
 def test_model_is_the_operating_point_model():
-    point = study.read_point(str(drive_bench.enable_bench.POINT))
+    point = stage.read_point()
     figures = drive_bench.model("ss_hot", "mim_low", point)
     assert figures["model_gate_v"] == pytest.approx(0.95 * 0.717563)
     assert figures["model_preamp_mw"] == pytest.approx(5.908)
@@ -188,48 +183,31 @@ def test_model_is_the_operating_point_model():
         drive_bench.model("slow_cold", "mim_low", point)
 
 
-def synthetic(drift_db=0.0, gc_drift=0.0, periods=40, frequency=2.45e9):
-    time = np.arange(periods * 100 + 1) / (100 * frequency)
-    growth = (10 ** (drift_db / 20)) ** (time * frequency / 8)
-    return {"time": time, "v(out)": growth * np.cos(2 * np.pi * frequency * time),
-            "v(gc)": 2.86 + gc_drift * time * frequency / 8}
-
-
 def test_gate_limits_of_the_acceptance():
     assert drive_bench.GATE_LEAST_V == pytest.approx(0.95 * 0.717563)
     assert drive_bench.GATE_MOST_V == pytest.approx(1.15 * 1.05 * 0.717563)
 
 
-def test_settled_run_passes():
-    _, drift_db, gc_drift = drive_bench.enable_bench.settled(synthetic(0.01, 0.001), 2.45e9)
-    assert drift_db == pytest.approx(0.01, abs=2e-3)
-    assert gc_drift == pytest.approx(0.001, abs=1e-4)
+def test_precharged_runs_are_short():
+    assert drive_bench.SHORT_PERIODS < drive_bench.FULL_PERIODS
 
 
-@pytest.mark.parametrize("drift_db, gc_drift", [(0.06, 0.0), (-0.06, 0.0), (0.0, 0.006),
-                                                (0.0, -0.006)])
-def test_unsettled_run_fails(drift_db, gc_drift):
-    with pytest.raises(drive_bench.enable_bench.BenchError):
-        drive_bench.enable_bench.settled(synthetic(drift_db, gc_drift), 2.45e9)
-
-
-def test_missing_vector_fails():
-    waves = synthetic()
-    del waves["v(gc)"]
-    with pytest.raises(KeyError):
-        drive_bench.enable_bench.settled(waves, 2.45e9)
+def test_precharge_needs_the_nominal_drive(tmp_path):
+    with pytest.raises(drive_bench.BenchError, match="dBm drive only"):
+        drive_bench.run(stage.read_point(), "tt", "mim_low", stage.FREQUENCY, -4.0, tmp_path,
+                        precharged=True)
 
 
 def test_missing_netlists_fail(root, tmp_path):
     out = tmp_path / "rows.json"
-    process = launch(root, out, tmp_path / "runs", "tt", "mim_low", tmp_path, workers=1)
+    process = launch(root, out, tmp_path / "runs", "tt", "mim_low", tmp_path)
     log, _ = process.communicate()
     assert process.returncode == 1
     assert all("is missing" in row["error"] for row in json.loads(out.read_text())), log
 
 
 def test_deck_holds_the_chain_and_no_stand_in(root):
-    point = study.read_point(str(drive_bench.enable_bench.POINT))
+    point = stage.read_point()
     text = drive_bench.deck(point, "tt", "mim_low", 2.45e9, -5.0, periods=10)
     assert "bdrv" not in text and "\nvg " not in text
     assert "xpre  vdp  ebias ga vb gm pd vgb 0 preamplifier" in text

@@ -9,13 +9,11 @@ import sys
 
 import pytest
 
-import enable_bench
 import gate_generators
 import lv_gate_bench
-import study
-from test_enable_bench import netlist, patched
+from spokelay import stage
 
-POINTS = [(corner, supply) for corner in list(study.CORNERS) + list(study.CROSSINGS)
+POINTS = [(corner, supply) for corner in list(stage.CORNERS) + list(stage.CROSSINGS)
           for supply in lv_gate_bench.SUPPLIES]
 HAND_POINT = ("tt", 1.2)
 HAND_TOLERANCE = 0.07
@@ -30,31 +28,22 @@ def launch(root, out, generators, workdir, corners, supplies, workers):
 
 
 @pytest.fixture(scope="module")
-def runs(root, tmp_path_factory):
+def runs(bench_runs):
     """Every corner, crossing and supply, and the long-divider fault at tt."""
-    work = tmp_path_factory.mktemp("lv_gate")
-    built = netlist(root / "design/classe_pa/gate_generators.sch", work / "clean")
-    faulted = patched(root, work, "faulted", "lv_divider_long.patch")
-    assert "l=269.192e-6" in faulted.read_text()
-    clean = launch(root, work / "clean.json", built, work / "clean_runs",
-                   ",".join(list(study.CORNERS) + list(study.CROSSINGS)),
-                   ",".join(f"{value:g}" for value in lv_gate_bench.SUPPLIES), 4)
-    fault = launch(root, work / "fault.json", faulted, work / "fault_runs", "tt", "1.2", 1)
-    clean_log, _ = clean.communicate()
-    fault_log, _ = fault.communicate()
-    assert (work / "clean.json").is_file(), clean_log
-    assert (work / "fault.json").is_file(), fault_log
-    rows = {(row["corner"], row["vdd"]): row
-            for row in json.loads((work / "clean.json").read_text())}
-    return rows, clean.returncode, json.loads((work / "fault.json").read_text())[0], \
-        fault.returncode
+    clean, clean_code, clean_log = bench_runs.result("lv_gate")
+    fault, fault_code, fault_log = bench_runs.result("lv_gate_fault")
+    assert clean is not None, clean_log
+    assert fault is not None, fault_log
+    assert "l=269.192e-6" in bench_runs.netlists["divider"].read_text()
+    rows = {(row["corner"], row["vdd"]): row for row in clean}
+    return rows, clean_code, fault[0], fault_code
 
 
 @pytest.mark.parametrize("corner, supply", POINTS)
 def test_lv_gate_inside_its_window(runs, corner, supply):
     row = runs[0][(corner, supply)]
     assert "error" not in row, row.get("error")
-    assert enable_bench.in_window(row["gm_v"], lv_gate_bench.LV_WINDOW), row["gm_v"]
+    assert stage.in_window(row["gm_v"], lv_gate_bench.LV_WINDOW), row["gm_v"]
 
 
 @pytest.mark.parametrize("corner, supply", POINTS)
@@ -74,7 +63,7 @@ def test_level_against_the_hand_value(runs):
     sizes = {name: size for name, _, _, size in gate_generators.parts(1.0, 1.0)}
     r3, r4, r6, r7, r8, r9 = (sizes[name]["ohm"] for name in ("R3", "R4", "R6", "R7", "R8", "R9"))
     area = sizes["Q2"]["w"] * sizes["Q2"]["l"] / (sizes["Q1"]["w"] * sizes["Q1"]["l"])
-    thermal = 1.380649e-23 * (study.corner_values(HAND_POINT[0])["temp"] + 273.15) \
+    thermal = 1.380649e-23 * (stage.corner_values(HAND_POINT[0])["temp"] + 273.15) \
         / 1.602176634e-19
     vref = r6 * (row["va_v"] / r4 + thermal * math.log(area) / r3)
     level = row["vref_v"] * (r7 + r8 + r9) / r9

@@ -2,40 +2,22 @@
 # test_off_bench.py   Disabled stage and burst end, with their faults
 # ==============================================================================
 
-import json
-
 import pytest
 
 import enable_bench
-from test_enable_bench import launch, netlist, patched
+import stage_runs
 
-OFF_CORNERS = "tt,ss_hot,ff_cold,fast_hot_low"
-BURST_RUN = ("ff_cold", "mim_low")
+OFF_CORNERS = stage_runs.OFF_CORNERS
 
 
 @pytest.fixture(scope="module")
-def runs(root, tmp_path_factory):
-    work = tmp_path_factory.mktemp("off")
-    built = netlist(root / "design/classe_pa/gate_generators.sch", work / "clean")
-    leaking = patched(root, work, "leaking", "off_leakage.patch")
-    early = patched(root, work, "early", "lv_release_early.patch")
-    assert "XRLEAK VDD GM" in leaking.read_text()
-    groups = {
-        "off": ("off", OFF_CORNERS, "absent,forced", built),
-        "leak": ("off", "ss_hot", "absent", leaking),
-        "burst": ("burst", BURST_RUN[0], BURST_RUN[1], built),
-        "early": ("burst", BURST_RUN[0], BURST_RUN[1], early),
-    }
-    processes = {}
-    for name, (mode, corners, mims, generators) in groups.items():
-        out = work / f"{name}.json"
-        processes[name] = (out, launch(root, out, corners, mims, generators, work / name,
-                                       mode=mode))
+def runs(bench_runs):
     found = {}
-    for name, (out, process) in processes.items():
-        log, _ = process.communicate()
-        assert out.is_file(), log
-        found[name] = json.loads(out.read_text())
+    for name in ("off", "leak", "burst", "early"):
+        rows, _, log = bench_runs.result(name)
+        assert rows is not None, log
+        found[name] = rows
+    assert "XRLEAK VDD GM" in bench_runs.netlists["leaking"].read_text()
     return found
 
 

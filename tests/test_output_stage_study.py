@@ -9,6 +9,7 @@ import pytest
 
 import study
 import report_tables as tables
+from spokelay import stage
 
 POINT = {
     "vdd": 1.2, "stack": "two", "bias": "lifted", "r_gc": 2000.0, "vg_bias": 0.75,
@@ -42,7 +43,7 @@ def test_spiral_quality_factor_at_tt():
 
 
 def test_zero_inductance_fails():
-    with pytest.raises(study.StudyError, match="positive"):
+    with pytest.raises(stage.StageError, match="positive"):
         study.spiral_resistance(0.0, "tt")
 
 
@@ -72,17 +73,17 @@ def test_halved_shunt_only_touches_the_shunt():
 
 # point files
 def test_missing_and_garbled_point_files_fail(tmp_path):
-    with pytest.raises(study.StudyError, match="missing"):
+    with pytest.raises(stage.StageError, match="missing"):
         study.read_point(tmp_path / "none.toml")
     bad = tmp_path / "bad.toml"
     bad.write_text("[point\n")
-    with pytest.raises(study.StudyError, match="point"):
+    with pytest.raises(stage.StageError, match="point"):
         study.read_point(bad)
 
 
 def test_point_file_round_trip(tmp_path):
     path = tmp_path / "point.toml"
-    study.write_point(path, POINT, 1.5, "test")
+    stage.write_point(path, POINT, 1.5, "test")
     read = study.read_point(path)
     assert read["stack"] == "two" and read["w_sw"] == pytest.approx(1500.0)
 
@@ -151,7 +152,7 @@ def test_starting_vector_clips_and_refuses_a_missing_value():
     vector = study.starting_vector(start, {"stack": "two"})
     assert vector[list(study.SPACE).index("v_gc")] == pytest.approx(2.5)
     del start["c_mid"]
-    with pytest.raises(study.StudyError, match="no c_mid"):
+    with pytest.raises(stage.StageError, match="no c_mid"):
         study.starting_vector(start, {"stack": "two"})
 
 
@@ -174,5 +175,5 @@ def test_ideal_switch_replaces_both_devices(tmp_path):
 
 def test_ideal_switch_refuses_a_three_device_stack(tmp_path):
     point = dict(POINT, stack="three", w_mid=1000.0, v_gm=1.4, c_bm=10e-12)
-    with pytest.raises(study.StudyError, match="two-device stack only"):
+    with pytest.raises(stage.StageError, match="two-device stack only"):
         study.ideal_run(point, "tt", "mim_low", tmp_path / "ideal", 40)

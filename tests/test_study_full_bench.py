@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import study
-from spokelay import inductor
+from spokelay import inductor, stage
 
 
 @pytest.fixture(scope="module")
@@ -27,33 +27,33 @@ def test_preamplifier_by_hand():
 
 
 def test_preamplifier_refuses_no_drive():
-    with pytest.raises(study.StudyError, match="must be positive"):
+    with pytest.raises(stage.StageError, match="must be positive"):
         study.preamp_mw(0.0, 1.2)
 
 
 def test_well_size_of_the_drawn_cascode():
     # classe_switch: 1500 um of hv array in a 58.7 x 41.9 um nBuLay (2459.5 um2)
-    side = study.well_size("sg13_hv_nmos", 1500.0)
+    side = stage.well_size("sg13_hv_nmos", 1500.0)
     assert side * side == pytest.approx(58.7 * 41.9, rel=0.02)
 
 
 def test_lv_well_is_smaller_per_um():
-    assert study.well_size("sg13_lv_nmos", 1500.0) < study.well_size("sg13_hv_nmos", 1500.0)
+    assert stage.well_size("sg13_lv_nmos", 1500.0) < stage.well_size("sg13_hv_nmos", 1500.0)
 
 
 @pytest.mark.parametrize("kind, ohm", [("drain", 0.1069), ("source", 0.1129), ("mid", 0.1696)])
 def test_wiring_at_the_drawn_width(kind, ohm):
-    assert study.wiring(kind, 1500.0) == pytest.approx(ohm, rel=2e-3)
+    assert stage.wiring(kind, 1500.0) == pytest.approx(ohm, rel=2e-3)
 
 
 @pytest.mark.parametrize("width, scale", [(3000.0, 1.0), (1500.0, 1.0), (750.0, 2.0)])
 def test_wiring_keeps_the_drawn_figure_when_wider(width, scale):
-    assert study.wiring("drain", width) == pytest.approx(0.1069 * scale)
+    assert stage.wiring("drain", width) == pytest.approx(0.1069 * scale)
 
 
 def test_wiring_of_no_width_fails():
-    with pytest.raises(study.StudyError, match="must be positive"):
-        study.wiring("mid", 0.0)
+    with pytest.raises(stage.StageError, match="must be positive"):
+        stage.wiring("mid", 0.0)
 
 
 def test_spiral_for_the_feed_holds_its_inductance():
@@ -63,7 +63,7 @@ def test_spiral_for_the_feed_holds_its_inductance():
 
 
 def test_spiral_over_its_current_is_refused():
-    with pytest.raises(study.StudyError, match="1.83 nH as w 4"):
+    with pytest.raises(stage.StageError, match="1.83 nH as w 4"):
         study.spiral_geometry(1.83e-9, 4.0, 112.0)
 
 
@@ -82,12 +82,12 @@ def test_forward_bias_in_both_orders():
 
 
 def test_unknown_tie_is_refused(point):
-    with pytest.raises(study.StudyError, match="hv_tie"):
+    with pytest.raises(stage.StageError, match="hv_tie"):
         study.full_network(dict(point, hv_tie="vss"), "tt", "mim_low")
 
 
 def test_unknown_corner_is_refused(point):
-    with pytest.raises(study.StudyError, match="no corner or crossing"):
+    with pytest.raises(stage.StageError, match="no corner or crossing"):
         study.full_network(point, "nokit_corner", "mim_low")
 
 
@@ -155,7 +155,7 @@ def test_short_run_reads_every_figure(point, tmp_path):
 
 def test_short_run_without_its_model_fails(point, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "MODELS", tmp_path / "none.spice")
-    with pytest.raises(study.StudyError):
+    with pytest.raises(stage.StageError):
         study.run(point, "tt", "mim_low", tmp_path / "run", 20)
 
 
@@ -179,7 +179,7 @@ def test_population_about_the_start(point, root):
 
 def test_population_without_a_start_fails(root, tmp_path):
     fixed = study.read_point(root / "benches/study/output_stage/three_stack_full.toml")
-    with pytest.raises(study.StudyError, match="needs a starting point"):
+    with pytest.raises(stage.StageError, match="needs a starting point"):
         study.search(fixed, tmp_path, 1, 4, 1, spread=0.1)
 
 
@@ -203,5 +203,5 @@ def test_power_list_adds_up_to_the_supply(point, tmp_path):
 
 
 def test_power_list_refuses_the_first_bench(tmp_path):
-    with pytest.raises(study.StudyError, match="full bench"):
+    with pytest.raises(stage.StageError, match="full bench"):
         study.power_list({"stack": "two"}, "tt", "mim_low", tmp_path, 40)

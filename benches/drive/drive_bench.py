@@ -10,25 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
-sys.path.insert(0, str(ROOT / "benches/enable"))
+from spokelay import files, pool, precharge, settling, stage, stress, waveform
 
-import enable_bench  # noqa: E402
-import study  # noqa: E402
-from spokelay import files, stress, waveform  # noqa: E402
-
-NETLISTS = ROOT / "build/netlist"
+NETLISTS = stage.NETLISTS
 CHAIN = ("input_match", "preamplifier", "interstage_match")
-SIZING_TABLE = ROOT / "design/classe_pa/sizing_table.toml"
+SIZING_TABLE = stage.PROJECT / "design/classe_pa/sizing_table.toml"
 SOURCE_OHM = 50.0
 DRIVE_DBM = -5.0
 OVERDRIVE_DB = 1.0
 BAND_MHZ = (2402.0, 2441.0, 2480.0)
 STEPS_PER_PERIOD = 100
-PERIODS = enable_bench.REFERENCE_PERIODS
-GROUP = enable_bench.GROUP
+FULL_PERIODS = 2400         # cold start
+SHORT_PERIODS = 400         # precharged start
+GROUP = settling.GROUP
+BENCH = "drive"
 
 # Figures of the cells' tables. The gate amplitudes are those of the
 # operating point's acceptance: the ss_hot drive, and the ff_cold drive of
@@ -36,14 +31,14 @@ GROUP = enable_bench.GROUP
 REFLECTION_LIMIT_DB = -10.0
 PREAMP_STRESS_LIMIT = 0.95
 OVERDRIVE_STRESS_LIMIT = 1.0
-NOMINAL_GATE_V = study.read_point(enable_bench.POINT)["vg_amp"]
-GATE_LEAST_V = study.DRIVE_SPREAD["ss_hot"] * NOMINAL_GATE_V
-GATE_MOST_V = study.OVERDRIVE * study.DRIVE_SPREAD["ff_cold"] * NOMINAL_GATE_V
+NOMINAL_GATE_V = stage.read_point()["vg_amp"]
+GATE_LEAST_V = stage.DRIVE_SPREAD["ss_hot"] * NOMINAL_GATE_V
+GATE_MOST_V = stage.OVERDRIVE * stage.DRIVE_SPREAD["ff_cold"] * NOMINAL_GATE_V
 
 # The operating point's model: the gate amplitude of each corner, and the
 # preamplifier power that the acceptance run of point D on the refitted
 # spiral model gave (study.py accept, 200 periods), in mW by corner and MIM.
-MODEL_SPREAD = study.DRIVE_SPREAD
+MODEL_SPREAD = stage.DRIVE_SPREAD
 MODEL_PREAMP_MW = {
     ("tt", "mim_low"): 5.676,      ("tt", "mim_high"): 5.270,
     ("ss_hot", "mim_low"): 5.908,  ("ss_hot", "mim_high"): 5.559,
@@ -103,20 +98,18 @@ def load_line(path=SIZING_TABLE):
 
 
 def names(generators, netlists):
-    found = list(enable_bench.VECTORS)
-    found.remove("i(vg)")
-    found += CHAIN_VECTORS
-    for name in (stress.saved_vectors(generators, "xgen", enable_bench.GENERATOR_PORTS)
-                 + stress.saved_vectors(Path(netlists) / "preamplifier.spice", "xpre",
-                                        PREAMP_PORTS)):
-        if name not in found:
-            found.append(name)
-    return found
+    base = [name for name in stage.VECTORS if name != "i(vg)"] + CHAIN_VECTORS
+    netlists = Path(netlists)
+    cells = [(netlists / "input_match.spice", "xin", None),
+             (netlists / "preamplifier.spice", "xpre", PREAMP_PORTS),
+             (netlists / "interstage_match.spice", "xint", None)]
+    return stage.vectors(generators, base, cells)
 
 
-def deck(point, corner, mim_extreme, frequency, dbm, periods=PERIODS,
-         generators=enable_bench.GENERATORS, netlists=NETLISTS, enabled=True):
-    """The bench with EN high from the start, or low throughout."""
+def deck(point, corner, mim_extreme, frequency, dbm, periods=FULL_PERIODS,
+         generators=stage.GENERATORS, netlists=NETLISTS, enabled=True, initial=None):
+    """The bench with EN high from the start, or low throughout; initial
+    precharges the nodes."""
     netlists = Path(netlists)
     cells = {cell: netlists / f"{cell}.spice" for cell in CHAIN}
     for path in cells.values():
@@ -124,10 +117,11 @@ def deck(point, corner, mim_extreme, frequency, dbm, periods=PERIODS,
             raise BenchError(f"{path} is missing (make netlist)")
     chain = CHAIN_DECK.format(open_v=open_voltage(dbm), frequency=frequency,
                               source_ohm=SOURCE_OHM, **cells)
-    return enable_bench.deck(point, corner, mim_extreme, periods / frequency, 0.0, generators,
-                             en_wave=None if enabled else "0 0 1 0", drive=chain,
-                             names=names(generators, netlists),
-                             step=1 / (frequency * STEPS_PER_PERIOD))
+    return stage.bench(point, corner, mim_extreme, periods / frequency, 0.0, generators,
+                       en_wave=None if enabled else "0 0 1 0", drive=chain,
+                       names=names(generators, netlists),
+                       step=1 / (frequency * STEPS_PER_PERIOD), title="drive bench",
+                       initial=initial)
 
 
 # ------------------------------------------------------------------------------
@@ -139,24 +133,27 @@ def delivered_mw(voltage, current):
     return 0.5e3 * (voltage * np.conj(current)).real
 
 
-def measure(waves, frequency, deck_path, load_ohm):
-    """Every figure of one run over its last GROUP periods."""
-    _, drift_db, gc_drift = enable_bench.settled(waves, frequency)
-    start = waves["time"][-1] - GROUP / frequency
+def measure(waves, frequency, deck_path, load_ohm, periods=GROUP):
+    """Every figure of one run over its last periods."""
+    try:
+        rule = settling.settled(waves, frequency)
+    except settling.SettlingError as error:
+        raise BenchError(str(error)) from None
+    start = waves["time"][-1] - periods / frequency
     window = waves["time"] >= start
 
     def phasor(name):
-        return waveform.phasor(waves, name, start, GROUP, frequency)
+        return waveform.phasor(waves, name, start, periods, frequency)
 
     def supply_mw(current):
         return 1e3 * waveform.average_power(waves, "v(vdd)", current, waveform.AMMETER, start,
-                                            GROUP, frequency)
+                                            periods, frequency)
 
-    fft = waveform.figures_between(waves, frequency, start, waves["time"][-1], study.LOAD,
+    fft = waveform.figures_between(waves, frequency, start, waves["time"][-1], stage.LOAD,
                                    "v(out)", ("v(rfin)", "i(vsrc)"), [("v(vdd)", "i(vdd)")])
-    z_in = waveform.impedance(waves, "v(rfin)", "i(vsrc)", waveform.SOURCE, start, GROUP,
+    z_in = waveform.impedance(waves, "v(rfin)", "i(vsrc)", waveform.SOURCE, start, periods,
                               frequency)
-    z_pd = waveform.impedance(waves, "v(pd)", "i(vpd)", waveform.AMMETER, start, GROUP, frequency)
+    z_pd = waveform.impedance(waves, "v(pd)", "i(vpd)", waveform.AMMETER, start, periods, frequency)
     drive_mw = delivered_mw(phasor("v(pd)"), phasor("i(vpd)"))
     rows = stress.peaks(stress.devices(deck_path), waves, start=start)
     preamp = [row for row in rows if row.device.name.startswith("xpre.")]
@@ -166,8 +163,8 @@ def measure(waves, frequency, deck_path, load_ohm):
     pout_mw = 10 ** (fft["pout_fft_dbm"] / 10)
     pin_mw = 10 ** (fft["pin_fft_dbm"] / 10)
     gate = waves["v(g)"][window]
-    first, second = waveform.amplitudes(waveform.resample(waves, "v(g)", start, GROUP, frequency),
-                                        GROUP)
+    first, second = waveform.amplitudes(waveform.resample(waves, "v(g)", start, periods, frequency),
+                                        periods)
     return {
         "gate_v": abs(phasor("v(g)")), "gate_h2_dbc": 20 * math.log10(second / first),
         "preamp_gate_v": abs(phasor("v(ga)")), "gate_peak_v": float(np.max(gate)),
@@ -186,7 +183,9 @@ def measure(waves, frequency, deck_path, load_ohm):
         "preamp_worst": f"{worst_preamp.device.name}.{worst_preamp.pair}",
         "gc_v": float(np.mean(waves["v(gc)"][window])),
         "gm_v": float(np.mean(waves["v(gm)"][window])),
-        "drift_db": drift_db, "gc_drift_v": gc_drift,
+        "drift_db": rule["drift_db"], "gc_drift_v": rule["gate_drift_v"],
+        "remaining_db": rule["remaining_db"], "remaining_gc_v": rule["remaining_v_gc"],
+        "remaining_gm_v": rule["remaining_v_gm"],
     }
 
 
@@ -205,12 +204,28 @@ def against_model(row):
     return bool(power or amplitude)
 
 
-def run(point, corner, mim_extreme, frequency, dbm, workdir, periods=PERIODS,
-        generators=enable_bench.GENERATORS, netlists=NETLISTS, sizing=SIZING_TABLE):
-    text = deck(point, corner, mim_extreme, frequency, dbm, periods, generators, netlists)
-    waves = enable_bench.simulate(text, workdir)
-    row = measure(waves, frequency, Path(workdir) / "bench.sp", load_line(sizing))
-    if (dbm == DRIVE_DBM and frequency == study.FREQUENCY
+def run(point, corner, mim_extreme, frequency, dbm, workdir, generators=stage.GENERATORS,
+        netlists=NETLISTS, sizing=SIZING_TABLE, precharged=False, initial=None, keep=None,
+        window=GROUP):
+    """One enabled run, its figures over the last window periods. precharged
+    starts from the precharge table at the -5 dBm drive, a short run in place
+    of a cold start, and initial from the given levels. keep, a list,
+    receives the waveforms."""
+    periods = FULL_PERIODS
+    if precharged:
+        if dbm != DRIVE_DBM:
+            raise BenchError(f"the precharge table holds the {DRIVE_DBM:g} dBm drive only")
+        initial = precharge.start(BENCH, corner, mim_extreme, frequency)
+    if initial is not None:
+        periods = SHORT_PERIODS
+    text = deck(point, corner, mim_extreme, frequency, dbm, periods, generators, netlists,
+                initial=initial)
+    waves = stage.simulate(text, workdir)
+    if keep is not None:
+        keep.append(waves)
+    row = measure(waves, frequency, Path(workdir) / "bench.sp", load_line(sizing), window)
+    row["periods"], row["precharged"] = periods, initial is not None
+    if (dbm == DRIVE_DBM and frequency == stage.FREQUENCY
             and (corner, mim_extreme) in MODEL_PREAMP_MW):
         row.update(model(corner, mim_extreme, point))
         row["departs"] = against_model(row)
@@ -218,33 +233,63 @@ def run(point, corner, mim_extreme, frequency, dbm, workdir, periods=PERIODS,
             "drive_dbm": dbm} | row
 
 
-def off_run(point, corner, workdir, generators=enable_bench.GENERATORS, netlists=NETLISTS):
+def off_run(point, corner, workdir, generators=stage.GENERATORS, netlists=NETLISTS):
     """Supply current with EN low and the -5 dBm drive at RFIN."""
-    frequency = study.FREQUENCY
-    text = deck(point, corner, "mim_low", frequency, DRIVE_DBM, enable_bench.OFF_PERIODS,
+    frequency = stage.FREQUENCY
+    text = deck(point, corner, "mim_low", frequency, DRIVE_DBM, stage.OFF_PERIODS,
                 generators, netlists, enabled=False)
-    waves = enable_bench.simulate(text, workdir)
-    start = waves["time"][-1] - enable_bench.OFF_READ / frequency
+    waves = stage.simulate(text, workdir)
+    start = waves["time"][-1] - stage.OFF_READ / frequency
     idd_ua = 1e6 * waveform.average_power(waves, "v(vdd)", "i(vdd)", waveform.SOURCE, start,
-                                          enable_bench.OFF_READ, frequency) \
-        / study.corner_values(corner)["vdd"]
+                                          stage.OFF_READ, frequency) \
+        / stage.corner_values(corner)["vdd"]
     rows = stress.peaks(stress.devices(Path(workdir) / "bench.sp"), waves, start=0.0)
     worst = stress.worst(rows)
     return {"corner": corner, "mim": "mim_low", "frequency_mhz": frequency / 1e6,
             "drive_dbm": DRIVE_DBM, "off": True, "idd_ua": idd_ua,
-            "gate_v": abs(waveform.phasor(waves, "v(g)", start, enable_bench.OFF_READ, frequency)),
+            "gate_v": abs(waveform.phasor(waves, "v(g)", start, stage.OFF_READ, frequency)),
             "stress_ratio": worst.ratio, "stress_worst": f"{worst.device.name}.{worst.pair}"}
 
 
+PRECHARGE_DB = ("pout_dbm", "gain_db", "input_db", "interstage_db")
+PRECHARGE_V = ("gate_v", "gc_v", "gm_v")
+PRECHARGE_RATIOS = ("stress_ratio", "preamp_stress")
+
+
+def precharge_run(point, corner, mim_extreme, frequency, workdir, generators=stage.GENERATORS,
+                  netlists=NETLISTS):
+    """Precharge levels of one corner and frequency from a cold run and a probe
+    run, and the short form's figures against the cold run's."""
+    workdir = Path(workdir)
+    kept = []
+    full = run(point, corner, mim_extreme, frequency, DRIVE_DBM, workdir / "full", generators,
+               netlists, keep=kept, window=precharge.COMPARED)
+    level = precharge.settled_levels(kept[0], frequency)
+    probe = stage.simulate(deck(point, corner, mim_extreme, frequency, DRIVE_DBM,
+                                precharge.PROBE, generators, netlists, initial=level),
+                           workdir / "probe")
+    initial = precharge.started(level, probe, frequency)
+    short = run(point, corner, mim_extreme, frequency, DRIVE_DBM, workdir / "short",
+                generators, netlists, initial=initial, window=precharge.COMPARED)
+    rows, misses = precharge.compare(full, short, PRECHARGE_DB, PRECHARGE_V, PRECHARGE_RATIOS)
+    return {"corner": corner, "mim": mim_extreme,
+            "key": precharge.key(BENCH, corner, mim_extreme, frequency), "levels": initial,
+            "comparison": rows, "misses": misses}
+
+
 def _job(arguments):
-    point, corner, mim_extreme, frequency, dbm, workdir, generators, netlists = arguments
+    point, corner, mim_extreme, frequency, dbm, workdir, generators, netlists, precharged = \
+        arguments
     try:
+        if precharged == "make":
+            return precharge_run(point, corner, mim_extreme, frequency, workdir, generators,
+                                 netlists)
         if mim_extreme == "off":
             return off_run(point, corner, workdir, generators, netlists)
-        return run(point, corner, mim_extreme, frequency, dbm, workdir,
-                   generators=generators, netlists=netlists)
-    except (BenchError, enable_bench.BenchError, study.StudyError, stress.StressError,
-            waveform.WaveformError) as error:
+        return run(point, corner, mim_extreme, frequency, dbm, workdir, generators, netlists,
+                   precharged=precharged)
+    except (BenchError, stage.StageError, stress.StressError, waveform.WaveformError,
+            precharge.PrechargeError) as error:
         return {"corner": corner, "mim": mim_extreme, "frequency_mhz": frequency / 1e6,
                 "drive_dbm": dbm, "error": str(error)}
 
@@ -278,7 +323,7 @@ def line(row):
         return (f"{row['corner']:15s} EN low    {row['drive_dbm']:+.2f} dBm  idd_ua "
                 f"{row['idd_ua']:8.3f}  gate {1e3 * row['gate_v']:.2f} mV  stress "
                 f"{row['stress_ratio']:.3f} ({row['stress_worst']})"
-                + ("  MISS off current" if row["idd_ua"] > enable_bench.OFF_LIMIT_UA else ""))
+                + ("  MISS off current" if row["idd_ua"] > stage.OFF_LIMIT_UA else ""))
     if "error" in row:
         return (f"{row['corner']:15s} {row['mim']:9s} {row['frequency_mhz']:6.0f} MHz "
                 f"{row['drive_dbm']:+.2f} dBm error: {row['error']}")
@@ -298,13 +343,18 @@ def line(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Drawn drive chain into the output stage")
     parser.add_argument("out", help="JSON of every run")
-    parser.add_argument("--point", default=str(enable_bench.POINT))
-    parser.add_argument("--generators", default=str(enable_bench.GENERATORS))
+    parser.add_argument("--point", default=str(stage.POINT))
+    parser.add_argument("--generators", default=str(stage.GENERATORS))
     parser.add_argument("--netlists", default=str(NETLISTS))
     parser.add_argument("--corners", default="tt,ss_hot,ff_cold")
     parser.add_argument("--mims", default="mim_low,mim_high")
     parser.add_argument("--workdir", default="build/drive")
-    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--workers", type=int, default=None,
+                        help="at most this many runs at once (default: the cores this "
+                             "process may use)")
+    parser.add_argument("--precharged", action="store_true",
+                        help=f"steady states from the precharge table, {SHORT_PERIODS} periods "
+                             f"in place of {FULL_PERIODS} from a cold start")
     parser.add_argument("--drives", default=f"{DRIVE_DBM:g},{DRIVE_DBM + OVERDRIVE_DB:g}",
                         help="available drive levels at 2.45 GHz, dBm")
     parser.add_argument("--off", action="store_true",
@@ -313,21 +363,32 @@ def main(argv=None):
     parser.add_argument("--reflection", action="store_true",
                         help="the three band frequencies at the -5 dBm drive, in place of "
                              "the drive levels at 2.45 GHz")
+    parser.add_argument("--precharge", action="store_true",
+                        help="precharge levels of the three band frequencies at the -5 dBm "
+                             "drive from cold runs, written to the precharge table, and the "
+                             "short form against the cold one")
     args = parser.parse_args(argv)
-    point = study.read_point(args.point)
+    try:
+        point = stage.read_point(args.point)
+    except stage.StageError as error:
+        print(f"drive_bench: {error}", file=sys.stderr)
+        return 1
     if args.off:
         args.mims = "off"
-        cases = [(study.FREQUENCY, DRIVE_DBM)]
-    elif args.reflection:
+        cases = [(stage.FREQUENCY, DRIVE_DBM)]
+    elif args.reflection or args.precharge:
         cases = [(frequency * 1e6, DRIVE_DBM) for frequency in BAND_MHZ]
     else:
-        cases = [(study.FREQUENCY, float(dbm)) for dbm in args.drives.split(",")]
+        cases = [(stage.FREQUENCY, float(dbm)) for dbm in args.drives.split(",")]
     jobs = [(point, corner, mim_extreme, frequency, dbm,
              Path(args.workdir) / f"{corner}_{mim_extreme}_{frequency / 1e6:.0f}_{dbm:+.2f}",
-             Path(args.generators).resolve(), Path(args.netlists).resolve())
+             Path(args.generators).resolve(), Path(args.netlists).resolve(),
+             "make" if args.precharge else args.precharged)
             for corner in args.corners.split(",") for mim_extreme in args.mims.split(",")
             for frequency, dbm in cases]
-    rows = enable_bench.run_jobs(_job, jobs, args.workers, args.out)
+    rows = pool.run_jobs(_job, jobs, args.out, args.workers)
+    if args.precharge:
+        return precharge.report(rows, "benches/drive/drive_bench.py --precharge")
     failed = False
     for row in rows:
         print(line(row))

@@ -2,12 +2,6 @@
 # ==============================================================================
 # lv_gate_bench.py   lv gate regulator of the generators, without drive
 # ==============================================================================
-"""EN step of the gate generators alone, the switch gate held at ground.
-
-Reads the regulated lv cascode gate against its window, its ripple, the time
-from EN to the window and to the start of the drive, the reference and the
-generators' supply current, at each corner or crossing and supply.
-"""
 
 import argparse
 import math
@@ -15,21 +9,14 @@ import shutil
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
-sys.path.insert(0, str(ROOT / "benches/enable"))
-
-import enable_bench  # noqa: E402
-import study  # noqa: E402
-from spokelay import spice  # noqa: E402
+from spokelay import pool, spice, stage
 
 EDGE_NS = 5.0
 STOP_NS = 1000.0
 READ_NS = 200.0          # level, ripple and current over the end of the run
 STEP_PS = 50.0
-LV_WINDOW = enable_bench.LV_WINDOW
-SUPPLIES = enable_bench.SUPPLIES
+LV_WINDOW = stage.LV_WINDOW
+SUPPLIES = (1.14, 1.2, 1.26)
 FIGURES = ("gm_v", "ripple_v", "vref_v", "va_v", "t_window", "t_drive", "idd_a", "t_ck_a",
            "t_ck_b")
 CLOCK_EDGES = (40, 60)     # clock rises timed for its frequency
@@ -71,9 +58,9 @@ class BenchError(RuntimeError):
 
 
 def deck(corner, supply, generators):
-    values = study.corner_values(corner)
+    values = stage.corner_values(corner)
     return DECK.format(corner=corner, vdd=supply, mos=values["mos"], dio=values["dio"],
-                       res=values["res"], hbt=enable_bench.HBT_CORNER[values["mos"]],
+                       res=values["res"], hbt=stage.HBT_CORNER[values["mos"]],
                        temp=values["temp"], generators=generators, edge=EDGE_NS,
                        rise=EDGE_NS + 1.0, step=STEP_PS, stop=STOP_NS,
                        start=STOP_NS - READ_NS, low=LV_WINDOW[0], half=supply / 2,
@@ -110,7 +97,7 @@ def run(corner, supply, generators, workdir):
             "va_v": found["va_v"], "window_ns": 1e9 * found["t_window"] - EDGE_NS,
             "drive_ns": 1e9 * found["t_drive"] - EDGE_NS, "idd_ua": -1e6 * found["idd_a"],
             "clock_mhz": (CLOCK_EDGES[1] - CLOCK_EDGES[0]) / (found["t_ck_b"] - found["t_ck_a"]) / 1e6,
-            "gm_in": enable_bench.in_window(found["gm_v"], LV_WINDOW),
+            "gm_in": stage.in_window(found["gm_v"], LV_WINDOW),
             "drive_after_window": found["t_drive"] > found["t_window"]}
 
 
@@ -118,24 +105,27 @@ def _job(arguments):
     corner, supply, generators, workdir = arguments
     try:
         return run(corner, supply, generators, workdir)
-    except (BenchError, study.StudyError) as error:
+    except (BenchError, stage.StageError) as error:
         return {"corner": corner, "vdd": supply, "error": str(error)}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="EN step of the gate generators alone, the switch gate held at ground")
     parser.add_argument("out", help="JSON of every run")
-    parser.add_argument("--generators", default=str(enable_bench.GENERATORS))
-    parser.add_argument("--corners", default=",".join(list(study.CORNERS) + list(study.CROSSINGS)))
+    parser.add_argument("--generators", default=str(stage.GENERATORS))
+    parser.add_argument("--corners", default=",".join(list(stage.CORNERS) + list(stage.CROSSINGS)))
     parser.add_argument("--supplies", default=",".join(f"{value:g}" for value in SUPPLIES))
     parser.add_argument("--workdir", default="build/lv_gate")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=None,
+                        help="at most this many runs at once (default: the cores this "
+                             "process may use)")
     args = parser.parse_args(argv)
     generators = Path(args.generators).resolve()
     jobs = [(corner, float(supply), generators,
              Path(args.workdir) / f"{corner}_{float(supply):.2f}")
             for corner in args.corners.split(",") for supply in args.supplies.split(",")]
-    rows = enable_bench.run_jobs(_job, jobs, args.workers, args.out)
+    rows = pool.run_jobs(_job, jobs, args.out, args.workers)
     failed = False
     for row in rows:
         if "error" in row:

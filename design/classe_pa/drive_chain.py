@@ -14,11 +14,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "benches/study/output_stage"))
-
-import study  # noqa: E402
-from spokelay import files, inductor, schematic  # noqa: E402
-from spokelay.schematic import capacitor, mos, nmos, pmos, resistor  # noqa: E402
+from spokelay import files, inductor, schematic, stage
+from spokelay.schematic import capacitor, mos, nmos, pmos, resistor
 
 SIZING_TABLE = ROOT / "design/classe_pa/sizing_table.toml"
 CELLS = ("input_match", "preamplifier", "interstage_match")
@@ -76,7 +73,7 @@ def fingers(width_um, finger_um=5.0):
 
 
 def well(width_um):
-    return study.well_size("sg13_lv_nmos", width_um)
+    return stage.well_size("sg13_lv_nmos", width_um)
 
 
 def interstage_values(path=SIZING_TABLE):

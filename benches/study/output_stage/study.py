@@ -11,63 +11,19 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from spokelay import inductor, pool, spice, stage, stress, waveform
+from spokelay.stage import (CAP_LIBRARY, CORNERS, CROSSINGS, FREQUENCY, LOAD, MIM_EXTREMES,
+                            MODELS, OVERDRIVE, PERIOD, STRAP_AF_PER_UM, StageError,
+                            corner_values, read_point, spiral_geometry, write_point)
 
-from spokelay import inductor, spice, stress, waveform  # noqa: E402
-
-FREQUENCY = 2.45e9
-PERIOD = 1 / FREQUENCY
 INPUT_MW = 10 ** (-5 / 10)          # -5 dBm available drive
 PREAMP_MW = 8.0                     # preamplifier and bias budget
-LOAD = 50.0
 
 
-class StudyError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Corners
-# ------------------------------------------------------------------------------
-# TopMetal2 sheet at 27 C (mohm/sq), SG13G2 Process Specification
-# section 2.13, and rppd from the kit's resistor corners
-
-CORNERS = {
-    "tt":      {"mos": "mos_tt", "dio": "dio_tt", "temp": 27,  "tm2": 11.0, "rppd": 260.0,
-                "res": "res_typ", "vdd": 1.2},
-    "ss_hot":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 85,  "tm2": 14.5, "rppd": 286.0,
-                "res": "res_wcs", "vdd": 1.2},
-    "ff_cold": {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,  "rppd": 234.0,
-                "res": "res_bcs", "vdd": 1.2},
-}
-# crossings of the specification's ranges, run on an accepted point
-CROSSINGS = {
-    "slow_cold":       {"mos": "mos_ss", "dio": "dio_ss", "temp": -40, "tm2": 14.5,
-                        "rppd": 286.0, "res": "res_wcs", "vdd": 1.2},
-    "fast_hot_low":    {"mos": "mos_ff", "dio": "dio_ff", "temp": 85,  "tm2": 7.5,
-                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.14},
-    "fast_cold_high":  {"mos": "mos_ff", "dio": "dio_ff", "temp": -40, "tm2": 7.5,
-                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.26},
-    "slow_best_pass":  {"mos": "mos_ss", "dio": "dio_ss", "temp": 27,  "tm2": 7.5,
-                        "rppd": 234.0, "res": "res_bcs", "vdd": 1.2},
-    "fast_worst_pass": {"mos": "mos_ff", "dio": "dio_ff", "temp": 27,  "tm2": 14.5,
-                        "rppd": 286.0, "res": "res_wcs", "vdd": 1.2},
-}
-MIM_EXTREMES = {"mim_low": 0.9, "mim_high": 1.1}
-CAP_LIBRARY = {"mim_low": "cap_bcs", "mim_high": "cap_wcs"}
-
-
-def corner_values(corner):
-    if corner in CORNERS:
-        return CORNERS[corner]
-    if corner in CROSSINGS:
-        return CROSSINGS[corner]
-    raise StudyError(f"no corner or crossing named {corner}")
 TM2_TC = 3800e-6
 
 
@@ -95,7 +51,7 @@ def spiral_resistance(inductance, corner, track="signal"):
     """Series resistance at 2.45 GHz of a spiral of the given inductance."""
     width = TRACK[track]
     if not inductance > 0:
-        raise StudyError(f"spiral inductance {inductance} must be positive")
+        raise StageError(f"spiral inductance {inductance} must be positive")
     turns = 1.5 if inductance < 1e-9 else 2.5 if inductance < 4e-9 else 3.5
     low, high = 1e-6, 1e-3
     for _ in range(80):
@@ -121,12 +77,11 @@ def simulate(workdir):
     try:
         spice.run("stage.sp", workdir)
     except spice.SpiceError as error:
-        raise StudyError(str(error)) from None
+        raise StageError(str(error)) from None
     if not (Path(workdir) / "waves.txt").is_file():
-        raise StudyError(f"ngspice wrote no waves.txt in {workdir}")
+        raise StageError(f"ngspice wrote no waves.txt in {workdir}")
 
 
-STRAP_AF_PER_UM = 63.0
 
 DECK = """\
 * classe_pa output stage study, {corner}, MIM x{mim}
@@ -349,7 +304,7 @@ def _job(arguments):
     point, corner, mim, workdir, periods = arguments
     try:
         return run(point, corner, mim, workdir, periods)
-    except (StudyError, waveform.WaveformError, stress.StressError, subprocess.TimeoutExpired) as error:
+    except (StageError, waveform.WaveformError, stress.StressError, subprocess.TimeoutExpired) as error:
         return {"corner": corner, "mim": mim, "error": str(error)}
 
 
@@ -363,22 +318,8 @@ def _job(arguments):
 # gate generators. The MIM capacitors and the two cascode gate sources stay
 # ideal stand-ins until their cells exist.
 
-MODELS = Path(__file__).resolve().parents[3] / "design/models/inductor2.spice"
-SPACE_UM = 2.0                       # spiral track space
 SIGNAL_TRACK_UM = 10.0               # interstage resonator track
 GENERATORS_MW = 1.0                  # both cascode gate generators
-
-# Drawn array area per um of width at 5 um fingers, from classe_switch, and
-# the ring margin of an isolated well around it (ring.py, 4.0 um a side).
-ARRAY_UM2_PER_UM = {"sg13_lv_nmos": 0.7203, "sg13_hv_nmos": 1.1634}
-WELL_MARGIN_UM = 4.0
-
-# Lumped wiring of classe_switch (1500 um arrays) from
-# benches/wiring/wiring_resistance.py on the project's RC extraction. A wider
-# array keeps the drawn figure, because cells grown by rows extract about as
-# high, and a narrower one scales as 1 / W.
-WIRING_OHM = {"drain": 0.1069, "mid": 0.1696, "source": 0.1129}
-WIRING_WIDTH_UM = 1500.0
 
 # Preamplifier: a cascoded class A stage into the resonated switch gate. Its
 # bias current is DRIVE_MARGIN times the RF current that the gate network
@@ -387,38 +328,10 @@ WIRING_WIDTH_UM = 1500.0
 PREAMP_SWING_V = 0.9
 DRIVE_MARGIN = 1.25
 
-# gate swing of the compressed preamplifier at each corner against nominal
-DRIVE_SPREAD = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.05, "slow_cold": 0.97,
-                "fast_hot_low": 1.0, "fast_cold_high": 1.08, "slow_best_pass": 0.97,
-                "fast_worst_pass": 1.03}
-
-
-def spiral_geometry(inductance, width, current_ma=0.0):
-    """w, s, d and turns of the drawn spiral that holds the inductance."""
-    try:
-        width, space, inner, turns = inductor.geometry_for(inductance, width, SPACE_UM,
-                                                           current_ma)
-    except inductor.InductorError as error:
-        raise StudyError(str(error)) from None
-    return {"w": width, "s": space, "d": inner, "n": turns}
-
-
-def well_size(model, width_um):
-    """l and w in um of the nBuLay around an array of the given width."""
-    side = math.sqrt(ARRAY_UM2_PER_UM[model] * width_um) + 2 * WELL_MARGIN_UM
-    return round(side, 2)
-
-
-def wiring(kind, width_um):
-    if not width_um > 0:
-        raise StudyError(f"array width {width_um} um must be positive")
-    return WIRING_OHM[kind] * max(1.0, WIRING_WIDTH_UM / width_um)
-
-
 def preamp_mw(drive_mw, vdd):
     """Supply power of the preamplifier for a drive power into the gate network."""
     if not drive_mw > 0:
-        raise StudyError(f"drive power {drive_mw} mW must be positive")
+        raise StageError(f"drive power {drive_mw} mW must be positive")
     current_ma = DRIVE_MARGIN * 2 * drive_mw / PREAMP_SWING_V
     return vdd * current_ma
 
@@ -436,25 +349,7 @@ FULL_DECK = """\
 vdd   vdd 0 {vdd}
 vg    g   0 sin({vg_bias} {vg_amp} {frequency})
 
-* switch, lv cascode and hv cascode with lumped wiring
-rvss  ssw 0   {r_source}
-xsw   dsw g  ssw ssw sg13_lv_nmos w={w_sw}u l=0.13u ng={ng_sw}
-vsw   psw dsw 0
-rm1   psw mid {r_mid_sw}
-xmc   dmc gm mid mid sg13_lv_nmos w={w_mid}u l=0.13u ng={ng_mid}
-vmc   pmc dmc 0
-rm2   pmc mid2 {r_mid_mc}
-xcas  dcas gc mid2 mid2 sg13_hv_nmos w={w_cas}u l=0.45u ng={ng_cas}
-rd    dcas dx {r_drain}
-vid   d   dx 0
-cstd  d   0 {c_strap_d}
-cstm  mid 0 {c_strap_m}
-cstm2 mid2 0 {c_strap_m2}
-cmid  mid 0 {c_mid}
-
-* isolated wells: lv cascode on VDD, hv cascode on {hv_tie}
-xwmc  mid  vdd 0 isolbox l={l_well_mc}u w={l_well_mc}u
-xwcas mid2 {hv_tie} 0 isolbox l={l_well_cas}u w={l_well_cas}u
+{stack}
 
 * cascode gates, ideal stand-ins
 vgc   bgc 0  {v_gc}
@@ -463,18 +358,6 @@ cb    gc  0  {c_b}
 vgm   bgm 0  {v_gm}
 rgm   bgm gm {r_gc}
 cbm   gm  0  {c_bm}
-
-* DC feed, shunt capacitor, series resonator, output
-vlf   vdd fa 0
-xlf   fa  fb 0 inductor2 w={feed_w}u s={feed_s}u d={feed_d}u nr_r={feed_n}
-vfb   fb  d  0
-csh   d   0  {c_shunt}
-vla   d   la 0
-xl0   la  s2 0 inductor2 w={l0_w}u s={l0_s}u d={l0_d}u nr_r={l0_n}
-vlb   s2  lb 0
-c0    lb  out {c0}
-cout  out 0  {c_out}
-rload out 0  {load}
 
 .ic v(gc)={v_gc} v(gm)={v_gm}
 .options reltol=1e-3 method=gear
@@ -496,42 +379,16 @@ FULL_VECTORS = ["v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dm
 
 
 def full_network(point, corner, mim):
-    values = dict(point)
-    scale = MIM_EXTREMES[mim]
-    corner_set = corner_values(corner)
-    spread = DRIVE_SPREAD[corner] * point.get("drive_scale", 1.0)
-    values.update(
-        vdd=corner_set["vdd"], vg_amp=point["vg_amp"] * spread,
-        ng_sw=int(round(point["w_sw"] / 5.0)), ng_cas=int(round(point["w_cas"] / 5.0)),
-        ng_mid=int(round(point["w_mid"] / 5.0)),
-        c_strap_d=STRAP_AF_PER_UM * 1e-18 * point["w_cas"],
-        c_strap_m=STRAP_AF_PER_UM * 1e-18 * point["w_sw"],
-        c_strap_m2=STRAP_AF_PER_UM * 1e-18 * point["w_mid"],
-        c_shunt=point["c_shunt"] * scale, c0=point["c0"] * scale,
-        c_out=point["c_out"] * scale, c_mid=point.get("c_mid", 1e-15) * scale,
-        c_b=point["c_b"] * scale, c_bm=point["c_bm"] * scale,
-        r_gc=point.get("r_gc", 2000.0), hv_tie=point.get("hv_tie", "d"),
-        r_source=wiring("source", point["w_sw"]),
-        r_mid_sw=wiring("mid", (point["w_sw"] + point["w_mid"]) / 2),
-        r_mid_mc=wiring("mid", (point["w_mid"] + point["w_cas"]) / 2),
-        r_drain=wiring("drain", point["w_cas"]),
-        l_well_mc=well_size("sg13_lv_nmos", point["w_mid"]),
-        l_well_cas=well_size("sg13_hv_nmos", point["w_cas"]))
-    if values["hv_tie"] not in ("d", "vdd"):
-        raise StudyError(f"hv_tie {values['hv_tie']!r} must be d or vdd")
-    feed = spiral_geometry(point["l_feed"], point["w_feed"], point.get("feed_ma", 112.0))
-    series = spiral_geometry(point["l0"], point["w_l0"])
-    values.update({f"feed_{key}": value for key, value in feed.items()})
-    values.update({f"l0_{key}": value for key, value in series.items()})
-    return values
+    return stage.network(point, corner, mim)
 
 
 def full_deck(point, corner, mim, periods, kept):
     values = full_network(point, corner, mim)
     corner_set = corner_values(corner)
     step = PERIOD / 200
+    values["stack"] = stage.stack(values, "ideal", ammeters=True)
     return FULL_DECK.format(corner=corner, mim=MIM_EXTREMES[mim], frequency=FREQUENCY,
-                            load=LOAD, step=step, stop=periods * PERIOD,
+                            step=step, stop=periods * PERIOD,
                             start=(periods - kept) * PERIOD, models=MODELS,
                             mos=corner_set["mos"], dio=corner_set["dio"],
                             res=corner_set["res"], cap=CAP_LIBRARY[mim],
@@ -559,7 +416,7 @@ def forward_bias(waves, window, anode, cathode):
 def power_list(point, corner, mim, workdir, periods):
     """Where the supply power of the stack goes over the last periods, in mW."""
     if point.get("bench") != "full":
-        raise StudyError("the power list runs a point of the full bench")
+        raise StageError("the power list runs a point of the full bench")
     figures = run(point, corner, mim, workdir, periods)
     waves = waveform.read_wrdata(Path(workdir) / "waves.txt")
     values = full_network(point, corner, mim)
@@ -680,7 +537,7 @@ def starting_vector(start, fixed):
     vector = []
     for name, (low, high) in space(fixed).items():
         if name not in start:
-            raise StudyError(f"the starting point has no {name}")
+            raise StageError(f"the starting point has no {name}")
         vector.append(min(max(float(start[name]), low), high))
     return vector
 
@@ -756,19 +613,19 @@ def search(fixed, workdir, generations, population, seed, start=None,
         if progress:
             progress(search_point(vector, fixed), history[-1], len(history))
 
-    with multiprocessing.get_context("fork").Pool(8) as pool:
+    with multiprocessing.get_context("fork").Pool(pool.workers()) as runner:
         if spread > 0:
             if start is None:
-                raise StudyError("a spread needs a starting point")
+                raise StageError("a spread needs a starting point")
             first = around(start, fixed, population, spread, seed, others)
             result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
-                                            maxiter=generations, workers=pool.map,
+                                            maxiter=generations, workers=runner.map,
                                             updating="deferred", polish=False, tol=0,
                                             init=first, callback=record)
         else:
             result = differential_evolution(objective, list(space(fixed).values()), seed=seed,
                                             popsize=population, maxiter=generations,
-                                            workers=pool.map, updating="deferred", polish=False,
+                                            workers=runner.map, updating="deferred", polish=False,
                                             tol=0, init="sobol", callback=record,
                                             x0=None if start is None else starting_vector(start, fixed))
     return search_point(result.x, fixed), float(result.fun)
@@ -834,7 +691,7 @@ rcas  dcas mid 0.01"""
 def ideal_run(point, corner, mim, workdir, periods):
     """Output power and drain efficiency with the stack replaced."""
     if point.get("stack", "two") != "two":
-        raise StudyError("the ideal switch replaces a two-device stack only")
+        raise StageError("the ideal switch replaces a two-device stack only")
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
@@ -842,7 +699,7 @@ def ideal_run(point, corner, mim, workdir, periods):
     text = deck(point, corner, mim, periods, 2 * GROUP)
     lines = [line for line in text.splitlines() if not line.startswith(("xsw ", "xcas "))]
     if len(lines) != len(text.splitlines()) - 2:
-        raise StudyError("the deck does not hold exactly one switch and one cascode")
+        raise StageError("the deck does not hold exactly one switch and one cascode")
     marker = lines.index("vid   d   dcas 0")
     lines[marker + 1:marker + 1] = IDEAL_SWITCH.format(threshold=point["vg_bias"]).splitlines()
     (workdir / "stage.sp").write_text("\n".join(lines) + "\n")
@@ -855,7 +712,7 @@ def ideal_run(point, corner, mim, workdir, periods):
     pdc = waveform.average_power(waves, "v(vdd)", "i(vdd)", waveform.SOURCE, start,
                                  MEASURED, FREQUENCY)
     if not pdc > 0:
-        raise StudyError("the supply delivers no DC power")
+        raise StageError("the supply delivers no DC power")
     return {"pout_dbm": waveform.dbm(pout), "pdc_mw": pdc * 1e3, "drain_eff_pct": 100 * pout / pdc}
 
 
@@ -877,29 +734,9 @@ def evaluate(point, workdir, periods):
         for corner in CORNERS:
             for mim in MIM_EXTREMES:
                 jobs.append((values, corner, mim, Path(workdir) / f"{label}_{corner}_{mim}", periods))
-    with multiprocessing.get_context("fork").Pool(8) as pool:
-        results = pool.map(_job, jobs)
+    results = pool.run_jobs(_job, jobs)
     half = len(jobs) // 2
     return {"nominal": results[:half], "halved": results[half:]}
-
-
-def read_point(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: point file is missing")
-    try:
-        return tomllib.loads(path.read_text())["point"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise StudyError(f"{path}: needs a [point] table ({error})") from None
-
-
-def write_point(path, point, cost, command):
-    lines = [f"# generated by {command}", f"# search cost {cost:.4f}", "", "[point]"]
-    for key, value in point.items():
-        text = f'"{value}"' if isinstance(value, str) else f"{value:.6g}"
-        lines.append(f"{key:10s} = {text}")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -972,10 +809,9 @@ def main(argv=None):
         if args.command == "accept":
             point = read_point(args.point)
             if point.get("bench") != "full":
-                raise StudyError("acceptance runs a point of the full bench")
+                raise StageError("acceptance runs a point of the full bench")
             jobs = acceptance_jobs(point, args.workdir, args.periods)
-            with multiprocessing.get_context("fork").Pool(8) as pool:
-                results = pool.map(_job, [job for _, job in jobs])
+            results = pool.run_jobs(_job, [job for _, job in jobs])
             rows = [(kind, row) for (kind, _), row in zip(jobs, results)]
             misses = judge(rows)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -1003,11 +839,11 @@ def main(argv=None):
         if args.command == "sweep":
             point = read_point(args.point)
             if args.name not in point:
-                raise StudyError(f"the point has no {args.name}")
+                raise StageError(f"the point has no {args.name}")
             try:
                 values = [float(value) for value in args.values.split(",")]
             except ValueError:
-                raise StudyError(f"cannot read the values '{args.values}'") from None
+                raise StageError(f"cannot read the values '{args.values}'") from None
             jobs = []
             for value in values:
                 changed = dict(point, **{args.name: value})
@@ -1015,8 +851,7 @@ def main(argv=None):
                     for mim in MIM_EXTREMES:
                         jobs.append((changed, corner, mim,
                                      Path(args.workdir) / f"{value:g}_{corner}_{mim}", args.periods))
-            with multiprocessing.get_context("fork").Pool(8) as pool:
-                results = pool.map(_job, jobs)
+            results = pool.run_jobs(_job, jobs)
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(json.dumps({"point": point, "name": args.name,
                                                   "runs": results}, indent=1) + "\n")
@@ -1057,7 +892,7 @@ def main(argv=None):
                           f"pae {row['pae_est_pct']:5.1f} % eff {row['drain_eff_pct']:5.1f} % "
                           f"vd {row['vd_peak']:.2f} V stress {row['stress_ratio']:.3f} "
                           f"({row['stress_worst']}) gc {row['gc_avg']:.2f} V drift {row['gc_drift'] * 1e3:+.1f} mV")
-    except (StudyError, waveform.WaveformError) as error:
+    except (StageError, waveform.WaveformError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     return 0
