@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import os
 import shutil
 import subprocess
 import tempfile
@@ -133,7 +132,8 @@ def magic_gds(size, workdir):
 
     result = subprocess.run(
         [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-        cwd=workdir, capture_output=True, text=True, timeout=300)
+        cwd=workdir, env=kit.tool_env(workdir.resolve()), capture_output=True, text=True,
+        timeout=300)
     (workdir / f"{size.name}.magic.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not gds.is_file():
         raise kit.KitError(f"Magic failed on {size.name}; see {workdir / (size.name + '.magic.log')}")
@@ -176,8 +176,8 @@ def pcell_gds(size, workdir):
     if gds.exists():
         gds.unlink()
 
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.pdk_root() / "libs.tech/klayout"))
-    env.setdefault("HOME", tempfile.gettempdir())
+    env = kit.tool_env(tempfile.gettempdir(),
+                       KLAYOUT_PATH=str(kit.pdk_root() / "libs.tech/klayout"))
     result = subprocess.run([klayout, "-zz", "-r", str(script)], cwd=workdir, env=env,
                             capture_output=True, text=True, timeout=300)
     (workdir / f"{size.name}.pcell.log").write_text(result.stdout + result.stderr)

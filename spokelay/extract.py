@@ -168,7 +168,8 @@ def wiring(gds, cell, workdir, resistance=False):
     if netlist.exists():
         netlist.unlink()
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                            cwd=workdir, capture_output=True, text=True, timeout=600)
+                            cwd=workdir, env=kit.tool_env(Path(workdir).resolve()),
+                            capture_output=True, text=True, timeout=600)
     (workdir / "extract.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not netlist.is_file():
         raise ExtractError(f"Magic extraction failed; see {workdir / 'extract.log'}")

@@ -22,6 +22,14 @@ def pdk_root():
     return path
 
 
+def tool_env(home, **settings):
+    """Environment of a kit tool, HOME set to home where it has none: Magic
+    crashes without one, as under env -i."""
+    env = dict(os.environ, **settings)
+    env.setdefault("HOME", str(home))
+    return env
+
+
 # ------------------------------------------------------------------------------
 # GDS layers (layer, datatype)
 # ------------------------------------------------------------------------------

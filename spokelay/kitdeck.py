@@ -2,7 +2,6 @@
 # kitdeck.py   Netlist extraction by the kit's KLayout LVS deck
 # ==============================================================================
 
-import os
 import shutil
 import subprocess
 import sys
@@ -22,11 +21,9 @@ def extract_netlist(gds, cell, workdir, error=RuntimeError, timeout=600):
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    env = dict(os.environ)
-    env.setdefault("HOME", str(workdir))
     result = subprocess.run([sys.executable, str(script), f"--layout={Path(gds).resolve()}",
                              f"--topcell={cell}", f"--run_dir={workdir.resolve()}", "--net_only"],
-                            cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout)
+                            cwd=workdir, env=kit.tool_env(workdir), capture_output=True, text=True, timeout=timeout)
     (workdir / "runner.log").write_text(result.stdout + result.stderr)
     netlists = sorted(workdir.glob("*_extracted.cir"))
     if result.returncode != 0 or len(netlists) != 1:

@@ -62,3 +62,11 @@ def test_missing_pdk_root_fails(monkeypatch):
 def test_snap_up_stays_on_grid():
     assert kit.snap_up(0.2001) == pytest.approx(0.205)
     assert kit.snap_up(0.2) == pytest.approx(0.2)
+
+
+def test_tool_env_gives_a_home_only_where_none_is_set(monkeypatch, tmp_path):
+    monkeypatch.delenv("HOME", raising=False)
+    assert kit.tool_env(tmp_path, KLAYOUT_PATH="x")["HOME"] == str(tmp_path)
+    monkeypatch.setenv("HOME", "/elsewhere")
+    env = kit.tool_env(tmp_path, KLAYOUT_PATH="x")
+    assert env["HOME"] == "/elsewhere" and env["KLAYOUT_PATH"] == "x"
