@@ -6,6 +6,14 @@ PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 $(info make: PDK_ROOT $(PDK_ROOT) ($(if $(filter file,$(origin PDK_ROOT)),default,$(origin PDK_ROOT))))
 
+# Magic, in the kit's flow and in sign-off, crashes where HOME is unset
+ifeq ($(origin HOME),undefined)
+HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+$(info make: HOME $(HOME) (default))
+endif
+export HOME
+
 PYTHON_BASE ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python

@@ -321,8 +321,11 @@ The five cases are listed below.
      - Drift is judged on the extrapolated remaining error, with the groups at
        least one slowest time constant apart. The tran bench runs until that
        error is below 0.05 dB, whatever its starting state.
-     - Settling test of the tran bench on the extrapolated error.
-     - Not built yet. Rule recorded, row ``review:SR4``.
+     - The rule in ``spokelay/settling.py`` with its tests
+       (``tests/test_settling.py``), applied to every steady-state run of
+       the enable and drive benches (RV3, section 7).
+     - Rule built. The tran bench takes it when the stage schematic exists
+       (row ``review:DR11``).
    * - SR5
      - The extraction is held only to wiring capacitance, so strap, via,
        supply and ground resistance can drop out. At 96 mA RMS, 0.6 ohm loses
@@ -648,3 +651,117 @@ it.
        2.45 GHz, 10.6 % below the review's R. The refitted model raises
        point D's spiral loss by 4 % to 6 %, and point D misses its output
        power margin by 0.02 dB (row ``study:point_d_acceptance``).
+
+
+7  Review after steps 4b and 4c
+===============================
+
+The gate generators and the drive chain were reviewed once they were drawn,
+and four of the findings came from runs made beside the review: a numpy
+reading of the drive bench's waveforms, an axisymmetric reference for the
+spirals and a random draw against the layout checks. Each finding is listed
+below with its failing case and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 16 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RV1
+     - The pull-down M4 and the shunt M52 are hv NMOS with their body on VSS
+       and their drain on the lv cascode gate, which carries about 0.17 V of
+       carrier ripple. Their drain-to-body voltage reads 0.992 of its rating
+       at ff_cold with the drawn chain, 1.003 at the fast-cold 1.26 V
+       crossing and 1.011 with the level 30 mV high.
+     - serious
+     - The DC-only parts of the lv gate see the level through a filter or a
+       cascode, or the level and C1 change.
+     - Not yet covered. The generator repair (``cell:gate_generators``).
+     - Open.
+   * - RV2
+     - Twelve fixed-seed mismatch samples of the lv gate at ff_cold read
+       1.283 V to 1.484 V, a sigma of 53 mV, against the window of 1.23 V to
+       1.45 V. The bandgap's pair and mirrors are 4 by 1 um and its pnp
+       ratio is one device against one.
+     - serious
+     - Device areas set for matching, the pnp ratio as unit devices in a
+       common centroid, and a fixed-seed mismatch run of both gate levels.
+     - Not yet covered. The generator repair.
+     - Open.
+   * - RV3
+     - The settling rule of 8 against 8 periods passes while the hv gate
+       still rises by 20 mV per 100 periods after 1000 periods. The enable
+       and drive references of 1000 periods read the hv gate 40 mV to 55 mV
+       below its level and the output power 0.04 dB low (ss_hot with the
+       high MIM extreme, one run of 2500 periods of each bench made for
+       the repair and not kept as a bench).
+     - serious
+     - Every steady-state run is held to the local rule and to the change
+       still to come, extrapolated from its last three groups of 100 periods
+       for the envelope and both gate averages, at most 0.05 dB and 5 mV.
+       A cold run takes 2400 periods. CI starts its runs from the node
+       levels of those cold runs, 400 periods each, and a short form is used
+       only where ``make precharge`` has shown it within 0.05 dB and 5 mV of
+       the cold one.
+     - ``tests/test_settling.py`` (a creep of 20 mV per 100 periods fails,
+       a change of 4.9 mV still to come passes and 5.1 mV fails, a run too
+       short for the groups fails), ``tests/test_precharge.py``, and the
+       comparison in ``benches/precharge.json``.
+     - Repaired for the enable and drive benches. The tran bench takes the
+       same rule when the stage schematic exists.
+   * - RV4
+     - The drive bench took the input power as the mean of v x i at RFIN.
+       The preamplifier sends harmonics back into the source, so the gain
+       read 0.08 dB (ss_hot) to 0.10 dB (tt) high.
+     - moderate
+     - The input power is the power at the fundamental, from the phasors of
+       the RFIN voltage and the source current.
+     - ``tests/test_waveform.py``: a synthetic case with a harmonic sent
+       back, and an ngspice hand case of a 50 ohm source into 100 ohm with
+       4 mA at twice the carrier injected at the port (0.200 mW at the
+       fundamental, 0.022 mW as the mean of v x i).
+     - Repaired. The drive chain note's gain is read again with it
+       (report "Input match, preamplifier and interstage match", section 4).
+   * - RV5
+     - The filament computation gives every strip the length of the
+       track's centreline, so the shorter inner path of a bend is lost and
+       R at 2.45 GHz reads 5 % to 13 % low.
+     - serious
+     - Strips that follow the drawn edges, the ring as an exact case, the
+       crowding refitted and the point judged again.
+     - Not yet covered. The spiral crowding repair.
+     - Open.
+   * - RV6
+     - The ring oscillator of the lv gate pump runs free at 130 MHz to
+       242 MHz, its harmonics fall inside the band, and no bench reads the
+       spurs on the output.
+     - serious
+     - The largest spur from 2.0 GHz to 3.0 GHz printed at each corner, the
+       pump stopped or slowed once regulated where it is high, and the ring
+       in its own guard ring in the layout.
+     - Not yet covered. The generator repair and step 5d.
+     - Open.
+   * - RV7
+     - CI rose to 42.7 minutes on 8 cores and 46.2 minutes on 2 cores with
+       schematic benches alone, over the plan's 40 minutes before a single
+       stage bench. Pools took fixed counts of 4 to 9 workers.
+     - serious
+     - A budget for each part of CI, printed by ``.ci/run`` and recorded in
+       the README. Every pool takes its size from the cores that the process
+       may use. Each figure is simulated once in a session, and the
+       steady states start precharged.
+     - ``.ci/run`` (wall time of each part), ``tests/test_pool.py``,
+       ``tests/stage_runs.py`` (the runs that the tests share) and the
+       README's budget table.
+     - Repaired (README, section 5).
+
+One minor finding came from the random draw. The ring check flags a notch
+cut into the nBuLay from outside the NWell ring that leaves 1.36 um of
+nBuLay under the NWell band, where the kit asks for 0.62 um (RD5), because
+it holds the plate layers to the whole outer box. It is not yet covered and
+stays open with the ring check's next change.

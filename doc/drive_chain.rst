@@ -254,10 +254,16 @@ kit's capacitor corner, the spirals as inductor2, the isolated wells as
 the kit's isolbox, the gate generators of ``gate_generators.sch`` and the
 three cells of the chain from their xschem netlists. A 50 ohm source at
 RFIN delivers -5 dBm into a matched load. EN is high from the start, and
-every run lasts 1000 periods at 100 steps per period, one ngspice thread in
-its own folder. The run must meet the settling rule of the plan (envelope
-within 0.05 dB and hv gate average within 5 mV between the last two groups
-of 8 periods), and every figure is read over the last 8 periods. The
+every run lasts 2400 periods at 100 steps per period, one ngspice thread in
+its own folder. The run must meet the settling rule of
+``spokelay/settling.py``: the envelope within 0.05 dB and the hv gate
+average within 5 mV between the last two groups of 8 periods, and no more
+than 0.05 dB and 5 mV still to come for the envelope and both gate
+averages, extrapolated from the last three groups of 100 periods. Every
+figure is read over the last 8 periods. Runs of 1000 periods, as the
+figures of section 5 still are, read the hv gate 40 mV below its level and
+the output power 0.04 dB low at ss_hot with the high MIM extreme (a single
+run of 2500 periods made for this change and not kept as a bench). The
 stand-ins that remain are the strap capacitance and the lumped wiring
 resistance of the arrays, as in the enable bench. The chain holds none.
 
@@ -283,22 +289,25 @@ periods (``spokelay/waveform.py``).
      - the same at PD against the load line of 172 ohm, Z from the current
        into the interstage
    * - Pout, gain, PAE
-     - fundamental into 50 ohm; gain over the power delivered into RFIN;
-       PAE over the whole supply of the bench, generators and chain
-       included
+     - fundamental into 50 ohm; gain over the power delivered into RFIN
+       at the fundamental, 0.5 Re(V I*) of the phasors of v(rfin) and the
+       source current; PAE over the whole supply of the bench, generators
+       and chain included
    * - Stress, preamplifier stress
      - the largest ratio of any terminal pair to its rating, over every MOS
        and over the preamplifier's alone
 
-A run cost about 5 minutes on this machine with six runs side by side on
-its eight cores. The twelve runs of ``make drive``'s first command took
-15 minutes with three more runs beside them. In CI the nine band runs and
-the two disabled runs go side by side, and the whole CI job on a fresh
-clone took 32 minutes, 30.4 of them in the tests, against 23.6 minutes
-before this change. The reflection measure
-was checked against a hand value: a 50 ohm source into 100 ohm in series
-with 1 pF reads the load within 2.4e-5 and its reflection within 2e-5 in
-``tests/test_waveform.py``.
+A period of the bench costs 0.115 s on one core (300 and 100 periods of
+the tt deck, medians of three runs each). The 26 runs of ``make drive``
+took 25 minutes on six cores of this machine, on 2026-12-23 at commit
+b11af99. In CI the nine band runs start from the node levels of
+``benches/precharge.json`` and last 400 periods each (README, section 5).
+The reflection measure was checked against a hand value: a 50 ohm source
+into 100 ohm in series with 1 pF reads the load within 2.4e-5 and its
+reflection within 2e-5 in ``tests/test_waveform.py``. The input power was
+checked against a hand value too: a 50 ohm source into 100 ohm with 4 mA
+at twice the carrier injected at the port reads 0.200 mW at the
+fundamental, where the mean of v x i reads 0.022 mW.
 
 
 3  Tables of the cells
@@ -339,7 +348,12 @@ at the three corners and both MIM extremes.
 =========================
 
 The runs of ``make drive`` (first command, ``build/drive/corners.json``)
-at 2.45 GHz are listed below.
+at 2.45 GHz, made on 2026-12-23 at commit b11af99, are listed below. The
+table was written by ``benches/drive/note_tables.py corners``. The gain is
+read with the input power at the fundamental. Against the earlier runs of
+1000 periods, which took the mean of v x i at RFIN, the input power reads
+0.04 dB to 0.11 dB higher, the output power 0.00 dB to 0.04 dB higher and
+the gain 0.00 dB to 0.11 dB lower.
 
 .. list-table::
    :header-rows: 1
@@ -360,169 +374,173 @@ at 2.45 GHz are listed below.
      - low
      - -5
      - 0.723
-     - 1.280
+     - 1.281
      - -28.7
-     - 6.24
-     - 14.79
-     - 19.92
-     - 34.8
-     - 0.928 (xgen.xm4.db)
-     - 0.905 (xpre.xm2.gs)
+     - 6.23
+     - 14.81
+     - 19.84
+     - 34.9
+     - 0.932 (xcas.gs)
+     - 0.904 (xpre.xm2.gs)
    * - tt
      - low
      - -4
-     - 0.730
-     - 1.286
+     - 0.731
+     - 1.287
      - -28.7
      - 6.40
-     - 14.84
-     - 18.97
-     - 34.8
-     - 0.934 (xcas.gs)
+     - 14.85
+     - 18.89
+     - 34.9
+     - 0.941 (xcas.gs)
      - 0.906 (xpre.xm2.gs)
    * - tt
      - high
      - -5
      - 0.758
-     - 1.381
-     - -19.6
+     - 1.384
+     - -19.5
      - 7.14
-     - 14.91
-     - 20.05
-     - 34.2
-     - 0.939 (xcas.gs)
-     - 0.870 (xpre.xm2.gs)
+     - 14.93
+     - 20.02
+     - 34.3
+     - 0.946 (xcas.gs)
+     - 0.871 (xpre.xm2.gs)
    * - tt
      - high
      - -4
-     - 0.770
-     - 1.391
-     - -19.7
-     - 7.27
-     - 14.97
-     - 19.10
-     - 34.2
-     - 0.951 (xcas.gs)
-     - 0.875 (xpre.xm2.gs)
+     - 0.769
+     - 1.394
+     - -19.6
+     - 7.28
+     - 14.99
+     - 19.07
+     - 34.3
+     - 0.957 (xcas.gs)
+     - 0.876 (xpre.xm2.gs)
    * - ss_hot
      - low
      - -5
      - 0.690
-     - 1.242
+     - 1.244
      - -29.1
-     - 6.15
-     - 13.67
-     - 18.80
-     - 30.3
-     - 0.912 (xgen.xm4.db)
+     - 6.14
+     - 13.69
+     - 18.74
+     - 30.4
+     - 0.916 (xcas.gs)
      - 0.881 (xpre.xm2.gs)
    * - ss_hot
      - low
      - -4
      - 0.700
-     - 1.251
+     - 1.252
      - -29.5
-     - 6.31
-     - 13.72
-     - 17.86
-     - 30.2
-     - 0.916 (xcas.gs)
+     - 6.30
+     - 13.74
+     - 17.81
+     - 30.3
+     - 0.928 (xcas.gs)
      - 0.884 (xpre.xm2.gs)
    * - ss_hot
      - high
      - -5
      - 0.706
-     - 1.303
+     - 1.309
      - -19.3
      - 6.86
-     - 13.73
+     - 13.77
      - 18.85
-     - 29.3
-     - 0.906 (xcas.gs)
-     - 0.848 (xpre.xm2.gs)
+     - 29.4
+     - 0.921 (xcas.gs)
+     - 0.847 (xpre.xm2.gs)
    * - ss_hot
      - high
      - -4
      - 0.721
-     - 1.317
-     - -19.7
+     - 1.323
+     - -19.6
      - 7.02
-     - 13.81
+     - 13.85
      - 17.92
-     - 29.3
-     - 0.922 (xcas.gs)
+     - 29.4
+     - 0.936 (xcas.gs)
      - 0.854 (xpre.xm2.gs)
    * - ff_cold
      - low
      - -5
      - 0.739
-     - 1.299
+     - 1.300
      - -27.2
      - 6.39
      - 15.75
-     - 20.88
+     - 20.77
      - 39.3
-     - 0.950 (xgen.xm4.db)
-     - 0.931 (xpre.xm2.gs)
+     - 0.949 (xgen.xm4.db)
+     - 0.930 (xpre.xm2.gs)
    * - ff_cold
      - low
      - -4
-     - 0.745
-     - 1.303
+     - 0.746
+     - 1.304
      - -27.2
      - 6.56
-     - 15.78
-     - 19.91
+     - 15.79
+     - 19.81
      - 39.3
-     - 0.950 (xgen.xm4.db)
-     - 0.932 (xpre.xm2.gs)
+     - 0.949 (xgen.xm4.db)
+     - 0.931 (xpre.xm2.gs)
    * - ff_cold
      - high
      - -5
      - 0.793
-     - 1.438
+     - 1.439
      - -19.2
      - 7.41
-     - 15.89
-     - 21.05
-     - 39.0
-     - 0.939 (xcas.gs)
+     - 15.90
+     - 21.01
+     - 39.1
+     - 0.941 (xcas.gs)
      - 0.900 (xpre.xm2.gs)
    * - ff_cold
      - high
      - -4
      - 0.802
-     - 1.446
+     - 1.448
      - -19.2
-     - 7.50
-     - 15.93
-     - 20.09
+     - 7.51
+     - 15.94
+     - 20.04
      - 39.0
-     - 0.948 (xcas.gs)
+     - 0.951 (xcas.gs)
      - 0.905 (xpre.xm2.gs)
 
-Every row of section 3 that applies at 2.45 GHz holds. The gate amplitude at -5 dBm lies at
-0.690 V to 0.793 V, and one dB more drive raises it by 0.8 % to 2.1 %. The
-drain of the preamplifier swings 1.00 V to 1.17 V with its peak at 2.05 V
-to 2.27 V, and the preamplifier's gate swings 0.41 V to 0.44 V at -5 dBm. The gate's
-second harmonic is -27 dBc to -29 dBc with the low MIM extreme and
--19 dBc with the high one, where the trap's MIM puts it 5 % below twice
-the carrier. The worst pairs of the stage are the hv cascode's gate to
-source and the lv gate pull-down M4 of the generators (drain to body,
-0.950 at ff_cold with the low MIM extreme). The preamplifier's worst pair
-is its cascode's gate to source, 0.931 at most. At ss_hot the stage gives
-13.67 dBm, 18.80 dB and 30.3 % with the low MIM extreme and 13.73 dBm,
-18.85 dB and 29.3 % with the high one, which meets point D's acceptance
-(13.5 dBm, 18.5 dB, 27 %). The stage's own second harmonic at the output
-is -22 dBc to -45 dBc, which misses the -30 dBc stretch row with the low
-MIM extreme at every corner.
+Every row of section 3 that applies at 2.45 GHz holds. The gate
+amplitude at -5 dBm lies at 0.690 V to 0.793 V, and one dB more drive
+raises it by 0.9 % to 2.2 %. The drain of the preamplifier swings 1.00 V
+to 1.17 V with its peak at 2.05 V to 2.27 V, and the preamplifier's gate
+swings 0.41 V to 0.44 V at -5 dBm. The gate's second harmonic is -27 dBc
+to -30 dBc with the low MIM extreme and -19 dBc to -20 dBc with the high
+one, where the trap's MIM puts it 5 % below twice the carrier. The worst
+pairs of the stage are the hv cascode's gate to source and the lv gate
+pull-down M4 of the generators (drain to body, 0.949 at ff_cold with the
+low MIM extreme at -5 dBm, 0.957 on the hv cascode at tt with the high
+one at -4 dBm). The preamplifier's worst pair is its cascode's gate to
+source, 0.931 at most. At ss_hot the stage gives 13.69 dBm, 18.74 dB and
+30.4 % with the low MIM extreme and 13.77 dBm, 18.85 dB and 29.4 % with
+the high one, which meets point D's acceptance (13.5 dBm, 18.5 dB, 27 %).
+The stage's own second harmonic at the output is -22 dBc to -45 dBc,
+which misses the -30 dBc stretch row with the low MIM extreme at every
+corner.
 
 
 5  Band and reflection
 ======================
 
 The runs of ``make reflection`` (``build/drive/reflection.json``) at the
-three band frequencies with the -5 dBm drive are listed below. The drain
+three band frequencies with the -5 dBm drive are listed below. They were
+made before the settling rule took its extrapolation, with runs of 1000
+periods, and were not made again. The drain
 load is the large-signal impedance that the interstage presents at PD.
 
 .. list-table::
@@ -708,7 +726,8 @@ at the fast-hot crossing.
 AR6 of the design review asks for the drive 15 % either way at ff_cold.
 The runs of ``make drive`` (second command, ``build/drive/sweep.json``) at
 -6.41 dBm and -3.79 dBm, the source amplitude 0.85 and 1.15 times that of
--5 dBm, are listed below.
+-5 dBm, made with the runs of section 4, are listed below (written by
+``benches/drive/note_tables.py drives``).
 
 .. list-table::
    :header-rows: 1
@@ -720,19 +739,21 @@ The runs of ``make drive`` (second command, ``build/drive/sweep.json``) at
      - Gate peak (V)
      - Preamp (mW)
      - Pout (dBm)
+     - Gain (dB)
      - PAE (%)
      - Stress
      - Preamplifier stress
    * - ff_cold
      - low
      - -6.41
-     - 0.728
-     - 1.292
+     - 0.729
+     - 1.293
      - 6.17
-     - 15.69
-     - 39.3
-     - 0.949 (xgen.xm4.db)
-     - 0.929
+     - 15.70
+     - 22.13
+     - 39.4
+     - 0.948 (xgen.xm4.db)
+     - 0.928 (xpre.xm2.gs)
    * - ff_cold
      - low
      - -3.79
@@ -740,32 +761,35 @@ The runs of ``make drive`` (second command, ``build/drive/sweep.json``) at
      - 1.304
      - 6.60
      - 15.79
-     - 39.2
+     - 19.61
+     - 39.3
      - 0.950 (xgen.xm4.db)
-     - 0.932
+     - 0.931 (xpre.xm2.gs)
    * - ff_cold
      - high
      - -6.41
      - 0.775
-     - 1.421
-     - 7.28
-     - 15.81
-     - 38.9
+     - 1.422
+     - 7.29
+     - 15.82
+     - 22.36
+     - 39.0
      - 0.928 (xgen.xm8.db)
-     - 0.891
+     - 0.891 (xpre.xm2.gs)
    * - ff_cold
      - high
      - -3.79
-     - 0.804
-     - 1.448
-     - 7.52
-     - 15.94
+     - 0.803
+     - 1.449
+     - 7.53
+     - 15.95
+     - 19.84
      - 39.0
-     - 0.950 (xcas.gs)
-     - 0.905
+     - 0.953 (xcas.gs)
+     - 0.905 (xpre.xm2.gs)
 
-The gate amplitude moves by 0.019 V to 0.029 V over the 2.6 dB between the
-two levels, and the stress stays at 0.950 or below. The amplitude is set
+The gate amplitude moves by 0.018 V to 0.028 V over the 2.6 dB between the
+two levels, and the stress stays at 0.953 or below. The amplitude is set
 by the compression of section 1.4, not by the drive.
 
 The crossings of the specification, with the low MIM extreme at -5 dBm
@@ -781,6 +805,7 @@ The crossings of the specification, with the low MIM extreme at -5 dBm
      - Gate peak (V)
      - Preamp (mW)
      - Pout (dBm)
+     - Gain (dB)
      - PAE (%)
      - Stress
      - Preamplifier stress
@@ -788,52 +813,57 @@ The crossings of the specification, with the low MIM extreme at -5 dBm
      - low
      - -5.00
      - 0.755
-     - 1.303
-     - 5.70
-     - 14.63
-     - 37.1
+     - 1.305
+     - 5.69
+     - 14.65
+     - 19.69
+     - 37.2
      - 0.935 (xgen.xm8.db)
-     - 0.913
+     - 0.913 (xpre.xm2.gd)
    * - slow_cold
      - low
      - -4.00
      - 0.762
-     - 1.308
+     - 1.310
      - 5.85
-     - 14.68
+     - 14.70
+     - 18.76
      - 37.1
-     - 0.935 (xgen.xm8.db)
-     - 0.915
+     - 0.936 (xgen.xm8.db)
+     - 0.915 (xpre.xm2.gd)
    * - fast_hot_low
      - low
      - -5.00
      - 0.657
      - 1.191
      - 6.17
-     - 14.34
+     - 14.35
+     - 19.40
      - 32.0
      - 0.933 (xgen.xm4.db)
-     - 0.897
+     - 0.897 (xpre.xm2.gs)
    * - fast_hot_low
      - low
      - -4.00
-     - 0.665
-     - 1.197
+     - 0.666
+     - 1.198
      - 6.31
-     - 14.38
-     - 31.9
+     - 14.39
+     - 18.44
+     - 32.0
      - 0.934 (xgen.xm4.db)
-     - 0.899
+     - 0.899 (xpre.xm2.gs)
    * - fast_cold_high
      - low
      - -5.00
      - 0.780
-     - 1.372
-     - 6.97
+     - 1.373
+     - 6.96
      - 16.38
+     - 21.40
      - 40.4
-     - 1.004 (xmc.ds)
-     - 0.936
+     - 1.005 (xmc.ds)
+     - 0.935 (xpre.xm2.gd)
    * - fast_cold_high
      - low
      - -4.00
@@ -841,52 +871,57 @@ The crossings of the specification, with the low MIM extreme at -5 dBm
      - 1.376
      - 7.14
      - 16.41
+     - 20.43
      - 40.3
      - 1.012 (xmc.ds)
-     - 0.936
+     - 0.935 (xpre.xm2.gd)
    * - slow_best_pass
      - low
      - -5.00
      - 0.773
      - 1.320
-     - 5.66
-     - 14.78
+     - 5.65
+     - 14.79
+     - 19.85
      - 37.5
-     - 0.955 (xcas.gs)
-     - 0.920
+     - 0.963 (xcas.gs)
+     - 0.919 (xpre.xm2.ds)
    * - slow_best_pass
      - low
      - -4.00
      - 0.780
      - 1.326
      - 5.78
-     - 14.83
+     - 14.84
+     - 18.91
      - 37.5
-     - 0.964 (xcas.gs)
-     - 0.923
+     - 0.971 (xcas.gs)
+     - 0.922 (xpre.xm2.ds)
    * - fast_worst_pass
      - low
      - -5.00
-     - 0.668
-     - 1.236
-     - 6.93
-     - 14.73
+     - 0.669
+     - 1.238
+     - 6.92
+     - 14.75
+     - 19.77
      - 31.9
-     - 0.940 (xgen.xm4.db)
-     - 0.906
+     - 0.939 (xgen.xm4.db)
+     - 0.904 (xpre.xm2.gs)
    * - fast_worst_pass
      - low
      - -4.00
      - 0.677
-     - 1.243
-     - 7.11
-     - 14.77
-     - 31.8
-     - 0.940 (xgen.xm4.db)
-     - 0.907
+     - 1.244
+     - 7.10
+     - 14.78
+     - 18.81
+     - 31.9
+     - 0.939 (xgen.xm4.db)
+     - 0.907 (xpre.xm2.gs)
 
 At the fast-cold 1.26 V crossing the lv cascode's drain to source reads
-1.004, and 1.012 with one dB more drive, so the stress row of the
+1.005, and 1.012 with one dB more drive, so the stress row of the
 specification fails there (pending row ``study:fast_cold_high_drive``).
 The gate amplitude there, 0.780 V, is close to the 0.775 V of the enable
 bench's sine drive, but the stage gives 16.38 dBm against 15.95 dBm with
@@ -966,7 +1001,7 @@ The drawn chain at -5 dBm against that model is listed below.
      - 0.723
      - 0.718
      - +0.005
-     - 6.24
+     - 6.23
      - 5.68
      - +10
      - no
@@ -977,14 +1012,14 @@ The drawn chain at -5 dBm against that model is listed below.
      - +0.040
      - 7.14
      - 5.27
-     - +35
+     - +36
      - yes
    * - ss_hot
      - low
      - 0.690
      - 0.682
-     - +0.008
-     - 6.15
+     - +0.009
+     - 6.14
      - 5.91
      - +4
      - no
@@ -1022,8 +1057,8 @@ most. The preamplifier's power exceeds the model by 4 % to 52 %, past
 3.1 mW against the model's 1.5 mW to 1.8 mW (section 1.3), and the drain
 swings 1.00 V to 1.15 V against the model's 0.9 V. Point D was therefore run again with the drawn chain in
 place of the model, and those runs are the figures of section 4. They meet
-point D's acceptance at ss_hot: 13.67 dBm and 18.80 dB with the low MIM
-extreme, 29.3 % PAE with the high one, and a stress of 0.950 at most at
+point D's acceptance at ss_hot: 13.69 dBm and 18.74 dB with the low MIM
+extreme, 29.4 % PAE with the high one, and a stress of 0.949 at most at
 the corners. The PAE of section 4 counts the gate generators' own supply
 in place of the model's 1 mW.
 
@@ -1047,7 +1082,7 @@ The design review rows that this step covers are listed below.
      - The switch gate peaked at 1.5 V and a fixed-bias preamplifier gave
        1.3 to 1.7 times the amplitude at ff_cold.
      - The compression of section 1.4 and the drive sweep of section 6. The
-       fast-cold 1.26 V crossing reads 1.004, so the row stays open.
+       fast-cold 1.26 V crossing reads 1.005, so the row stays open.
    * - SR2
      - The disabled current must hold with the -5 dBm drive present.
      - The cascode gate on GM and the runs of section 7.
@@ -1075,7 +1110,7 @@ The items below stay open in ``signoff/pending``.
      - The interstage reflection misses -10 dB at the band edges and at two
        crossings (sections 5 and 6).
    * - ``study:fast_cold_high_drive``, ``review:AR6``
-     - The stage reads 1.004 at the fast-cold 1.26 V crossing (section 6).
+     - The stage reads 1.005 at the fast-cold 1.26 V crossing (section 6).
 
 The runs of this report were made on 2026-12-23 with the schematics of this
 change. The drive and reflection runs outside CI took about 5 minutes each.

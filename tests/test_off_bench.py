@@ -75,10 +75,11 @@ def test_lv_gate_released_after_the_drive(runs):
     assert early["lv_release_ns"] < clean["lv_release_ns"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the lv gate released at once, "
-                   "ff_cold with the low MIM extreme reads 0.946 after EN falls, as against "
-                   "0.947 with the release after the drive; the drive decays with the 40 ns "
-                   "filter as fast as the lv gate falls, so the stress row does not catch it")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the lv gate released 46 ns after "
+                   "EN falls in place of 86 ns, ff_cold with the low MIM extreme reads 0.9456 "
+                   "after EN falls, the same as with the release after the drive; the drive "
+                   "decays with the 40 ns filter as fast as the lv gate falls, so the stress "
+                   "row does not catch it")
 def test_early_release_fails_the_burst_end_stress(runs):
     (row,) = runs["early"]
     assert row["stress_ratio"] > enable_bench.STRESS_LIMIT
