@@ -65,6 +65,17 @@ def corner_values(corner):
     raise StageError(f"no corner or crossing named {corner}")
 
 
+def libraries(corner, mim_extreme, bipolar=True):
+    """The kit's corner libraries of a deck, the HBT's where bipolar."""
+    values = corner_values(corner)
+    lines = [f".lib cornerMOSlv.lib {values['mos']}", f".lib cornerMOShv.lib {values['mos']}",
+             f".lib cornerDIO.lib {values['dio']}", f".lib cornerRES.lib {values['res']}",
+             f".lib cornerCAP.lib {CAP_LIBRARY[mim_extreme]}"]
+    if bipolar:
+        lines.append(f".lib cornerHBT.lib {HBT_CORNER[values['mos']]}")
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
@@ -269,12 +280,7 @@ def stack(values, capacitors="kit", ammeters=False, nominal=None):
 
 BENCH = """\
 * classe_pa {title}, {corner}, {mim}
-.lib cornerMOSlv.lib {mos}
-.lib cornerMOShv.lib {mos}
-.lib cornerDIO.lib {dio}
-.lib cornerRES.lib {res}
-.lib cornerCAP.lib {cap}
-.lib cornerHBT.lib {hbt}
+{libraries}
 .include {models}
 .include {generators}
 .temp {temp}
@@ -385,9 +391,8 @@ def bench(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=
         lines = ".ic " + "\n+ ".join(f"{node}={level:.6f}" for node, level in initial.items())
         lines += "\n"
     return BENCH.format(
-        title=title, corner=corner, mim=mim_extreme, mos=corner_set["mos"],
-        dio=corner_set["dio"], res=corner_set["res"], cap=CAP_LIBRARY[mim_extreme],
-        temp=corner_set["temp"], hbt=HBT_CORNER[corner_set["mos"]], models=MODELS,
+        title=title, corner=corner, mim=mim_extreme,
+        libraries=libraries(corner, mim_extreme), temp=corner_set["temp"], models=MODELS,
         generators=generators, vdd=corner_set["vdd"], en_wave=en_wave, drive_wave=drive_wave,
         drive=drive, stack=stack(values, "kit", nominal=nominal), initial=lines, step=step,
         stop=stop, vectors=" ".join(names or vectors(generators)))

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from spokelay import inductor, pool, spice, stage, stress, waveform
-from spokelay.stage import (CAP_LIBRARY, CORNERS, CROSSINGS, FREQUENCY, LOAD, MIM_EXTREMES,
+from spokelay.stage import (CORNERS, CROSSINGS, FREQUENCY, LOAD, MIM_EXTREMES,
                             MODELS, OVERDRIVE, PERIOD, STRAP_AF_PER_UM, StageError,
                             corner_values, read_point, spiral_geometry, write_point)
 
@@ -338,11 +338,7 @@ def preamp_mw(drive_mw, vdd):
 
 FULL_DECK = """\
 * classe_pa output stage, full bench, {corner}, MIM x{mim}
-.lib cornerMOSlv.lib {mos}
-.lib cornerMOShv.lib {mos}
-.lib cornerDIO.lib {dio}
-.lib cornerRES.lib {res}
-.lib cornerCAP.lib {cap}
+{libraries}
 .include {models}
 .temp {temp}
 
@@ -390,8 +386,7 @@ def full_deck(point, corner, mim, periods, kept):
     return FULL_DECK.format(corner=corner, mim=MIM_EXTREMES[mim], frequency=FREQUENCY,
                             step=step, stop=periods * PERIOD,
                             start=(periods - kept) * PERIOD, models=MODELS,
-                            mos=corner_set["mos"], dio=corner_set["dio"],
-                            res=corner_set["res"], cap=CAP_LIBRARY[mim],
+                            libraries=stage.libraries(corner, mim, bipolar=False),
                             temp=corner_set["temp"], vectors=" ".join(FULL_VECTORS), **values)
 
 
