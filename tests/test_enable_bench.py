@@ -9,7 +9,7 @@ import pytest
 
 import enable_bench
 import stage_runs
-from spokelay import settling, stage
+from spokelay import envelope, settling, stage
 
 CI_RUNS = [("tt", "mim_low"), ("ss_hot", "mim_high"), ("ff_cold", "mim_low"),
            ("ff_cold", "mim_high")]
@@ -138,3 +138,20 @@ def test_tenfold_filter_fails_the_settle_row(runs):
     assert clean["settle_ns"] <= enable_bench.SETTLE_LIMIT_NS
     assert fault["entered"]
     assert fault["settle_ns"] > enable_bench.SETTLE_LIMIT_NS
+
+
+def test_judged_step_against_its_reference():
+    step = {"ends": [10e-9, 20e-9, 30e-9], "amplitudes": [0.5, 1.4, 1.5],
+            "stress_ratio": 0.9, "stress_worst": "xcas.gs"}
+    # the period ending 10 ns after t = 0 is the last outside 1 dB, 5 ns after EN
+    row = enable_bench.judged(step, {"amplitude_v": 1.5}, "tt", "mim_low")
+    assert row["entered"] and row["settle_ns"] == pytest.approx(5.0)
+    with pytest.raises(envelope.EnvelopeError):
+        enable_bench.judged(step, {"amplitude_v": 0.0}, "tt", "mim_low")
+
+
+@pytest.mark.parametrize("at", ["ss_hot", "ss_hot,mim_high,extra"])
+def test_garbled_fault_place_is_refused(root, tmp_path, at):
+    with pytest.raises(SystemExit):
+        enable_bench.main([str(tmp_path / "rows.json"), "--faulted", "none.spice",
+                           "--faulted-at", at])

@@ -303,7 +303,10 @@ def step_rows(point, args):
             row = {"corner": corner, "mim": mim_extreme,
                    "error": step.get("error") or f"reference: {reference_row['error']}"}
         else:
-            row = judged(step, reference_row, corner, mim_extreme)
+            try:
+                row = judged(step, reference_row, corner, mim_extreme)
+            except ERRORS as error:
+                row = {"corner": corner, "mim": mim_extreme, "error": str(error)}
         rows.append(row | {"faulted": faulted})
     return rows
 
@@ -384,6 +387,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.faulted and not args.faulted_at:
         parser.error("--faulted needs at least one --faulted-at CORNER,MIM")
+    if any(len(at.split(",")) != 2 for at in args.faulted_at):
+        parser.error("--faulted-at takes CORNER,MIM")
     try:
         point = stage.read_point(args.point)
     except stage.StageError as error:
