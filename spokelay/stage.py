@@ -301,6 +301,11 @@ xgen  vdd en g gc gm ebias 0 gate_generators
 {initial}.options reltol=1e-3 method=gear
 .tran {step} {stop} 0 {step}
 
+{control}
+"""
+
+# waveforms of the saved vectors, headed, time first
+CONTROL = """\
 .control
 set wr_vecnames
 set wr_singlescale
@@ -308,8 +313,7 @@ option numdgt=12
 run
 wrdata waves.txt {vectors}
 .endc
-.end
-"""
+.end"""
 
 STAND_IN = """\
 * switch drive, stand-in for the preamplifier; drv applies or removes the RF
@@ -395,7 +399,7 @@ def bench(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=
         libraries=libraries(corner, mim_extreme), temp=corner_set["temp"], models=MODELS,
         generators=generators, vdd=corner_set["vdd"], en_wave=en_wave, drive_wave=drive_wave,
         drive=drive, stack=stack(values, "kit", nominal=nominal), initial=lines, step=step,
-        stop=stop, vectors=" ".join(names or vectors(generators)))
+        stop=stop, control=CONTROL.format(vectors=" ".join(names or vectors(generators))))
 
 
 def simulate(text, workdir, deck_name="bench.sp"):

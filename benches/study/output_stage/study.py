@@ -8,14 +8,13 @@ import json
 import math
 import multiprocessing
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from spokelay import inductor, pool, spice, stage, stress, waveform
+from spokelay import inductor, pool, stage, stress, waveform
 from spokelay.stage import (CORNERS, CROSSINGS, FREQUENCY, LOAD, MIM_EXTREMES,
                             MODELS, OVERDRIVE, PERIOD, STRAP_AF_PER_UM, StageError,
                             corner_values, read_point, spiral_geometry, write_point)
@@ -71,17 +70,6 @@ def spiral_resistance(inductance, corner, track="signal"):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-
-def simulate(workdir):
-    """stage.sp in workdir, which must leave its waveform file."""
-    try:
-        spice.run("stage.sp", workdir)
-    except spice.SpiceError as error:
-        raise StageError(str(error)) from None
-    if not (Path(workdir) / "waves.txt").is_file():
-        raise StageError(f"ngspice wrote no waves.txt in {workdir}")
-
-
 
 DECK = """\
 * classe_pa output stage study, {corner}, MIM x{mim}
@@ -225,14 +213,9 @@ GROUP = 8          # periods of each drift group
 def run(point, corner, mim, workdir, periods):
     """Figures of one point at one corner and MIM extreme."""
     workdir = Path(workdir)
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
     full = point.get("bench") == "full"
     text = (full_deck if full else deck)(point, corner, mim, periods, 2 * GROUP)
-    (workdir / "stage.sp").write_text(text)
-    simulate(workdir)
-    waves = waveform.read_wrdata(workdir / "waves.txt")
+    waves = stage.simulate(text, workdir, "stage.sp")
 
     # power figures over the last periods
     fft = waveform.figures(waves, FREQUENCY, MEASURED, LOAD, "v(out)", ("v(g)", "i(vg)"),
@@ -359,14 +342,7 @@ cbm   gm  0  {c_bm}
 .options reltol=1e-3 method=gear
 .tran {step} {stop} {start} {step}
 
-.control
-set wr_vecnames
-set wr_singlescale
-option numdgt=12
-run
-wrdata waves.txt {vectors}
-.endc
-.end
+{control}
 """
 
 FULL_VECTORS = ["v(d)", "v(dcas)", "v(dx)", "v(mid)", "v(mid2)", "v(dsw)", "v(dmc)", "v(ssw)",
@@ -387,7 +363,8 @@ def full_deck(point, corner, mim, periods, kept):
                             step=step, stop=periods * PERIOD,
                             start=(periods - kept) * PERIOD, models=MODELS,
                             libraries=stage.libraries(corner, mim, bipolar=False),
-                            temp=corner_set["temp"], vectors=" ".join(FULL_VECTORS), **values)
+                            control=stage.CONTROL.format(vectors=" ".join(FULL_VECTORS)),
+                            temp=corner_set["temp"], **values)
 
 
 def resonator_loss_mw(gate_rms, gate_cap, corner, mim):
@@ -688,18 +665,13 @@ def ideal_run(point, corner, mim, workdir, periods):
     if point.get("stack", "two") != "two":
         raise StageError("the ideal switch replaces a two-device stack only")
     workdir = Path(workdir)
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
     text = deck(point, corner, mim, periods, 2 * GROUP)
     lines = [line for line in text.splitlines() if not line.startswith(("xsw ", "xcas "))]
     if len(lines) != len(text.splitlines()) - 2:
         raise StageError("the deck does not hold exactly one switch and one cascode")
     marker = lines.index("vid   d   dcas 0")
     lines[marker + 1:marker + 1] = IDEAL_SWITCH.format(threshold=point["vg_bias"]).splitlines()
-    (workdir / "stage.sp").write_text("\n".join(lines) + "\n")
-    simulate(workdir)
-    waves = waveform.read_wrdata(workdir / "waves.txt")
+    waves = stage.simulate("\n".join(lines) + "\n", workdir, "stage.sp")
     start, _ = waveform.last_periods(waves, FREQUENCY, MEASURED)
     output = waveform.resample(waves, "v(out)", start, MEASURED, FREQUENCY)
     first, _ = waveform.amplitudes(output, MEASURED)
