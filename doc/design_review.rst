@@ -747,8 +747,8 @@ below with its failing case and the test or run that covers it.
      - Not yet covered. The generator repair and step 5d.
      - Open.
    * - RV7
-     - CI rose to 42.7 minutes on 8 cores and 46.2 minutes on 2 cores with
-       schematic benches alone, over the plan's 40 minutes before a single
+     - CI on a fresh clone of a16af1c took 42.7 minutes on 8 cores and
+       46.2 minutes on 2 cores with schematic benches alone, over the plan's 40 minutes before a single
        stage bench. Pools took fixed counts of 4 to 9 workers.
      - serious
      - A budget for each part of CI, printed by ``.ci/run`` and recorded in
