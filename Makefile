@@ -36,7 +36,7 @@ EXTRACTED  := build/extracted_own/spiral_feed.spice build/extracted_own/iso_ring
 
 .PHONY: all build layout netlist moscopy sizing model extract signoff test check-straps check-rings \
         check-wells cost wiring enable enable-fault levels lv-gate off burst late drive reflection \
-        precharge schematics clean
+        mismatch spurs precharge schematics clean
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -278,6 +278,18 @@ drive: $(CHAIN) $(VENV)/installed
 # the three band frequencies at every corner and MIM extreme; CI runs mim_low
 reflection: $(CHAIN) $(VENV)/installed
 	$(PYTHON) $(DRIVE) build/drive/reflection.json --reflection --workdir build/drive/reflection
+
+# twenty mismatch samples of every kit mismatch library at ff_cold and ss_hot,
+# each a cold EN step with the drawn chain
+mismatch: $(CHAIN) $(VENV)/installed
+	$(PYTHON) $(DRIVE) build/drive/mismatch.json --seeds 1-20 --corners ff_cold,ss_hot \
+	    --mims mim_low --workdir build/drive/mismatch
+
+# the output's largest spur at each corner and band frequency, and the output's
+# sensitivity to a known 70 uA ripple on the lv gate at the pump's clock
+spurs: $(CHAIN) $(VENV)/installed
+	$(PYTHON) $(DRIVE) build/drive/spurs.json --reflection --precharged --mims mim_low \
+	    --inject 70 --workdir build/drive/spurs
 
 # ------------------------------------------------------------------------------
 # Precharged starts of the CI runs (outside CI)

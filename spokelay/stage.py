@@ -65,14 +65,18 @@ def corner_values(corner):
     raise StageError(f"no corner or crossing named {corner}")
 
 
-def libraries(corner, mim_extreme, bipolar=True):
-    """The kit's corner libraries of a deck, the HBT's where bipolar."""
+def libraries(corner, mim_extreme, bipolar=True, mismatch=False):
+    """The kit's corner libraries of a deck, the HBT's where bipolar. mismatch
+    takes the kit's mismatch section of each library that has one; the
+    Schottky diode's has none."""
     values = corner_values(corner)
-    lines = [f".lib cornerMOSlv.lib {values['mos']}", f".lib cornerMOShv.lib {values['mos']}",
-             f".lib cornerDIO.lib {values['dio']}", f".lib cornerRES.lib {values['res']}",
-             f".lib cornerCAP.lib {CAP_LIBRARY[mim_extreme]}"]
+    tail = "_mismatch" if mismatch else ""
+    lines = [f".lib cornerMOSlv.lib {values['mos']}{tail}",
+             f".lib cornerMOShv.lib {values['mos']}{tail}",
+             f".lib cornerDIO.lib {values['dio']}", f".lib cornerRES.lib {values['res']}{tail}",
+             f".lib cornerCAP.lib {CAP_LIBRARY[mim_extreme]}{tail}"]
     if bipolar:
-        lines.append(f".lib cornerHBT.lib {HBT_CORNER[values['mos']]}")
+        lines.append(f".lib cornerHBT.lib {HBT_CORNER[values['mos']]}{tail}")
     return "\n".join(lines)
 
 
@@ -109,6 +113,22 @@ LV_WINDOW = (1.23, 1.45)
 def in_window(level, window):
     low, high = window
     return low <= level <= high
+
+
+STRESS_LIMIT = 1.0    # largest ratio of any terminal pair to its rating
+
+
+def sample_misses(row):
+    """What a mismatch sample misses: either gate outside its window, or the
+    start-up stress past the ratings."""
+    found = []
+    if not in_window(row["gm_v"], LV_WINDOW):
+        found.append(f"lv gate {row['gm_v']:.3f} V")
+    if not in_window(row["gc_v"], HV_WINDOW):
+        found.append(f"hv gate {row['gc_v']:.3f} V")
+    if row["startup_stress"] > STRESS_LIMIT:
+        found.append(f"start-up stress {row['startup_stress']:.3f}")
+    return found
 
 
 # gate swing of the compressed preamplifier at each corner against nominal
@@ -298,7 +318,7 @@ xgen  vdd en g gc gm ebias 0 gate_generators
 * With EN low the stack nodes float, and the operating point has a second,
 * unphysical solution near -0.55 V with the switch conducting in reverse.
 .nodeset v(mid)=0.3 v(mid2)=0.6 v(dmc)=0.6 v(dsw)=0.3
-{initial}.options reltol=1e-3 method=gear
+{initial}{seed}.options reltol=1e-3 method=gear
 .tran {step} {stop} 0 {step}
 
 {control}
@@ -370,13 +390,16 @@ def vectors(generators, base=VECTORS, cells=()):
 
 def bench(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=None,
           en_wave=None, drive_wave="0 1", forced=False, drive=None, names=None, step=None,
-          title="enable bench", initial=None):
+          title="enable bench", initial=None, seed=None):
     """The stage with its generators; edge 0 holds EN high from the start.
     supply replaces the corner's VDD. en_wave and drive_wave are pwl pairs in
     place of the EN step and of a drive always present. forced drives the
     switch whatever the enable-path filter says, as a preamplifier that kept
     driving would. drive and names replace the stand-in drive and the saved
-    vectors, and initial maps nodes to the levels of a precharged start."""
+    vectors, and initial maps nodes to the levels of a precharged start. seed
+    draws the kit's mismatch with that seed."""
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 0):
+        raise StageError(f"seed {seed!r} must be a whole number of at least 0")
     values = network(point, corner, mim_extreme)
     corner_set = dict(corner_values(corner))
     if supply is not None:
@@ -396,7 +419,9 @@ def bench(point, corner, mim_extreme, stop, edge, generators=GENERATORS, supply=
         lines += "\n"
     return BENCH.format(
         title=title, corner=corner, mim=mim_extreme,
-        libraries=libraries(corner, mim_extreme), temp=corner_set["temp"], models=MODELS,
+        libraries=libraries(corner, mim_extreme, mismatch=seed is not None),
+        seed="" if seed is None else f".options seed={seed}\n",
+        temp=corner_set["temp"], models=MODELS,
         generators=generators, vdd=corner_set["vdd"], en_wave=en_wave, drive_wave=drive_wave,
         drive=drive, stack=stack(values, "kit", nominal=nominal), initial=lines, step=step,
         stop=stop, control=CONTROL.format(vectors=" ".join(names or vectors(generators))))

@@ -13,7 +13,7 @@ import pytest
 
 import drive_bench
 import stage_runs
-from spokelay import stage
+from spokelay import spectrum, stage
 
 CI_CORNERS = tuple(stage_runs.DRIVE_CORNERS.split(","))
 CI_MIM = "mim_low"
@@ -82,6 +82,16 @@ def test_preamplifier_within_its_ratings(runs, corner, frequency):
     assert row["stress_ratio"] <= drive_bench.OVERDRIVE_STRESS_LIMIT
 
 
+@pytest.mark.parametrize("corner, frequency", CI_POINTS)
+def test_largest_spur_within_its_limit(runs, corner, frequency):
+    """The output's largest spur from 2.0 to 3.0 GHz, carrier excluded."""
+    row = runs[0][(corner, frequency)]
+    assert "error" not in row, row.get("error")
+    assert row["spur_resolution_mhz"] < 10.0
+    assert row["spur_dbc"] <= spectrum.SPUR_LIMIT_DBC
+    assert f"spur {row['spur_dbc']:.1f} dBc" in runs[2]
+
+
 def test_gate_amplitude_follows_the_band_centre(runs):
     """The gate amplitude at the band edges against the centre, at tt."""
     centre = runs[0][("tt", 2441.0)]["gate_v"]
@@ -134,8 +144,13 @@ def test_sizing_table_without_the_load_line_fails(tmp_path):
 
 def row(**changes):
     base = {"corner": "tt", "drive_dbm": -5.0, "input_db": -15.0, "interstage_db": -15.0,
-            "preamp_stress": 0.9, "stress_ratio": 0.9, "gate_v": 0.72}
+            "preamp_stress": 0.9, "stress_ratio": 0.9, "gate_v": 0.72, "spur_dbc": -60.0,
+            "spur_mhz": 2600.0}
     return base | changes
+
+
+def sample(**changes):
+    return row(seed=4, gm_v=1.34, gc_v=2.85, startup_stress=0.95) | changes
 
 
 @pytest.mark.parametrize("changes, missed", [
@@ -154,6 +169,71 @@ def row(**changes):
 ])
 def test_table_rows_just_inside_and_past(changes, missed):
     assert bool(drive_bench.misses(row(**changes))) is missed
+
+
+@pytest.mark.parametrize("changes, missed", [
+    ({"spur_dbc": -44.9}, True), ({"spur_dbc": -45.1}, False),
+    ({"startup_stress": 1.001}, True), ({"startup_stress": 0.999}, False),
+    ({"gm_v": 1.229}, True), ({"gm_v": 1.231}, False),
+    ({"gm_v": 1.451}, True), ({"gm_v": 1.449}, False),
+    ({"gc_v": 2.699}, True), ({"gc_v": 2.701}, False),
+    ({"gc_v": 3.001}, True), ({"gc_v": 2.999}, False),
+])
+def test_mismatch_sample_just_inside_and_past(changes, missed):
+    assert bool(drive_bench.misses(sample(**changes))) is missed
+
+
+def test_levels_judged_only_on_mismatch_samples():
+    assert not drive_bench.misses(row(gm_v=1.0, gc_v=1.0))
+
+
+@pytest.mark.parametrize("text, seeds", [("1-3", [1, 2, 3]), ("7", [7]), ("5-5", [5])])
+def test_seed_range(text, seeds):
+    assert drive_bench.seed_range(text) == seeds
+
+
+@pytest.mark.parametrize("text", ["3-1", "0-4", "a-b", "", "1-2-3", "-2"])
+def test_garbled_seed_range_fails(text):
+    with pytest.raises(drive_bench.BenchError):
+        drive_bench.seed_range(text)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_spread_picks_the_extremes_in_either_order(low_first):
+    low = sample(seed=1, gm_v=1.30, gc_v=2.80, startup_stress=0.91)
+    high = sample(seed=2, gm_v=1.40, gc_v=2.90, startup_stress=0.97)
+    rows = [low, high] if low_first else [high, low]
+    text = drive_bench.spread(rows)
+    assert "lv gate 1.3000 to 1.4000 V" in text
+    assert "hv gate 2.8000 to 2.9000 V" in text
+    assert "start-up stress 0.970 at most" in text
+    assert "0 outside" in text
+
+
+def test_spread_names_failed_seeds_and_counts_misses():
+    rows = [sample(seed=1, gm_v=1.46), {"corner": "tt", "seed": 2, "error": "no waves"},
+            sample(seed=3)]
+    text = drive_bench.spread(rows)
+    assert "failed seeds [2]" in text
+    assert "1 outside" in text
+    assert "2 samples" in text
+
+
+def test_spread_of_failed_samples_only():
+    text = drive_bench.spread([{"corner": "ff_cold", "seed": 1, "error": "crash"}])
+    assert text == "ff_cold: every sample failed"
+
+
+def test_mismatch_sample_never_precharged(tmp_path):
+    with pytest.raises(drive_bench.BenchError, match="cold"):
+        drive_bench.run(stage.read_point(), "tt", "mim_low", stage.FREQUENCY,
+                        drive_bench.DRIVE_DBM, tmp_path, initial={"v(gc)": 2.8}, seed=1)
+
+
+def test_seeds_refuse_the_short_forms(root, tmp_path):
+    code = drive_bench.main([str(tmp_path / "out.json"), "--seeds", "1-2", "--precharged"])
+    assert code == 1
+    assert not (tmp_path / "out.json").exists()
 
 
 @pytest.mark.parametrize("idd_ua, missed", [(10.001, True), (9.999, False)])

@@ -34,7 +34,7 @@ def runs(bench_runs):
     fault, fault_code, fault_log = bench_runs.result("lv_gate_fault")
     assert clean is not None, clean_log
     assert fault is not None, fault_log
-    assert "l=269.192e-6" in bench_runs.netlists["divider"].read_text()
+    assert "l=274.116e-6" in bench_runs.netlists["divider"].read_text()
     rows = {(row["corner"], row["vdd"]): row for row in clean}
     return rows, clean_code, fault[0], fault_code
 
@@ -62,7 +62,8 @@ def test_level_against_the_hand_value(runs):
     row = runs[0][HAND_POINT]
     sizes = {name: size for name, _, _, size in gate_generators.parts(1.0, 1.0)}
     r3, r4, r6, r7, r8, r9 = (sizes[name]["ohm"] for name in ("R3", "R4", "R6", "R7", "R8", "R9"))
-    area = sizes["Q2"]["w"] * sizes["Q2"]["l"] / (sizes["Q1"]["w"] * sizes["Q1"]["l"])
+    units = [size for name, size in sizes.items() if name.startswith("Q2")]
+    area = sum(size["w"] * size["l"] for size in units) / (sizes["Q1"]["w"] * sizes["Q1"]["l"])
     thermal = 1.380649e-23 * (stage.corner_values(HAND_POINT[0])["temp"] + 273.15) \
         / 1.602176634e-19
     vref = r6 * (row["va_v"] / r4 + thermal * math.log(area) / r3)

@@ -67,3 +67,39 @@ def test_command_prints_the_table(root, tmp_path):
     result = subprocess.run([sys.executable, str(root / "benches/drive/note_tables.py"),
                              "drives", str(path)], capture_output=True, text=True, check=True)
     assert "   * - ss_hot" in result.stdout and "     - -5.00" in result.stdout
+
+
+STARTUP = {"startup_stress": 0.9712, "startup_worst": "xcas.gs", "startup_pmos": 0.9123,
+           "startup_pmos_worst": "xgen.xm5.db", "lv_dc_stress": 0.8511,
+           "lv_dc_worst": "xgen.xm52.db"}
+
+
+def test_startup_row_in_the_note_format():
+    text = note_tables.table("startup", [ROW | STARTUP])
+    assert ("     - 0.971 (xcas.gs)\n     - 0.912 (xgen.xm5.db)\n     - 0.851 (xgen.xm52.db)"
+            in text)
+
+
+@pytest.mark.parametrize("changes, outside", [
+    ({}, "no"), ({"gm_v": 1.4512}, "lv gate 1.451 V"), ({"gc_v": 2.6991}, "hv gate 2.699 V"),
+    ({"startup_stress": 1.0012}, "start-up stress 1.001")])
+def test_mismatch_row_names_what_it_misses(changes, outside):
+    row = ROW | STARTUP | {"seed": 7, "gm_v": 1.3412, "gc_v": 2.8512} | changes
+    lines = note_tables.table("mismatch", [row]).splitlines()
+    assert lines[lines.index("   * - ss_hot") + 1] == "     - 7"
+    assert lines[-1] == f"     - {outside}"
+
+
+def test_mismatch_row_without_its_figures_fails():
+    with pytest.raises(note_tables.TableError):
+        note_tables.table("mismatch", [ROW | STARTUP])
+    with pytest.raises(note_tables.TableError):
+        note_tables.table("startup", [ROW])
+
+
+def test_spur_row_in_the_note_format():
+    row = ROW | {"frequency_mhz": 2441.0, "spur_dbc": -75.04, "spur_mhz": 2580.2,
+                 "gm_clock_mv": 0.3751, "gm_clock_mhz": 139.4, "clock_sideband_dbc": -75.04}
+    lines = note_tables.table("spurs", [row]).splitlines()
+    assert lines[-7:] == ["   * - ss_hot", "     - 2441", "     - -75.0", "     - 2580",
+                          "     - 0.375", "     - 139", "     - -75.0"]

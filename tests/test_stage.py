@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from spokelay import stage
+from spokelay import spice, stage
 
 
 def test_unknown_corner_fails():
@@ -80,6 +80,55 @@ def test_bench_writes_the_precharge():
     plain = stage.bench(stage.read_point(), "tt", "mim_low", 10 * stage.PERIOD, 0.0,
                         names=["v(out)"])
     assert ".ic" not in plain
+
+
+def test_bench_draws_mismatch_with_its_seed():
+    text = stage.bench(stage.read_point(), "ss_hot", "mim_high", 10 * stage.PERIOD, 0.0,
+                       names=["v(out)"], seed=12)
+    assert ".options seed=12\n.options reltol" in text
+    for line in (".lib cornerMOSlv.lib mos_ss_mismatch", ".lib cornerMOShv.lib mos_ss_mismatch",
+                 ".lib cornerRES.lib res_wcs_mismatch", ".lib cornerCAP.lib cap_wcs_mismatch",
+                 ".lib cornerHBT.lib hbt_wcs_mismatch", ".lib cornerDIO.lib dio_ss\n"):
+        assert line in text
+    plain = stage.bench(stage.read_point(), "ss_hot", "mim_high", 10 * stage.PERIOD, 0.0,
+                        names=["v(out)"])
+    assert "seed" not in plain
+    assert "_mismatch" not in plain
+
+
+@pytest.mark.parametrize("seed", ["x", -1, 1.5])
+def test_garbled_seed_fails(seed):
+    with pytest.raises(stage.StageError):
+        stage.bench(stage.read_point(), "tt", "mim_low", 10 * stage.PERIOD, 0.0,
+                    names=["v(out)"], seed=seed)
+
+
+SEEDED = """\
+* one lv nmos drawn from the kit's mismatch
+.lib cornerMOSlv.lib mos_tt_mismatch
+.options seed={seed}
+vd d 0 0.6
+vg g 0 0.6
+xm d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.control
+op
+print -i(vd)
+.endc
+.end
+"""
+
+
+def test_kit_mismatch_follows_the_seed(tmp_path):
+    """The same seed draws the same device, another seed another."""
+    currents = []
+    for number, seed in enumerate((3, 3, 4)):
+        folder = tmp_path / str(number)
+        folder.mkdir()
+        (folder / "seeded.sp").write_text(SEEDED.format(seed=seed))
+        log = spice.run("seeded.sp", folder)
+        currents.append(float(re.search(r"-i\(vd\) = (\S+)", log).group(1)))
+    assert currents[0] == currents[1]
+    assert abs(currents[2] / currents[0] - 1) > 1e-4
 
 
 # ------------------------------------------------------------------------------

@@ -4,11 +4,10 @@
 # ==============================================================================
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
-from spokelay import files
+from spokelay import files, stage
 
 COLUMNS = {
     "corners": ["Corner", "MIM", "Drive (dBm)", "Gate (V)", "Gate peak (V)", "Gate H2 (dBc)",
@@ -18,6 +17,11 @@ COLUMNS = {
                "Pout (dBm)", "Gain (dB)", "PAE (%)", "Stress", "Preamplifier stress"],
     "model": ["Corner", "MIM", "Gate (V)", "Model (V)", "Difference (V)", "Preamp (mW)",
               "Model (mW)", "Difference (%)", "Past a margin"],
+    "startup": ["Corner", "MIM", "Drive (dBm)", "Start-up stress", "PMOS", "lv gate DC parts"],
+    "mismatch": ["Corner", "Seed", "lv gate (V)", "hv gate (V)", "Start-up stress", "PMOS",
+                 "lv gate DC parts", "Pout (dBm)", "PAE (%)", "Outside"],
+    "spurs": ["Corner", "Carrier (MHz)", "Largest spur (dBc)", "At (MHz)", "lv gate tone (mV)",
+              "Tone (MHz)", "Its sideband (dBc)"],
 }
 
 
@@ -36,6 +40,23 @@ def cells(kind, row):
                 f"{row['gate_peak_v']:.3f}", f"{row['gate_h2_dbc']:.1f}",
                 f"{row['preamp_mw']:.2f}", f"{row['pout_dbm']:.2f}", f"{row['gain_db']:.2f}",
                 f"{row['pae_pct']:.1f}", stress, preamp]
+    if kind in ("startup", "mismatch"):
+        if "startup_stress" not in row:
+            raise TableError(f"{row['corner']} {row['mim']}: no start-up figures in the row")
+        startup = [f"{row['startup_stress']:.3f} ({row['startup_worst']})",
+                   f"{row['startup_pmos']:.3f} ({row['startup_pmos_worst']})",
+                   f"{row['lv_dc_stress']:.3f} ({row['lv_dc_worst']})"]
+        if kind == "startup":
+            return [row["corner"], mim, f"{row['drive_dbm']:g}"] + startup
+        if "seed" not in row:
+            raise TableError(f"{row['corner']} {row['mim']}: no seed in the row")
+        outside = "; ".join(stage.sample_misses(row)) or "no"
+        return ([row["corner"], str(row["seed"]), f"{row['gm_v']:.4f}", f"{row['gc_v']:.4f}"]
+                + startup + [f"{row['pout_dbm']:.2f}", f"{row['pae_pct']:.1f}", outside])
+    if kind == "spurs":
+        return [row["corner"], f"{row['frequency_mhz']:.0f}", f"{row['spur_dbc']:.1f}",
+                f"{row['spur_mhz']:.0f}", f"{row['gm_clock_mv']:.3f}",
+                f"{row['gm_clock_mhz']:.0f}", f"{row['clock_sideband_dbc']:.1f}"]
     if kind == "drives":
         return [row["corner"], mim, f"{row['drive_dbm']:.2f}", f"{row['gate_v']:.3f}",
                 f"{row['gate_peak_v']:.3f}", f"{row['preamp_mw']:.2f}",
