@@ -679,20 +679,36 @@ below with its failing case and the test or run that covers it.
        at ff_cold with the drawn chain, 1.003 at the fast-cold 1.26 V
        crossing and 1.011 with the level 30 mV high.
      - serious
-     - The DC-only parts of the lv gate see the level through a filter or a
-       cascode, or the level and C1 change.
-     - Not yet covered. The generator repair (``cell:gate_generators``).
-     - Open.
+     - The DC-only parts of the lv gate (shunt, pull-down, divider) and the
+       pump sit on an inner node behind 2 kohm, with 2 pF on that node, so
+       the carrier ripple on GM reaches them 31 times smaller.
+     - Cold starts of ``make drive`` at the corners and crossings with the
+       drawn chain, read over the whole run: M4's drain to body reads 0.896
+       at most, at the fast-cold crossing with 1 dB more drive. The 40
+       mismatch samples of ``make mismatch`` read 0.904 at most, and
+       ``make burst`` and ``make late`` 0.931 at most on any pair (report
+       "Cascode gate generators and enable sequence", section 10.3, runs at
+       aaba161).
+     - Repaired.
    * - RV2
      - Twelve fixed-seed mismatch samples of the lv gate at ff_cold read
        1.283 V to 1.484 V, a sigma of 53 mV, against the window of 1.23 V to
        1.45 V. The bandgap's pair and mirrors are 4 by 1 um and its pnp
        ratio is one device against one.
      - serious
-     - Device areas set for matching, the pnp ratio as unit devices in a
-       common centroid, and a fixed-seed mismatch run of both gate levels.
-     - Not yet covered. The generator repair.
-     - Open.
+     - The bandgap's mirrors and pair and the regulator's pair at four
+       times the area, sized from a hand analysis with the kit's Pelgrom
+       parameters (40.7 mV before, 21.3 mV after at ff_cold); the pnp ratio
+       as eight unit devices around Q1 in a 3 by 3 array.
+     - ``tests/test_pelgrom.py`` (the kit's parameters, a garbled or
+       missing parameter failing, both orders of a pair's halves, four
+       times the area halving the pair and mirror terms) and ``make
+       mismatch``: 20 seeds at ff_cold and at ss_hot with every kit mismatch
+       library and the drawn chain, every sample inside both windows and at
+       most 0.942, the lv gate's sigma 17.6 mV and 15.4 mV (report "Cascode
+       gate generators and enable sequence", sections 10.1 and 10.2, runs at
+       aaba161).
+     - Repaired for the schematic. The common centroid is drawn in step 5d.
    * - RV3
      - The settling rule of 8 against 8 periods passes while the hv gate
        still rises by 20 mV per 100 periods after 1000 periods. The enable
@@ -741,11 +757,20 @@ below with its failing case and the test or run that covers it.
        242 MHz, its harmonics fall inside the band, and no bench reads the
        spurs on the output.
      - serious
-     - The largest spur from 2.0 GHz to 3.0 GHz printed at each corner, the
-       pump stopped or slowed once regulated where it is high, and the ring
-       in its own guard ring in the layout.
-     - Not yet covered. The generator repair and step 5d.
-     - Open.
+     - The largest spur from 2.0 GHz to 3.0 GHz is the project's own figure,
+       held to -45 dBc. The lv gate filter of RV1 puts the pump's ripple on
+       GM 20 times lower, so the pump runs on. The ring goes in its own
+       guard ring in the layout.
+     - ``tests/test_drive_bench.py`` holds the spur of each CI run (three
+       corners, three band frequencies) to -45 dBc, and
+       ``tests/test_spectrum.py`` the figure itself (a spur just past and
+       inside the limit, two spurs in both orders, tones outside the band,
+       a garbled record failing). ``make spurs`` reads -67.4 dBc at most and
+       checks the clock's sideband against a known ripple injected on the
+       lv gate, within 3.3 dB (report "Cascode gate generators and enable
+       sequence", section 10.4, runs at aaba161).
+     - Repaired for the schematic. The guard ring waits for step 5d
+       (``cell:gate_generators``).
    * - RV7
      - CI on a fresh clone of a16af1c took 42.7 minutes on 8 cores and
        46.2 minutes on 2 cores with schematic benches alone, over the plan's 40 minutes before a single

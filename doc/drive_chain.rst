@@ -533,6 +533,17 @@ The stage's own second harmonic at the output is -22 dBc to -45 dBc,
 which misses the -30 dBc stretch row with the low MIM extreme at every
 corner.
 
+The tables of this section were made at b11af99, on the gate generators
+before the lv gate filter (report "Cascode gate generators and enable
+sequence", section 1.2). ``make drive`` at aaba161, on the generators with
+the filter and from cold starts read over the whole run, gives the same
+output power and gain within 0.01 dB and the PAE within 0.15 points of
+the table above, the gate amplitude at
+0.690 V to 0.794 V, and the stage's worst pair 0.957 at most at the
+corners (the hv cascode's gate to source). M4 reads 0.896 at most at every
+corner and crossing, and the worst pair at ff_cold with the low MIM extreme
+is now the drain to body of M5 in the hv clamp, 0.934.
+
 
 5  Band and reflection
 ======================
