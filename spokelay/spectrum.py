@@ -125,7 +125,8 @@ def largest_spur(time, values, start, stop, carrier, band=SPUR_BAND, points_per_
     A harmonic is guarded when its guard zone reaches into the band, so the
     skirt of one just outside the band is not read as a spur.
 
-    The spectrum is zero padded four times, so a tone between two bins reads
+    The result also holds the padded spectrum itself, as frequency and
+    amplitude arrays. The spectrum is zero padded four times, so a tone between two bins reads
     at most about 0.05 dB low in place of the window's 0.83 dB scalloping
     loss. The window should still hold whole carrier periods."""
     carrier = number(carrier, "carrier")
@@ -189,6 +190,7 @@ def largest_spur(time, values, start, stop, carrier, band=SPUR_BAND, points_per_
         "carrier":    level,
         "resolution": resolution,
         "guard":      guard,
+        "spectrum":   (frequency, amplitude),
     }
 
 

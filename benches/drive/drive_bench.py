@@ -221,9 +221,8 @@ def spur_figures(waves, frequency):
     clock = tones[index]
 
     # the two sidebands of that tone on the output
+    output, level = spur["spectrum"]
     try:
-        output, level = spectrum.spectrum(time, waves["v(out)"], start, time[-1],
-                                          SPUR_PERIODS * 64, spectrum.PADDING)
         sideband = max(spectrum.tone(output, level, frequency + sign * clock, spur["resolution"])
                        for sign in (-1, 1))
     except spectrum.SpectrumError as error:
