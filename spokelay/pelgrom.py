@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spokelay import kit, spice, stage
+from spokelay import kit, resistance, spice, stage
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -236,18 +236,6 @@ def _printed(log, name, folder):
 # Netlist sizes
 # ------------------------------------------------------------------------------
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-         "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*",
-                         text.strip().lower())
-    if match is None:
-        raise MismatchError(f"cannot read the number '{text}'")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def read_devices(netlist):
     """Instances of an xschem netlist by name without the X prefix, each
     with its model and numeric parameters (w and l in um, a MOS device's m
@@ -255,15 +243,8 @@ def read_devices(netlist):
     path = Path(netlist)
     if not path.is_file():
         raise MismatchError(f"{path}: netlist is missing")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     devices = {}
-    for line in lines:
+    for _, line in resistance.logical_lines(path):
         fields = line.split()
         if not fields or not fields[0].upper().startswith("X"):
             continue
@@ -273,8 +254,8 @@ def read_devices(netlist):
             if "=" in field:
                 key, text = field.split("=", 1)
                 try:
-                    values[key.lower()] = spice_number(text)
-                except MismatchError:
+                    values[key.lower()] = resistance.spice_number(text, path)
+                except resistance.GateError:
                     values[key.lower()] = text
         if not plain:
             raise MismatchError(f"{path}: {fields[0]} has no model")

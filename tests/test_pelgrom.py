@@ -8,7 +8,7 @@ import shutil
 
 import pytest
 
-from spokelay import kit, pelgrom, stage
+from spokelay import kit, pelgrom, resistance, stage
 
 MODELS_DIR = "libs.tech/ngspice/models"
 THERMAL_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
@@ -30,7 +30,7 @@ def kit_copy(tmp_path):
 def scaled(netlist, out, factor):
     """Copy of netlist with every bandgap device scaled by factor in w and l."""
     def resize(match):
-        value = pelgrom.spice_number(match.group(2)) * factor ** POWER[match.group(1)]
+        value = resistance.spice_number(match.group(2), netlist) * factor ** POWER[match.group(1)]
         return f"{match.group(1)}={value:.6g}"
 
     lines = []
