@@ -185,19 +185,21 @@ then draws return to VDD.
 The level detector of section 1.2 drives ``gmb`` low once the lv gate has
 passed about 1.25 V on its way to the regulated level, and a NOR gate (M11,
 M14, M12, M15) drives ``gok`` high once ``gmb`` is low and while EN is
-high. The
-enable-path filter RFLT
-(40 kohm rppd) and CFLT (1 pF cap_cmim) lies between ``gok`` and EBIAS, and
-its time constant of 40 ns is the dominant one of the start-up. The drive
-starts with EBIAS, so it starts only once the lv gate is in its window,
-60 ns after EN rises at tt with 1.2 V and 43 ns to 97 ns over every corner,
-crossing and supply (section 4.1).
+high. The enable-path filter RFLT (40 kohm rppd) and CFLT (1 pF cap_cmim)
+lies between ``gok`` and EBIAS, and its time constant of 40 ns is the
+dominant one of the start-up. The drive starts with EBIAS, so it starts
+only once the lv gate is in its window. That is about 116 ns after EN rises
+at tt with 1.2 V, and 90 ns to 160 ns after it over every corner, crossing
+and supply (section 4.1).
 
 When EN falls, ``gok`` falls at once, so the drive decays with the filter
 first. An inverter with a weak PMOS (M16, M17) turns M13 and M19 on once
 the filter output has fallen to about 0.35 V, and only then is the lv gate
 pulled down.
-The hv gate decays through R2 with a time constant of about 0.5 us.
+
+R2 discharges C3 and the gate of the 2750 um hv cascode together, so the
+hv gate decays much more slowly than the 0.5 us time constant of R2 and C3
+alone would suggest. No bench of the project reads that decay yet.
 
 
 2  Enable bench
