@@ -190,16 +190,16 @@ lies between ``gok`` and EBIAS, and its time constant of 40 ns is the
 dominant one of the start-up. The drive starts with EBIAS, so it starts
 only once the lv gate is in its window. That is about 116 ns after EN rises
 at tt with 1.2 V, and 90 ns to 160 ns after it over every corner, crossing
-and supply (section 4.1).
+and supply (section 4.1, ``make lv-gate`` at aaba161).
 
 When EN falls, ``gok`` falls at once, so the drive decays with the filter
 first. An inverter with a weak PMOS (M16, M17) turns M13 and M19 on once
 the filter output has fallen to about 0.35 V, and only then is the lv gate
 pulled down.
 
-R2 discharges C3 and the gate of the 2750 um hv cascode together, so the
-hv gate decays much more slowly than the 0.5 us time constant of R2 and C3
-alone would suggest. No bench of the project reads that decay yet.
+R2 discharges C3 and the hv cascode's gate together, so the hv gate decays
+much more slowly than the 0.54 us of R2 and C3 alone (500 kohm times
+1.07 pF). No bench of the project reads that decay yet.
 
 
 2  Enable bench

@@ -1613,7 +1613,8 @@ both cascode gates and a stated drive spread. Its one-turn spirals are large
 sizing input ``design/classe_pa/sizing.toml`` carries point D, and its
 generated table holds the array widths and finger counts, the drawable
 spiral geometries and the largest drain currents for the generators. The
-three-device cell is not drawn yet (pending row ``cell:output_stack``).
+three-device cell is not drawn yet (pending rows
+``cell:output_stack_schematic`` and ``cell:output_stack_layout``).
 
 Where the supply power of the stack goes at ss_hot is listed below
 (``study.py power benches/study/output_stage/points/attempt4_search.toml``,

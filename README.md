@@ -8,19 +8,17 @@ isolated guard rings, and spiral inductors that carry their own model. The
 library is proved by `classe_pa`, a two-stage Class E amplifier for the 2402
 to 2480 MHz band that a duty-cycled radio keys on for each burst.
 
-The output device of the stage is the three-device stack of point D in the
-sizing table: a 1590 um sg13_lv_nmos switch, a 2120 um lv cascode on the
-regulated lv gate and a 2750 um sg13_hv_nmos cascode on the hv gate. That
-stack is not drawn yet.
+The output device of the stage is point D of the sizing table, a switch
+under an lv cascode on the regulated lv gate and an hv cascode on the hv
+gate. That three-device stack is not drawn yet.
 
 The switch cell drawn so far is `classe_switch`, the first-cut two-device
 cell: a 1.5 mm sg13_lv_nmos switch under a 1.5 mm sg13_hv_nmos cascode. The
 cascode sits in an isolated p-well (nBuLay with an NWell ring tied to the
 drain, drawn as the kit's isolbox) whose body tap ring is on the mid node,
-and a substrate ring on VSS surrounds the cell. It is not the output device
-of point D. On the hv gate level that the gate generators hold for point
-D's stack, its mid node rises so far that its lv switch exceeds its
-drain-to-source rating.
+and a substrate ring on VSS surrounds the cell. On the hv gate level that
+the gate generators hold for point D's stack, its mid node rises so far
+that its lv switch exceeds its drain-to-source rating.
 
 ## 1 Set-up
 
